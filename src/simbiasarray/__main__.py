@@ -1,0 +1,3 @@
+from simbiasarray.cli import main
+
+raise SystemExit(main())

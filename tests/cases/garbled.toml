@@ -1,0 +1,3 @@
+[design
+name = "ref
+kit = sky130
