@@ -22,7 +22,10 @@ CIRCUIT = """vdd vdd 0 3.3
 xp1 n1 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4
 xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4
 xm1 n2 n2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
-xm2 n1 n2 ns 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 m=4
+xm2a n1 n2 ns 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+xm2b n1 n2 ns 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+xm2c n1 n2 ns 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
+xm2d n1 n2 ns 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2
 vsp ns np 0
 {ptat_resistor}
 xp3 y3 g3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4

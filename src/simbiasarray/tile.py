@@ -130,11 +130,12 @@ def load_leaf(layout: db.Layout, path: Path) -> Leaf:
 
 # ARRAY PATTERNS
 def common_centroid(counts: dict) -> list:
-    half, middle = [], []
+    half = []
     remaining = {name: n // 2 for name, n in counts.items()}
-    for name, n in counts.items():
-        if n % 2:
-            middle.append(name)
+    middle = [name for name, n in counts.items() if n % 2]
+    if len(middle) > 1:
+        odd = ", ".join(f"{name}={counts[name]}" for name in middle)
+        raise TileError(f"a common-centroid row can centre only one odd unit count, not {odd}")
     while any(remaining.values()):
         for name in sorted(remaining, key=lambda k: (counts[k], k)):
             if remaining[name]:
@@ -472,6 +473,29 @@ def tile(sizing: dict, out: Path, root: Path, pattern: str, dummies: int, spec: 
     return design
 
 
+SIZING_KEYS = {
+    "units": ["nfet", "pfet", "rp"],
+    "counts": ["m1", "m2", "mp1", "mp2", "mp3", "rp"],
+}
+
+
+def missing_keys(sizing) -> list:
+    if not isinstance(sizing, dict):
+        return ["everything"]
+    missing = []
+    for section, keys in SIZING_KEYS.items():
+        found = sizing.get(section)
+        if not isinstance(found, dict):
+            missing.append(section)
+            continue
+        missing += [f"{section}.{key}" for key in keys if key not in found]
+    for kind in ("nfet", "pfet", "rp"):
+        unit = sizing.get("units", {}).get(kind) if isinstance(sizing.get("units"), dict) else None
+        if isinstance(unit, dict):
+            missing += [f"units.{kind}.{key}" for key in ("model", "w", "l") if key not in unit]
+    return missing
+
+
 def main(args):
     out = Path(args.out)
     sizing_path = out / "ref" / "sizing.json"
@@ -483,6 +507,9 @@ def main(args):
         sizing = json.loads(sizing_path.read_text())
     except json.JSONDecodeError as error:
         raise TileError(f"{sizing_path} is not valid JSON: {error}") from None
+    missing = missing_keys(sizing)
+    if missing:
+        raise TileError(f"{sizing_path} lacks {', '.join(missing)}: run 'simbiasarray size ref SPEC' again")
     root = Path.cwd()
     if not (root / "magic/leaves.tcl").is_file():
         raise TileError("magic/leaves.tcl not found: run tile from the project's root")

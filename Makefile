@@ -1,0 +1,39 @@
+BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV ?= build/venv
+PYTHON = $(VENV)/bin/python
+SPEC ?= specs/ibias_5u.toml
+PATTERN ?= abba
+DUMMIES ?= 2
+
+.PHONY: all venv size tile signoff compare test clean
+
+all: signoff
+
+# ENVIRONMENT
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# DESIGN STEPS
+size: venv
+	$(PYTHON) -m simbiasarray size ref $(SPEC)
+
+tile: size
+	$(PYTHON) -m simbiasarray tile ref --pattern $(PATTERN) --dummies $(DUMMIES)
+
+signoff: tile
+	signoff run signoff/ref.toml
+
+# CHECKS
+compare: tile
+	$(PYTHON) -m simbiasarray.compare --build build/ref
+
+test: venv
+	$(PYTHON) -m pytest tests -q
+	$(MAKE) compare
+
+clean:
+	rm -rf build/ref build/leaves build/signoff build/studies

@@ -2,7 +2,7 @@
 
 ## Circuit
 
-The study uses the plain PTAT core (M1 5/2, M2 5/2 with m=4, 10/4 pfet mirror, R_P of l = 2.41 um) and a threshold-referenced loop (M5 5/2, follower M6 10/2, R_C of l = 80 um), both on sky130_fd_pr__res_xhigh_po_0p35 at tt and 3.3 V. These are study circuits, not the sized design. Each loop's current is read in its resistor, which is the leg that the diode-connected pfet of its mirror copies to the outputs.
+The study uses the plain PTAT core (M1 5/2, M2 of four 5/2 units, 10/4 pfet mirror, R_P of l = 2.41 um) and a threshold-referenced loop (M5 5/2, follower M6 10/2, R_C of l = 80 um), both on sky130_fd_pr__res_xhigh_po_0p35 at tt and 3.3 V. These are study circuits, not the sized design. Each loop's current is read in its resistor, which is the leg that the diode-connected pfet of its mirror copies to the outputs.
 
 ## Resistor model
 
