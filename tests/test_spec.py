@@ -157,6 +157,7 @@ def test_k_just_above_one_passes(variant, value):
         ("core", "ucox_ua_per_v2"),
         ("nfet_unit", "w_um"),
         ("pfet_unit", "w_um"),
+        ("rp", "w_um"),
         ("rp", "rho_ohm_per_square"),
     ],
 )

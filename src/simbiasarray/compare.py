@@ -1,10 +1,10 @@
 import argparse
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from .kit import kit_file, require_tool
 
 CELLS = ["ref_pair", "ref_mirror", "ref_rp", "ref_core"]
 
@@ -93,14 +93,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     build = Path(args.build)
     try:
-        if shutil.which("netgen") is None:
-            raise CompareError("netgen is not on PATH")
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise CompareError("PDK_ROOT is not set")
-        setup = Path(pdk) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-        if not setup.is_file():
-            raise CompareError(f"{setup} not found")
+        require_tool("netgen", CompareError)
+        setup = kit_file("libs.tech/netgen/sky130A_setup.tcl", CompareError, "the netgen compare")
         failed = []
         for cell in args.cells.split(","):
             subcells = [c for c in CELLS[:3] if cell == "ref_core"]

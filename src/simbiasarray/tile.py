@@ -1,12 +1,11 @@
 import json
-import os
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from .kit import kit_file, require_tool
 from .netlist import format_device
 from .spec import SpecError
 
@@ -65,14 +64,8 @@ class Leaf:
 
 def run_magic(sizing, folder: Path, root: Path):
     folder = folder.resolve()
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise TileError("PDK_ROOT is not set; the leaf cells need the sky130A Magic technology")
-    rc = Path(pdk) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not rc.is_file():
-        raise TileError(f"Magic start-up file not found: {rc}")
-    if shutil.which("magic") is None:
-        raise TileError("magic is not on PATH")
+    rc = kit_file("libs.tech/magic/sky130A.magicrc", TileError, "the Magic leaf cells")
+    require_tool("magic", TileError)
     folder.mkdir(parents=True, exist_ok=True)
     units = sizing["units"]
     script = folder / "leaves_run.tcl"
