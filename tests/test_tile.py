@@ -1,5 +1,4 @@
 import json
-import shutil
 import subprocess
 import sys
 from collections import Counter
@@ -8,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from simbiasarray.tile import TileError, arrange, common_centroid, string_nets
+from simbiasarray.tile import TileError, arrange, common_centroid, missing_keys, string_nets
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SPEC = REPOSITORY / "specs" / "ibias_5u.toml"
@@ -59,13 +58,10 @@ def test_unequal_counts_in_both_orders():
     assert Counter(forward) == Counter(backward)
 
 
-def test_two_odd_counts_are_refused_or_centred():
-    counts = {"m1": 1, "m2": 3}
-    try:
-        order = arrange(counts, "abba", 0)
-    except TileError:
-        return
-    assert_centred(order, counts)
+@pytest.mark.parametrize("counts", [{"m1": 1, "m2": 3}, {"m2": 3, "m1": 1}])
+def test_two_odd_counts_are_refused(counts):
+    with pytest.raises(TileError, match="only one odd unit count"):
+        arrange(counts, "abba", 0)
 
 
 @pytest.mark.parametrize("dummies", [0, 1, 2, 3])
@@ -211,10 +207,15 @@ def test_missing_sizing_fails_cleanly(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_garbled_sizing_fails_cleanly(tmp_path):
-    sizing = tmp_path / "ref" / "sizing.json"
+def place_sizing(folder, text):
+    sizing = folder / "ref" / "sizing.json"
     sizing.parent.mkdir()
-    sizing.write_text('{"design": "ref", "counts": {')
+    sizing.write_text(text)
+    return sizing
+
+
+def test_garbled_sizing_fails_cleanly(tmp_path):
+    sizing = place_sizing(tmp_path, '{"design": "ref", "counts": {')
     result = simbiasarray("tile", "ref", "--out", tmp_path)
     assert_clean_failure(result, "simbiasarray: error:", "sizing.json is not valid JSON")
     assert sizing.read_text() == '{"design": "ref", "counts": {'
@@ -222,11 +223,20 @@ def test_garbled_sizing_fails_cleanly(tmp_path):
 
 
 def test_incomplete_sizing_fails_cleanly(tmp_path):
-    sizing = tmp_path / "ref" / "sizing.json"
-    sizing.parent.mkdir()
-    sizing.write_text('{"design": "ref"}')
+    place_sizing(tmp_path, '{"design": "ref"}')
     result = simbiasarray("tile", "ref", "--out", tmp_path)
     assert_clean_failure(result, "simbiasarray: error:", "sizing.json")
+
+
+def test_missing_unit_keys_are_named(built):
+    sizing = json.loads((built / "sizing.json").read_text())
+    assert missing_keys(sizing) == []
+    del sizing["units"]["pfet"]["l"]
+    del sizing["counts"]["mp3"]
+    assert missing_keys(sizing) == ["counts.mp3", "units.pfet.l"]
+    sizing["units"] = []
+    assert "units" in missing_keys(sizing)
+    assert missing_keys([]) == ["everything"]
 
 
 def test_design_sh_fails_cleanly(tmp_path):
@@ -240,15 +250,13 @@ def test_design_sh_fails_cleanly(tmp_path):
     [(["--pattern", "zigzag"], "unknown pattern 'zigzag'"), (["--dummies", "-1"], "negative")],
 )
 def test_bad_options_fail_cleanly(built, tmp_path, options, fragment):
-    (tmp_path / "ref").mkdir()
-    shutil.copy(built / "sizing.json", tmp_path / "ref" / "sizing.json")
+    place_sizing(tmp_path, (built / "sizing.json").read_text())
     result = simbiasarray("tile", "ref", *options, "--out", tmp_path)
     assert_clean_failure(result, "simbiasarray: error:", fragment)
     assert not (tmp_path / "ref" / "ref_core.gds").exists()
 
 
 def test_tile_outside_the_project_fails_cleanly(built, tmp_path):
-    (tmp_path / "ref").mkdir()
-    shutil.copy(built / "sizing.json", tmp_path / "ref" / "sizing.json")
+    place_sizing(tmp_path, (built / "sizing.json").read_text())
     result = simbiasarray("tile", "ref", "--out", tmp_path, cwd=tmp_path)
     assert_clean_failure(result, "simbiasarray: error:", "magic/leaves.tcl not found")

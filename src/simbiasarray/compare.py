@@ -97,7 +97,7 @@ def main(argv=None) -> int:
         setup = kit_file("libs.tech/netgen/sky130A_setup.tcl", CompareError, "the netgen compare")
         failed = []
         for cell in args.cells.split(","):
-            subcells = [c for c in CELLS[:3] if cell == "ref_core"]
+            subcells = CELLS[:3] if cell == "ref_core" else []
             same, dropped = compare_cell(cell, build / "array" / f"{cell}.spice", build / "netlist" / f"{cell}.spice",
                                          build / "compare", setup, subcells)
             print(f"compare {cell}: {'match' if same else 'MISMATCH'} ({dropped} shorted dummies left out)")

@@ -470,6 +470,7 @@ SIZING_KEYS = {
     "units": ["nfet", "pfet", "rp"],
     "counts": ["m1", "m2", "mp1", "mp2", "mp3", "rp"],
 }
+UNIT_KEYS = ["model", "w", "l"]
 
 
 def missing_keys(sizing) -> list:
@@ -482,10 +483,11 @@ def missing_keys(sizing) -> list:
             missing.append(section)
             continue
         missing += [f"{section}.{key}" for key in keys if key not in found]
-    for kind in ("nfet", "pfet", "rp"):
-        unit = sizing.get("units", {}).get(kind) if isinstance(sizing.get("units"), dict) else None
-        if isinstance(unit, dict):
-            missing += [f"units.{kind}.{key}" for key in ("model", "w", "l") if key not in unit]
+    units = sizing.get("units")
+    if isinstance(units, dict):
+        for kind in SIZING_KEYS["units"]:
+            if isinstance(units.get(kind), dict):
+                missing += [f"units.{kind}.{key}" for key in UNIT_KEYS if key not in units[kind]]
     return missing
 
 
