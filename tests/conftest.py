@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-SPEC = REPOSITORY / "specs" / "ibias_5u.toml"
+SPEC = REPOSITORY / "specs" / "worked_case.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 

@@ -17,22 +17,53 @@ class NotBuiltError(Exception):
 def run_size(args: argparse.Namespace) -> int:
     if args.design == "sh":
         raise NotBuiltError("simbiasarray size sh: not built yet (the track-and-hold sizing comes in a later release)")
-    if args.mode == "gmid":
-        raise NotBuiltError("simbiasarray size --mode gmid: not built yet (gm/ID tables come with the production mode)")
 
     from simbiasarray.netlist import write_schematics
     from simbiasarray.sizing import size_reference
 
     folder = args.out / args.design
-    sizing = size_reference(args.spec, folder, design=args.design)
+    sizing = size_reference(args.spec, folder, design=args.design, tables=args.tables or args.out / "tables")
     netlists = write_schematics(sizing, folder / "netlist")
-    core = sizing["core"]
-    print(
-        f"{args.design}: Vov1 {core['vov1_v']} V, Vov2 {core['vov2_v']} V, "
-        f"R {core['r_ohm']} Ohm, R_P segment {sizing['units']['rp']['l']} um"
-    )
+    if sizing["mode"] == "square":
+        core = sizing["core"]
+        print(
+            f"{args.design}: Vov1 {core['vov1_v']} V, Vov2 {core['vov2_v']} V, "
+            f"R {core['r_ohm']} Ohm, R_P segment {sizing['strings']['rp']['pieces'][0]['l']} um"
+        )
+    else:
+        print(production_summary(sizing))
     print(f"wrote {folder / 'sizing.json'} and {len(netlists)} netlists in {folder / 'netlist'}")
     return 0
+
+
+def production_summary(sizing: dict) -> str:
+    core, ctat, weights, trim = sizing["core"], sizing["ctat"], sizing["weights"], sizing["trim"]
+    lines = [*sizing.get("report", [])]
+    lines.append(
+        f"core {core['current_ua']} uA per leg on R_P {core['r_p_ohm'] / 1e3:.2f} k, CTAT {ctat['current_ua']} uA "
+        f"on R_C {ctat['r_c_ohm'] / 1e3:.1f} k, PTAT share {weights['ptat_share']}, "
+        f"output units {sizing['counts']['out_ptat']} PTAT and {sizing['counts']['out_ctat']} CTAT "
+        f"over {sizing['counts']['mp2']}"
+    )
+    lines.append(f"trim unit {trim['unit']} of R_C, centre {trim['centre']}, margin {trim['margin_pct']} %, "
+                 f"code-0 current ss_rlow over ff_rhigh {trim['spread_ss_rlow_over_ff_rhigh']}")
+    lines.append("corner     code  IREF uA  I(0) uA  I(15) uA  bracket %  step %  noise %")
+    for name, entry in sizing["corners"].items():
+        figures = entry["trim"]
+        lines.append(f"{name:9s} {entry['code']:5d} {entry['iref_ua']:8.3f} {figures['iref_ua'][0]:8.3f} "
+                     f"{figures['iref_ua'][15]:9.3f} {figures['bracket_pct']:10.2f} {figures['max_step_pct']:7.2f} "
+                     f"{entry['noise_pct']:8.4f}")
+    lines.append("span over -40, 27 and 125 C at tt, %: code, simulator, combined card, device card")
+    for code, readings in sizing["spans"].items():
+        lines.append(f"  {code:>4s} " + " ".join(f"{readings[r]['span_pct']:7.2f}" for r in ("simulator", "combined", "device")))
+    lines.append("supply legs, uA: corner/reading/temp, PTAT, CTAT, bias, outputs, total")
+    for key, legs in sizing["legs"].items():
+        lines.append(f"  {key:24s} {legs['ptat_ua']:6.2f} {legs['ctat_ua']:6.2f} {legs['bias_ua']:6.2f} "
+                     f"{legs['outputs_ua']:6.2f} {legs['total_ua']:6.2f}")
+    matching = sizing["matching"]
+    lines.append(f"mismatch sigma: IREF {matching['iref_sigma_pct']} %, output ratio {matching['ratio_sigma_pct']} %, "
+                 f"ref_core IREF {sizing['predictions']['core_sigma_pct']} %")
+    return "\n".join(lines)
 
 
 def run_tile(args: argparse.Namespace) -> int:
@@ -72,7 +103,7 @@ def build_parser() -> argparse.ArgumentParser:
     size = commands.add_parser("size", help="size a design from its spec and write its schematic netlists")
     size.add_argument("design", choices=("ref", "sh"))
     size.add_argument("spec", type=Path, help="spec TOML file")
-    size.add_argument("--mode", choices=("square", "gmid"), default="square")
+    size.add_argument("--tables", type=Path, help="gm/ID and resistor tables, built when missing (default OUT/tables)")
     size.add_argument("--out", type=Path, default=Path("build"), help="build folder (default build)")
     size.set_defaults(handler=run_size)
 

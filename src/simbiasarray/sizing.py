@@ -1,8 +1,10 @@
 import json
 import math
+import os
 from pathlib import Path
 
-from simbiasarray.spec import SpecError, load_spec
+from simbiasarray.production import CORNER_NAMES, Corner, size_production
+from simbiasarray.spec import GMID, HIGH_WIDTHS_UM, RESISTOR_WIDTHS_UM, SpecError, load_spec
 
 GRID_UM = 0.005  # manufacturing grid
 SEGMENT_MIN_UM = 0.5
@@ -97,13 +99,75 @@ def write_sizing(sizing: dict, folder: Path) -> Path:
     return path
 
 
-def size_reference(spec_path: Path, folder: Path, design: str = "ref") -> dict:
+def size_reference(spec_path: Path, folder: Path, design: str = "ref", tables: Path | None = None,
+                   workers: int | None = None) -> dict:
     spec = load_spec(spec_path)
     if spec["design"]["name"] != design:
         raise SpecError(
             f"{spec_path}: design.name is {spec['design']['name']!r}, "
             f"but this run sizes {design!r}"
         )
-    sizing = size_square(spec, spec_label(spec_path))
+    if spec["design"].get("mode") == GMID:
+        sizing = size_gmid(spec, spec_label(spec_path), Path(tables or "build/tables"), workers)
+    else:
+        sizing = size_square(spec, spec_label(spec_path))
     write_sizing(sizing, folder)
+    return sizing
+
+
+# PRODUCTION MODE
+
+def tables_grid(spec: dict) -> dict:
+    devices = spec["devices"]
+    nfet_lengths = sorted({spec["nfet_unit"]["l_um"], spec["bias"]["l_um"], spec["switch"]["l_um"]})
+    return {
+        "nfet": {"model": devices["nfet"], "w": spec["nfet_unit"]["w_um"], "lengths": nfet_lengths},
+        "pfet": {"model": devices["pfet"], "w": spec["pfet_unit"]["w_um"], "lengths": [spec["pfet_unit"]["l_um"]]},
+        "vgs": [0.0, 3.3, 0.01],
+        "vds": [0.05, 0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0],
+        "vsb": [0.0, 0.25, 0.5, 0.75, 1.0, 1.5],
+        "noise_vgs": [0.3, 2.5, 0.05],
+        "noise_vds": 1.0,
+        "noise_frequencies": [10.0, 1.0e6],
+        "resistors": {devices["xhigh"]: RESISTOR_WIDTHS_UM[devices["xhigh"]], devices["high"]: HIGH_WIDTHS_UM[devices["high"]]},
+        "resistor_lengths": [0.5, 1.0, 2.0, 5.0, 10.0, 20.0],
+        "resistor_volts": 0.1,
+    }
+
+
+def ensure_tables(grid: dict, folder: Path, workers: int | None) -> dict:
+    from simbiasarray.tables import build_tables
+
+    index_path = folder / "index.json"
+    if index_path.is_file():
+        try:
+            index = json.loads(index_path.read_text())
+        except json.JSONDecodeError:
+            index = None
+        if index and index.get("grid") == grid and sorted(index.get("corners", [])) == sorted(CORNER_NAMES):
+            return index
+    print(f"size: building the gm/ID and resistor tables in {folder}")
+    build_tables(grid, folder, workers or len(os.sched_getaffinity(0)))
+    return json.loads(index_path.read_text())
+
+
+def load_corners(folder: Path, index: dict) -> dict:
+    from simbiasarray.tables import MosTable, ResistorTable
+
+    corners = {}
+    for name in CORNER_NAMES:
+        nfet, pfet = MosTable(folder, name, "nfet"), MosTable(folder, name, "pfet")
+        corners[name] = Corner(
+            name=name, nfet=nfet, pfet=pfet, resistors=ResistorTable(folder, name),
+            table_w={"nfet": nfet.width, "pfet": pfet.width},
+            cards={"combined": tuple(index["cards"]["combined"][name]), "device": tuple(index["cards"]["device"])},
+        )
+    return corners
+
+
+def size_gmid(spec: dict, label: str, tables: Path, workers: int | None) -> dict:
+    index = ensure_tables(tables_grid(spec), tables, workers)
+    sizing, report = size_production(spec, load_corners(tables, index), index["mismatch"], label)
+    sizing["tables"] = {"folder": tables.as_posix(), "points": index["points"]}
+    sizing["report"] = report
     return sizing

@@ -16,29 +16,82 @@ RESISTOR_WIDTHS_UM = {  # fixed body width of each res_xhigh_po subcircuit
 LENGTH_MIN_UM = 0.5  # thick-oxide model bins
 LENGTH_MAX_UM = 20.2
 
+HIGH_WIDTHS_UM = {  # fixed body width of each res_high_po subcircuit
+    "sky130_fd_pr__res_high_po_0p35": 0.35,
+    "sky130_fd_pr__res_high_po_0p69": 0.69,
+    "sky130_fd_pr__res_high_po_1p41": 1.41,
+    "sky130_fd_pr__res_high_po_2p85": 2.85,
+    "sky130_fd_pr__res_high_po_5p73": 5.73,
+}
+WIDTH_MIN_UM = 0.42  # thick-oxide model bins
+
 TEXT = "text"
 NUMBER = "number"
 COUNT = "count"
+NUMBERS = "numbers"
 
-SCHEMA = {
-    "design": {"name": TEXT, "kit": TEXT, "vdd": NUMBER, "iref_ua": NUMBER},
-    "core": {"current_ua": NUMBER, "k": NUMBER, "ucox_ua_per_v2": NUMBER},
-    "devices": {"nfet": TEXT, "pfet": TEXT, "resistor": TEXT},
-    "nfet_unit": {"w_um": NUMBER, "l_um": NUMBER},
-    "pfet_unit": {"w_um": NUMBER, "l_um": NUMBER, "units_per_device": COUNT},
-    "rp": {"units": COUNT, "w_um": NUMBER, "rho_ohm_per_square": NUMBER},
+SQUARE = "square"
+GMID = "gmid"
+MODES = (SQUARE, GMID)
+
+SCHEMAS = {
+    SQUARE: {
+        "design": {"name": TEXT, "kit": TEXT, "vdd": NUMBER, "iref_ua": NUMBER},
+        "core": {"current_ua": NUMBER, "k": NUMBER, "ucox_ua_per_v2": NUMBER},
+        "devices": {"nfet": TEXT, "pfet": TEXT, "resistor": TEXT},
+        "nfet_unit": {"w_um": NUMBER, "l_um": NUMBER},
+        "pfet_unit": {"w_um": NUMBER, "l_um": NUMBER, "units_per_device": COUNT},
+        "rp": {"units": COUNT, "w_um": NUMBER, "rho_ohm_per_square": NUMBER},
+    },
+    GMID: {
+        "design": {"name": TEXT, "kit": TEXT, "vdd": NUMBER, "vdd_min": NUMBER, "iref_ua": NUMBER},
+        "core": {"current_ua": NUMBER, "k": NUMBER},
+        "ctat": {"current_ua": NUMBER},
+        "devices": {"nfet": TEXT, "pfet": TEXT, "xhigh": TEXT, "high": TEXT},
+        "nfet_unit": {"w_um": NUMBER, "l_um": NUMBER},
+        "pfet_unit": {"w_um": NUMBER, "l_um": NUMBER},
+        "bias": {"w_um": NUMBER, "l_um": NUMBER},
+        "switch": {"rc_w_um": NUMBER, "rp_w_um": NUMBER, "l_um": NUMBER},
+        "strings": {"high_ratio": NUMBER, "longest_piece_um": NUMBER},
+        "trim": {"units": NUMBERS, "centres": NUMBERS, "bracket_pct": NUMBER, "step_pct": NUMBER},
+        "budget": {"supply_ua": NUMBER, "margin_ua": NUMBER},
+        "matching": {"iref_sigma_pct": NUMBER, "ratio_sigma_pct": NUMBER},
+    },
 }
+OPTIONAL = {("design", "mode")}
 
-POSITIVE = (
-    ("design", "vdd"),
-    ("design", "iref_ua"),
-    ("core", "current_ua"),
-    ("core", "ucox_ua_per_v2"),
-    ("nfet_unit", "w_um"),
-    ("pfet_unit", "w_um"),
-    ("rp", "w_um"),
-    ("rp", "rho_ohm_per_square"),
-)
+POSITIVE = {
+    SQUARE: (
+        ("design", "vdd"),
+        ("design", "iref_ua"),
+        ("core", "current_ua"),
+        ("core", "ucox_ua_per_v2"),
+        ("nfet_unit", "w_um"),
+        ("pfet_unit", "w_um"),
+        ("rp", "w_um"),
+        ("rp", "rho_ohm_per_square"),
+    ),
+    GMID: (
+        ("design", "vdd"),
+        ("design", "vdd_min"),
+        ("design", "iref_ua"),
+        ("core", "current_ua"),
+        ("ctat", "current_ua"),
+        ("nfet_unit", "w_um"),
+        ("pfet_unit", "w_um"),
+        ("bias", "w_um"),
+        ("switch", "rc_w_um"),
+        ("switch", "rp_w_um"),
+        ("strings", "high_ratio"),
+        ("strings", "longest_piece_um"),
+        ("trim", "bracket_pct"),
+        ("trim", "step_pct"),
+        ("budget", "supply_ua"),
+        ("budget", "margin_ua"),
+        ("matching", "iref_sigma_pct"),
+        ("matching", "ratio_sigma_pct"),
+    ),
+}
 
 
 class SpecError(ValueError):
@@ -58,25 +111,37 @@ def load_spec(path: Path) -> dict:
         raise SpecError(f"{path}: cannot read spec file ({exc.strerror})") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
         raise SpecError(f"{path}: not a valid TOML file ({exc})") from None
-    check_layout(path, data)
-    check_values(path, data)
+    mode = spec_mode(path, data)
+    check_layout(path, data, SCHEMAS[mode])
+    if mode == SQUARE:
+        check_values(path, data)
+    else:
+        check_production(path, data)
     return data
+
+
+def spec_mode(path: Path, data: dict) -> str:
+    design = data.get("design")
+    mode = design.get("mode", SQUARE) if isinstance(design, dict) else SQUARE
+    if mode not in MODES:
+        raise SpecError(f"{path}: design.mode = {mode!r} is not one of {', '.join(MODES)}")
+    return mode
 
 
 # STRUCTURE AND TYPES
 
-def check_layout(path: Path, data: dict) -> None:
+def check_layout(path: Path, data: dict, schema: dict) -> None:
     for section in data:
-        if section not in SCHEMA:
+        if section not in schema:
             raise SpecError(f"{path}: unknown section or key '{section}'")
-    for section, keys in SCHEMA.items():
+    for section, keys in schema.items():
         if section not in data:
             raise SpecError(f"{path}: missing section [{section}]")
         table = data[section]
         if not isinstance(table, dict):
             raise SpecError(f"{path}: {section} must be a table, not a single value")
         for key in table:
-            if key not in keys:
+            if key not in keys and (section, key) not in OPTIONAL:
                 raise SpecError(f"{path}: unknown key {section}.{key}")
         for key, kind in keys.items():
             if key not in table:
@@ -89,6 +154,11 @@ def check_type(path: Path, name: str, value, kind: str) -> None:
     if kind == TEXT:
         valid = isinstance(value, str)
         wanted = "a string"
+    elif kind == NUMBERS:
+        valid = isinstance(value, list) and len(value) > 0 and all(
+            isinstance(item, int | float) and not isinstance(item, bool) and math.isfinite(item) for item in value
+        )
+        wanted = "a non-empty list of finite numbers"
     elif kind == COUNT:
         valid = isinstance(value, int) and not isinstance(value, bool)
         wanted = "a whole number"
@@ -102,7 +172,7 @@ def check_type(path: Path, name: str, value, kind: str) -> None:
 
 # VALUES
 
-def check_values(path: Path, data: dict) -> None:
+def check_common(path: Path, data: dict, mode: str) -> None:
     design = data["design"]
     if not re.fullmatch(r"[a-z][a-z0-9_]*", design["name"]):
         raise SpecError(
@@ -122,22 +192,13 @@ def check_values(path: Path, data: dict) -> None:
                 f"{path}: devices.{key} = {devices[key]!r} is not the kit's "
                 f"thick-oxide {key}, use {model!r}"
             )
-    resistor = devices["resistor"]
-    if resistor not in RESISTOR_WIDTHS_UM:
-        raise SpecError(
-            f"{path}: devices.resistor = {resistor!r} is not one of the kit's "
-            f"res_xhigh_po subcircuits ({', '.join(RESISTOR_WIDTHS_UM)})"
-        )
-
-    for section, key in POSITIVE:
+    for section, key in POSITIVE[mode]:
         if data[section][key] <= 0:
             raise SpecError(
                 f"{path}: {section}.{key} must be greater than 0 (got {data[section][key]})"
             )
-
     if data["core"]["k"] <= 1:
         raise SpecError(f"{path}: core.k must be greater than 1 (got {data['core']['k']})")
-
     for section in ("nfet_unit", "pfet_unit"):
         length = data[section]["l_um"]
         if not LENGTH_MIN_UM <= length <= LENGTH_MAX_UM:
@@ -145,6 +206,17 @@ def check_values(path: Path, data: dict) -> None:
                 f"{path}: {section}.l_um = {length} is outside the thick-oxide "
                 f"model range of {LENGTH_MIN_UM} to {LENGTH_MAX_UM} um"
             )
+
+
+def check_values(path: Path, data: dict) -> None:
+    check_common(path, data, SQUARE)
+    devices = data["devices"]
+    resistor = devices["resistor"]
+    if resistor not in RESISTOR_WIDTHS_UM:
+        raise SpecError(
+            f"{path}: devices.resistor = {resistor!r} is not one of the kit's "
+            f"res_xhigh_po subcircuits ({', '.join(RESISTOR_WIDTHS_UM)})"
+        )
 
     for section, key in (("pfet_unit", "units_per_device"), ("rp", "units")):
         if data[section][key] < 1:
@@ -160,3 +232,42 @@ def check_values(path: Path, data: dict) -> None:
             f"{path}: rp.w_um = {data['rp']['w_um']} does not match the "
             f"{width} um width of {resistor}"
         )
+
+
+def check_production(path: Path, data: dict) -> None:
+    check_common(path, data, GMID)
+    devices = data["devices"]
+    if devices["xhigh"] not in RESISTOR_WIDTHS_UM:
+        raise SpecError(
+            f"{path}: devices.xhigh = {devices['xhigh']!r} is not one of the kit's "
+            f"res_xhigh_po subcircuits ({', '.join(RESISTOR_WIDTHS_UM)})"
+        )
+    if devices["high"] not in HIGH_WIDTHS_UM:
+        raise SpecError(
+            f"{path}: devices.high = {devices['high']!r} is not one of the kit's "
+            f"res_high_po subcircuits ({', '.join(HIGH_WIDTHS_UM)})"
+        )
+    if data["design"]["vdd_min"] > data["design"]["vdd"]:
+        raise SpecError(f"{path}: design.vdd_min must not exceed design.vdd")
+    for section in ("bias", "switch"):
+        length = data[section]["l_um"]
+        if not LENGTH_MIN_UM <= length <= LENGTH_MAX_UM:
+            raise SpecError(
+                f"{path}: {section}.l_um = {length} is outside the thick-oxide "
+                f"model range of {LENGTH_MIN_UM} to {LENGTH_MAX_UM} um"
+            )
+    # each higher bit's switch is half as wide, so bit 3 takes an eighth
+    for key in ("rc_w_um", "rp_w_um"):
+        if data["switch"][key] / 8 < WIDTH_MIN_UM:
+            raise SpecError(
+                f"{path}: switch.{key} = {data['switch'][key]} gives a bit-3 switch under "
+                f"the {WIDTH_MIN_UM} um minimum width, use at least {8 * WIDTH_MIN_UM:g}"
+            )
+    if data["core"]["k"] != int(data["core"]["k"]):
+        raise SpecError(f"{path}: core.k = {data['core']['k']} must be a whole number of unit devices")
+    for key in ("units", "centres"):
+        values = data["trim"][key]
+        if any(value <= 0 for value in values):
+            raise SpecError(f"{path}: every trim.{key} value must be greater than 0")
+    if any(value >= 15 for value in data["trim"]["centres"]):
+        raise SpecError(f"{path}: trim.centres must lie between codes 0 and 15")

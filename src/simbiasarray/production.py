@@ -1,0 +1,876 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from simbiasarray.spec import SpecError
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+GRID_UM = 0.005  # manufacturing grid
+PIECE_MIN_UM = 0.5  # shortest resistor the kit draws
+BITS = 4
+CODES = tuple(range(2**BITS))
+TEMPS = (-40, 27, 125)
+READINGS = ("simulator", "combined", "device")
+CORNER_NAMES = ("tt", "ss", "ff", "sf", "fs", "ff_rhigh", "ss_rlow")
+LEG_CORNERS = ("tt", "ff_rhigh", "ss_rlow")
+SWITCH_VDS = 0.05  # on-resistance probe, in the tables' lowest VDS
+NOISE_BAND = (10.0, 1.0e6)
+OUT_VOLTS = 1.0  # every output held by the benches
+VSB_MAX = 1.45  # under the tables' highest source-body voltage
+SQUARE_CHOICES = (1, 2, 3, 4)  # M1 units tried
+MIRROR_CHOICES = (2, 4, 6, 8, 10, 12)  # diode units tried, even for the common-centroid rows
+
+
+class SizingError(SpecError):
+    pass
+
+
+# DEVICES
+@dataclass(frozen=True)
+class Fet:
+    table: object
+    table_w: float
+    w: float
+    l: float
+
+    def scale(self) -> float:
+        return self.w / self.table_w
+
+    def id(self, temp, vgs, vds, vsb):
+        return self.table.id(self.l, temp, vgs, vds, vsb) * self.scale()
+
+    def vgs(self, temp, current, vds, vsb):
+        return self.table.vgs_for_id(self.l, temp, current / self.scale(), vds, vsb)
+
+    def small_signal(self, temp, vgs, vds, vsb) -> dict:
+        scale = self.scale()
+        return {
+            "id": self.table.id(self.l, temp, vgs, vds, vsb) * scale,
+            "gm": self.table.gm(self.l, temp, vgs, vds, vsb) * scale,
+            "gds": self.table.gds(self.l, temp, vgs, vds, vsb) * scale,
+            "gmbs": self.table.gmbs(self.l, temp, vgs, vds, vsb) * scale,
+            "cgg": self.table.cgg(self.l, temp, vgs, vds, vsb) * scale,
+        }
+
+    def noise(self, temp, current) -> tuple[float, float]:
+        white, flicker = self.table.noise(self.l, temp, current / self.scale())
+        return white * self.scale(), flicker * self.scale()
+
+
+def diode_vgs(fet: Fet, temp, current, vsb=0.0, offset=0.0) -> float:
+    vgs = 1.0
+    for _ in range(4):
+        vgs = fet.vgs(temp, current, vgs, vsb) + offset
+    return vgs
+
+
+@dataclass
+class Corner:
+    name: str
+    nfet: object
+    pfet: object
+    resistors: object
+    table_w: dict
+    cards: dict  # reading -> (tc1, tc2, tnom), simulator absent
+
+
+# DESIGN
+@dataclass
+class Design:
+    vdd: float
+    vdd_min: float
+    k: int
+    nfet: dict
+    pfet: dict
+    bias: dict
+    switch: dict
+    m1: int = 2
+    m5: int = 1
+    m6: int = 2
+    diode_units: int = 4  # PTAT diode MP2, CTAT diode MP4 and their mirrors
+    out_ptat: int = 4
+    out_ctat: int = 8
+
+    def fet(self, corner: Corner, kind: str, units: float, unit: dict | None = None) -> Fet:
+        unit = unit or (self.nfet if kind == "nfet" else self.pfet)
+        table = corner.nfet if kind == "nfet" else corner.pfet
+        return Fet(table, corner.table_w[kind], units * unit["w"], unit["l"])
+
+
+# PTAT CORE
+def solve_ptat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=None) -> dict:
+    """Beta-multiplier at one resistance: M1 diode, K-times M2 over R_P, 1:1 pfet mirror."""
+    vdd = design.vdd if vdd is None else vdd
+    offsets = offsets or {}
+    m1 = design.fet(corner, "nfet", design.m1)
+    m2 = design.fet(corner, "nfet", design.m1 * design.k)
+    mirror = design.fet(corner, "pfet", design.diode_units)
+
+    def state(i2):
+        vsg = diode_vgs(mirror, temp, i2, offset=offsets.get("mp2", 0.0))
+        vgs1 = 1.0
+        for _ in range(5):
+            i1 = mirror.id(temp, vsg - offsets.get("mp1", 0.0), vdd - vgs1, 0.0)
+            vgs1 = m1.vgs(temp, i1, vgs1, 0.0) + offsets.get("m1", 0.0)
+        vs = i2 * r_ohm
+        vds2 = vdd - vsg - vs
+        id2 = m2.id(temp, vgs1 - vs - offsets.get("m2", 0.0), vds2, vs)
+        return id2 - i2, {"i1": i1, "i2": i2, "vgs1": vgs1, "vsg": vsg, "vs": vs, "vds2": vds2}
+
+    high = min(50e-6, VSB_MAX / r_ohm)
+    return root(state, 1e-9, high, f"PTAT core at {corner.name}, {temp} C, R_P {r_ohm:.0f} ohm")
+
+
+# CTAT LOOP
+def solve_ctat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=None) -> dict:
+    """Threshold-referenced loop: M5's Vgs across R_C through follower M6, over a 1:1 pfet mirror."""
+    vdd = design.vdd if vdd is None else vdd
+    offsets = offsets or {}
+    m5 = design.fet(corner, "nfet", design.m5)
+    m6 = design.fet(corner, "nfet", design.m6)
+    mirror = design.fet(corner, "pfet", design.diode_units)
+
+    def state(ic):
+        vx = ic * r_ohm
+        vsg = diode_vgs(mirror, temp, ic, offset=offsets.get("mp4", 0.0))
+        vgs6 = 1.0
+        for _ in range(3):
+            vgs6 = m6.vgs(temp, ic, max(vdd - vsg - vx, 0.05), vx) + offsets.get("m6", 0.0)
+        vy = vx + vgs6
+        i5 = mirror.id(temp, vsg - offsets.get("mp3", 0.0), vdd - vy, 0.0)
+        drawn = m5.id(temp, vx - offsets.get("m5", 0.0), vy, 0.0)
+        return drawn - i5, {"ic": ic, "i5": i5, "vx": vx, "vy": vy, "vsg": vsg}
+
+    high = min(50e-6, VSB_MAX / r_ohm)
+    return root(state, 1e-9, high, f"CTAT loop at {corner.name}, {temp} C, R_C {r_ohm:.0f} ohm")
+
+
+def root(state, low, high, what) -> dict:
+    """The loop's operating point: the highest current at which the residual changes sign."""
+    def residual(log_current):
+        return state(math.exp(log_current))[0] / math.exp(log_current)
+
+    previous = None
+    problems = []
+    for log_current in np.linspace(math.log(high), math.log(low), 37):
+        try:
+            value = residual(log_current)
+        except (ValueError, RuntimeError) as error:
+            problems.append(str(error))
+            previous = None
+            continue
+        if previous is not None and previous[1] * value <= 0:
+            solution = brentq(residual, log_current, previous[0], xtol=1e-10)
+            return state(math.exp(solution))[1]
+        previous = (log_current, value)
+    detail = f" ({problems[-1]})" if problems else ""
+    raise SizingError(f"{what}: no operating point between {low:.3g} A and {high:.3g} A{detail}")
+
+
+def sensitivity(solve, corner, design, temp, r_ohm, key) -> float:
+    """d ln I / d ln R of a loop at one point."""
+    up = solve(corner, design, temp, r_ohm * 1.01)[key]
+    down = solve(corner, design, temp, r_ohm / 1.01)[key]
+    return -math.log(up / down) / math.log(1.01**2)
+
+
+def resistance_for(solve, corner, design, temp, current, key, low, high, what) -> float:
+    def error(log_ohm):
+        return math.log(solve(corner, design, temp, math.exp(log_ohm))[key] / current)
+
+    # a loop has no point in the search window at the extremes, so we step along and skip those
+    grid = np.linspace(math.log(high), math.log(low), 41)
+    previous = None
+    for log_ohm in grid:
+        try:
+            value = error(log_ohm)
+        except SizingError:
+            previous = None
+            continue
+        if previous is not None and previous[1] * value <= 0:
+            return math.exp(brentq(error, log_ohm, previous[0], xtol=1e-9))
+        previous = (log_ohm, value)
+    raise SizingError(f"{what}: {current * 1e6:.3g} uA is not reached between {low:.0f} and {high:.0f} ohm")
+
+
+# RESISTOR READINGS
+def card_ratio(card: tuple, temp) -> float:
+    tc1, tc2, tnom = card
+    def factor(t):
+        return 1 + tc1 * (t - tnom) + tc2 * (t - tnom) ** 2
+    return factor(temp) / factor(27)
+
+
+def piece_ohm(corner: Corner, model: str, length: float, temp, reading: str) -> float:
+    if reading == "simulator" or "xhigh" not in model:
+        return corner.resistors.ohm(model, length, temp)
+    return corner.resistors.ohm(model, length, 27) * card_ratio(corner.cards[reading], temp)
+
+
+# STRINGS
+@dataclass
+class String:
+    name: str
+    fixed: list  # (model, length)
+    bits: list  # bits[b] is a list of (model, length)
+    switch_w: float  # bit 0
+    top: str
+    bottom: str = "VSS"
+
+    def pieces(self) -> list:
+        every = [(model, length, "fixed") for model, length in self.fixed]
+        for bit in reversed(range(BITS)):
+            every += [(model, length, f"bit{bit}") for model, length in self.bits[bit]]
+        return every
+
+
+def pieces_for(corner: Corner, model: str, ohm: float, longest: float) -> list:
+    intercept, slope = corner.resistors.fit(model, 27)
+    count = 1
+    while (ohm / count - intercept) / slope > longest:
+        count += 1
+    length = round(round((ohm / count - intercept) / slope / GRID_UM) * GRID_UM, 3)
+    if length < PIECE_MIN_UM:
+        raise SizingError(
+            f"a {model} piece of {ohm / count:.0f} ohm needs l = {length:g} um, under the "
+            f"kit's {PIECE_MIN_UM} um minimum; widen trim.units or lower strings.high_ratio"
+        )
+    return [(model, length)] * count
+
+
+def switch_ron(corner: Corner, design: Design, width: float, temp, v_node, vdd=None) -> float:
+    vdd = design.vdd if vdd is None else vdd
+    fet = Fet(corner.nfet, corner.table_w["nfet"], width, design.switch["l_um"])
+    return SWITCH_VDS / fet.id(temp, vdd - v_node, SWITCH_VDS, v_node)
+
+
+def string_ohm(corner: Corner, design: Design, string: String, code: int, temp, reading="simulator",
+               current=None, vdd=None) -> float:
+    """Series string from its top to VSS; a set bit shorts its segment through its switch."""
+    fixed = sum(piece_ohm(corner, model, length, temp, reading) for model, length in string.fixed)
+    segments = [sum(piece_ohm(corner, model, length, temp, reading) for model, length in string.bits[bit])
+                for bit in range(BITS)]
+    total = fixed
+    below = 0.0
+    for bit in range(BITS):
+        if code >> bit & 1:
+            v_node = (current or 0.0) * below
+            ohm = switch_ron(corner, design, string.switch_w / 2**bit, temp, v_node, vdd)
+        else:
+            ohm = segments[bit]
+        total += ohm
+        below += ohm
+    return total
+
+
+# OUTPUTS
+def outputs(design: Design, ptat: dict, ctat: dict) -> float:
+    # The cascode bias holds each output mirror at its diode's Vsd, so the copy follows the unit ratio.
+    return (design.out_ptat * ptat["i2"] + design.out_ctat * ctat["ic"]) / design.diode_units
+
+
+def bias_current(corner: Corner, design: Design, temp, ctat: dict) -> float:
+    fet = Fet(corner.nfet, corner.table_w["nfet"], design.bias["w_um"], design.bias["l_um"])
+    return fet.id(temp, ctat["vx"], 1.0, 0.0)
+
+
+# WEIGHTS
+def span(series: dict) -> float:
+    values = list(series.values())
+    return (max(values) - min(values)) / series[27] * 100
+
+
+def centred_share(ptat: dict, ctat: dict) -> tuple[float, dict]:
+    """PTAT share of the output at 27 C that makes the worst span over the readings least."""
+    best = None
+    for share in np.linspace(0.0, 1.0, 1001):
+        spans = {}
+        for reading in READINGS:
+            series = {t: share * ptat[reading][t] / ptat[reading][27] + (1 - share) * ctat[reading][t] / ctat[reading][27]
+                      for t in TEMPS}
+            spans[reading] = span(series)
+        worst = max(spans.values())
+        if best is None or worst < best[0] - 1e-12:
+            best = (worst, float(share), spans)
+    return best[1], best[2]
+
+
+# TRIM
+def trim_figures(currents: list, target: float) -> dict:
+    steps = [abs(b - a) for a, b in zip(currents, currents[1:])]
+    below = (target - currents[0]) / target * 100
+    above = (currents[-1] - target) / target * 100
+    best = min(range(len(currents)), key=lambda code: abs(currents[code] - target))
+    return {
+        "iref_ua": [round(value * 1e6, 4) for value in currents],
+        "below_pct": round(below, 3),
+        "above_pct": round(above, 3),
+        "bracket_pct": round(min(below, above), 3),
+        "max_step_pct": round(max(steps) / target * 100, 3),
+        "step_pair": int(np.argmax(steps)),
+        "code": best,
+        "error_pct": round(abs(currents[best] - target) / target * 100, 3),
+    }
+
+
+def trim_margin(figures: dict, bracket_pct: float, step_pct: float) -> float:
+    return min(figures["bracket_pct"] - bracket_pct, step_pct - figures["max_step_pct"])
+
+
+# SMALL-SIGNAL NOISE
+@dataclass
+class Network:
+    """Small-signal nodal model; nodes not listed are AC ground (VSS, VDD and held outputs)."""
+    nodes: list
+    fets: list = field(default_factory=list)  # (name, d, g, s, b, small-signal dict, white, flicker)
+    resistors: list = field(default_factory=list)  # (name, a, b, ohm, white current density)
+    outputs: list = field(default_factory=list)  # names of fets whose drain current is the output
+
+    def matrix(self, omega: float) -> np.ndarray:
+        index = {node: k for k, node in enumerate(self.nodes)}
+        y = np.zeros((len(self.nodes), len(self.nodes)), dtype=complex)
+
+        def add(row, column, value):
+            if row in index and column in index:
+                y[index[row], index[column]] += value
+
+        for _, d, g, s, b, ss, _, _ in self.fets:
+            for node, sign in ((d, 1), (s, -1)):
+                add(node, g, sign * ss["gm"])
+                add(node, d, sign * ss["gds"])
+                add(node, b, sign * ss["gmbs"])
+                add(node, s, -sign * (ss["gm"] + ss["gds"] + ss["gmbs"]))
+            admittance = 1j * omega * ss["cgg"]
+            add(g, g, admittance)
+            add(g, s, -admittance)
+            add(s, s, admittance)
+            add(s, g, -admittance)
+        for _, a, b, ohm, _ in self.resistors:
+            conductance = 1 / ohm
+            add(a, a, conductance)
+            add(b, b, conductance)
+            add(a, b, -conductance)
+            add(b, a, -conductance)
+        return y
+
+    def output_current(self, voltages: dict) -> complex:
+        total = 0j
+        for name, d, g, s, b, ss, _, _ in self.fets:
+            if name in self.outputs:
+                def v(node):
+                    return voltages.get(node, 0.0)
+                total += ss["gm"] * (v(g) - v(s)) + ss["gds"] * (v(d) - v(s)) + ss["gmbs"] * (v(b) - v(s))
+        return total
+
+    def integrated(self, temp, band=NOISE_BAND, points=241) -> float:
+        """Output current noise in A rms over the band."""
+        index = {node: k for k, node in enumerate(self.nodes)}
+        frequencies = np.geomspace(band[0], band[1], points)
+        sources = [(name, d, s, white, flicker) for name, d, g, s, b, ss, white, flicker in self.fets]
+        sources += [(name, a, b, white, 0.0) for name, a, b, ohm, white in self.resistors]
+        density = np.zeros(points)
+        for k, frequency in enumerate(frequencies):
+            y = self.matrix(2 * math.pi * frequency)
+            for name, a, b, white, flicker in sources:
+                rhs = np.zeros(len(self.nodes), dtype=complex)
+                if a in index:
+                    rhs[index[a]] -= 1.0
+                if b in index:
+                    rhs[index[b]] += 1.0
+                solved = np.linalg.solve(y, rhs) if len(self.nodes) else rhs
+                voltages = {node: solved[index[node]] for node in self.nodes}
+                gain = self.output_current(voltages) + (1.0 if name in self.outputs else 0.0)
+                density[k] += abs(gain) ** 2 * (white + flicker / frequency)
+        return float(math.sqrt(np.trapezoid(density, frequencies)))
+
+
+def fet_entry(name, fet: Fet, temp, d, g, s, b, vgs, vds, vsb):
+    ss = fet.small_signal(temp, vgs, vds, vsb)
+    white, flicker = fet.noise(temp, ss["id"])
+    return (name, d, g, s, b, ss, white, flicker)
+
+
+def string_noise(corner: Corner, pieces: list, temp) -> tuple[float, float]:
+    """Total ohm and parallel current noise of a string; the simulator gives res_xhigh_po no thermal noise."""
+    ohms = [(corner.resistors.ohm(model, length, temp), "xhigh" not in model) for model, length in pieces]
+    total = sum(ohm for ohm, _ in ohms)
+    noisy = sum(ohm for ohm, has_noise in ohms if has_noise)
+    return total, 4 * BOLTZMANN * (temp + KELVIN) * noisy / total**2
+
+
+def core_network(corner: Corner, design: Design, temp, state: dict, pieces: list, vdd,
+                 out_units: int, out_vsd: float) -> Network:
+    m1 = design.fet(corner, "nfet", design.m1)
+    m2 = design.fet(corner, "nfet", design.m1 * design.k)
+    diode = design.fet(corner, "pfet", design.diode_units)
+    copy = design.fet(corner, "pfet", out_units)
+    vs = state["vs"]
+    network = Network(nodes=["GN", "GP", "S2"], outputs=["MP3"])
+    network.fets = [
+        fet_entry("M1", m1, temp, "GN", "GN", "0", "0", state["vgs1"], state["vgs1"], 0.0),
+        fet_entry("M2", m2, temp, "GP", "GN", "S2", "0", state["vgs1"] - vs, state["vds2"], vs),
+        fet_entry("MP1", diode, temp, "GN", "GP", "0", "0", state["vsg"], vdd - state["vgs1"], 0.0),
+        fet_entry("MP2", diode, temp, "GP", "GP", "0", "0", state["vsg"], state["vsg"], 0.0),
+        fet_entry("MP3", copy, temp, "OUT", "GP", "0", "0", state["vsg"], out_vsd, 0.0),
+    ]
+    ohm, white = string_noise(corner, pieces, temp)
+    network.resistors = [("RP", "S2", "0", ohm, white)]
+    return network
+
+
+def block_network(corner: Corner, design: Design, temp, ptat: dict, ctat: dict, rp_pieces: list,
+                  rc_pieces: list) -> Network:
+    """IREF leg of the block: both loops and the leg's PTAT and CTAT mirror devices."""
+    vdd = design.vdd
+    m1 = design.fet(corner, "nfet", design.m1)
+    m2 = design.fet(corner, "nfet", design.m1 * design.k)
+    m5 = design.fet(corner, "nfet", design.m5)
+    m6 = design.fet(corner, "nfet", design.m6)
+    diode = design.fet(corner, "pfet", design.diode_units)
+    out_ptat = design.fet(corner, "pfet", design.out_ptat)
+    out_ctat = design.fet(corner, "pfet", design.out_ctat)
+    vs, vx, vy = ptat["vs"], ctat["vx"], ctat["vy"]
+    network = Network(nodes=["GN", "GP", "S2", "X", "Y", "G3"], outputs=["OUTP", "OUTC"])
+    network.fets = [
+        fet_entry("M1", m1, temp, "GN", "GN", "0", "0", ptat["vgs1"], ptat["vgs1"], 0.0),
+        fet_entry("M2", m2, temp, "GP", "GN", "S2", "0", ptat["vgs1"] - vs, ptat["vds2"], vs),
+        fet_entry("MP1", diode, temp, "GN", "GP", "0", "0", ptat["vsg"], vdd - ptat["vgs1"], 0.0),
+        fet_entry("MP2", diode, temp, "GP", "GP", "0", "0", ptat["vsg"], ptat["vsg"], 0.0),
+        fet_entry("M5", m5, temp, "Y", "X", "0", "0", vx, vy, 0.0),
+        fet_entry("M6", m6, temp, "G3", "Y", "X", "0", vy - vx, max(vdd - ctat["vsg"] - vx, 0.05), vx),
+        fet_entry("MP3", diode, temp, "Y", "G3", "0", "0", ctat["vsg"], vdd - vy, 0.0),
+        fet_entry("MP4", diode, temp, "G3", "G3", "0", "0", ctat["vsg"], ctat["vsg"], 0.0),
+        fet_entry("OUTP", out_ptat, temp, "OUT", "GP", "0", "0", ptat["vsg"], ptat["vsg"], 0.0),
+        fet_entry("OUTC", out_ctat, temp, "OUT", "G3", "0", "0", ctat["vsg"], ctat["vsg"], 0.0),
+    ]
+    rp_ohm, rp_white = string_noise(corner, rp_pieces, temp)
+    rc_ohm, rc_white = string_noise(corner, rc_pieces, temp)
+    network.resistors = [("RP", "S2", "0", rp_ohm, rp_white), ("RC", "X", "0", rc_ohm, rc_white)]
+    return network
+
+
+def vstar(fet: Fet, temp, vgs, vds, vsb) -> float:
+    ss = fet.small_signal(temp, vgs, vds, vsb)
+    return 2 * ss["id"] / ss["gm"]
+
+
+# MATCHING
+def vth_sigma(mismatch: dict, kind: str, units: float, unit: dict) -> float:
+    return mismatch[f"vth_{kind}_v_um"] / math.sqrt(units * unit["w"] * unit["l"])
+
+
+def string_sigma(corner: Corner, mismatch: dict, pieces: list) -> float:
+    """Relative sigma of a string's resistance from body and head mismatch of every piece."""
+    variance, total = 0.0, 0.0
+    for model, length in pieces:
+        width = piece_width(model)
+        ohm = corner.resistors.ohm(model, length, 27)
+        head = max(corner.resistors.fit(model, 27)[0], 0.0)
+        body_constant = mismatch["body_xhigh_um"] if "xhigh" in model else mismatch["body_high_um"]
+        variance += ((ohm - head) * body_constant / math.sqrt(width * length)) ** 2
+        variance += (head * mismatch["head_um"] / math.sqrt(width)) ** 2
+        total += ohm
+    return math.sqrt(variance) / total
+
+
+def piece_width(model: str) -> float:
+    return float(model.rsplit("_", 1)[1].replace("p", "."))
+
+
+def offset_gain(function, key, step=1e-3) -> float:
+    return (function({key: step}) - function({})) / step
+
+
+# MAIN SIZING
+@dataclass
+class Result:
+    design: Design
+    r_p: float
+    r_c: float
+    strings: dict
+    share: float
+    figures: dict
+    report: list
+
+
+def build_strings(tt: Corner, design: Design, spec: dict, r_p, r_c, alpha_p, alpha_c, unit, centre,
+                  current_p, current_c) -> dict:
+    devices, strings = spec["devices"], spec["strings"]
+    ratio, longest = strings["high_ratio"], strings["longest_piece_um"]
+    xhigh, high = devices["xhigh"], devices["high"]
+    rc_switch, rp_switch = design.switch["rc_w_um"], design.switch["rp_w_um"]
+
+    unit_c = unit * r_c
+    ron_c = switch_ron(tt, design, rc_switch, 27, 0.0)
+    piece_c = unit_c + ron_c
+    pair = pieces_for(tt, xhigh, piece_c / (1 + ratio), longest) + pieces_for(tt, high, piece_c * ratio / (1 + ratio), longest)
+    fixed_c = r_c - 15 * piece_c + centre * unit_c
+    rc = String("rc", pieces_for(tt, xhigh, fixed_c / (1 + ratio), longest)
+                + pieces_for(tt, high, fixed_c * ratio / (1 + ratio), longest),
+                [pair * 2**bit for bit in range(BITS)], rc_switch, top="X")
+
+    # equal relative current steps in both loops
+    unit_p = unit * r_p * alpha_c / alpha_p
+    ron_p = switch_ron(tt, design, rp_switch, 27, 0.0)
+    piece_p = pieces_for(tt, high, unit_p + ron_p, longest)
+    fixed_high = r_p * ratio / (1 + ratio) - (15 * (unit_p + ron_p) - centre * unit_p)
+    if fixed_high <= 0:
+        raise SizingError("R_P's trim segments exceed its res_high_po share; lower trim.units")
+    rp = String("rp", pieces_for(tt, xhigh, r_p / (1 + ratio), longest) + pieces_for(tt, high, fixed_high, longest),
+                [piece_p * 2**bit for bit in range(BITS)], rp_switch, top="S2")
+    return {"rp": rp, "rc": rc, "unit": unit, "centre": centre, "unit_c_ohm": unit_c, "unit_p_ohm": unit_p}
+
+
+class Curve:
+    """Loop current against resistance at one corner and temperature, for the trim search."""
+
+    def __init__(self, solve, corner, design, temp, nominal, key):
+        self.ohms = np.geomspace(nominal * 0.55, nominal * 1.7, 29)
+        self.currents = np.array([solve(corner, design, temp, ohm)[key] for ohm in self.ohms])
+
+    def __call__(self, ohm):
+        if not self.ohms[0] <= ohm <= self.ohms[-1]:
+            raise SizingError(f"trim search: {ohm:.0f} ohm is outside the searched range")
+        return float(np.exp(np.interp(np.log(ohm), np.log(self.ohms), np.log(self.currents))))
+
+
+def trim_currents(corner, design, strings, curves, currents_nominal) -> list:
+    currents = []
+    for code in CODES:
+        r_p = string_ohm(corner, design, strings["rp"], code, 27, current=currents_nominal["p"])
+        r_c = string_ohm(corner, design, strings["rc"], code, 27, current=currents_nominal["c"])
+        currents.append((design.out_ptat * curves["p"](r_p) + design.out_ctat * curves["c"](r_c)) / design.diode_units)
+    return currents
+
+
+def reading_series(corners, design, strings, code, readings=READINGS, corner_name="tt") -> dict:
+    corner = corners[corner_name]
+    ptat, ctat = {}, {}
+    for reading in readings:
+        ptat[reading], ctat[reading] = {}, {}
+        for temp in TEMPS:
+            r_p = string_ohm(corner, design, strings["rp"], code, temp, reading)
+            r_c = string_ohm(corner, design, strings["rc"], code, temp, reading)
+            ptat[reading][temp] = solve_ptat(corner, design, temp, r_p)["i2"]
+            ctat[reading][temp] = solve_ctat(corner, design, temp, r_c)["ic"]
+    return {"ptat": ptat, "ctat": ctat}
+
+
+def block_sigmas(corner: Corner, design: Design, mismatch: dict, strings: dict, code: int) -> dict:
+    r_p = string_ohm(corner, design, strings["rp"], code, 27)
+    r_c = string_ohm(corner, design, strings["rc"], code, 27)
+    ptat = solve_ptat(corner, design, 27, r_p)
+    ctat = solve_ctat(corner, design, 27, r_c)
+    share_p = design.out_ptat / design.diode_units
+    share_c = design.out_ctat / design.diode_units
+    iref = share_p * ptat["i2"] + share_c * ctat["ic"]
+
+    terms = {}
+    for key, units, kind in (("m1", design.m1, "nfet"), ("m2", design.m1 * design.k, "nfet"),
+                             ("mp1", design.diode_units, "pfet"), ("mp2", design.diode_units, "pfet")):
+        gain = offset_gain(lambda offsets: solve_ptat(corner, design, 27, r_p, offsets=offsets)["i2"], key)
+        terms[key] = share_p * gain * vth_sigma(mismatch, kind, units, design.nfet if kind == "nfet" else design.pfet)
+    for key, units, kind in (("m5", design.m5, "nfet"), ("m6", design.m6, "nfet"),
+                             ("mp3", design.diode_units, "pfet"), ("mp4", design.diode_units, "pfet")):
+        gain = offset_gain(lambda offsets: solve_ctat(corner, design, 27, r_c, offsets=offsets)["ic"], key)
+        terms[key] = share_c * gain * vth_sigma(mismatch, kind, units, design.nfet if kind == "nfet" else design.pfet)
+    rp_pieces = [(model, length) for model, length, _ in strings["rp"].pieces()]
+    rc_pieces = [(model, length) for model, length, _ in strings["rc"].pieces()]
+    alpha_p = sensitivity(solve_ptat, corner, design, 27, r_p, "i2")
+    alpha_c = sensitivity(solve_ctat, corner, design, 27, r_c, "ic")
+    terms["rp"] = share_p * ptat["i2"] * alpha_p * string_sigma(corner, mismatch, rp_pieces)
+    terms["rc"] = share_c * ctat["ic"] * alpha_c * string_sigma(corner, mismatch, rc_pieces)
+
+    out_p = design.fet(corner, "pfet", design.out_ptat).small_signal(27, ptat["vsg"], ptat["vsg"], 0.0)
+    out_c = design.fet(corner, "pfet", design.out_ctat).small_signal(27, ctat["vsg"], ctat["vsg"], 0.0)
+    leg_p = out_p["gm"] * vth_sigma(mismatch, "pfet", design.out_ptat, design.pfet)
+    leg_c = out_c["gm"] * vth_sigma(mismatch, "pfet", design.out_ctat, design.pfet)
+    terms["out_ptat"], terms["out_ctat"] = leg_p, leg_c
+    iref_sigma = math.sqrt(sum(value**2 for value in terms.values())) / iref * 100
+    # an output and IREF share the loops, so only the two legs' own devices differ
+    ratio_sigma = math.sqrt(2 * (leg_p**2 + leg_c**2)) / iref * 100
+    return {
+        "iref_sigma_pct": round(iref_sigma, 4),
+        "ratio_sigma_pct": round(ratio_sigma, 4),
+        "terms_pct": {key: round(abs(value) / iref * 100, 4) for key, value in terms.items()},
+    }
+
+
+def core_prediction(corner: Corner, design: Design, mismatch: dict, strings: dict, temp=27, sigma=False) -> dict:
+    """ref_core as drawn: the PTAT core on the whole R_P string (code 0) and its copy MP3 into 1.0 V."""
+    vdd = design.vdd
+    rp_pieces = [(model, length) for model, length, _ in strings["rp"].pieces()]
+    r_p = string_ohm(corner, design, strings["rp"], 0, temp)
+    copy = design.fet(corner, "pfet", design.diode_units)
+
+    def iref(offsets):
+        state = solve_ptat(corner, design, temp, r_p, offsets=offsets)
+        return copy.id(temp, state["vsg"] - offsets.get("mp3", 0.0), vdd - OUT_VOLTS, 0.0)
+
+    state = solve_ptat(corner, design, temp, r_p)
+    current = iref({})
+    m1 = design.fet(corner, "nfet", design.m1)
+    m2 = design.fet(corner, "nfet", design.m1 * design.k)
+    diode = design.fet(corner, "pfet", design.diode_units)
+    network = core_network(corner, design, temp, state, rp_pieces, vdd, design.diode_units, vdd - OUT_VOLTS)
+    noise = network.integrated(temp)
+    result = {
+        "iref_ua": round(current * 1e6, 4),
+        "idd_ua": round((state["i1"] + state["i2"] + current) * 1e6, 4),
+        "vstar_m1_v": round(vstar(m1, temp, state["vgs1"], state["vgs1"], 0.0), 4),
+        "vstar_m2_v": round(vstar(m2, temp, state["vgs1"] - state["vs"], state["vds2"], state["vs"]), 4),
+        "vstar_mp_v": round(vstar(diode, temp, state["vsg"], state["vsg"], 0.0), 4),
+        "noise_pct": round(noise / current * 100, 5),
+        "r_p_ohm": round(r_p, 1),
+    }
+    if sigma:
+        terms = {}
+        for key, units, kind in (("m1", design.m1, "nfet"), ("m2", design.m1 * design.k, "nfet"),
+                                 ("mp1", design.diode_units, "pfet"), ("mp2", design.diode_units, "pfet"),
+                                 ("mp3", design.diode_units, "pfet")):
+            unit = design.nfet if kind == "nfet" else design.pfet
+            terms[key] = offset_gain(iref, key) * vth_sigma(mismatch, kind, units, unit)
+        alpha = sensitivity(solve_ptat, corner, design, temp, r_p, "i2")
+        terms["rp"] = current * alpha * string_sigma(corner, mismatch, rp_pieces)
+        result["sigma_pct"] = round(math.sqrt(sum(value**2 for value in terms.values())) / current * 100, 4)
+        result["sigma_terms_pct"] = {key: round(abs(value) / current * 100, 4) for key, value in terms.items()}
+    return result
+
+
+def block_point(corners, design, strings, corner_name, code, temp, reading="simulator", vdd=None) -> dict:
+    corner = corners[corner_name]
+    vdd = design.vdd if vdd is None else vdd
+    r_p = string_ohm(corner, design, strings["rp"], code, temp, reading, vdd=vdd)
+    r_c = string_ohm(corner, design, strings["rc"], code, temp, reading, vdd=vdd)
+    ptat = solve_ptat(corner, design, temp, r_p, vdd=vdd)
+    ctat = solve_ctat(corner, design, temp, r_c, vdd=vdd)
+    return {"ptat": ptat, "ctat": ctat, "iref": outputs(design, ptat, ctat),
+            "bias": bias_current(corner, design, temp, ctat), "r_p": r_p, "r_c": r_c}
+
+
+def legs(point: dict) -> dict:
+    ptat, ctat = point["ptat"], point["ctat"]
+    table = {
+        "ptat_ua": (ptat["i1"] + ptat["i2"]) * 1e6,
+        "ctat_ua": (ctat["ic"] + ctat["i5"]) * 1e6,
+        "bias_ua": point["bias"] * 1e6,
+        "outputs_ua": 3 * point["iref"] * 1e6,
+    }
+    table["total_ua"] = sum(table.values())
+    return {key: round(value, 4) for key, value in table.items()}
+
+
+def choose_design(corners, base: Design, spec: dict, mismatch: dict, report: list):
+    tt = corners["tt"]
+    target = spec["design"]["iref_ua"] * 1e-6
+    current_p, current_c = spec["core"]["current_ua"] * 1e-6, spec["ctat"]["current_ua"] * 1e-6
+    trim = spec["trim"]
+    limits = spec["matching"]
+    tried = []
+    for units in MIRROR_CHOICES:
+        for m1 in SQUARE_CHOICES:
+            design = Design(**{**base.__dict__, "m1": m1, "diode_units": units})
+            r_p = resistance_for(solve_ptat, tt, design, 27, current_p, "i2", 2e3, 2e6, "R_P")
+            r_c = resistance_for(solve_ctat, tt, design, 27, current_c, "ic", 2e4, 2e7, "R_C")
+            alpha_p = sensitivity(solve_ptat, tt, design, 27, r_p, "i2")
+            alpha_c = sensitivity(solve_ctat, tt, design, 27, r_c, "ic")
+            strings = build_strings(tt, design, spec, r_p, r_c, alpha_p, alpha_c, trim["units"][0],
+                                    trim["centres"][0], current_p, current_c)
+            series = reading_series(corners, design, strings, round(trim["centres"][0]))
+            share, spans = centred_share(series["ptat"], series["ctat"])
+            i2, ic = series["ptat"]["simulator"][27], series["ctat"]["simulator"][27]
+            design.out_ptat = max(1, round(share * target / i2 * units))
+            design.out_ctat = max(1, round((1 - share) * target / ic * units))
+            sigmas = block_sigmas(tt, design, mismatch, strings, round(trim["centres"][0]))
+            tried.append((units, m1, sigmas["iref_sigma_pct"], sigmas["ratio_sigma_pct"]))
+            if sigmas["iref_sigma_pct"] <= limits["iref_sigma_pct"] and sigmas["ratio_sigma_pct"] <= limits["ratio_sigma_pct"]:
+                report.append(f"matching: {units} diode units and M1 of {m1} units meet both sigmas "
+                              f"(IREF {sigmas['iref_sigma_pct']:.2f} %, ratio {sigmas['ratio_sigma_pct']:.3f} %)")
+                return design, {"r_p": r_p, "r_c": r_c, "alpha_p": alpha_p, "alpha_c": alpha_c, "share": share,
+                                "spans_fit": spans}
+    listing = "; ".join(f"{u} diode units, M1 {m}: IREF {s:.2f} %, ratio {r:.3f} %" for u, m, s, r in tried)
+    raise SizingError(f"no unit count meets matching.iref_sigma_pct and matching.ratio_sigma_pct ({listing}); "
+                      "use a larger pfet_unit or nfet_unit")
+
+
+def scan_trim(corners, design, spec, solved, report):
+    trim = spec["trim"]
+    target = spec["design"]["iref_ua"] * 1e-6
+    nominal = {"p": spec["core"]["current_ua"] * 1e-6, "c": spec["ctat"]["current_ua"] * 1e-6}
+    curves = {name: {"p": Curve(solve_ptat, corner, design, 27, solved["r_p"], "i2"),
+                     "c": Curve(solve_ctat, corner, design, 27, solved["r_c"], "ic")}
+              for name, corner in corners.items()}
+    best = None
+    report.append("trim scan, worst over the corners at 27 C: unit, centre, bracket %, step %, margin %")
+    for unit in trim["units"]:
+        for centre in trim["centres"]:
+            strings = build_strings(corners["tt"], design, spec, solved["r_p"], solved["r_c"], solved["alpha_p"],
+                                    solved["alpha_c"], unit, centre, nominal["p"], nominal["c"])
+            figures = {name: trim_figures(trim_currents(corners[name], design, strings, curves[name], nominal), target)
+                       for name in corners}
+            margin = min(trim_margin(f, trim["bracket_pct"], trim["step_pct"]) for f in figures.values())
+            bracket = min(f["bracket_pct"] for f in figures.values())
+            step = max(f["max_step_pct"] for f in figures.values())
+            report.append(f"  {unit:.4f} {centre:5.2f} {bracket:7.2f} {step:6.2f} {margin:6.2f}")
+            if best is None or margin > best[0]:
+                best = (margin, strings, figures)
+    return best
+
+
+def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tuple[dict, list]:
+    design_spec = spec["design"]
+    target = design_spec["iref_ua"] * 1e-6
+    base = Design(
+        vdd=design_spec["vdd"], vdd_min=design_spec["vdd_min"], k=int(spec["core"]["k"]),
+        nfet={"w": spec["nfet_unit"]["w_um"], "l": spec["nfet_unit"]["l_um"]},
+        pfet={"w": spec["pfet_unit"]["w_um"], "l": spec["pfet_unit"]["l_um"]},
+        bias=spec["bias"], switch=spec["switch"],
+    )
+    report = []
+    design, solved = choose_design(corners, base, spec, mismatch, report)
+    margin, strings, figures = scan_trim(corners, design, spec, solved, report)
+    trim = spec["trim"]
+    if margin < 0:
+        raise SizingError(
+            f"the predicted trim misses trim_range or trim_step by {-margin:.2f} % at its best unit and centre; "
+            + "; ".join(f"{name}: bracket {f['bracket_pct']} %, step {f['max_step_pct']} %" for name, f in figures.items())
+        )
+    spread = figures["ss_rlow"]["iref_ua"][0] / figures["ff_rhigh"]["iref_ua"][0]
+
+    # SPANS AT tt
+    tt_code = figures["tt"]["code"]
+    spans = {}
+    for code in sorted({0, tt_code, 15}):
+        series = reading_series(corners, design, strings, code)
+        spans[str(code)] = {}
+        for reading in READINGS:
+            values = {t: (design.out_ptat * series["ptat"][reading][t] + design.out_ctat * series["ctat"][reading][t])
+                      / design.diode_units for t in TEMPS}
+            spans[str(code)][reading] = {"span_pct": round(span(values), 3),
+                                         "iref_ua": {str(t): round(v * 1e6, 4) for t, v in values.items()}}
+
+    # SUPPLY LEGS
+    budget = spec["budget"]
+    leg_table = {}
+    for name in LEG_CORNERS:
+        for reading in ("simulator", "combined"):
+            for temp in (27, 125):
+                point = block_point(corners, design, strings, name, figures[name]["code"], temp, reading)
+                leg_table[f"{name}/{reading}/{temp}"] = legs(point)
+    for reading in ("simulator", "combined"):
+        total = leg_table[f"ff_rhigh/{reading}/125"]["total_ua"]
+        if total > budget["supply_ua"] - budget["margin_ua"]:
+            raise SizingError(f"supply at ff_rhigh, 125 C, {reading} reading is {total:.2f} uA, over "
+                              f"budget.supply_ua - budget.margin_ua = {budget['supply_ua'] - budget['margin_ua']} uA")
+
+    # PREDICTIONS
+    corner_table = {}
+    for name, corner in corners.items():
+        code = figures[name]["code"]
+        point = block_point(corners, design, strings, name, code, 27)
+        ptat, ctat = point["ptat"], point["ctat"]
+        network = block_network(corner, design, 27, ptat, ctat,
+                                [(m, l) for m, l, _ in strings["rp"].pieces()],
+                                [(m, l) for m, l, _ in strings["rc"].pieces()])
+        m5 = design.fet(corner, "nfet", design.m5)
+        corner_table[name] = {
+            "code": code,
+            "iref_ua": round(point["iref"] * 1e6, 4),
+            "core_ua": round(ptat["i2"] * 1e6, 4),
+            "ctat_ua": round(ctat["ic"] * 1e6, 4),
+            "vstar_m1_v": round(vstar(design.fet(corner, "nfet", design.m1), 27, ptat["vgs1"], ptat["vgs1"], 0.0), 4),
+            "vstar_m2_v": round(vstar(design.fet(corner, "nfet", design.m1 * design.k), 27,
+                                      ptat["vgs1"] - ptat["vs"], ptat["vds2"], ptat["vs"]), 4),
+            "vstar_mp_v": round(vstar(design.fet(corner, "pfet", design.diode_units), 27, ptat["vsg"], ptat["vsg"], 0.0), 4),
+            "vstar_m5_v": round(vstar(m5, 27, ctat["vx"], ctat["vy"], 0.0), 4),
+            "noise_pct": round(network.integrated(27) / point["iref"] * 100, 5),
+            "trim": figures[name],
+        }
+    core = {name: core_prediction(corner, design, mismatch, strings, sigma=(name == "tt")) for name, corner in corners.items()}
+    sigmas = block_sigmas(corners["tt"], design, mismatch, strings, tt_code)
+
+    # HEADROOM
+    headroom = {}
+    for temp in (-40, 125):
+        point = block_point(corners, design, strings, "tt", tt_code, temp, vdd=design.vdd_min)
+        ptat = point["ptat"]
+        m2 = design.fet(corners["tt"], "nfet", design.m1 * design.k)
+        headroom[str(temp)] = {
+            "m2_vds_v": round(ptat["vds2"], 3),
+            "m2_vstar_v": round(vstar(m2, temp, ptat["vgs1"] - ptat["vs"], ptat["vds2"], ptat["vs"]), 3),
+            "mirror_node_v": round(design.vdd_min - max(ptat["vsg"], point["ctat"]["vsg"]), 3),
+        }
+
+    sizing = {
+        "design": design_spec["name"],
+        "spec": label,
+        "mode": "gmid",
+        "kit": design_spec["kit"],
+        "vdd": design.vdd,
+        "units": {
+            "nfet": {"model": spec["devices"]["nfet"], "w": float(design.nfet["w"]), "l": float(design.nfet["l"])},
+            "pfet": {"model": spec["devices"]["pfet"], "w": float(design.pfet["w"]), "l": float(design.pfet["l"])},
+            "bias": {"model": spec["devices"]["nfet"], "w": float(design.bias["w_um"]), "l": float(design.bias["l_um"])},
+            "switch": {"model": spec["devices"]["nfet"], "l": float(design.switch["l_um"]),
+                       "rp_w": float(design.switch["rp_w_um"]), "rc_w": float(design.switch["rc_w_um"])},
+        },
+        "counts": {
+            "m1": design.m1, "m2": design.m1 * design.k, "m5": design.m5, "m6": design.m6,
+            "mp1": design.diode_units, "mp2": design.diode_units, "mp3": design.diode_units,
+            "mp4": design.diode_units, "out_ptat": design.out_ptat, "out_ctat": design.out_ctat,
+        },
+        "core": {
+            "k": design.k,
+            "current_ua": spec["core"]["current_ua"],
+            "r_p_ohm": round(solved["r_p"], 1),
+            "alpha_p": round(solved["alpha_p"], 4),
+        },
+        "ctat": {
+            "current_ua": spec["ctat"]["current_ua"],
+            "r_c_ohm": round(solved["r_c"], 1),
+            "alpha_c": round(solved["alpha_c"], 4),
+        },
+        "weights": {
+            "ptat_share": round(solved["share"], 4),
+            "ptat": round(design.out_ptat / design.diode_units, 4),
+            "ctat": round(design.out_ctat / design.diode_units, 4),
+        },
+        "strings": {name: string_record(string) for name, string in (("rp", strings["rp"]), ("rc", strings["rc"]))},
+        "trim": {
+            "bits": BITS,
+            "unit": strings["unit"],
+            "centre": strings["centre"],
+            "unit_p_ohm": round(strings["unit_p_ohm"], 1),
+            "unit_c_ohm": round(strings["unit_c_ohm"], 1),
+            "margin_pct": round(margin, 3),
+            "spread_ss_rlow_over_ff_rhigh": round(spread, 4),
+            "sense": "a set bit shorts its segment, so a higher code gives more current",
+        },
+        "corners": corner_table,
+        "spans": spans,
+        "legs": leg_table,
+        "matching": sigmas,
+        "headroom": headroom,
+        "predictions": {
+            "core": {name: {key: value for key, value in entry.items() if key in PREDICTED} for name, entry in core.items()},
+            "core_sigma_pct": core["tt"]["sigma_pct"],
+            "core_sigma_terms_pct": core["tt"]["sigma_terms_pct"],
+        },
+    }
+    return sizing, report
+
+
+PREDICTED = ("iref_ua", "idd_ua", "vstar_m1_v", "vstar_m2_v", "vstar_mp_v", "noise_pct")
+
+
+def string_record(string: String) -> dict:
+    return {
+        "top": string.top,
+        "bottom": string.bottom,
+        "switch_w": string.switch_w,
+        "pieces": [{"model": model, "w": piece_width(model), "l": length, "segment": segment}
+                   for model, length, segment in string.pieces()],
+    }
