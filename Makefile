@@ -5,7 +5,7 @@ SPEC ?= specs/ibias_5u.toml
 PATTERN ?= abba
 DUMMIES ?= 2
 
-.PHONY: all venv size tile signoff compare test clean
+.PHONY: all venv size tile predict signoff compare test clean
 
 all: signoff
 
@@ -31,9 +31,12 @@ signoff: tile
 compare: tile
 	$(PYTHON) -m simbiasarray.compare --build build/ref
 
+predict: tile
+	$(PYTHON) -m simbiasarray.predict --build build
+
 test: venv
 	$(PYTHON) -m pytest tests -q
 	$(MAKE) compare
 
 clean:
-	rm -rf build/ref build/leaves build/signoff build/studies
+	rm -rf build/ref build/leaves build/signoff build/studies build/predict

@@ -3,6 +3,7 @@ import importlib
 import sys
 from pathlib import Path
 
+from simbiasarray.predict import job_count
 from simbiasarray.spec import SpecError
 
 NEGATIVE_VALUE_OPTIONS = ("--temps",)
@@ -48,6 +49,12 @@ def run_tile(args: argparse.Namespace) -> int:
     return 0 if result is None else int(result)
 
 
+def run_predict(args: argparse.Namespace) -> int:
+    from simbiasarray.predict import run
+
+    return run(args.build, jobs=args.jobs, reuse=args.reuse)
+
+
 NOT_BUILT = {
     "check": "the PVT grid needs the full schematic and its benches",
     "mc": "Monte Carlo needs the full schematic and its benches",
@@ -82,6 +89,13 @@ def build_parser() -> argparse.ArgumentParser:
     tile.add_argument("--dummies", type=int, default=2, help="dummies at each end of an array")
     tile.add_argument("--out", type=Path, default=Path("build"), help="build folder (default build)")
     tile.set_defaults(handler=run_tile)
+
+    predict = commands.add_parser("predict", help="compare the sizing's predictions with signoff sim")
+    predict.add_argument("design", choices=("ref",))
+    predict.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
+    predict.add_argument("--jobs", type=job_count, default=2, help="signoff sim processes at once (default 2)")
+    predict.add_argument("--reuse", action="store_true", help="judge the runs already in BUILD/predict")
+    predict.set_defaults(handler=run_predict)
 
     check = commands.add_parser("check", help="run the corner and temperature grid")
     check.add_argument("design", choices=("ref",))

@@ -1,0 +1,329 @@
+import argparse
+import csv
+import json
+import math
+import os
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "ff_rhigh", "ss_rlow")
+LIMITS_PCT = {
+    "iref_ua": 10.0,
+    "idd_ua": 10.0,
+    "vstar_m1_v": 20.0,
+    "vstar_m2_v": 20.0,
+    "vstar_mp_v": 20.0,
+    "noise_pct": 20.0,
+}
+SIGMA_FIGURE = "core_sigma_pct"
+SIGMA_LIMIT_PCT = 35.0
+SAMPLES = 30
+SAMPLE_CORNER = "tt"
+CONFIG = "signoff/ref.toml"
+JOBS = 2  # signoff sim processes at once
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SUPPLY_ROW = "core_supply"  # the row of the config that holds core.idd_ua
+PRINTED = {
+    "core": ("iref_ua", "noise_pct"),
+    "core_op": ("vstar_m1_v", "vstar_m2_v", "vstar_mp_v"),
+}
+
+
+class PredictInputError(Exception):
+    pass
+
+
+# COMPARISON
+
+@dataclass(frozen=True)
+class Comparison:
+    corner: str
+    figure: str
+    predicted: float
+    simulated: float
+    error_pct: float
+    limit_pct: float
+
+    @property
+    def passed(self) -> bool:
+        return self.error_pct <= self.limit_pct
+
+
+def finite(value, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PredictInputError(f"{where} = {value!r} is not a finite number")
+    return float(value)
+
+
+def figure_at(block: dict, keys: tuple, source: str) -> float:
+    value = block
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            path = ".".join(keys[: depth + 1])
+            raise PredictInputError(f"{source}: {path} is missing; every corner {', '.join(CORNERS)} needs "
+                                    f"{', '.join(LIMITS_PCT)}, and {SIGMA_FIGURE} is needed once")
+        value = value[key]
+    return finite(value, f"{source}: {'.'.join(keys)}")
+
+
+def relative_error_pct(predicted: float, simulated: float, where: str) -> float:
+    if simulated == 0:
+        raise PredictInputError(f"{where} is 0, so no error relative to it can be taken")
+    return abs(predicted - simulated) / abs(simulated) * 100
+
+
+def compare(predicted: dict, simulated: dict, predicted_source: str, simulated_source: str) -> list[Comparison]:
+    comparisons = []
+    for corner in CORNERS:
+        for figure, limit in LIMITS_PCT.items():
+            keys = ("core", corner, figure)
+            guess = figure_at(predicted, keys, predicted_source)
+            result = figure_at(simulated, keys, simulated_source)
+            error = relative_error_pct(guess, result, f"{simulated_source}: {'.'.join(keys)}")
+            comparisons.append(Comparison(corner, figure, guess, result, error, limit))
+    guess = figure_at(predicted, (SIGMA_FIGURE,), predicted_source)
+    result = figure_at(simulated, (SIGMA_FIGURE,), simulated_source)
+    error = relative_error_pct(guess, result, f"{simulated_source}: {SIGMA_FIGURE}")
+    comparisons.append(Comparison(SAMPLE_CORNER, SIGMA_FIGURE, guess, result, error, SIGMA_LIMIT_PCT))
+    return comparisons
+
+
+def worst_corners(comparisons: list[Comparison]) -> dict[str, Comparison]:
+    worst = {}
+    for comparison in comparisons:
+        held = worst.get(comparison.figure)
+        if held is None or comparison.error_pct > held.error_pct:
+            worst[comparison.figure] = comparison
+    return worst
+
+
+# REPORT
+
+def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
+    failed = [comparison for comparison in comparisons if not comparison.passed]
+    lines = [
+        "# Prediction check of ref_core",
+        "",
+        f"We compare the predictions in {sources[0]} with `signoff sim` on the schematic in {sources[1]}. "
+        "The error is relative to the simulated value.",
+        "",
+        "| Corner | Figure | Predicted | Simulated | Error (%) | Limit (%) | Verdict |",
+        "|---|---|---:|---:|---:|---:|---|",
+    ]
+    for comparison in comparisons:
+        lines.append(
+            f"| {comparison.corner} | {comparison.figure} | {comparison.predicted:.5g} | {comparison.simulated:.5g} "
+            f"| {comparison.error_pct:.2f} | {comparison.limit_pct:g} | {verdict(comparison)} |"
+        )
+    lines += [
+        "",
+        "| Figure | Worst corner | Error (%) | Limit (%) | Verdict |",
+        "|---|---|---:|---:|---|",
+    ]
+    for figure, comparison in worst_corners(comparisons).items():
+        lines.append(f"| {figure} | {comparison.corner} | {comparison.error_pct:.2f} | {comparison.limit_pct:g} "
+                     f"| {verdict(comparison)} |")
+    lines += [
+        "",
+        f"{len(comparisons) - len(failed)} of {len(comparisons)} comparisons are within their limits.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def verdict(comparison: Comparison) -> str:
+    return "pass" if comparison.passed else "FAIL"
+
+
+# PREDICTIONS
+
+def load_predictions(path: Path) -> dict:
+    if not path.is_file():
+        raise PredictInputError(f"{path}: sizing file not found; run `make tile` first")
+    try:
+        sizing = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise PredictInputError(f"{path}: not valid JSON ({exc}); run `make tile` again") from None
+    if not isinstance(sizing, dict) or not isinstance(sizing.get("predictions"), dict):
+        raise PredictInputError(f"{path}: no predictions block; the production mode of size writes it")
+    return sizing["predictions"]
+
+
+# SIMULATED VALUES
+
+def read_values(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise PredictInputError(f"{path}: values file not found; run signoff sim again")
+    with open(path, newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or rows[0] != VALUES_HEADER:
+        raise PredictInputError(f"{path}: the first line must be {','.join(VALUES_HEADER)}")
+    records = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(VALUES_HEADER):
+            raise PredictInputError(f"{path}:{number}: {len(row)} fields where {len(VALUES_HEADER)} are expected")
+        record = dict(zip(VALUES_HEADER, row))
+        try:
+            record["value"] = float(record["value"])
+        except ValueError:
+            raise PredictInputError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+        finite(record["value"], f"{path}:{number}: value")
+        records.append(record)
+    return records
+
+
+def supply_at(records: list[dict], corner: str, path: Path) -> float:
+    found = [record for record in records if record["row"] == SUPPLY_ROW and record["where"] == corner]
+    if len(found) != 1:
+        raise PredictInputError(f"{path}: {len(found)} lines of row {SUPPLY_ROW} at {corner}, where exactly 1 is expected")
+    if found[0]["netlist"] != "schematic":
+        raise PredictInputError(f"{path}: row {SUPPLY_ROW} at {corner} ran on the {found[0]['netlist']} netlist; "
+                                "the predictions are held on the schematic (--schematic)")
+    return found[0]["value"]
+
+
+def read_printed(path: Path, names: tuple) -> dict[str, float]:
+    if not path.is_file():
+        raise PredictInputError(f"{path}: run log not found; run signoff sim again")
+    printed = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in names:
+            printed.setdefault(name.strip(), []).append(value.strip())
+    figures = {}
+    for name in names:
+        values = printed.get(name, [])
+        if len(values) != 1:
+            raise PredictInputError(f"{path}: the bench printed {name} {len(values)} times, where exactly once is expected")
+        try:
+            figures[name] = finite(float(values[0]), f"{path}: {name}")
+        except ValueError:
+            raise PredictInputError(f"{path}: {name} = {values[0]!r} is not a number") from None
+    return figures
+
+
+def run_log(out: Path, bench: str, point: str) -> Path:
+    return out / "spec" / bench / point / "run.log"
+
+
+def read_corner(runs: Path, corner: str) -> dict[str, float]:
+    core = runs / f"core_{corner}"
+    values = core / "spec" / "values.csv"
+    figures = {"idd_ua": supply_at(read_values(values), corner, values)}
+    figures |= read_printed(run_log(core, "core", corner), PRINTED["core"])
+    figures |= read_printed(run_log(runs / f"core_op_{corner}", "core_op", corner), PRINTED["core_op"])
+    return figures
+
+
+def read_samples(out: Path) -> list[float]:
+    values = out / "spec" / "values.csv"
+    supply_at(read_values(values), SAMPLE_CORNER, values)
+    folder = out / "spec" / "core"
+    found = sorted(path.name for path in folder.glob(f"{SAMPLE_CORNER}_sample_*"))
+    expected = sorted(f"{SAMPLE_CORNER}_sample_{sample}" for sample in range(1, SAMPLES + 1))
+    if found != expected:
+        raise PredictInputError(f"{folder}: {len(found)} sample runs where {SAMPLE_CORNER}_sample_1 to "
+                                f"{SAMPLE_CORNER}_sample_{SAMPLES} are expected; run signoff sim again")
+    return [read_printed(run_log(out, "core", name), ("iref_ua",))["iref_ua"] for name in expected]
+
+
+def sigma_pct(samples: list[float]) -> float:
+    mean = statistics.fmean(samples)
+    if mean <= 0:
+        raise PredictInputError(f"the mean IREF of the {len(samples)} samples is {mean:g} uA, so the core did not start")
+    return statistics.stdev(samples) / mean * 100
+
+
+def read_simulated(runs: Path) -> dict:
+    return {
+        "core": {corner: read_corner(runs, corner) for corner in CORNERS},
+        SIGMA_FIGURE: sigma_pct(read_samples(runs / "mc")),
+    }
+
+
+# SIMULATION
+
+def sim_command(config: str, bench: str, corner: str, out: Path, cores: int, samples: int = 0) -> list[str]:
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--schematic", "-j", str(cores), "--out", str(out)]
+    if samples:
+        command += ["--samples", str(samples)]
+    return command
+
+
+def run_sim(command: list[str], log: Path) -> None:
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                  env=environment, check=False)
+        except FileNotFoundError:
+            raise PredictInputError("signoff is not on PATH; the prediction check needs the machine's signoff") from None
+    if done.returncode != 0:
+        raise PredictInputError(f"{' '.join(command)} exited {done.returncode}; see {log}")
+
+
+def corner_calls(runs: Path, config: str) -> list[tuple[list[str], Path]]:
+    return [
+        (sim_command(config, bench, corner, runs / f"{bench}_{corner}", 1), runs / f"{bench}_{corner}.log")
+        for corner in CORNERS
+        for bench in PRINTED
+    ]
+
+
+def simulate(runs: Path, config: str, jobs: int) -> None:
+    runs.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = [pool.submit(run_sim, command, log) for command, log in corner_calls(runs, config)]
+    errors = [outcome.exception() for outcome in outcomes if outcome.exception()]
+    if errors:
+        raise errors[0]
+    # The mismatch call runs after the pool, so that its own -j keeps to the same count of processes.
+    run_sim(sim_command(config, "core", SAMPLE_CORNER, runs / "mc", jobs, SAMPLES), runs / "mc.log")
+
+
+# ENTRY POINT
+
+def job_count(text: str) -> int:
+    count = int(text)
+    if count < 1:
+        raise argparse.ArgumentTypeError("must be at least 1")
+    return count
+
+
+def run(build: Path, config: str = CONFIG, jobs: int = JOBS, reuse: bool = False) -> int:
+    sizing = build / "ref" / "sizing.json"
+    runs = build / "predict"
+    report = runs / "report.md"
+    try:
+        report.unlink(missing_ok=True)
+        predicted = load_predictions(sizing)
+        if not reuse:
+            simulate(runs, config, jobs)
+        simulated = read_simulated(runs)
+        comparisons = compare(predicted, simulated, str(sizing), str(runs))
+    except PredictInputError as exc:
+        print(f"predict: error: {exc}", file=sys.stderr)
+        return 2
+    (runs / "simulated.json").write_text(json.dumps(simulated, indent=2) + "\n")
+    text = render(comparisons, (str(sizing), str(runs)))
+    report.write_text(text)
+    print(text, end="")
+    return 0 if all(comparison.passed for comparison in comparisons) else 1
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m simbiasarray.predict",
+                                     description="compare the sizing's predictions of ref_core with signoff sim")
+    parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
+    parser.add_argument("--config", default=CONFIG, help=f"signoff configuration (default {CONFIG})")
+    parser.add_argument("--jobs", type=job_count, default=JOBS, help=f"signoff sim processes at once (default {JOBS})")
+    parser.add_argument("--reuse", action="store_true", help="judge the runs already in BUILD/predict, simulate nothing")
+    args = parser.parse_args(argv)
+    return run(args.build, args.config, args.jobs, args.reuse)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

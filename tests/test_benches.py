@@ -1,0 +1,88 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from simbiasarray.netlist import write_schematics
+from simbiasarray.sizing import size_reference
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+BENCHES = REPOSITORY / "benches"
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+SPICE_SCALE = {"meg": 1e6, "k": 1e3, "": 1.0}
+
+
+def noise_line(deck: Path) -> str:
+    lines = [line.strip() for line in deck.read_text().splitlines() if line.strip().lower().startswith("noise ")]
+    assert len(lines) == 1, f"{deck} needs exactly one noise line"
+    return lines[0]
+
+
+def frequency(word: str) -> float:
+    match = re.fullmatch(r"([\d.]+)(meg|k|)", word.lower())
+    assert match, f"frequency {word} is not a plain number"
+    return float(match[1]) * SPICE_SCALE[match[2]]
+
+
+def integrated_noise(folder: Path, r_ohm: float, analysis: str) -> float:
+    # The meter, the 1 ohm CCVS and the analysis are those of benches/core.sp
+    deck = folder / "resistor.sp"
+    deck.write_text(f"""Thermal noise of a plain resistor through a current meter
+vdd vdd 0 dc 1 ac 1
+r1 vdd iref {r_ohm}
+vmeter iref 0 0
+hsense sense 0 vmeter 1
+.temp 27
+.control
+set num_threads=1
+{analysis}
+setplot noise2
+echo "irms_a = $&onoise_total"
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, check=False, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Error" not in done.stdout + done.stderr, done.stdout + done.stderr
+    [value] = re.findall(r"(?m)^irms_a = (\S+)$", done.stdout)
+    return float(value)
+
+
+# NOISE
+
+def test_core_noise_band():
+    words = noise_line(BENCHES / "core.sp").split()
+    assert words[1:3] == ["v(sense)", "vdd"]
+    assert (frequency(words[-2]), frequency(words[-1])) == (10.0, 1e6)
+
+
+@pytest.mark.parametrize("r_ohm", [1e3, 1e5])
+def test_integrated_noise_of_a_resistor(tmp_path, r_ohm):
+    analysis = noise_line(BENCHES / "core.sp")
+    low, high = (frequency(word) for word in analysis.split()[-2:])
+    expected = math.sqrt(4 * BOLTZMANN * (27 + KELVIN) / r_ohm * (high - low))
+    assert integrated_noise(tmp_path, r_ohm, analysis) == pytest.approx(expected, rel=0.01)
+
+
+# OPERATING POINT
+
+def test_core_op_probes_exist(tmp_path):
+    sizing = size_reference(REPOSITORY / "specs" / "ibias_5u.toml", tmp_path)
+    write_schematics(sizing, tmp_path / "netlist")
+    instances = {}
+    for cell in ("ref_core", "ref_pair", "ref_mirror"):
+        for line in (tmp_path / "netlist" / f"{cell}.spice").read_text().splitlines():
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0][0] in "Xx":
+                instances[(cell, words[0].lower())] = words[-1]
+    probes = re.findall(r"@m\.xdut\.(\w+)\.(\w+)\.m(\w+)\[(\w+)\]", (BENCHES / "core_op.sp").read_text())
+    assert {(block, device) for block, device, _, _ in probes} == {
+        ("xpair", "xm1_1"), ("xpair", "xm2_1"), ("xmirror", "xmp2_1")}
+    for block, device, model, _ in probes:
+        cell = instances[("ref_core", block)]
+        assert instances[(cell, device)] == model

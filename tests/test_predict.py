@@ -1,0 +1,352 @@
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from simbiasarray.predict import (
+    CORNERS,
+    LIMITS_PCT,
+    SAMPLES,
+    PredictInputError,
+    compare,
+    corner_calls,
+    read_printed,
+    read_samples,
+    read_values,
+    render,
+    sigma_pct,
+    supply_at,
+    worst_corners,
+)
+
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+CASES = Path(__file__).resolve().parent / "cases"
+CORE = ("iref_ua", "noise_pct")
+BASE = json.loads((CASES / "predict_core.json").read_text())
+
+
+@pytest.fixture
+def predicted():
+    return copy.deepcopy(BASE["predictions"])
+
+
+@pytest.fixture
+def simulated():
+    return copy.deepcopy(BASE["simulated"])
+
+
+def judge(predicted, simulated):
+    return compare(predicted, simulated, "sizing.json", "runs")
+
+
+def only(comparisons, corner, figure):
+    [found] = [one for one in comparisons if one.corner == corner and one.figure == figure]
+    return found
+
+
+# COMPARISON
+
+def test_base_case_passes(predicted, simulated):
+    comparisons = judge(predicted, simulated)
+    assert len(comparisons) == len(CORNERS) * len(LIMITS_PCT) + 1
+    assert all(one.passed for one in comparisons)
+    assert only(comparisons, "tt", "iref_ua").error_pct == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("figure", list(LIMITS_PCT))
+@pytest.mark.parametrize(("offset", "passed"), [(0.01, False), (-0.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_corner_figure_just_past_its_limit(predicted, simulated, figure, offset, passed, sign):
+    limit = LIMITS_PCT[figure]
+    simulated["core"]["ss"][figure] = 100.0
+    predicted["core"]["ss"][figure] = 100.0 + sign * (limit + offset)
+    comparison = only(judge(predicted, simulated), "ss", figure)
+    assert comparison.error_pct == pytest.approx(limit + offset)
+    assert comparison.passed is passed
+
+
+@pytest.mark.parametrize(("error", "passed"), [(35.01, False), (34.99, True)])
+def test_sigma_just_past_its_limit(predicted, simulated, error, passed):
+    simulated["core_sigma_pct"] = 2.0
+    predicted["core_sigma_pct"] = 2.0 * (1 + error / 100)
+    comparison = only(judge(predicted, simulated), "tt", "core_sigma_pct")
+    assert comparison.limit_pct == 35
+    assert comparison.passed is passed
+
+
+def test_sigma_off_by_two_fails(predicted, simulated):
+    predicted["core_sigma_pct"] = 2 * simulated["core_sigma_pct"]
+    assert not only(judge(predicted, simulated), "tt", "core_sigma_pct").passed
+
+
+@pytest.mark.parametrize(("first", "second", "worst"), [("ss", "ff_rhigh", "ss"), ("ff_rhigh", "ss", "ff_rhigh")])
+def test_worst_corner_in_both_orders(predicted, simulated, first, second, worst):
+    predicted["core"][first]["noise_pct"] = simulated["core"][first]["noise_pct"] * 1.15
+    predicted["core"][second]["noise_pct"] = simulated["core"][second]["noise_pct"] * 1.12
+    comparisons = judge(predicted, simulated)
+    assert worst_corners(comparisons)["noise_pct"].corner == worst
+    assert f"| noise_pct | {worst} | 15.00 | 20 | pass |" in render(comparisons, ("sizing.json", "runs"))
+
+
+def test_failure_is_reported(predicted, simulated):
+    predicted["core"]["sf"]["vstar_m2_v"] = simulated["core"]["sf"]["vstar_m2_v"] * 2
+    comparisons = judge(predicted, simulated)
+    text = render(comparisons, ("sizing.json", "runs"))
+    assert "| sf | vstar_m2_v | 0.25 | 0.125 | 100.00 | 20 | FAIL |" in text
+    assert "| vstar_m2_v | sf | 100.00 | 20 | FAIL |" in text
+    assert f"{len(comparisons) - 1} of {len(comparisons)} comparisons are within their limits." in text
+
+
+@pytest.mark.parametrize("side", ["predicted", "simulated"])
+def test_missing_corner_fails(predicted, simulated, side):
+    del {"predicted": predicted, "simulated": simulated}[side]["core"]["ff_rhigh"]
+    source = "sizing.json" if side == "predicted" else "runs"
+    with pytest.raises(PredictInputError, match=rf"^{source}: core\.ff_rhigh is missing"):
+        judge(predicted, simulated)
+
+
+@pytest.mark.parametrize("side", ["predicted", "simulated"])
+def test_missing_figure_fails(predicted, simulated, side):
+    del {"predicted": predicted, "simulated": simulated}[side]["core"]["fs"]["vstar_mp_v"]
+    with pytest.raises(PredictInputError, match=r"core\.fs\.vstar_mp_v is missing"):
+        judge(predicted, simulated)
+
+
+def test_missing_sigma_fails(predicted, simulated):
+    del predicted["core_sigma_pct"]
+    with pytest.raises(PredictInputError, match="sizing.json: core_sigma_pct is missing"):
+        judge(predicted, simulated)
+
+
+@pytest.mark.parametrize("value", ["4.85", None, True, math.nan, math.inf, [4.85]])
+def test_garbled_value_fails(predicted, simulated, value):
+    predicted["core"]["tt"]["iref_ua"] = value
+    with pytest.raises(PredictInputError, match=r"sizing.json: core\.tt\.iref_ua = .* is not a finite number"):
+        judge(predicted, simulated)
+
+
+def test_zero_simulated_value_fails(predicted, simulated):
+    simulated["core"]["tt"]["iref_ua"] = 0.0
+    with pytest.raises(PredictInputError, match=r"runs: core\.tt\.iref_ua is 0"):
+        judge(predicted, simulated)
+
+
+# VALUES FILE
+
+def test_values_of_a_real_sim():
+    path = FIXTURES / "values_core_tt.csv"
+    records = read_values(path)
+    assert records == [{"row": "core_supply", "where": "tt", "value": 14.4761, "unit": "uA", "netlist": "schematic"}]
+    assert supply_at(records, "tt", path) == 14.4761
+
+
+def test_values_of_a_real_run_are_on_the_layout():
+    path = FIXTURES / "values_signoff_run.csv"
+    records = read_values(path)
+    assert [record["where"] for record in records] == list(CORNERS)
+    with pytest.raises(PredictInputError, match="ran on the layout netlist"):
+        supply_at(records, "ss_rlow", path)
+
+
+def test_values_without_the_corner_fail():
+    path = FIXTURES / "values_core_tt.csv"
+    with pytest.raises(PredictInputError, match="0 lines of row core_supply at ss"):
+        supply_at(read_values(path), "ss", path)
+
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [
+        ("values_old_header.csv", "the first line must be row,where,value,unit,netlist"),
+        ("values_bad_number.csv", r"values_bad_number.csv:2: value '14.47.61' is not a number"),
+        ("values_short_line.csv", r"values_short_line.csv:2: 4 fields where 5 are expected"),
+        ("values_nan.csv", r"values_nan.csv:2: value = nan is not a finite number"),
+    ],
+)
+def test_garbled_values_fail(name, message):
+    with pytest.raises(PredictInputError, match=message):
+        read_values(CASES / name)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(PredictInputError, match="values.csv: values file not found"):
+        read_values(tmp_path / "values.csv")
+
+
+# RUN LOG
+
+def test_printed_figures():
+    assert read_printed(CASES / "run_core.txt", CORE) == {"iref_ua": 4.84995, "noise_pct": 0.0749689}
+
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [
+        ("run_core_empty_value.txt", "noise_pct = '' is not a number"),
+        ("run_core_twice.txt", "printed iref_ua 2 times"),
+        ("run_core_no_noise.txt", "printed noise_pct 0 times"),
+    ],
+)
+def test_garbled_log_fails(name, message):
+    with pytest.raises(PredictInputError, match=message):
+        read_printed(CASES / name, CORE)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(PredictInputError, match="run log not found"):
+        read_printed(tmp_path / "run.log", CORE)
+
+
+# MONTE CARLO
+
+def write_samples(folder: Path, currents: list[float]) -> None:
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ncore_supply,tt,14.4761,uA,schematic\n")
+    for sample, current in enumerate(currents, start=1):
+        log = folder / "spec" / "core" / f"tt_sample_{sample}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"iref_ua = {current}\nidd_ua = 14.5\nnoise_pct = 0.075\n")
+
+
+def spread(count: int) -> list[float]:
+    return [5.0 + (0.1 if sample % 2 else -0.1) for sample in range(count)]
+
+
+def test_sigma_of_samples():
+    assert sigma_pct([4.0, 5.0, 6.0]) == pytest.approx(20.0)
+
+
+def test_samples_without_current_fail():
+    with pytest.raises(PredictInputError, match="the mean IREF of the 3 samples is 0 uA"):
+        sigma_pct([0.0, 0.0, 0.0])
+
+
+def test_samples_read(tmp_path):
+    write_samples(tmp_path / "mc", spread(SAMPLES))
+    samples = read_samples(tmp_path / "mc")
+    assert len(samples) == SAMPLES
+    assert sigma_pct(samples) == pytest.approx(2 * math.sqrt(SAMPLES / (SAMPLES - 1)))
+
+
+def test_missing_sample_fails(tmp_path):
+    write_samples(tmp_path / "mc", spread(SAMPLES - 1))
+    with pytest.raises(PredictInputError, match="29 sample runs where tt_sample_1 to tt_sample_30 are expected"):
+        read_samples(tmp_path / "mc")
+
+
+# SIMULATION CALLS
+
+def test_every_call_has_its_own_folder(tmp_path):
+    calls = corner_calls(tmp_path / "predict", "signoff/ref.toml")
+    outs = [Path(command[command.index("--out") + 1]) for command, _ in calls]
+    assert len(calls) == 2 * len(CORNERS)
+    assert len(set(outs)) == len(outs)
+    assert all(out.parent == tmp_path / "predict" for out in outs)
+    assert all("--schematic" in command and command[command.index("-j") + 1] == "1" for command, _ in calls)
+
+
+# COMMAND
+
+def write_runs(runs: Path, simulated: dict) -> None:
+    for corner, figures in simulated["core"].items():
+        core = runs / f"core_{corner}" / "spec"
+        (core / "core" / corner).mkdir(parents=True)
+        (core / "values.csv").write_text(
+            f"row,where,value,unit,netlist\ncore_supply,{corner},{figures['idd_ua']},uA,schematic\n")
+        (core / "core" / corner / "run.log").write_text(
+            f"iref_ua = {figures['iref_ua']}\nidd_ua = {figures['idd_ua']}\nnoise_pct = {figures['noise_pct']}\n")
+        log = runs / f"core_op_{corner}" / "spec" / "core_op" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"{name} = {figures[name]}\n" for name in ("vstar_m1_v", "vstar_m2_v", "vstar_mp_v")))
+    write_samples(runs / "mc", spread(SAMPLES))
+
+
+@pytest.fixture
+def build(tmp_path, predicted, simulated):
+    (tmp_path / "ref").mkdir()
+    predicted["core_sigma_pct"] = sigma_pct(spread(SAMPLES)) * 1.1
+    (tmp_path / "ref" / "sizing.json").write_text(json.dumps({"design": "ref", "predictions": predicted}))
+    write_runs(tmp_path / "predict", simulated)
+    return tmp_path
+
+
+def predict(*arguments):
+    return subprocess.run([sys.executable, "-m", "simbiasarray.predict", *map(str, arguments)],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False)
+
+
+def test_reused_runs_pass(build):
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 0, result.stderr
+    report = (build / "predict" / "report.md").read_text()
+    assert result.stdout == report
+    assert "| tt | core_sigma_pct |" in report
+    assert json.loads((build / "predict" / "simulated.json").read_text())["core"]["ss"]["idd_ua"] == 15.0
+
+
+def test_prediction_off_exits_1(build):
+    sizing = build / "ref" / "sizing.json"
+    data = json.loads(sizing.read_text())
+    data["predictions"]["core"]["ss_rlow"]["idd_ua"] = 15.0 * 1.2
+    sizing.write_text(json.dumps(data))
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 1
+    assert "| ss_rlow | idd_ua | 18 | 15 | 20.00 | 10 | FAIL |" in result.stdout
+
+
+def test_command_line_of_the_tool(build):
+    result = subprocess.run([sys.executable, "-m", "simbiasarray", "predict", "ref", "--build", build, "--reuse"],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False)
+    assert result.returncode == 0, result.stderr
+    assert "43 of 43 comparisons are within their limits." in result.stdout
+
+
+def test_missing_values_file_exits_2(build):
+    (build / "predict" / "core_fs" / "spec" / "values.csv").unlink()
+    (build / "predict" / "report.md").write_text("an old report\n")
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 2
+    assert "core_fs/spec/values.csv: values file not found" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (build / "predict" / "report.md").exists()
+
+
+def test_sizing_without_predictions_exits_2(build):
+    (build / "ref" / "sizing.json").write_text(json.dumps({"design": "ref"}))
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 2
+    assert "sizing.json: no predictions block" in result.stderr
+
+
+def test_garbled_sizing_exits_2(build):
+    (build / "ref" / "sizing.json").write_text('{"predictions": ')
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 2
+    assert "sizing.json: not valid JSON" in result.stderr
+
+
+def test_missing_sizing_exits_2(tmp_path):
+    result = predict("--build", tmp_path, "--reuse")
+    assert result.returncode == 2
+    assert "sizing.json: sizing file not found; run `make tile` first" in result.stderr
+
+
+def test_no_signoff_exits_2(build):
+    empty = build / "bin"
+    empty.mkdir()
+    result = subprocess.run([sys.executable, "-m", "simbiasarray.predict", "--build", str(build)],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False,
+                            env={"PATH": str(empty)})
+    assert result.returncode == 2
+    assert "signoff is not on PATH" in result.stderr
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_bad_job_count_exits_2(build, jobs):
+    result = predict("--build", build, "--reuse", "--jobs", jobs)
+    assert result.returncode == 2
+    assert "--jobs" in result.stderr

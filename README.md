@@ -9,6 +9,7 @@ The PTAT core is built through layout today: the arrays ref_pair (M1 and M2), re
 ```
 make          # size, tile and signoff run on specs/ibias_5u.toml
 make test     # pytest, then make compare (netgen between the tiler's array netlists and the schematic)
+make predict  # the sizing's predictions against signoff sim on the schematic
 ```
 
 The steps can also be run one by one from the project's root:
@@ -18,9 +19,23 @@ The steps can also be run one by one from the project's root:
 | `simbiasarray size ref specs/ibias_5u.toml` | square-law sizing, writes build/ref/sizing.json and the schematic of every cell |
 | `simbiasarray tile ref --pattern abba --dummies 2` | Magic leaf cells, the arrays and ref_core as GDS, and the array netlists |
 | `python -m simbiasarray.compare` | netgen between the array netlists and the schematic |
+| `simbiasarray predict ref` | `signoff sim` of the core benches on the schematic at the seven corners and 30 mismatch samples, held against the predictions in build/ref/sizing.json, report in build/predict/report.md |
 | `signoff run signoff/ref.toml` | the project's sign-off |
 
 `check`, `mc`, `trim`, `views`, `size sh` and the gm/ID mode of `size` are not built yet and exit with a message.
+
+## Benches
+
+Both benches hold IREF at 1.0 V and set nodesets on the mirror and pair gates.
+
+| Bench | Prints | Netlist |
+|---|---|---|
+| benches/core.sp | iref_ua, idd_ua, and noise_pct, the IREF current noise from 10 Hz to 1 MHz in % of IREF | extracted in `signoff run` (row core_supply), schematic in `predict` |
+| benches/core_op.sp | vstar_m1_v, vstar_m2_v and vstar_mp_v, the overdrive 2 ID/gm of one unit of M1, M2 and the mirror diode MP2 | schematic only |
+
+core_op reads the devices' operating points by instance name. signoff renumbers extracted devices, so the bench runs only under `signoff sim ... --schematic`. No row uses it, and `signoff run` leaves it out with a note.
+
+`predict` runs each bench and corner with its own --out folder under build/predict, two `signoff sim` processes at a time. signoff's spec/values.csv holds only the figures that a row names (core_supply, that is idd_ua), so the other figures are read from the run logs in spec/BENCH/POINT/run.log. The check fails above 10 % on iref_ua and idd_ua, above 20 % on the overdrives and on noise, and above 35 % on the sigma of IREF over its mean in 30 mismatch samples at tt, each error relative to the simulated value. It exits 1 when a comparison is out of its limit and 2 on a missing or garbled input. The square-law mode of `size` writes no predictions, so the check exits 2 until the production mode writes them.
 
 ## Tools the project needs
 
@@ -28,4 +43,4 @@ The steps can also be run one by one from the project's root:
 - Python 3.11 with numpy, scipy, klayout and matplotlib (`make venv` installs them in build/venv).
 - `signoff`, the machine's sign-off command. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
-.ci/run installs the Python packages, builds every layout and netlist from source, runs `make test` and `signoff run signoff/ref.toml`, prints signoff/pending and the time of each stage.
+.ci/run installs the Python packages, builds every layout and netlist from source, runs `make test`, `make predict` and `signoff run signoff/ref.toml`, prints signoff/pending and the time of each stage.

@@ -27,3 +27,7 @@ Inside the signoff stage of run B, signoff printed drc 5 s, pex 5 s, spec 6 s (t
 - The pip install is two thirds of the run and does not depend on the cores.
 - Pinning to two cores costs nothing measurable today, since the simulations are seven short operating points.
 - The full block adds about 180 simulations for one clean run of ref and 84 for sh (finding 1 of doc/design_review.rst). The start-up benches, with step and stop time scaled with the ramp, and the 30-sample match bench will dominate. We measure each stage again in run B's form as each bench lands, and keep `check`, `mc` and the crossing runs out of CI.
+
+## Prediction stage
+
+The predict stage runs `make predict` after the test stage. It makes 14 `signoff sim` calls of one core each, two at a time, for the core and core_op benches at the seven corners on the schematic, and then one call of 31 runs (tt and 30 mismatch samples) with -j 2. We timed `python -m simbiasarray.predict --build build` alone on this machine, with a predictions block written by hand into build/ref/sizing.json because the square-law sizing writes none. It took 18 s and 21 s with every core free and 19 s with taskset pinning it to cores 0 and 1. Size and tile add about a second before it. The stage exits 2 until the production mode of `size` writes the predictions.
