@@ -33,11 +33,11 @@ proc leaf_pfet {name folder w l} {
         [dict create w $w l $l m 1 nf 1 guard 0 topc 1 botc 0 full_metal 1]
 }
 
-# RESISTOR SEGMENT
-proc leaf_resistor {name folder l} {
-    leaf_device $name $folder sky130::sky130_fd_pr__res_xhigh_po_0p35_draw \
-        sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults \
-        [dict create w 0.35 l $l m 1 nx 1 guard 0]
+# RESISTOR PIECE
+# The model is one of the kit's fixed-width subcircuits, whose defaults carry its width.
+proc leaf_resistor {name folder model l} {
+    leaf_device $name $folder sky130::${model}_draw sky130::${model}_defaults \
+        [dict create l $l m 1 nx 1 guard 0]
 }
 
 # GUARD-RING PIECES

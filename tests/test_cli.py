@@ -63,6 +63,21 @@ def test_short_segment_fails_cleanly(run_cli, variant, tmp_path):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize(
+    ("edit", "odd"),
+    [
+        (("core", "k", "3"), "m1=1, m2=3"),
+        (("core", "k", "9"), "m1=1, m2=9"),
+        (("pfet_unit", "units_per_device", "1"), "mp1=1, mp2=1, mp3=1"),
+    ],
+)
+def test_two_odd_counts_are_refused(run_cli, variant, tmp_path, edit, odd):
+    result = run_cli("size", "ref", variant(edit))
+    assert_clean_failure(result)
+    assert result.stderr == f"simbiasarray: error: a common-centroid row can centre only one odd unit count, not {odd}\n"
+    assert not (tmp_path / "build").exists()
+
+
 def test_length_past_bin_fails_cleanly(run_cli, variant):
     result = run_cli("size", "ref", variant(("nfet_unit", "l_um", "20.21")))
     assert_clean_failure(result, "nfet_unit.l_um = 20.21 is outside")

@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from simbiasarray.netlist import format_device, format_number, write_schematics
+from simbiasarray.netlist import format_device, format_number, string_links, write_schematics
 from simbiasarray.sizing import size_square
 from simbiasarray.spec import load_spec
 
@@ -99,10 +101,32 @@ def test_rp_is_one_series_string(cells):
 
 
 def test_rp_single_segment(tmp_path, sizing):
-    sizing["counts"]["rp"] = 1
+    del sizing["strings"]["rp"]["pieces"][1:]
     write_schematics(sizing, tmp_path)
     _, _, instances = parse(tmp_path / "ref_rp.spice")
     assert instances == [["XRP_1", "S2", "VSS", "VSS", RESISTOR, "l=0.62"]]
+
+
+def test_rp_of_two_kinds_in_series_order(tmp_path, cases):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    pieces = sizing["strings"]["rp"]["pieces"]
+    write_schematics(sizing, tmp_path)
+    lines = (tmp_path / "ref_rp.spice").read_text().splitlines()
+    instances = [line.split() for line in lines if line.startswith("X")]
+    nets = ["S2", *(f"RP{index}" for index in range(1, len(pieces))), "VSS"]
+    assert len(instances) == len(pieces) == 22
+    for index, (fields, piece) in enumerate(zip(instances, pieces)):
+        assert fields == [f"XRP_{index + 1}", nets[index], nets[index + 1], "VSS", piece["model"],
+                          f"l={format_number(piece['l'])}"]
+    assert instances[0][4] == "sky130_fd_pr__res_xhigh_po_0p35"
+    assert {fields[4] for fields in instances[1:]} == {"sky130_fd_pr__res_high_po_1p41"}
+
+
+def test_string_links_follow_the_table(sizing):
+    sizing["strings"]["rp"].update(top="A", bottom="B")
+    links = string_links(sizing, "rp")
+    assert [(upper, lower) for upper, lower, _ in links] == [("A", "RP1"), ("RP1", "RP2"), ("RP2", "RP3"), ("RP3", "B")]
+    assert [piece for _, _, piece in links] == sizing["strings"]["rp"]["pieces"]
 
 
 def test_core_joins_the_arrays(cells):
@@ -119,7 +143,8 @@ def test_core_joins_the_arrays(cells):
 
 
 def test_counts_follow_sizing(tmp_path, sizing):
-    sizing["counts"].update({"m2": 8, "mp1": 3, "mp2": 3, "mp3": 5, "rp": 6})
+    sizing["counts"].update({"m2": 8, "mp1": 3, "mp2": 3, "mp3": 5})
+    sizing["strings"]["rp"]["pieces"] = sizing["strings"]["rp"]["pieces"][:1] * 6
     write_schematics(sizing, tmp_path)
     _, _, pair = parse(tmp_path / "ref_pair.spice")
     _, _, mirror = parse(tmp_path / "ref_mirror.spice")

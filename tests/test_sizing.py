@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from simbiasarray.patterns import PatternError
 from simbiasarray.sizing import segment_length, size_reference, size_square, square_law
 from simbiasarray.spec import SpecError, load_spec
 
@@ -45,9 +46,17 @@ def test_sizing_of_the_spec(spec_path):
         "units": {
             "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "w": 5.0, "l": 2.0},
             "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w": 5.0, "l": 4.0},
-            "rp": {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w": 0.35, "l": 0.62},
         },
-        "counts": {"m1": 1, "m2": 4, "mp1": 2, "mp2": 2, "mp3": 2, "rp": 4},
+        "counts": {"m1": 1, "m2": 4, "mp1": 2, "mp2": 2, "mp3": 2},
+        "strings": {
+            "rp": {
+                "top": "S2",
+                "bottom": "VSS",
+                "pieces": [
+                    {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w": 0.35, "l": 0.62, "segment": "fixed"},
+                ] * 4,
+            },
+        },
     }
 
 
@@ -103,7 +112,7 @@ def test_size_reference_writes_json(tmp_path, spec_path):
     text = (folder / "sizing.json").read_text()
     assert text.startswith('{\n  "design": "ref",\n')
     assert json.loads(text) == sizing
-    assert sizing["units"]["rp"]["l"] == 0.62
+    assert [piece["l"] for piece in sizing["strings"]["rp"]["pieces"]] == [0.62] * 4
 
 
 def test_spec_label_is_relative_to_working_folder(tmp_path, spec_path, monkeypatch):
@@ -125,3 +134,35 @@ def test_failed_sizing_keeps_earlier_file(tmp_path, spec_path, variant):
     with pytest.raises(SpecError):
         size_reference(variant(("rp", "units", "5")), folder)
     assert (folder / "sizing.json").read_text() == before
+
+
+# REFUSED COUNTS
+
+@pytest.mark.parametrize(
+    ("edit", "odd"),
+    [
+        (("core", "k", "3"), "m1=1, m2=3"),
+        (("core", "k", "9"), "m1=1, m2=9"),
+        (("pfet_unit", "units_per_device", "1"), "mp1=1, mp2=1, mp3=1"),
+    ],
+)
+def test_two_odd_counts_are_refused_before_writing(tmp_path, variant, edit, odd):
+    folder = tmp_path / "ref"
+    with pytest.raises(PatternError) as refused:
+        size_reference(variant(edit), folder)
+    assert str(refused.value) == f"a common-centroid row can centre only one odd unit count, not {odd}"
+    assert not folder.exists()
+
+
+@pytest.mark.parametrize(
+    ("edit", "counts"),
+    [
+        (("core", "k", "8"), {"m1": 1, "m2": 8}),
+        (("core", "k", "16"), {"m1": 1, "m2": 16}),
+        (("pfet_unit", "units_per_device", "4"), {"mp1": 4, "mp2": 4, "mp3": 4}),
+    ],
+)
+def test_accepted_counts_are_written(tmp_path, variant, edit, counts):
+    sizing = size_reference(variant(edit), tmp_path / "ref")
+    assert counts.items() <= sizing["counts"].items()
+    assert (tmp_path / "ref" / "sizing.json").is_file()

@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 from collections import Counter
@@ -7,14 +8,18 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from simbiasarray.tile import TileError, arrange, common_centroid, missing_keys, string_nets
+from simbiasarray.netlist import format_number, string_links, write_schematics
+from simbiasarray.tile import (ROW_FILL, Leaf, Unit, bad_values, fill_runs, load_leaf, missing_keys, resistor_gap,
+                               resistor_leaf, string_nets)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SPEC = REPOSITORY / "specs" / "ibias_5u.toml"
+CASES = REPOSITORY / "tests" / "cases"
 ARRAYS = ["ref_pair", "ref_mirror", "ref_rp"]
-LEAVES = {"ref_pair": "nfet_unit", "ref_mirror": "pfet_unit", "ref_rp": "rp_unit"}
-DEVICES = {"ref_pair": ["m1", "m2"], "ref_mirror": ["mp1", "mp2", "mp3"], "ref_rp": ["rp"]}
+LEAVES = {"ref_pair": "nfet_unit", "ref_mirror": "pfet_unit", "ref_rp": "res_"}
+DEVICES = {"ref_pair": ["m1", "m2"], "ref_mirror": ["mp1", "mp2", "mp3"]}
 DUMMIES = 2
+TWO_ODD = "simbiasarray: error: a common-centroid row can centre only one odd unit count, not m1=1, m2=3\n"
 
 
 def simbiasarray(*arguments, cwd=REPOSITORY):
@@ -24,78 +29,25 @@ def simbiasarray(*arguments, cwd=REPOSITORY):
     )
 
 
-def centroid(order, name):
-    places = [index for index, token in enumerate(order) if token == name]
-    return sum(places) / len(places)
+def string_sizing(pieces):
+    return {"strings": {"rp": {"top": "S2", "bottom": "VSS", "pieces": pieces}}}
 
 
-def assert_centred(order, counts):
-    assert order == order[::-1]
-    assert Counter(order) == Counter(counts)
-    centre = (len(order) - 1) / 2
-    for name in counts:
-        assert centroid(order, name) == pytest.approx(centre)
-
-
-# PATTERNS
-
-def test_single_unit_sits_at_the_centre():
-    order = common_centroid({"m1": 1, "m2": 4})
-    assert_centred(order, {"m1": 1, "m2": 4})
-    assert order[len(order) // 2] == "m1"
-
-
-@pytest.mark.parametrize("counts", [{"a": 2, "b": 8}, {"a": 2, "b": 2, "c": 2}])
-def test_even_counts_share_the_centre(counts):
-    assert_centred(common_centroid(counts), counts)
-
-
-def test_unequal_counts_in_both_orders():
-    forward = common_centroid({"a": 1, "b": 4})
-    backward = common_centroid({"b": 4, "a": 1})
-    assert_centred(forward, {"a": 1, "b": 4})
-    assert_centred(backward, {"a": 1, "b": 4})
-    assert Counter(forward) == Counter(backward)
-
-
-@pytest.mark.parametrize("counts", [{"m1": 1, "m2": 3}, {"m2": 3, "m1": 1}])
-def test_two_odd_counts_are_refused(counts):
-    with pytest.raises(TileError, match="only one odd unit count"):
-        arrange(counts, "abba", 0)
-
-
-@pytest.mark.parametrize("dummies", [0, 1, 2, 3])
-@pytest.mark.parametrize("pattern", ["abba", "abab"])
-def test_dummies_at_each_end(pattern, dummies):
-    counts = {"m1": 1, "m2": 4}
-    order = arrange(counts, pattern, dummies)
-    assert len(order) == 5 + 2 * dummies
-    assert order[:dummies] == ["dummy"] * dummies
-    assert order[len(order) - dummies:] == ["dummy"] * dummies
-    body = order[dummies:len(order) - dummies]
-    assert "dummy" not in body
-    assert Counter(body) == Counter(counts)
-
-
-def test_unknown_pattern_raises():
-    with pytest.raises(TileError, match="unknown pattern 'zigzag'"):
-        arrange({"m1": 1, "m2": 4}, "zigzag", 2)
-
-
-def test_negative_dummy_count_raises():
-    with pytest.raises(TileError, match="negative"):
-        arrange({"m1": 1, "m2": 4}, "abba", -1)
+XHIGH = {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w": 0.35, "l": 1.705, "segment": "fixed"}
+HIGH = {"model": "sky130_fd_pr__res_high_po_1p41", "w": 1.41, "l": 4.785, "segment": "bit0"}
 
 
 # R_P STRING
 
-@pytest.mark.parametrize("active", [4, 5])
+@pytest.mark.parametrize("active", [1, 4, 5])
 def test_string_runs_from_s2_to_vss(active):
-    sequence = ["dummy"] * DUMMIES + ["rp"] * active + ["dummy"] * DUMMIES
-    nets = string_nets(sequence)
-    assert sorted(nets) == list(range(len(sequence)))
-    segments = [(nets[i]["bottom"], nets[i]["top"]) for i, token in enumerate(sequence) if token == "rp"]
-    for i, token in enumerate(sequence):
+    links = string_links(string_sizing([XHIGH] + [HIGH] * (active - 1)), "rp")
+    nets = string_nets(links, DUMMIES)
+    assert len(nets) == active + 2 * DUMMIES
+    tokens = ["dummy"] * DUMMIES + ["rp"] * active + ["dummy"] * DUMMIES
+    segments = [(nets[i]["bottom"], nets[i]["top"]) for i, token in enumerate(tokens) if token == "rp"]
+    assert [set(segment) for segment in segments] == [{upper, lower} for upper, lower, _ in links]
+    for i, token in enumerate(tokens):
         assert nets[i]["b"] == "VSS"
         if token == "dummy":
             assert (nets[i]["bottom"], nets[i]["top"]) == ("VSS", "VSS")
@@ -114,16 +66,82 @@ def test_string_runs_from_s2_to_vss(active):
     assert len(visited) == active + 1
 
 
+class Recorder:
+    def __init__(self):
+        self.boxes = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes.append((layer, (x0, y0, x1, y1)))
+
+
+def marker_leaf(name, marker, height):
+    layers = {layer: None for layer in ROW_FILL}
+    layers[marker] = db.DBox(-0.5, 0, 0.5, height)
+    return Leaf(name, "resistor", None, db.DBox(-0.5, 0, 0.5, height), db.DBox(), {}, layers)
+
+
+@pytest.mark.parametrize("order", [["x", "h", "h", "x"], ["h", "x", "x", "h"]])
+def test_fill_runs_break_at_the_other_kind(order):
+    leaves = {"x": marker_leaf("x", (79, 20), 2.0), "h": marker_leaf("h", (86, 20), 5.0)}
+    placed = [(1.0 * index, 0.0, Unit("rp", leaves[kind], {}, "", {})) for index, kind in enumerate(order)]
+    draw = Recorder()
+    fill_runs(draw, placed)
+    runs = {}
+    for layer, box in draw.boxes:
+        runs.setdefault(layer, []).append(box)
+    inner = order[1]
+    outer = order[0]
+    heights = {"x": 2.0, "h": 5.0}
+    layer_of = {"x": (79, 20), "h": (86, 20)}
+    assert runs[layer_of[inner]] == [(0.5, 0.0, 2.5, heights[inner])]
+    assert runs[layer_of[outer]] == [(-0.5, 0.0, 0.5, heights[outer]), (2.5, 0.0, 3.5, heights[outer])]
+    assert set(runs) == {(79, 20), (86, 20)}
+
+
 # INTEGRATION
+
+def test_links_share_one_track_each():
+    nets = string_nets(string_links(string_sizing([XHIGH, HIGH, HIGH, HIGH]), "rp"), 0)
+    assert [(n["bottom"], n["top"]) for n in nets] == [("S2", "RP1"), ("RP2", "RP1"), ("RP2", "RP3"), ("VSS", "RP3")]
+
+
+@pytest.mark.parametrize(("piece", "name"), [(XHIGH, "res_xhigh_po_0p35_l1p705"), (HIGH, "res_high_po_1p41_l4p785"),
+                                             ({**HIGH, "l": 18.46, "segment": "fixed"}, "res_high_po_1p41_l18p46"),
+                                             ({**HIGH, "l": 5.0}, "res_high_po_1p41_l5")])
+def test_leaf_names_follow_model_and_length(piece, name):
+    assert resistor_leaf(piece) == name
+    assert resistor_leaf({**piece, "segment": "bit3"}) == name
+
+
+# INTEGRATION
+
+def tile_into(out, pattern="abba"):
+    tiled = simbiasarray("tile", "ref", "--pattern", pattern, "--dummies", DUMMIES, "--out", out)
+    assert tiled.returncode == 0, tiled.stderr
+    return out / "ref"
+
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("tile")
     sized = simbiasarray("size", "ref", SPEC, "--out", out)
     assert sized.returncode == 0, sized.stderr
-    tiled = simbiasarray("tile", "ref", "--pattern", "abba", "--dummies", DUMMIES, "--out", out)
-    assert tiled.returncode == 0, tiled.stderr
-    return out / "ref"
+    return tile_into(out)
+
+
+@pytest.fixture(scope="module")
+def built_gmid(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gmid")
+    sizing = json.loads((CASES / "sizing_gmid.json").read_text())
+    (out / "ref").mkdir()
+    shutil.copy(CASES / "sizing_gmid.json", out / "ref" / "sizing.json")
+    write_schematics(sizing, out / "ref" / "netlist")
+    return tile_into(out)
+
+
+@pytest.fixture(params=["square", "gmid"])
+def each_build(request):
+    return request.getfixturevalue("built" if request.param == "square" else "built_gmid")
 
 
 def read_layout(path):
@@ -138,8 +156,8 @@ def device_lines(path):
 
 
 @pytest.mark.parametrize("cell", ARRAYS + ["ref_core"])
-def test_layout_has_its_top_cell(built, cell):
-    path = built / f"{cell}.gds"
+def test_layout_has_its_top_cell(each_build, cell):
+    path = each_build / f"{cell}.gds"
     assert path.is_file()
     layout = read_layout(path)
     assert [top.name for top in layout.top_cells()] == [cell]
@@ -163,23 +181,28 @@ def test_core_labels_on_metal3(built):
 
 
 @pytest.mark.parametrize("cell", ARRAYS)
-def test_netlist_lists_units_and_dummies(built, cell):
-    counts = json.loads((built / "sizing.json").read_text())["counts"]
-    names = Counter(line.split()[0].rsplit("_", 1)[0] for line in device_lines(built / "array" / f"{cell}.spice"))
-    expected = Counter({f"X{device.upper()}": counts[device] for device in DEVICES[cell]})
+def test_netlist_lists_units_and_dummies(each_build, cell):
+    sizing = json.loads((each_build / "sizing.json").read_text())
+    names = Counter(line.split()[0].rsplit("_", 1)[0] for line in device_lines(each_build / "array" / f"{cell}.spice"))
+    if cell == "ref_rp":
+        expected = Counter({"XRP": len(sizing["strings"]["rp"]["pieces"])})
+    else:
+        expected = Counter({f"X{device.upper()}": sizing["counts"][device] for device in DEVICES[cell]})
     expected["XD"] = 2 * DUMMIES
     assert names == expected
 
 
 @pytest.mark.parametrize("cell", ARRAYS)
-def test_leaf_instances_match_netlist(built, cell):
-    layout = read_layout(built / f"{cell}.gds")
-    leaves = sum(1 for instance in layout.top_cell().each_inst() if layout.cell(instance.cell_index).name == LEAVES[cell])
-    assert leaves == len(device_lines(built / "array" / f"{cell}.spice"))
+def test_leaf_instances_match_netlist(each_build, cell):
+    layout = read_layout(each_build / f"{cell}.gds")
+    names = [layout.cell(instance.cell_index).name for instance in layout.top_cell().each_inst()]
+    leaves = sum(1 for name in names if name.startswith(LEAVES[cell]))
+    assert leaves == len(device_lines(each_build / "array" / f"{cell}.spice"))
 
 
-def test_pair_ring_is_closed(built):
-    layout = read_layout(built / "ref_pair.gds")
+@pytest.mark.parametrize(("cell", "device"), [("ref_pair", (65, 20)), ("ref_rp", (66, 20))])
+def test_ring_is_closed(each_build, cell, device):
+    layout = read_layout(each_build / f"{cell}.gds")
     top = layout.top_cell()
     top.flatten(-1, True)
     tap = db.Region(top.shapes(layout.layer(65, 44))).merged()
@@ -187,9 +210,163 @@ def test_pair_ring_is_closed(built):
     ring = next(tap.each())
     assert ring.holes() == 1
     inside = db.Region(db.Polygon(list(ring.each_point_hole(0))))
-    diffusion = db.Region(top.shapes(layout.layer(65, 20)))
-    assert not diffusion.is_empty()
-    assert (diffusion - inside).is_empty()
+    devices = db.Region(top.shapes(layout.layer(*device)))
+    assert not devices.is_empty()
+    assert (devices - inside).is_empty()
+
+
+# R_P OF TWO KINDS
+
+def placed_leaves(path):
+    layout = read_layout(path)
+    instances = [
+        (layout.cell(instance.cell_index).name, instance.dbbox())
+        for instance in layout.top_cell().each_inst()
+        if layout.cell(instance.cell_index).name.startswith("res_")
+    ]
+    return layout, sorted(instances, key=lambda item: item[1].left)
+
+
+def test_string_lists_every_piece_in_series_order(built_gmid):
+    sizing = json.loads((built_gmid / "sizing.json").read_text())
+    links = string_links(sizing, "rp")
+    first, last = links[0][2], links[-1][2]
+    expected = (
+        [("XD", {"VSS"}, first) for _ in range(DUMMIES)]
+        + [("XRP", {upper, lower}, piece) for upper, lower, piece in links]
+        + [("XD", {"VSS"}, last) for _ in range(DUMMIES)]
+    )
+    lines = [line.split() for line in device_lines(built_gmid / "array" / "ref_rp.spice")]
+    assert len(lines) == len(expected) == 26
+    for index, (fields, (label, nets, piece)) in enumerate(zip(lines, expected)):
+        assert fields[0] == f"{label}_{index}"
+        assert set(fields[1:3]) == nets
+        assert fields[3:] == ["VSS", piece["model"], f"l={format_number(piece['l'])}"]
+    schematic = [line.split() for line in device_lines(built_gmid / "netlist" / "ref_rp.spice")]
+    assert [fields[1:] for fields in schematic] == [
+        [upper, lower, "VSS", piece["model"], f"l={format_number(piece['l'])}"] for upper, lower, piece in links
+    ]
+
+
+def test_one_leaf_per_model_and_length(built_gmid):
+    drawn = sorted(path.stem for path in (built_gmid.parent / "leaves").glob("res_*.gds"))
+    assert drawn == ["res_high_po_1p41_l18p46", "res_high_po_1p41_l4p785", "res_xhigh_po_0p35_l1p705"]
+
+
+def test_pieces_share_the_bottom_and_keep_their_space(built_gmid):
+    sizing = json.loads((built_gmid / "sizing.json").read_text())
+    pieces = [piece for _, _, piece in string_links(sizing, "rp")]
+    row = [pieces[0]] * DUMMIES + pieces + [pieces[-1]] * DUMMIES
+    layout, placed = placed_leaves(built_gmid / "ref_rp.gds")
+    assert [name for name, _ in placed] == [resistor_leaf(piece) for piece in row]
+    assert len({round(box.bottom, 3) for _, box in placed}) == 1
+    assert len({round(box.top, 3) for _, box in placed}) == 3
+    for (_, left), (_, right) in zip(placed, placed[1:]):
+        assert right.left >= left.right - 1e-6
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20))).merged()
+    assert poly.count() == len(row)
+    assert poly.space_check(480).is_empty()
+
+
+def test_marker_of_each_kind_covers_only_its_own_pieces(built_gmid):
+    layout, placed = placed_leaves(built_gmid / "ref_rp.gds")
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20))).merged()
+    for marker, kind in [((86, 20), "res_high_po"), ((79, 20), "res_xhigh_po")]:
+        region = db.Region(top.begin_shapes_rec(layout.layer(*marker))).merged()
+        own = [box for name, box in placed if name.startswith(kind)]
+        assert region.count() == 1
+        assert poly.interacting(region).count() == len(own)
+
+
+def test_gmid_compare_matches(built_gmid):
+    result = subprocess.run(
+        [sys.executable, "-m", "simbiasarray.compare", "--build", built_gmid],
+        cwd=REPOSITORY, capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    for cell in ARRAYS + ["ref_core"]:
+        assert f"compare {cell}: match" in result.stdout
+
+
+def test_gmid_units(built_gmid):
+    pair = [line.split() for line in device_lines(built_gmid / "array" / "ref_pair.spice")]
+    mirror = [line.split() for line in device_lines(built_gmid / "array" / "ref_mirror.spice")]
+    assert Counter(fields[0].rsplit("_", 1)[0] for fields in pair) == Counter({"XM1": 2, "XM2": 8, "XD": 4})
+    assert all(fields[6:] == ["w=8", "l=8"] for fields in mirror)
+    assert len(mirror) == 12 + 2 * DUMMIES
+
+
+def test_resistor_gap_in_both_orders(built_gmid):
+    layout = db.Layout()
+    leaves = {name: load_leaf(layout, built_gmid.parent / "leaves" / f"{name}.gds", "resistor")
+              for name in ["res_xhigh_po_0p35_l1p705", "res_high_po_1p41_l4p785"]}
+    xhigh, high = leaves["res_xhigh_po_0p35_l1p705"], leaves["res_high_po_1p41_l4p785"]
+    assert resistor_gap(xhigh, xhigh) == 0
+    assert resistor_gap(xhigh, high) == resistor_gap(high, xhigh) == 0
+    assert resistor_gap(high, high) == pytest.approx(0.08)
+
+
+# REPEATED BUILDS
+
+def stamps(path):
+    """Dates of the library and of every cell, from the BGNLIB and BGNSTR records of a GDS file."""
+    data = path.read_bytes()
+    found, offset = [], 0
+    while offset < len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        if length < 4:
+            raise AssertionError(f"{path.name}: bad GDS record at byte {offset}")
+        if data[offset + 2:offset + 4] in (b"\x01\x02", b"\x05\x02"):
+            found.append(data[offset + 4:offset + length])
+        offset += length
+    return found
+
+
+@pytest.mark.parametrize("cell", ARRAYS + ["ref_core"])
+def test_gds_carries_no_date(built, cell):
+    dates = stamps(built / f"{cell}.gds")
+    assert len(dates) > 1
+    assert all(date == bytes(24) for date in dates)
+
+
+def test_two_builds_give_the_same_bytes(built, tmp_path):
+    place_sizing(tmp_path, (built / "sizing.json").read_text())
+    again = tile_into(tmp_path)
+    for cell in ARRAYS + ["ref_core"]:
+        assert (again / f"{cell}.gds").read_bytes() == (built / f"{cell}.gds").read_bytes(), cell
+
+
+# REFUSED COUNTS
+
+def test_tile_refuses_two_odd_counts_before_drawing(built, tmp_path):
+    sizing = json.loads((built / "sizing.json").read_text())
+    sizing["counts"]["m2"] = 3
+    place_sizing(tmp_path, json.dumps(sizing))
+    result = simbiasarray("tile", "ref", "--pattern", "abba", "--out", tmp_path)
+    assert result.returncode == 2
+    assert result.stderr == TWO_ODD
+    assert not (tmp_path / "leaves").exists()
+
+
+def test_size_and_tile_refuse_with_one_message(built, variant, tmp_path):
+    sized = simbiasarray("size", "ref", variant(("core", "k", "3")), "--out", tmp_path / "sized")
+    sizing = json.loads((built / "sizing.json").read_text())
+    sizing["counts"]["m2"] = 3
+    place_sizing(tmp_path, json.dumps(sizing))
+    tiled = simbiasarray("tile", "ref", "--out", tmp_path)
+    assert sized.returncode == tiled.returncode == 2
+    assert sized.stderr == tiled.stderr == TWO_ODD
+    assert not (tmp_path / "sized").exists()
+
+
+def test_accepted_count_still_tiles(variant, tmp_path):
+    sized = simbiasarray("size", "ref", variant(("core", "k", "8")), "--out", tmp_path)
+    assert sized.returncode == 0, sized.stderr
+    design = tile_into(tmp_path)
+    names = Counter(line.split()[0].rsplit("_", 1)[0] for line in device_lines(design / "array" / "ref_pair.spice"))
+    assert names == Counter({"XM1": 1, "XM2": 8, "XD": 2 * DUMMIES})
 
 
 # INPUT ERRORS
@@ -260,3 +437,70 @@ def test_tile_outside_the_project_fails_cleanly(built, tmp_path):
     place_sizing(tmp_path, (built / "sizing.json").read_text())
     result = simbiasarray("tile", "ref", "--out", tmp_path, cwd=tmp_path)
     assert_clean_failure(result, "simbiasarray: error:", "magic/leaves.tcl not found")
+
+
+def test_missing_string_keys_are_named():
+    sizing = json.loads((CASES / "sizing_gmid.json").read_text())
+    assert missing_keys(sizing) == []
+    del sizing["strings"]["rp"]["pieces"][3]["segment"]
+    del sizing["strings"]["rp"]["top"]
+    assert missing_keys(sizing) == ["strings.rp.top", "strings.rp.pieces[3].segment"]
+    sizing["strings"]["rp"]["pieces"] = []
+    assert "strings.rp.pieces as a list of at least one piece" in missing_keys(sizing)
+    sizing["strings"]["rp"] = [XHIGH]
+    assert missing_keys(sizing) == ["strings.rp as a table"]
+    del sizing["strings"]
+    assert missing_keys(sizing) == ["strings"]
+
+
+def test_old_unit_keys_are_not_needed(built):
+    sizing = json.loads((built / "sizing.json").read_text())
+    assert "rp" not in sizing["units"] and "rp" not in sizing["counts"]
+    assert missing_keys(sizing) == [] and bad_values(sizing) == []
+
+
+def gmid_with(change):
+    sizing = json.loads((CASES / "sizing_gmid.json").read_text())
+    change(sizing)
+    return bad_values(sizing)
+
+
+def set_piece(index, key, value):
+    return lambda sizing: sizing["strings"]["rp"]["pieces"][index].update({key: value})
+
+
+@pytest.mark.parametrize(
+    ("change", "fragment"),
+    [
+        (set_piece(0, "l", 0.5), "strings.rp.pieces[0].l = 0.5 is not a length of at least 0.505 um"),
+        (set_piece(9, "l", 0.495), "strings.rp.pieces[9].l = 0.495 is not a length of at least 0.505 um"),
+        (set_piece(21, "l", "long"), "strings.rp.pieces[21].l = 'long' is not a length"),
+        (set_piece(1, "w", 1.40), "strings.rp.pieces[1].w = 1.4 is not the 1.41 um width of sky130_fd_pr__res_high_po_1p41"),
+        (set_piece(0, "w", 1.41), "strings.rp.pieces[0].w = 1.41 is not the 0.35 um width"),
+        (set_piece(2, "model", "sky130_fd_pr__res_generic_po"), "strings.rp.pieces[2].model = 'sky130_fd_pr__res_generic_po'"),
+        (set_piece(2, "model", "nokit_res_high_po_1p41"), "is not one of the kit's fixed-width"),
+        (set_piece(7, "segment", "bit4"), "strings.rp.pieces[7].segment = 'bit4' is not one of fixed, bit0"),
+        (lambda sizing: sizing["strings"]["rp"].update(top="S1"), "strings.rp.top = 'S1' is not 'S2'"),
+        (lambda sizing: sizing["strings"]["rp"].update(bottom="GND"), "strings.rp.bottom = 'GND' is not 'VSS'"),
+        (lambda sizing: sizing["counts"].update(m2=0), "counts.m2 = 0 is not a whole number of at least 1"),
+        (lambda sizing: sizing["counts"].update(mp1=2.5), "counts.mp1 = 2.5 is not a whole number"),
+    ],
+)
+def test_bad_string_values_are_named(change, fragment):
+    bad = gmid_with(change)
+    assert len(bad) == 1
+    assert fragment in bad[0]
+
+
+@pytest.mark.parametrize("change", [set_piece(0, "l", 0.505), set_piece(1, "w", 1.41), set_piece(5, "segment", "bit3")])
+def test_values_at_the_limit_pass(change):
+    assert gmid_with(change) == []
+
+
+def test_bad_model_fails_before_drawing(tmp_path):
+    sizing = json.loads((CASES / "sizing_gmid.json").read_text())
+    sizing["strings"]["rp"]["pieces"][4]["model"] = "sky130_fd_pr__res_high_po"
+    place_sizing(tmp_path, json.dumps(sizing))
+    result = simbiasarray("tile", "ref", "--out", tmp_path)
+    assert_clean_failure(result, "simbiasarray: error:", "strings.rp.pieces[4].model", "run 'simbiasarray size ref SPEC' again")
+    assert not (tmp_path / "leaves").exists()

@@ -29,7 +29,7 @@ def run_size(args: argparse.Namespace) -> int:
     core = sizing["core"]
     print(
         f"{args.design}: Vov1 {core['vov1_v']} V, Vov2 {core['vov2_v']} V, "
-        f"R {core['r_ohm']} Ohm, R_P segment {sizing['units']['rp']['l']} um"
+        f"R {core['r_ohm']} Ohm, R_P segment {sizing['strings']['rp']['pieces'][0]['l']} um"
     )
     print(f"wrote {folder / 'sizing.json'} and {len(netlists)} netlists in {folder / 'netlist'}")
     return 0

@@ -44,12 +44,18 @@ def mirror_devices(sizing: dict) -> list[str]:
     ]
 
 
+def string_links(sizing: dict, name: str) -> list[tuple[str, str, dict]]:
+    """Upper net, lower net and piece of each resistor of a string, in series order from its top net."""
+    string = sizing["strings"][name]
+    pieces = string["pieces"]
+    nets = [string["top"], *(f"{name.upper()}{index}" for index in range(1, len(pieces))), string["bottom"]]
+    return [(nets[index], nets[index + 1], piece) for index, piece in enumerate(pieces)]
+
+
 def rp_devices(sizing: dict) -> list[str]:
-    unit, units = sizing["units"]["rp"], sizing["counts"]["rp"]
-    nets = ["S2", *(f"RP{index}" for index in range(1, units)), "VSS"]
     return [
-        format_device(f"XRP_{index}", [nets[index - 1], nets[index], "VSS"], unit["model"], {"l": unit["l"]})
-        for index in range(1, units + 1)
+        format_device(f"XRP_{index}", [upper, lower, "VSS"], piece["model"], {"l": piece["l"]})
+        for index, (upper, lower, piece) in enumerate(string_links(sizing, "rp"), start=1)
     ]
 
 

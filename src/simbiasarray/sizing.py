@@ -2,6 +2,7 @@ import json
 import math
 from pathlib import Path
 
+from simbiasarray.patterns import check_rows
 from simbiasarray.spec import SpecError, load_spec
 
 GRID_UM = 0.005  # manufacturing grid
@@ -67,7 +68,6 @@ def size_square(spec: dict, spec_label: str) -> dict:
         "units": {
             "nfet": {"model": devices["nfet"], "w": float(nfet["w_um"]), "l": float(nfet["l_um"])},
             "pfet": {"model": devices["pfet"], "w": float(pfet["w_um"]), "l": float(pfet["l_um"])},
-            "rp": {"model": devices["resistor"], "w": float(rp["w_um"]), "l": rp_length},
         },
         "counts": {
             "m1": 1,
@@ -75,7 +75,16 @@ def size_square(spec: dict, spec_label: str) -> dict:
             "mp1": per_device,
             "mp2": per_device,
             "mp3": per_device,
-            "rp": rp["units"],
+        },
+        "strings": {
+            "rp": {
+                "top": "S2",
+                "bottom": "VSS",
+                "pieces": [
+                    {"model": devices["resistor"], "w": float(rp["w_um"]), "l": rp_length, "segment": "fixed"}
+                    for _ in range(rp["units"])
+                ],
+            },
         },
     }
 
@@ -105,5 +114,6 @@ def size_reference(spec_path: Path, folder: Path, design: str = "ref") -> dict:
             f"but this run sizes {design!r}"
         )
     sizing = size_square(spec, spec_label(spec_path))
+    check_rows(sizing["counts"])
     write_sizing(sizing, folder)
     return sizing

@@ -1,4 +1,5 @@
 import json
+import math
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -6,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from .kit import kit_file, require_tool
-from .netlist import format_device
+from .netlist import format_device, format_number, string_links
+from .patterns import arrange, row_counts
 from .spec import SpecError
 
 GRID = 0.005
@@ -22,8 +24,11 @@ LAYERS = {
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
 }
-# implant and marker layers that the tiler spreads over a whole row of units
-ROW_FILL = [(93, 44), (94, 20), (125, 20), (75, 20)]
+# implant and marker layers that the tiler spreads over each run of neighbouring units that carry them
+ROW_FILL = [(93, 44), (94, 20), (125, 20), (75, 20), (86, 20), (79, 20)]
+# Neighbouring resistor pieces are spaced for poly.9 (poly resistor to poly) and npc.2, because the
+# 1.41 um res_high_po leaf leaves only 0.2 um of its rpm marker beside the poly.
+RESISTOR_SPACE = {(66, 20): 0.48, (95, 20): 0.27}
 
 TRACK_WIDTH = 0.32
 TRACK_PITCH = 0.7
@@ -39,6 +44,23 @@ UNIT_SPACE = 0.5
 BUS_PITCH = 1.0
 CELL_GAP = 3.0
 
+RESISTOR_WIDTHS_UM = {  # the kit's fixed-width resistor subcircuits that a string may use
+    "sky130_fd_pr__res_xhigh_po_0p35": 0.35,
+    "sky130_fd_pr__res_xhigh_po_0p69": 0.69,
+    "sky130_fd_pr__res_xhigh_po_1p41": 1.41,
+    "sky130_fd_pr__res_xhigh_po_2p85": 2.85,
+    "sky130_fd_pr__res_xhigh_po_5p73": 5.73,
+    "sky130_fd_pr__res_high_po_0p35": 0.35,
+    "sky130_fd_pr__res_high_po_0p69": 0.69,
+    "sky130_fd_pr__res_high_po_1p41": 1.41,
+    "sky130_fd_pr__res_high_po_2p85": 2.85,
+    "sky130_fd_pr__res_high_po_5p73": 5.73,
+}
+# The kit's generators accept 0.5 um, but Magic's full rules flag that piece under P+ poly.1a,
+# so the shortest piece tiled is one grid step longer.
+RESISTOR_LENGTH_MIN_UM = 0.505
+SEGMENTS = ["fixed", "bit0", "bit1", "bit2", "bit3"]
+
 
 class TileError(SpecError):
     pass
@@ -48,34 +70,63 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def snap_up(value):
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
+
+
 def dbox(x0, y0, x1, y1):
     return db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
 
 
 # LEAVES
+FIXED_LEAVES = {
+    "nfet_unit": "fet",
+    "pfet_unit": "fet",
+    "ptap_straight": "tap",
+    "ptap_corner": "tap",
+    "ntap_straight": "tap",
+    "ntap_corner": "tap",
+}
+
+
 @dataclass
 class Leaf:
     name: str
+    kind: str
     cell: db.Cell
     bbox: db.DBox
     diff: db.DBox
     terminals: dict
+    layers: dict  # extent of each fill and spacing layer, None where the leaf has none
 
 
-def run_magic(sizing, folder: Path, root: Path):
+def resistor_leaf(piece: dict) -> str:
+    model = piece["model"].removeprefix("sky130_fd_pr__")
+    return f"{model}_l{format_number(piece['l']).replace('.', 'p')}"
+
+
+def resistor_leaves(sizing) -> dict:
+    leaves = {}
+    for _, _, piece in string_links(sizing, "rp"):
+        leaves.setdefault(resistor_leaf(piece), piece)
+    return leaves
+
+
+def run_magic(sizing, folder: Path, root: Path) -> dict:
     folder = folder.resolve()
     rc = kit_file("libs.tech/magic/sky130A.magicrc", TileError, "the Magic leaf cells")
     require_tool("magic", TileError)
     folder.mkdir(parents=True, exist_ok=True)
     units = sizing["units"]
+    resistors = resistor_leaves(sizing)
     script = folder / "leaves_run.tcl"
     script.write_text(
         f"source {root / 'magic/leaves.tcl'}\n"
         f"set out {folder}\n"
         f"leaf_nfet nfet_unit $out {units['nfet']['w']} {units['nfet']['l']}\n"
         f"leaf_pfet pfet_unit $out {units['pfet']['w']} {units['pfet']['l']}\n"
-        f"leaf_resistor rp_unit $out {units['rp']['l']}\n"
-        f"leaf_tap ptap_straight $out p {RING_PIECE} {RING_WIDTH}\n"
+        + "".join(f"leaf_resistor {name} $out {piece['model']} {piece['l']}\n" for name, piece in resistors.items())
+        + f"leaf_tap ptap_straight $out p {RING_PIECE} {RING_WIDTH}\n"
         f"leaf_tap ptap_corner $out p {RING_WIDTH} {RING_WIDTH}\n"
         f"leaf_tap ntap_straight $out n {RING_PIECE} {RING_WIDTH}\n"
         f"leaf_tap ntap_corner $out n {RING_WIDTH} {RING_WIDTH}\n"
@@ -88,15 +139,18 @@ def run_magic(sizing, folder: Path, root: Path):
         cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
     )
     (folder / "magic.log").write_text(result.stdout + result.stderr)
-    missing = [n for n in LEAF_NAMES if not (folder / f"{n}.gds").is_file()]
+    kinds = {**FIXED_LEAVES, **{name: "resistor" for name in resistors}}
+    missing = [name for name in kinds if not (folder / f"{name}.gds").is_file()]
     if result.returncode != 0 or missing:
         raise TileError(f"Magic did not write the leaf cells {missing} (exit {result.returncode}); see {folder / 'magic.log'}")
+    return kinds
 
 
-LEAF_NAMES = ["nfet_unit", "pfet_unit", "rp_unit", "ptap_straight", "ptap_corner", "ntap_straight", "ntap_corner"]
+def layer_box(layout: db.Layout, cell: db.Cell, layer) -> db.DBox:
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).bbox().to_dtype(layout.dbu)
 
 
-def load_leaf(layout: db.Layout, path: Path) -> Leaf:
+def load_leaf(layout: db.Layout, path: Path, kind: str) -> Leaf:
     source = db.Layout()
     source.read(str(path))
     top = source.top_cell()
@@ -105,62 +159,36 @@ def load_leaf(layout: db.Layout, path: Path) -> Leaf:
     bbox = cell.dbbox()
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["met1"]))).merged()
     boxes = [p.bbox().to_dtype(layout.dbu) for p in metal.each()]
-    diff = db.Region(cell.begin_shapes_rec(layout.layer(65, 20))).bbox().to_dtype(layout.dbu)
+    diff = layer_box(layout, cell, (65, 20))
     terminals = {}
-    if path.stem.endswith("fet_unit"):
+    if kind == "fet":
         if len(boxes) != 3:
             raise TileError(f"{path.name}: expected 3 metal1 terminals, found {len(boxes)}")
         gate = max(boxes, key=lambda b: b.top)
         rest = sorted((b for b in boxes if b is not gate), key=lambda b: b.left)
         terminals = {"s": rest[0], "d": rest[1], "g": gate}
-    elif path.stem == "rp_unit":
+    elif kind == "resistor":
         if len(boxes) != 2:
             raise TileError(f"{path.name}: expected 2 metal1 terminals, found {len(boxes)}")
         low, high = sorted(boxes, key=lambda b: b.bottom)
         terminals = {"bottom": low, "top": high}
-    return Leaf(path.stem, cell, bbox, diff, terminals)
-
-
-# ARRAY PATTERNS
-def common_centroid(counts: dict) -> list:
-    half = []
-    remaining = {name: n // 2 for name, n in counts.items()}
-    middle = [name for name, n in counts.items() if n % 2]
-    if len(middle) > 1:
-        odd = ", ".join(f"{name}={counts[name]}" for name in middle)
-        raise TileError(f"a common-centroid row can centre only one odd unit count, not {odd}")
-    while any(remaining.values()):
-        for name in sorted(remaining, key=lambda k: (counts[k], k)):
-            if remaining[name]:
-                half.append(name)
-                remaining[name] -= 1
-    return half + middle + half[::-1]
-
-
-def interleaved(counts: dict) -> list:
-    remaining = dict(counts)
-    order = []
-    while any(remaining.values()):
-        for name in remaining:
-            if remaining[name]:
-                order.append(name)
-                remaining[name] -= 1
-    return order
-
-
-def arrange(counts: dict, pattern: str, dummies: int) -> list:
-    if pattern == "abba":
-        body = common_centroid(counts)
-    elif pattern == "abab":
-        body = interleaved(counts)
-    else:
-        raise TileError(f"unknown pattern '{pattern}' (abba or abab)")
-    if dummies < 0:
-        raise TileError("the dummy count cannot be negative")
-    return ["dummy"] * dummies + body + ["dummy"] * dummies
+    layers = {}
+    for layer in [*ROW_FILL, *RESISTOR_SPACE]:
+        extent = layer_box(layout, cell, layer)
+        layers[layer] = None if extent.empty() else extent
+    return Leaf(path.stem, kind, cell, bbox, diff, terminals, layers)
 
 
 # DRAWING
+@dataclass
+class Unit:
+    token: str
+    leaf: Leaf
+    nets: dict  # terminal to net, with the body under "b"
+    model: str
+    params: dict
+
+
 @dataclass
 class Array:
     name: str
@@ -212,34 +240,70 @@ def draw_ring(draw: Drawer, straight: Leaf, corner: Leaf, x0, y0, x1, y1):
         draw.place(straight.cell, x1 + w, y0 + j * RING_PIECE, rotation=1)
 
 
-def build_array(layout, name, ports, leaf: Leaf, sequence, nets_of, supply, ring_straight, ring_corner,
-                sides, models, well=False, marker=True):
+def resistor_gap(left: Leaf, right: Leaf) -> float:
+    gap = 0.0
+    for layer, space in RESISTOR_SPACE.items():
+        if left.layers[layer] is None or right.layers[layer] is None:
+            continue
+        margin = (left.bbox.right - left.layers[layer].right) + (right.layers[layer].left - right.bbox.left)
+        gap = max(gap, space - margin)
+    return snap_up(gap)
+
+
+def unit_origins(units) -> list:
+    """Transistors sit on the diffusion pitch, resistors side by side; every unit's box shares the row's bottom."""
+    bottom = min(unit.leaf.bbox.bottom for unit in units)
+    first = units[0].leaf
+    if first.kind == "fet":
+        pitch = snap(first.diff.width() + UNIT_SPACE)
+        xs = [snap(-first.diff.left + index * pitch) for index in range(len(units))]
+    else:
+        xs = [0.0]
+        for previous, unit in zip(units, units[1:]):
+            edge = xs[-1] + previous.leaf.bbox.right + resistor_gap(previous.leaf, unit.leaf)
+            xs.append(snap(edge - unit.leaf.bbox.left))
+    return [(x, snap(bottom - unit.leaf.bbox.bottom)) for x, unit in zip(xs, units)]
+
+
+def fill_runs(draw: Drawer, placed):
+    for layer in ROW_FILL:
+        runs, joined = [], False
+        for x, y, unit in placed:
+            extent = unit.leaf.layers[layer]
+            if extent is None:
+                joined = False
+                continue
+            extent = extent.moved(db.DVector(x, y))
+            if joined:
+                runs[-1] = runs[-1] + extent
+            else:
+                runs.append(extent)
+            joined = True
+        for run in runs:
+            draw.box(layer, run.left, run.bottom, run.right, run.top)
+
+
+def build_array(layout, name, ports, units, supply, ring_straight, ring_corner, sides, well=False, marker=True):
     """Place a row of units, route every terminal to a metal2 track and draw the guard ring."""
     cell = layout.create_cell(name)
     draw = Drawer(layout, cell)
     array = Array(name, ports, cell)
-    width = leaf.diff.width()
-    pitch = snap(width + UNIT_SPACE) if leaf.name.endswith("fet_unit") else snap(leaf.bbox.width())
-    origin = -leaf.diff.left
     placed = []
-    for index, token in enumerate(sequence):
-        x = snap(origin + index * pitch)
-        draw.place(leaf.cell, x, 0)
-        nets = nets_of(index, token)
-        placed.append((x, token, nets))
-    row_left = min(x + leaf.bbox.left for x, _, _ in placed)
-    row_right = max(x + leaf.bbox.right for x, _, _ in placed)
+    for (x, y), unit in zip(unit_origins(units), units):
+        draw.place(unit.leaf.cell, x, y)
+        placed.append((x, y, unit))
+    row_left = min(x + unit.leaf.bbox.left for x, _, unit in placed)
+    row_right = max(x + unit.leaf.bbox.right for x, _, unit in placed)
+    row_bottom = min(y + unit.leaf.bbox.bottom for _, y, unit in placed)
+    row_top = max(y + unit.leaf.bbox.top for _, y, unit in placed)
 
     # ROW FILL
-    for layer in ROW_FILL:
-        region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-        if not region.is_empty():
-            cell.shapes(layout.layer(*layer)).insert(region.bbox())
+    fill_runs(draw, placed)
 
     # TRACKS
     bottom_nets, top_nets = [], []
-    for _, _, nets in placed:
-        for terminal, net in nets.items():
+    for _, _, unit in placed:
+        for terminal, net in routed(unit.nets).items():
             target = top_nets if sides[terminal] == "top" else bottom_nets
             if net not in target:
                 target.append(net)
@@ -249,27 +313,27 @@ def build_array(layout, name, ports, leaf: Leaf, sequence, nets_of, supply, ring
     if supply in bottom_nets:
         bottom_nets.remove(supply)
     bottom_nets.insert(0, supply)
-    low = leaf.bbox.bottom - 0.5
-    high = leaf.bbox.top + 0.5
+    low = row_bottom - 0.5
+    high = row_top + 0.5
     bottom_y = {net: snap(low - TRACK_WIDTH / 2 - k * TRACK_PITCH) for k, net in enumerate(bottom_nets)}
     top_y = {net: snap(high + TRACK_WIDTH / 2 + k * TRACK_PITCH) for k, net in enumerate(top_nets)}
 
-    for x, token, nets in placed:
-        for terminal, net in nets.items():
-            box = leaf.terminals[terminal].moved(db.DVector(x, 0))
+    for x, y, unit in placed:
+        for terminal, net in routed(unit.nets).items():
+            box = unit.leaf.terminals[terminal].moved(db.DVector(x, y))
             cx = snap(box.center().x)
             if sides[terminal] == "top":
-                y = top_y[net]
-                draw.box("met1", cx - VIA1_PAD / 2, box.top - 0.1, cx + VIA1_PAD / 2, y)
+                track = top_y[net]
+                draw.box("met1", cx - VIA1_PAD / 2, box.top - 0.1, cx + VIA1_PAD / 2, track)
             else:
-                y = bottom_y[net]
-                draw.box("met1", box.left, y, box.right, box.bottom + 0.1)
-                draw.box("met1", cx - VIA1_PAD / 2, y, cx + VIA1_PAD / 2, y + VIA1_PAD / 2)
-            draw.via1(cx, y)
+                track = bottom_y[net]
+                draw.box("met1", box.left, track, box.right, box.bottom + 0.1)
+                draw.box("met1", cx - VIA1_PAD / 2, track, cx + VIA1_PAD / 2, track + VIA1_PAD / 2)
+            draw.via1(cx, track)
 
     # RING
     inner_bottom = min(bottom_y.values()) - TRACK_WIDTH / 2 - RING_GAP
-    inner_top = (max(top_y.values()) + TRACK_WIDTH / 2 if top_y else leaf.bbox.top) + RING_GAP
+    inner_top = (max(top_y.values()) + TRACK_WIDTH / 2 if top_y else row_top) + RING_GAP
     inner_left = row_left - RING_GAP
     inner_right = row_right + RING_GAP
     span_x = RING_PIECE * -(-round((inner_right - inner_left) * 1000) // round(RING_PIECE * 1000))
@@ -307,27 +371,32 @@ def build_array(layout, name, ports, leaf: Leaf, sequence, nets_of, supply, ring
         grow = 0.5 if well else 0.2
         draw.box("hvi", outer.left - grow, outer.bottom - grow, outer.right + grow, outer.top + grow)
 
-    for index, (x, token, nets) in enumerate(placed):
-        array.devices.append((index, token, nets))
+    array.devices = list(enumerate(units))
     return array
 
 
 # NETLISTS
-def array_netlist(array: Array, sizing, kind: str, spec: str) -> str:
+PINS = {"fet": ["d", "g", "s", "b"], "resistor": ["bottom", "top", "b"]}
+
+
+def array_netlist(array: Array, spec: str) -> str:
     lines = [f"* generated by simbiasarray tile from {spec}: every unit and dummy in placement order",
              f".subckt {array.name} {' '.join(array.ports)}"]
-    for index, token, nets in array.devices:
-        label = "D" if token == "dummy" else token.upper()
-        name = f"X{label}_{index}"
-        if kind in ("nfet", "pfet"):
-            unit = sizing["units"][kind]
-            lines.append(format_device(name, [nets["d"], nets["g"], nets["s"], nets["b"]], unit["model"],
-                                       {"w": unit["w"], "l": unit["l"]}))
-        else:
-            unit = sizing["units"]["rp"]
-            lines.append(format_device(name, [nets["bottom"], nets["top"], nets["b"]], unit["model"], {"l": unit["l"]}))
+    for index, unit in array.devices:
+        label = "D" if unit.token == "dummy" else unit.token.upper()
+        nodes = [unit.nets[pin] for pin in PINS[unit.leaf.kind]]
+        lines.append(format_device(f"X{label}_{index}", nodes, unit.model, unit.params))
     lines.append(f".ends {array.name}")
     return "\n".join(lines) + "\n"
+
+
+def write_gds(layout: db.Layout, cell: db.Cell, path: Path):
+    # klayout stamps the library and every cell with the time of writing unless told not to
+    save = db.SaveLayoutOptions()
+    save.format = "GDS2"
+    save.gds2_write_timestamps = False
+    save.add_cell(cell.cell_index())
+    layout.write(str(path), save)
 
 
 # CELLS
@@ -354,22 +423,33 @@ def mirror_nets(token):
     return {"d": drains[token], "g": "GP", "s": "VDD", "b": "VDD"}
 
 
-def string_nets(sequence):
-    """Series string from S2 to VSS through the active segments, alternating ends; dummies shorted to VSS."""
-    active = [i for i, t in enumerate(sequence) if t != "dummy"]
-    nets = {}
-    for i, t in enumerate(sequence):
-        if t == "dummy":
-            nets[i] = {"bottom": "VSS", "top": "VSS", "b": "VSS"}
-    count = len(active)
-    for k, i in enumerate(active):
-        start = "S2" if k == 0 else f"RP{k}"
-        end = "VSS" if k == count - 1 else f"RP{k + 1}"
-        if k % 2 == 0:
-            nets[i] = {"bottom": start, "top": end, "b": "VSS"}
+def string_nets(links, dummies):
+    """Pieces in series order with alternate ends up, so that each link is one track; dummies shorted to VSS."""
+    pieces = []
+    for index, (upper, lower, _) in enumerate(links):
+        if index % 2 == 0:
+            pieces.append({"bottom": upper, "top": lower, "b": "VSS"})
         else:
-            nets[i] = {"top": start, "bottom": end, "b": "VSS"}
-    return nets
+            pieces.append({"top": upper, "bottom": lower, "b": "VSS"})
+    dummy = {"bottom": "VSS", "top": "VSS", "b": "VSS"}
+    return [dict(dummy) for _ in range(dummies)] + pieces + [dict(dummy) for _ in range(dummies)]
+
+
+def transistor_units(sequence, leaf, nets_of, unit):
+    params = {"w": unit["w"], "l": unit["l"]}
+    return [Unit(token, leaf, nets_of(token), unit["model"], params) for token in sequence]
+
+
+def string_units(sizing, leaves, dummies):
+    """Every piece of R_P in series order, with dummies of the end piece's own leaf at each end."""
+    links = string_links(sizing, "rp")
+    pieces = [piece for _, _, piece in links]
+    row = [pieces[0]] * dummies + pieces + [pieces[-1]] * dummies
+    tokens = ["dummy"] * dummies + ["rp"] * len(pieces) + ["dummy"] * dummies
+    return [
+        Unit(token, leaves[resistor_leaf(piece)], nets, piece["model"], {"l": piece["l"]})
+        for token, piece, nets in zip(tokens, row, string_nets(links, dummies))
+    ]
 
 
 def build_core(layout, arrays, order):
@@ -414,48 +494,39 @@ def build_core(layout, arrays, order):
 
 
 def tile(sizing: dict, out: Path, root: Path, pattern: str, dummies: int, spec: str):
+    # ROWS
+    counts = sizing["counts"]
+    pair_sequence = arrange(row_counts(counts, "ref_pair"), pattern, dummies)
+    mirror_sequence = arrange(row_counts(counts, "ref_mirror"), pattern, dummies)
+
+    # LEAVES
     leaves_dir = out / "leaves"
-    run_magic(sizing, leaves_dir, root)
+    kinds = run_magic(sizing, leaves_dir, root)
     layout = db.Layout()
     layout.dbu = 0.001
-    leaves = {name: load_leaf(layout, leaves_dir / f"{name}.gds") for name in LEAF_NAMES}
-    counts = sizing["counts"]
+    leaves = {name: load_leaf(layout, leaves_dir / f"{name}.gds", kind) for name, kind in kinds.items()}
 
-    pair_sequence = arrange({"m1": counts["m1"], "m2": counts["m2"]}, pattern, dummies)
-    pair = build_array(layout, "ref_pair", ["GN", "GP", "S2", "VSS"], leaves["nfet_unit"], pair_sequence,
-                       lambda i, t: routed(pair_nets(t)), "VSS", leaves["ptap_straight"], leaves["ptap_corner"],
-                       NFET_SIDES, sizing)
-    pair.devices = [(i, t, pair_nets(t)) for i, t, _ in pair.devices]
-
-    mirror_sequence = arrange({"mp1": counts["mp1"], "mp2": counts["mp2"], "mp3": counts["mp3"]}, pattern, dummies)
-    mirror = build_array(layout, "ref_mirror", ["GP", "GN", "IREF", "VDD"], leaves["pfet_unit"], mirror_sequence,
-                         lambda i, t: routed(mirror_nets(t)), "VDD", leaves["ntap_straight"], leaves["ntap_corner"],
-                         NFET_SIDES, sizing, well=True)
-    mirror.devices = [(i, t, mirror_nets(t)) for i, t, _ in mirror.devices]
-
-    rp_sequence = ["dummy"] * dummies + ["rp"] * counts["rp"] + ["dummy"] * dummies
-    rp_nets = string_nets(rp_sequence)
-    rp = build_array(layout, "ref_rp", ["S2", "VSS"], leaves["rp_unit"], rp_sequence,
-                     lambda i, t: routed(rp_nets[i]), "VSS", leaves["ptap_straight"], leaves["ptap_corner"],
-                     RES_SIDES, sizing)
-    rp.devices = [(i, t, rp_nets[i]) for i, t, _ in rp.devices]
-
+    # ARRAYS
+    units = sizing["units"]
+    pair = build_array(layout, "ref_pair", ["GN", "GP", "S2", "VSS"],
+                       transistor_units(pair_sequence, leaves["nfet_unit"], pair_nets, units["nfet"]),
+                       "VSS", leaves["ptap_straight"], leaves["ptap_corner"], NFET_SIDES)
+    mirror = build_array(layout, "ref_mirror", ["GP", "GN", "IREF", "VDD"],
+                         transistor_units(mirror_sequence, leaves["pfet_unit"], mirror_nets, units["pfet"]),
+                         "VDD", leaves["ntap_straight"], leaves["ntap_corner"], NFET_SIDES, well=True)
+    rp = build_array(layout, "ref_rp", ["S2", "VSS"], string_units(sizing, leaves, dummies),
+                     "VSS", leaves["ptap_straight"], leaves["ptap_corner"], RES_SIDES)
     arrays = {"ref_pair": pair, "ref_mirror": mirror, "ref_rp": rp}
     core = build_core(layout, arrays, ["ref_rp", "ref_pair", "ref_mirror"])
 
+    # FILES
     design = out / "ref"
     (design / "array").mkdir(parents=True, exist_ok=True)
     for name, array in arrays.items():
-        save = db.SaveLayoutOptions()
-        save.add_cell(array.cell.cell_index())
-        layout.write(str(design / f"{name}.gds"), save)
-    save = db.SaveLayoutOptions()
-    save.add_cell(core.cell_index())
-    layout.write(str(design / "ref_core.gds"), save)
-
-    kinds = {"ref_pair": "nfet", "ref_mirror": "pfet", "ref_rp": "rp"}
+        write_gds(layout, array.cell, design / f"{name}.gds")
+    write_gds(layout, core, design / "ref_core.gds")
     for name, array in arrays.items():
-        (design / "array" / f"{name}.spice").write_text(array_netlist(array, sizing, kinds[name], spec))
+        (design / "array" / f"{name}.spice").write_text(array_netlist(array, spec))
     core_lines = [f"* generated by simbiasarray tile from {spec}",
                   ".subckt ref_core VDD VSS IREF",
                   "Xpair GN GP S2 VSS ref_pair",
@@ -466,11 +537,16 @@ def tile(sizing: dict, out: Path, root: Path, pattern: str, dummies: int, spec: 
     return design
 
 
+# SIZING FILE
 SIZING_KEYS = {
-    "units": ["nfet", "pfet", "rp"],
-    "counts": ["m1", "m2", "mp1", "mp2", "mp3", "rp"],
+    "units": ["nfet", "pfet"],
+    "counts": ["m1", "m2", "mp1", "mp2", "mp3"],
+    "strings": ["rp"],
 }
 UNIT_KEYS = ["model", "w", "l"]
+STRING_KEYS = ["top", "bottom", "pieces"]
+PIECE_KEYS = ["model", "w", "l", "segment"]
+STRING_ENDS = {"top": "S2", "bottom": "VSS"}  # ports of ref_rp
 
 
 def missing_keys(sizing) -> list:
@@ -488,7 +564,52 @@ def missing_keys(sizing) -> list:
         for kind in SIZING_KEYS["units"]:
             if isinstance(units.get(kind), dict):
                 missing += [f"units.{kind}.{key}" for key in UNIT_KEYS if key not in units[kind]]
+    strings = sizing.get("strings")
+    if isinstance(strings, dict) and "rp" in strings and not isinstance(strings["rp"], dict):
+        missing.append("strings.rp as a table")
+    elif isinstance(strings, dict) and "rp" in strings:
+        string = strings["rp"]
+        missing += [f"strings.rp.{key}" for key in STRING_KEYS if key not in string]
+        pieces = string.get("pieces")
+        if "pieces" in string and (not isinstance(pieces, list) or not pieces):
+            missing.append("strings.rp.pieces as a list of at least one piece")
+        elif isinstance(pieces, list):
+            for index, piece in enumerate(pieces):
+                if not isinstance(piece, dict):
+                    missing.append(f"strings.rp.pieces[{index}]")
+                    continue
+                missing += [f"strings.rp.pieces[{index}].{key}" for key in PIECE_KEYS if key not in piece]
     return missing
+
+
+def is_number(value) -> bool:
+    return isinstance(value, int | float) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def bad_values(sizing) -> list:
+    bad = []
+    for name in SIZING_KEYS["counts"]:
+        count = sizing["counts"][name]
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            bad.append(f"counts.{name} = {count!r} is not a whole number of at least 1")
+    string = sizing["strings"]["rp"]
+    for end, net in STRING_ENDS.items():
+        if string[end] != net:
+            bad.append(f"strings.rp.{end} = {string[end]!r} is not {net!r}, the ref_rp port at that end")
+    for index, piece in enumerate(string["pieces"]):
+        key = f"strings.rp.pieces[{index}]"
+        width = RESISTOR_WIDTHS_UM.get(piece["model"])
+        if width is None:
+            bad.append(f"{key}.model = {piece['model']!r} is not one of the kit's fixed-width "
+                       "res_xhigh_po or res_high_po subcircuits")
+        elif not is_number(piece["w"]) or not math.isclose(piece["w"], width, rel_tol=1e-9):
+            bad.append(f"{key}.w = {piece['w']!r} is not the {width} um width of {piece['model']}")
+        if not is_number(piece["l"]) or piece["l"] < RESISTOR_LENGTH_MIN_UM:
+            bad.append(f"{key}.l = {piece['l']!r} is not a length of at least {RESISTOR_LENGTH_MIN_UM} um, "
+                       "the shortest piece that passes Magic's P+ poly.1a")
+        if piece["segment"] not in SEGMENTS:
+            bad.append(f"{key}.segment = {piece['segment']!r} is not one of {', '.join(SEGMENTS)}")
+    return bad
 
 
 def main(args):
@@ -505,6 +626,9 @@ def main(args):
     missing = missing_keys(sizing)
     if missing:
         raise TileError(f"{sizing_path} lacks {', '.join(missing)}: run 'simbiasarray size ref SPEC' again")
+    bad = bad_values(sizing)
+    if bad:
+        raise TileError(f"{sizing_path}: {'; '.join(bad)}: run 'simbiasarray size ref SPEC' again")
     root = Path.cwd()
     if not (root / "magic/leaves.tcl").is_file():
         raise TileError("magic/leaves.tcl not found: run tile from the project's root")
