@@ -9,7 +9,7 @@ from simbiasarray.spec import SpecError
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 GRID_UM = 0.005  # manufacturing grid
-PIECE_MIN_UM = 0.5  # shortest resistor the kit draws
+PIECE_MIN_UM = 0.505  # shortest piece clean in Magic DRC (0.5 um fails poly.1a)
 BITS = 4
 CODES = tuple(range(2**BITS))
 TEMPS = (-40, 27, 125)

@@ -3,11 +3,12 @@ import math
 import os
 from pathlib import Path
 
+from simbiasarray.patterns import check_rows
 from simbiasarray.production import CORNER_NAMES, Corner, size_production
 from simbiasarray.spec import GMID, HIGH_WIDTHS_UM, RESISTOR_WIDTHS_UM, SpecError, load_spec
 
 GRID_UM = 0.005  # manufacturing grid
-SEGMENT_MIN_UM = 0.5
+SEGMENT_MIN_UM = 0.505
 
 
 # SQUARE LAW
@@ -69,7 +70,6 @@ def size_square(spec: dict, spec_label: str) -> dict:
         "units": {
             "nfet": {"model": devices["nfet"], "w": float(nfet["w_um"]), "l": float(nfet["l_um"])},
             "pfet": {"model": devices["pfet"], "w": float(pfet["w_um"]), "l": float(pfet["l_um"])},
-            "rp": {"model": devices["resistor"], "w": float(rp["w_um"]), "l": rp_length},
         },
         "counts": {
             "m1": 1,
@@ -77,7 +77,16 @@ def size_square(spec: dict, spec_label: str) -> dict:
             "mp1": per_device,
             "mp2": per_device,
             "mp3": per_device,
-            "rp": rp["units"],
+        },
+        "strings": {
+            "rp": {
+                "top": "S2",
+                "bottom": "VSS",
+                "pieces": [
+                    {"model": devices["resistor"], "w": float(rp["w_um"]), "l": rp_length, "segment": "fixed"}
+                    for _ in range(rp["units"])
+                ],
+            },
         },
     }
 
@@ -111,6 +120,7 @@ def size_reference(spec_path: Path, folder: Path, design: str = "ref", tables: P
         sizing = size_gmid(spec, spec_label(spec_path), Path(tables or "build/tables"), workers)
     else:
         sizing = size_square(spec, spec_label(spec_path))
+    check_rows(sizing["counts"])
     write_sizing(sizing, folder)
     return sizing
 
