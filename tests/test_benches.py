@@ -72,7 +72,7 @@ def test_integrated_noise_of_a_resistor(tmp_path, r_ohm):
 # OPERATING POINT
 
 def test_core_op_probes_exist(tmp_path):
-    sizing = size_reference(REPOSITORY / "specs" / "ibias_5u.toml", tmp_path)
+    sizing = size_reference(REPOSITORY / "specs" / "worked_case.toml", tmp_path)
     write_schematics(sizing, tmp_path / "netlist")
     instances = {}
     for cell in ("ref_core", "ref_pair", "ref_mirror"):

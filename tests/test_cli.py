@@ -59,7 +59,7 @@ def test_bad_spec_fails_cleanly(run_cli, cases, tmp_path, name, fragments):
 
 def test_short_segment_fails_cleanly(run_cli, variant, tmp_path):
     result = run_cli("size", "ref", variant(("rp", "units", "5")))
-    assert_clean_failure(result, "variant.toml: each of the 5 R_P segments", "0.5 um minimum")
+    assert_clean_failure(result, "variant.toml: each of the 5 R_P segments", "0.505 um minimum")
     assert not (tmp_path / "build").exists()
 
 
@@ -94,7 +94,6 @@ def test_unwritable_output_fails_cleanly(run_cli, spec_path, tmp_path):
 @pytest.mark.parametrize(
     "arguments",
     [
-        ["size", "ref", "specs/ibias_5u.toml", "--mode", "gmid"],
         ["size", "sh", "specs/track_hold.toml"],
         ["check", "ref", "--corners", "tt,ss", "--temps", "-40,27,125"],
         ["check", "ref"],
@@ -108,10 +107,10 @@ def test_unbuilt_command_exits_2(run_cli, arguments):
     assert_clean_failure(result, f"simbiasarray {arguments[0]}", "not built")
 
 
-def test_gmid_message(capsys):
-    assert main(["size", "ref", "specs/ibias_5u.toml", "--mode", "gmid"]) == 2
+def test_sh_message(capsys):
+    assert main(["size", "sh", "specs/track_hold.toml"]) == 2
     assert capsys.readouterr().err.strip() == (
-        "simbiasarray size --mode gmid: not built yet (gm/ID tables come with the production mode)"
+        "simbiasarray size sh: not built yet (the track-and-hold sizing comes in a later release)"
     )
 
 

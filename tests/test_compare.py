@@ -9,7 +9,7 @@ import pytest
 from simbiasarray.compare import CompareError, drop_shorted, read_subcircuit, verdict
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-SPEC = REPOSITORY / "specs" / "ibias_5u.toml"
+SPEC = REPOSITORY / "specs" / "worked_case.toml"
 
 
 def run(arguments, cwd, env=None):

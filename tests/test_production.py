@@ -110,9 +110,9 @@ def test_a_set_bit_shorts_its_segment():
 
 def test_piece_under_the_minimum_fails():
     corner = fake_corner(resistors=LinearResistors(head=0.0))
-    with pytest.raises(SizingError, match="under the kit's 0.5 um minimum"):
-        pieces_for(corner, XHIGH, 2000 / 0.35 * 0.49, 20.0)
-    assert pieces_for(corner, XHIGH, 2000 / 0.35 * 0.5, 20.0) == [(XHIGH, 0.5)]
+    with pytest.raises(SizingError, match="under the 0.505 um minimum"):
+        pieces_for(corner, XHIGH, 2000 / 0.35 * 0.5, 20.0)
+    assert pieces_for(corner, XHIGH, 2000 / 0.35 * 0.505, 20.0) == [(XHIGH, 0.505)]
 
 
 def test_long_pieces_split_under_the_longest():

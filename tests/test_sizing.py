@@ -72,12 +72,12 @@ def test_segment_length_snaps_to_grid():
 
 
 def test_segment_at_minimum_passes():
-    assert segment_length(2000.0 / 0.35 * 0.5, 1, 0.35, 2000.0) == 0.5
+    assert segment_length(2000.0 / 0.35 * 0.505, 1, 0.35, 2000.0) == 0.505
 
 
 def test_segment_below_minimum_fails():
-    with pytest.raises(SpecError, match="would be 0.49 um long .* under the 0.5 um minimum"):
-        segment_length(2000.0 / 0.35 * 0.49, 1, 0.35, 2000.0)
+    with pytest.raises(SpecError, match="would be 0.5 um long .* under the 0.505 um minimum"):
+        segment_length(2000.0 / 0.35 * 0.5, 1, 0.35, 2000.0)
 
 
 def test_too_many_segments_fail(variant):
@@ -118,7 +118,7 @@ def test_size_reference_writes_json(tmp_path, spec_path):
 def test_spec_label_is_relative_to_working_folder(tmp_path, spec_path, monkeypatch):
     monkeypatch.chdir(spec_path.parents[1])
     sizing = size_reference(spec_path, tmp_path / "ref")
-    assert sizing["spec"] == "specs/ibias_5u.toml"
+    assert sizing["spec"] == "specs/worked_case.toml"
 
 
 def test_other_design_name_fails(tmp_path, variant):

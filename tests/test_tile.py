@@ -13,7 +13,7 @@ from simbiasarray.tile import (ROW_FILL, Leaf, Unit, bad_values, fill_runs, load
                                resistor_leaf, string_nets)
 
 REPOSITORY = Path(__file__).resolve().parents[1]
-SPEC = REPOSITORY / "specs" / "ibias_5u.toml"
+SPEC = REPOSITORY / "specs" / "worked_case.toml"
 CASES = REPOSITORY / "tests" / "cases"
 ARRAYS = ["ref_pair", "ref_mirror", "ref_rp"]
 LEAVES = {"ref_pair": "nfet_unit", "ref_mirror": "pfet_unit", "ref_rp": "res_"}

@@ -236,7 +236,7 @@ def pieces_for(corner: Corner, model: str, ohm: float, longest: float) -> list:
     if length < PIECE_MIN_UM:
         raise SizingError(
             f"a {model} piece of {ohm / count:.0f} ohm needs l = {length:g} um, under the "
-            f"kit's {PIECE_MIN_UM} um minimum; widen trim.units or lower strings.high_ratio"
+            f"{PIECE_MIN_UM} um minimum that passes DRC; widen trim.units or lower strings.high_ratio"
         )
     return [(model, length)] * count
 
