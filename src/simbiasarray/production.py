@@ -22,6 +22,7 @@ OUT_VOLTS = 1.0  # every output held by the benches
 VSB_MAX = 1.45  # under the tables' highest source-body voltage
 SQUARE_CHOICES = (1, 2, 3, 4)  # M1 units tried
 MIRROR_CHOICES = (2, 4, 6, 8, 10, 12)  # diode units tried, even for the common-centroid rows
+SHARE_TOLERANCE = 0.01  # drawn PTAT share against the centred one
 
 
 class SizingError(SpecError):
@@ -496,8 +497,8 @@ class Result:
     report: list
 
 
-def build_strings(tt: Corner, design: Design, spec: dict, r_p, r_c, alpha_p, alpha_c, unit, centre,
-                  current_p, current_c) -> dict:
+def build_strings(tt: Corner, design: Design, spec: dict, solved: dict, unit, centre) -> dict:
+    r_p, r_c, alpha_p, alpha_c = solved["r_p"], solved["r_c"], solved["alpha_p"], solved["alpha_c"]
     devices, strings = spec["devices"], spec["strings"]
     ratio, longest = strings["high_ratio"], strings["longest_piece_um"]
     xhigh, high = devices["xhigh"], devices["high"]
@@ -663,43 +664,59 @@ def legs(point: dict) -> dict:
     return {key: round(value, 4) for key, value in table.items()}
 
 
+def loop_resistors(corners, design, spec, current_p, current_c) -> dict:
+    tt = corners["tt"]
+    r_p = resistance_for(solve_ptat, tt, design, 27, current_p, "i2", 2e3, 2e6, "R_P")
+    r_c = resistance_for(solve_ctat, tt, design, 27, current_c, "ic", 2e4, 2e7, "R_C")
+    return {
+        "r_p": r_p, "r_c": r_c, "current_p": current_p, "current_c": current_c,
+        "alpha_p": sensitivity(solve_ptat, tt, design, 27, r_p, "i2"),
+        "alpha_c": sensitivity(solve_ctat, tt, design, 27, r_c, "ic"),
+    }
+
+
 def choose_design(corners, base: Design, spec: dict, mismatch: dict, report: list):
+    """Least unit counts whose weights land near the centred share and whose sigmas meet the targets."""
     tt = corners["tt"]
     target = spec["design"]["iref_ua"] * 1e-6
-    current_p, current_c = spec["core"]["current_ua"] * 1e-6, spec["ctat"]["current_ua"] * 1e-6
-    trim = spec["trim"]
-    limits = spec["matching"]
+    trim, limits = spec["trim"], spec["matching"]
     tried = []
     for units in MIRROR_CHOICES:
         for m1 in SQUARE_CHOICES:
             design = Design(**{**base.__dict__, "m1": m1, "diode_units": units})
-            r_p = resistance_for(solve_ptat, tt, design, 27, current_p, "i2", 2e3, 2e6, "R_P")
-            r_c = resistance_for(solve_ctat, tt, design, 27, current_c, "ic", 2e4, 2e7, "R_C")
-            alpha_p = sensitivity(solve_ptat, tt, design, 27, r_p, "i2")
-            alpha_c = sensitivity(solve_ctat, tt, design, 27, r_c, "ic")
-            strings = build_strings(tt, design, spec, r_p, r_c, alpha_p, alpha_c, trim["units"][0],
-                                    trim["centres"][0], current_p, current_c)
+            solved = loop_resistors(corners, design, spec, spec["core"]["current_ua"] * 1e-6, spec["ctat"]["current_ua"] * 1e-6)
+            strings = build_strings(tt, design, spec, solved, trim["units"][0], trim["centres"][0])
             series = reading_series(corners, design, strings, round(trim["centres"][0]))
             share, spans = centred_share(series["ptat"], series["ctat"])
             i2, ic = series["ptat"]["simulator"][27], series["ctat"]["simulator"][27]
             design.out_ptat = max(1, round(share * target / i2 * units))
             design.out_ctat = max(1, round((1 - share) * target / ic * units))
+            ptat_part, ctat_part = design.out_ptat * i2, design.out_ctat * ic
+            drawn_share = ptat_part / (ptat_part + ctat_part)
+            if abs(drawn_share - share) > SHARE_TOLERANCE:
+                tried.append(f"{units} diode units, M1 {m1}: share {drawn_share:.3f} against {share:.3f}")
+                continue
+            # both loops scale together, so the drawn weights give the target at the centre code
+            scale = target * units / (ptat_part + ctat_part)
+            solved = loop_resistors(corners, design, spec, solved["current_p"] * scale, solved["current_c"] * scale)
+            strings = build_strings(tt, design, spec, solved, trim["units"][0], trim["centres"][0])
             sigmas = block_sigmas(tt, design, mismatch, strings, round(trim["centres"][0]))
-            tried.append((units, m1, sigmas["iref_sigma_pct"], sigmas["ratio_sigma_pct"]))
+            tried.append(f"{units} diode units, M1 {m1}: IREF {sigmas['iref_sigma_pct']:.2f} %, "
+                         f"ratio {sigmas['ratio_sigma_pct']:.3f} %")
             if sigmas["iref_sigma_pct"] <= limits["iref_sigma_pct"] and sigmas["ratio_sigma_pct"] <= limits["ratio_sigma_pct"]:
-                report.append(f"matching: {units} diode units and M1 of {m1} units meet both sigmas "
-                              f"(IREF {sigmas['iref_sigma_pct']:.2f} %, ratio {sigmas['ratio_sigma_pct']:.3f} %)")
-                return design, {"r_p": r_p, "r_c": r_c, "alpha_p": alpha_p, "alpha_c": alpha_c, "share": share,
-                                "spans_fit": spans}
-    listing = "; ".join(f"{u} diode units, M1 {m}: IREF {s:.2f} %, ratio {r:.3f} %" for u, m, s, r in tried)
-    raise SizingError(f"no unit count meets matching.iref_sigma_pct and matching.ratio_sigma_pct ({listing}); "
-                      "use a larger pfet_unit or nfet_unit")
+                report.append(f"units: {units} diode units and M1 of {m1} units, PTAT share {drawn_share:.3f} "
+                              f"(centred {share:.3f}), loops scaled by {scale:.4f}, sigma of IREF "
+                              f"{sigmas['iref_sigma_pct']:.2f} %, of an output ratio {sigmas['ratio_sigma_pct']:.3f} %")
+                solved.update({"share": share, "drawn_share": drawn_share, "spans_fit": spans, "scale": scale})
+                return design, solved
+    raise SizingError(f"no unit count meets the share and matching.iref_sigma_pct and matching.ratio_sigma_pct "
+                      f"({'; '.join(tried)}); use a larger pfet_unit or nfet_unit")
 
 
 def scan_trim(corners, design, spec, solved, report):
     trim = spec["trim"]
     target = spec["design"]["iref_ua"] * 1e-6
-    nominal = {"p": spec["core"]["current_ua"] * 1e-6, "c": spec["ctat"]["current_ua"] * 1e-6}
+    nominal = {"p": solved["current_p"], "c": solved["current_c"]}
     curves = {name: {"p": Curve(solve_ptat, corner, design, 27, solved["r_p"], "i2"),
                      "c": Curve(solve_ctat, corner, design, 27, solved["r_c"], "ic")}
               for name, corner in corners.items()}
@@ -707,8 +724,7 @@ def scan_trim(corners, design, spec, solved, report):
     report.append("trim scan, worst over the corners at 27 C: unit, centre, bracket %, step %, margin %")
     for unit in trim["units"]:
         for centre in trim["centres"]:
-            strings = build_strings(corners["tt"], design, spec, solved["r_p"], solved["r_c"], solved["alpha_p"],
-                                    solved["alpha_c"], unit, centre, nominal["p"], nominal["c"])
+            strings = build_strings(corners["tt"], design, spec, solved, unit, centre)
             figures = {name: trim_figures(trim_currents(corners[name], design, strings, curves[name], nominal), target)
                        for name in corners}
             margin = min(trim_margin(f, trim["bracket_pct"], trim["step_pct"]) for f in figures.values())
@@ -824,17 +840,19 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
         },
         "core": {
             "k": design.k,
-            "current_ua": spec["core"]["current_ua"],
+            "current_ua": round(solved["current_p"] * 1e6, 4),
             "r_p_ohm": round(solved["r_p"], 1),
             "alpha_p": round(solved["alpha_p"], 4),
         },
         "ctat": {
-            "current_ua": spec["ctat"]["current_ua"],
+            "current_ua": round(solved["current_c"] * 1e6, 4),
             "r_c_ohm": round(solved["r_c"], 1),
             "alpha_c": round(solved["alpha_c"], 4),
         },
         "weights": {
             "ptat_share": round(solved["share"], 4),
+            "drawn_share": round(solved["drawn_share"], 4),
+            "loop_scale": round(solved["scale"], 4),
             "ptat": round(design.out_ptat / design.diode_units, 4),
             "ctat": round(design.out_ctat / design.diode_units, 4),
         },
