@@ -4,8 +4,10 @@ PYTHON = $(VENV)/bin/python
 SPEC ?= specs/ibias_5u.toml
 PATTERN ?= abba
 DUMMIES ?= 2
+GRID ?=
+WORKERS ?=
 
-.PHONY: all venv size tile signoff compare test clean
+.PHONY: all venv size tables tile signoff compare test clean
 
 all: signoff
 
@@ -20,6 +22,9 @@ $(VENV)/installed: pyproject.toml
 # DESIGN STEPS
 size: venv
 	$(PYTHON) -m simbiasarray size ref $(SPEC)
+
+tables: venv
+	$(PYTHON) -m simbiasarray.tables $(if $(GRID),--grid $(GRID)) --out build/tables $(if $(WORKERS),--workers $(WORKERS))
 
 tile: size
 	$(PYTHON) -m simbiasarray tile ref --pattern $(PATTERN) --dummies $(DUMMIES)
@@ -36,4 +41,4 @@ test: venv
 	$(MAKE) compare
 
 clean:
-	rm -rf build/ref build/leaves build/signoff build/studies
+	rm -rf build/ref build/leaves build/signoff build/studies build/tables

@@ -1,0 +1,3 @@
+* Resistor sheet values with a garbled xhigh_po step (the letter O for a zero)
+.param sw_sky130_fd_pr__res_high_po_rs = {325.0+corner_factor*0.0}
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*O.0}

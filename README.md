@@ -9,6 +9,7 @@ The PTAT core is built through layout today: the arrays ref_pair (M1 and M2), re
 ```
 make          # size, tile and signoff run on specs/ibias_5u.toml
 make test     # pytest, then make compare (netgen between the tiler's array netlists and the schematic)
+make tables   # gm/ID, noise and resistor tables of the seven corners in build/tables (GRID=file.json, WORKERS=n)
 ```
 
 The steps can also be run one by one from the project's root:
@@ -18,6 +19,7 @@ The steps can also be run one by one from the project's root:
 | `simbiasarray size ref specs/ibias_5u.toml` | square-law sizing, writes build/ref/sizing.json and the schematic of every cell |
 | `simbiasarray tile ref --pattern abba --dummies 2` | Magic leaf cells, the arrays and ref_core as GDS, and the array netlists |
 | `python -m simbiasarray.compare` | netgen between the array netlists and the schematic |
+| `python -m simbiasarray.tables --grid GRID --out build/tables` | one ngspice run per corner over lengths, temperatures and biases, writes mos_CORNER.npz, res_CORNER.npz and index.json |
 | `signoff run signoff/ref.toml` | the project's sign-off |
 
 `check`, `mc`, `trim`, `views`, `size sh` and the gm/ID mode of `size` are not built yet and exit with a message.
