@@ -19,14 +19,22 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+SOURCES = $(wildcard src/simbiasarray/*.py)
+SIZING = build/ref/sizing.json
+LAYOUT = build/ref/ref_core.gds
+
 # DESIGN STEPS
-size: venv
+size: $(SIZING)
+
+$(SIZING): $(SPEC) $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m simbiasarray size ref $(SPEC)
 
 tables: venv
 	$(PYTHON) -m simbiasarray.tables $(if $(GRID),--grid $(GRID)) --out build/tables $(if $(WORKERS),--workers $(WORKERS))
 
-tile: size
+tile: $(LAYOUT)
+
+$(LAYOUT): $(SIZING) magic/leaves.tcl
 	$(PYTHON) -m simbiasarray tile ref --pattern $(PATTERN) --dummies $(DUMMIES)
 
 signoff: tile

@@ -10,6 +10,7 @@ from simbiasarray.production import (
     SizingError,
     String,
     card_ratio,
+    check_trim,
     centred_share,
     pieces_for,
     resistance_for,
@@ -156,6 +157,31 @@ def test_trim_margin_just_past_the_step():
     figures = trim_figures(currents(values), 5e-6)
     assert figures["max_step_pct"] == pytest.approx(6.02)
     assert trim_margin(figures, -100.0, 6.0) == pytest.approx(-0.02)
+
+
+LIMITS = {"bracket_pct": 3.0, "step_pct": 6.0}
+
+
+def test_trim_meeting_both_rows_passes():
+    good = trim_figures(currents([4.8 - 0.0005 + 0.029 * code for code in range(16)]), 5e-6)
+    check_trim({"tt": good, "ff_rhigh": good}, LIMITS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_corner_missing_the_bracket_is_refused_in_both_orders(order):
+    good = trim_figures(currents([4.5 + 0.07 * code for code in range(16)]), 5e-6)
+    high = trim_figures(currents([4.86 + 0.1 * code for code in range(16)]), 5e-6)
+    figures = dict(list({"tt": good, "ss_rlow": high}.items())[::order])
+    with pytest.raises(SizingError, match=r"ss_rlow: bracket 2.8 %") as error:
+        check_trim(figures, LIMITS)
+    assert "tt:" not in str(error.value)
+
+
+def test_a_step_just_past_the_row_is_refused():
+    values = [4.5 + 0.05 * code for code in range(16)]
+    values[15] = values[14] + 0.3005
+    with pytest.raises(SizingError, match=r"largest step 6.01 %"):
+        check_trim({"ff": trim_figures(currents(values), 5e-6)}, LIMITS)
 
 
 # WEIGHTS

@@ -227,9 +227,27 @@ def test_id_interpolates_in_log(synthetic):
     assert table.id(1.0, 27, 1.25, 0.5, 0.0) == pytest.approx(math.sqrt(low * high))
 
 
-def test_gm_interpolates_linearly(synthetic):
+def test_gm_at_a_table_point(synthetic):
     table = MosTable(synthetic, "tt", "nfet")
-    assert table.gm(1.0, -40, 0.25, 0.75, 0.25) == pytest.approx(1e-6 * (1 + 0.25 + 0.75 + 0.25))
+    assert table.gm(1.0, -40, 0.5, 1.0, 0.5) == pytest.approx(1e-6 * (1 + 0.5 + 1.0 + 0.5))
+
+
+def test_gm_follows_id_across_a_body_step(tmp_path):
+    # weak inversion: a step of vsb moves id and gm by a decade, and gm/id stays 1/(n kT/q)
+    folder = write_synthetic(tmp_path)
+    path = folder / "mos_tt.npz"
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files}
+    length, temp, vds, vsb, vgs = np.meshgrid(LENGTHS, np.array(TEMPS, float), VDS, VSB, VGS, indexing="ij")
+    slope = 1 / (1.5 * 0.02585)
+    arrays["nfet_id"] = 1e-9 * np.exp(slope * (vgs - 0.8 - 0.2 * vsb))
+    arrays["nfet_gm"] = slope * arrays["nfet_id"]
+    np.savez(path, **arrays)
+    table = MosTable(folder, "tt", "nfet")
+    vsb_mid = (VSB[0] + VSB[1]) / 2
+    current = table.id(1.0, 27, 1.0, 1.0, vsb_mid)
+    assert table.gm(1.0, 27, 1.0, 1.0, vsb_mid) == pytest.approx(slope * current, rel=1e-9)
+    assert current == pytest.approx(1e-9 * math.exp(slope * (1.0 - 0.8 - 0.2 * vsb_mid)), rel=1e-9)
 
 
 def test_width_scales_currents_not_threshold(synthetic):

@@ -19,7 +19,7 @@ LEG_CORNERS = ("tt", "ff_rhigh", "ss_rlow")
 SWITCH_VDS = 0.05  # on-resistance probe, in the tables' lowest VDS
 NOISE_BAND = (10.0, 1.0e6)
 OUT_VOLTS = 1.0  # every output held by the benches
-VSB_MAX = 1.45  # under the tables' highest source-body voltage
+VSB_MAX = 1.45  # under the tables' highest source-body voltage, 1.5 V
 SQUARE_CHOICES = (1, 2, 3, 4)  # M1 units tried
 MIRROR_CHOICES = (2, 4, 6, 8, 10, 12)  # diode units tried, even for the common-centroid rows
 SHARE_TOLERANCE = 0.01  # drawn PTAT share against the centred one
@@ -63,7 +63,7 @@ class Fet:
 
 def diode_vgs(fet: Fet, temp, current, vsb=0.0, offset=0.0) -> float:
     vgs = 1.0
-    for _ in range(4):
+    for _ in range(3):
         vgs = fet.vgs(temp, current, vgs, vsb) + offset
     return vgs
 
@@ -113,7 +113,7 @@ def solve_ptat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=No
     def state(i2):
         vsg = diode_vgs(mirror, temp, i2, offset=offsets.get("mp2", 0.0))
         vgs1 = 1.0
-        for _ in range(5):
+        for _ in range(3):
             i1 = mirror.id(temp, vsg - offsets.get("mp1", 0.0), vdd - vgs1, 0.0)
             vgs1 = m1.vgs(temp, i1, vgs1, 0.0) + offsets.get("m1", 0.0)
         vs = i2 * r_ohm
@@ -319,6 +319,18 @@ def trim_figures(currents: list, target: float) -> dict:
 
 def trim_margin(figures: dict, bracket_pct: float, step_pct: float) -> float:
     return min(figures["bracket_pct"] - bracket_pct, step_pct - figures["max_step_pct"])
+
+
+def check_trim(figures: dict, trim: dict) -> None:
+    """Refuse a design whose predicted codes miss trim_range or trim_step at any corner."""
+    misses = [f"{name}: bracket {f['bracket_pct']} %, largest step {f['max_step_pct']} %"
+              for name, f in figures.items() if trim_margin(f, trim["bracket_pct"], trim["step_pct"]) < 0]
+    if misses:
+        raise SizingError(
+            f"the predicted trim misses trim.bracket_pct = {trim['bracket_pct']} % or trim.step_pct = "
+            f"{trim['step_pct']} % at its best unit and centre ({'; '.join(misses)}); scan other trim.units "
+            "and trim.centres, or narrow the corner spread"
+        )
 
 
 # SMALL-SIGNAL NOISE
@@ -748,12 +760,7 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
     report = []
     design, solved = choose_design(corners, base, spec, mismatch, report)
     margin, strings, figures = scan_trim(corners, design, spec, solved, report)
-    trim = spec["trim"]
-    if margin < 0:
-        raise SizingError(
-            f"the predicted trim misses trim_range or trim_step by {-margin:.2f} % at its best unit and centre; "
-            + "; ".join(f"{name}: bracket {f['bracket_pct']} %, step {f['max_step_pct']} %" for name, f in figures.items())
-        )
+    check_trim(figures, spec["trim"])
     spread = figures["ss_rlow"]["iref_ua"][0] / figures["ff_rhigh"]["iref_ua"][0]
 
     # SPANS AT tt

@@ -133,9 +133,9 @@ def tables_grid(spec: dict) -> dict:
     return {
         "nfet": {"model": devices["nfet"], "w": spec["nfet_unit"]["w_um"], "lengths": nfet_lengths},
         "pfet": {"model": devices["pfet"], "w": spec["pfet_unit"]["w_um"], "lengths": [spec["pfet_unit"]["l_um"]]},
-        "vgs": [0.0, 3.3, 0.01],
-        "vds": [0.05, 0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0],
-        "vsb": [0.0, 0.25, 0.5, 0.75, 1.0, 1.5],
+        "vgs": [0.0, 3.3, 0.02],
+        "vds": [0.05, 0.5, 1.0, 1.5, 2.0, 3.0],
+        "vsb": [0.0, 0.25, 0.5, 1.0, 1.5],
         "noise_vgs": [0.3, 2.5, 0.05],
         "noise_vds": 1.0,
         "noise_frequencies": [10.0, 1.0e6],

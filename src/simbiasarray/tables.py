@@ -9,7 +9,6 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from .corners import CORNERS, LIBRARY, TEMPS, KitError, combined_card, device_card, mismatch, model_lines
 from .kit import kit_file
@@ -359,6 +358,14 @@ def crossing(axis: np.ndarray, curve: np.ndarray, target: float, what: str, wher
     return float(axis[step] + fraction * (axis[step + 1] - axis[step]))
 
 
+RATIOS = ("gm", "gds", "gmbs")  # interpolated over id
+
+
+def bracket(axis: np.ndarray, value: float) -> tuple[int, float]:
+    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
 class MosTable:
     def __init__(self, folder: Path, corner: str, device: str):
         path = Path(folder) / f"mos_{corner}.npz"
@@ -374,6 +381,27 @@ class MosTable:
         self.temps = self.arrays["temps"]
         self.width = float(self.arrays[f"{device}_w"])
         self.axes = (self.arrays["vds"], self.arrays["vsb"], self.arrays["vgs"])
+        self.surfaces = {}
+
+    def curve(self, quantity: str, length: int, temperature: int, vds: float, vsb: float) -> np.ndarray:
+        """The quantity against vgs, linear in vds and vsb, as a trilinear interpolation would give.
+
+        id is interpolated in its logarithm and the conductances as their ratio to id, because both
+        change by decades over a step of vsb in weak inversion while those forms stay smooth."""
+        key = (quantity, length, temperature)
+        if key not in self.surfaces:
+            table = self.arrays[f"{self.device}_{quantity}"][length, temperature]
+            if quantity == "id":
+                table = np.log(table)
+            elif quantity in RATIOS:
+                table = table / self.arrays[f"{self.device}_id"][length, temperature]
+            self.surfaces[key] = table
+        table = self.surfaces[key]
+        vds_axis, vsb_axis, _ = self.axes
+        i, fi = bracket(vds_axis, vds)
+        j, fj = bracket(vsb_axis, vsb)
+        return ((1 - fi) * (1 - fj) * table[i, j] + fi * (1 - fj) * table[i + 1, j]
+                + (1 - fi) * fj * table[i, j + 1] + fi * fj * table[i + 1, j + 1])
 
     def place(self, l: float, temp: float) -> tuple[int, int]:
         axes_text = (f"lengths {', '.join(f'{value:g}' for value in self.lengths)} um and temps "
@@ -387,12 +415,11 @@ class MosTable:
         length, temperature = self.place(l, temp)
         for axis, value, name in zip(self.axes, (vds, vsb, vgs), ("vds", "vsb", "vgs")):
             inside(axis, value, name, self.where)
-        table = self.arrays[f"{self.device}_{quantity}"][length, temperature]
-        if quantity == "id":
-            table = np.log(table)
-        found = float(RegularGridInterpolator(self.axes, table)((vds, vsb, vgs)))
+        found = float(np.interp(vgs, self.axes[2], self.curve(quantity, length, temperature, vds, vsb)))
         if quantity == "id":
             found = math.exp(found)
+        elif quantity in RATIOS:
+            found *= math.exp(float(np.interp(vgs, self.axes[2], self.curve("id", length, temperature, vds, vsb))))
         return found * self.scale(w) if quantity in SCALED else found
 
     def id(self, l, temp, vgs, vds, vsb, w=None):
@@ -423,8 +450,7 @@ class MosTable:
         inside(vsb_axis, vsb, "vsb", self.where)
         if not current > 0:
             raise TableError(f"{self.where}: current {current!r} A must be positive")
-        table = np.log(self.arrays[f"{self.device}_id"][length, temperature])
-        curve = RegularGridInterpolator(self.axes, table)(np.column_stack([np.full_like(vgs_axis, vds), np.full_like(vgs_axis, vsb), vgs_axis]))
+        curve = self.curve("id", length, temperature, vds, vsb)
         target = math.log(current / self.scale(w))
         return crossing(vgs_axis, curve, target, f"id = {current:.4g} A at vds {vds:g} V, vsb {vsb:g} V", self.where)
 
