@@ -57,11 +57,11 @@ that stands for it.
        is fed from the CTAT loop. ``size`` writes the current of every leg at
        27 C and 125 C for tt, ff_rhigh and ss_rlow, and a unit test holds the
        total.
-     - tests/test_sizing.py holds only the square-law worked case and its
-       input limits. Signoff holds the PTAT core's own supply in the row
-       core_supply at every corner, at 27 C. The per-leg table and the supply
-       row are not built yet (pending simbiasarray:size_gmid and
-       ref:spec:supply).
+     - ``size`` writes the per-leg table in build/ref/sizing.json and refuses
+       a design whose total at ff_rhigh and 125 C is within 3 uA of 30 uA.
+       tests/test_production_sizing.py holds the total under the simulator
+       and the combined card. The supply row itself needs the full block
+       (pending ref:spec:supply and ref:spec:supply_card).
    * - 5
      - Dropping one unit of the 8-unit segment gives weights 1, 2, 4 and 7,
        which escapes both trim rows and fails only LVS. A fault in R_P is
@@ -88,10 +88,11 @@ that stands for it.
        and ``trim`` only chooses and reports codes. ``make`` runs size, tile,
        ``signoff run`` and then views. Every ``signoff sim`` call gets its own
        --out folder.
-     - ``make`` runs size, tile, then ``signoff run``, in that order. The
-       project makes no ``signoff sim`` call in CI yet. ``trim`` and
-       ``views`` are not built yet (pending simbiasarray:trim and
-       simbiasarray:views).
+     - ``size`` sizes the segments and switches of both strings from the
+       predicted spread before ``tile`` runs, and ``make`` runs size, tile,
+       then ``signoff run``. ``predict`` gives every ``signoff sim`` call its
+       own --out folder under build/predict. ``trim`` and ``views`` are not
+       built yet (pending simbiasarray:trim and simbiasarray:views).
    * - 7
      - The plan had higher codes give more resistance, but a set TRIM bit
        turns its nfet on and shorts its segment. The code c that ``trim``
@@ -101,8 +102,10 @@ that stands for it.
      - medium
      - A set bit shorts its segment, so a higher code gives more current. A
        test checks the sign of the step between two codes.
-     - Not built yet. The sign test comes with the sizing of the trim
-       strings (pending simbiasarray:trim_sizing).
+     - tests/test_production.py checks that each higher code gives less
+       string resistance, and tests/test_production_sizing.py that the
+       predicted IREF rises with the code at every corner. The simulated
+       codes come with the trim bench (pending ref:spec:trim_range).
    * - 8
      - A correct start-up nfet that is off carries 2.5e-4 nA at tt and 27 C
        and 3.2e-7 nA at ss and -40 C, which signoff refuses as a likely unit
@@ -127,8 +130,12 @@ that stands for it.
        27 C first, then the run's temperature is set, and nothing is reset
        after that. Each figure is printed with its analysis temperature, and
        a test sees a diode probe move by about 2 mV/K.
-     - Not built yet. The table runner with its tests comes with the
-       production mode (pending simbiasarray:size_gmid).
+     - The table decks set the temperature with ``set temp`` and never
+       reset. tests/test_tables.py sees a diode-connected nfet at 1 uA move
+       by -1.15 mV/K from the tables and from a direct run, inside the
+       test's -1 to -3.5 mV/K window (the device is in weak inversion, where
+       the drift is less than the 2 mV/K of a diode). The benches' own
+       search order comes with the trim bench (pending ref:spec:trim_error).
    * - 10
      - A sweep of nfet_g5v0d10v5 at L = 1, 2, 25 and 4 um in one process
        failed at 25 um, outside the bins, lost the 4 um point too and exited
@@ -139,8 +146,10 @@ that stands for it.
        whole grid. Any Error or checkvalid line fails the run whatever the
        exit status. A test with an out-of-bin length must make the table
        build fail.
-     - Not built yet. The table runner with its tests comes with the
-       production mode (pending simbiasarray:size_gmid).
+     - tests/test_runner.py fails a log with a missing, shifted or
+       duplicated point, an error line with exit status 0, a nan and a
+       non-zero exit. tests/test_tables.py makes the build fail at a 25 um
+       length.
    * - 11
      - IREF meets the tempco row only because ngspice drops the temperature
        coefficient of res_xhigh_po's body. The plan's PTAT and CTAT sum spans
@@ -151,9 +160,12 @@ that stands for it.
      - R_P and R_C use a resistor, or a series pair of opposite
        coefficients, whose card coefficient is small. The tempco and supply
        rows are held both with and without the card's coefficients.
-     - Open. The study in doc/card_tc_study.md (``python3
-       studies/card_tc_sum.py`` with PDK_ROOT set) shows the case and gates
-       nothing (pending simbiasarray:review:card_tc).
+     - In part. ``size`` makes R_P and R_C strings of res_xhigh_po and
+       res_high_po at 3:1 and predicts the span under the simulator, the
+       combined card and the device card (build/ref/sizing.json, key
+       ``spans``). The card benches that simulate the rows come with the
+       full schematic (pending ref:spec:tempco_card and
+       simbiasarray:review:card_tc).
    * - 12
      - The track_settle row steps the input while the switch is already in
        track, but in use the bootstrap capacitor must first be placed across
@@ -165,3 +177,51 @@ that stands for it.
        turn-on delay.
      - Not built yet. The switch comes in a later step (pending
        simbiasarray:review:sh_turn_on).
+   * - 13
+     - With 3:1 strings the spans under the three readings are all far under
+       20 %, so a card bench that replaces no res_xhigh_po instance, or only
+       those of one of the six model names Magic extracts, still passes
+       tempco_card, tempco_device and supply_card.
+     - high
+     - The card bench counts what it replaced under every model name and
+       fails when the count differs from the netlist's or sizing.json's. It
+       prints the 125 C to 27 C ratio of one replaced instance, held by rows
+       of our own near 0.784 (combined card at rs = 2000) and 0.882 (device
+       card). A planted patch that skips the swap must fail them.
+     - The card ratios are tested in tests/test_production.py (0.7839 and
+       0.8819 at 125 C, and their sense). The card bench, its count and the
+       fault come with the full schematic (pending ref:spec:tempco_card).
+   * - 14
+     - A single nfet_g5v0d10v5 switch with its body at VSS spreads its
+       on-resistance over 0.5 V to 2.5 V by 10.6 % at tt and 27 C and
+       13.2 % at ss and 125 C under an ideal 3.3 V boost, against the 10 %
+       row.
+     - high
+     - The switch sits in its own p-well in deep n-well, with the body
+       switched to the input in track and to VSS in hold. The well's
+       junction capacitance is part of the bandwidth sizing at ss_chigh.
+     - Not built yet (pending simbiasarray:size_sh and
+       sh:spec:ron_flatness).
+   * - 15
+     - The shortest res_xhigh_po_0p35 is 3.475 kOhm, so a trim unit holding
+       both kinds at 3:1 is at least 13.9 kOhm, and R_P of about 50 kOhm
+       holds three such units, not fifteen. Rounding pieces up adds about
+       4.8 % to each IREF step and breaks trim_step.
+     - medium
+     - R_C's units hold both kinds, R_P's trim segments are res_high_po
+       alone with its res_xhigh_po share in the untrimmed part, and ``size``
+       refuses any piece under the length that passes DRC (0.505 um, since
+       the kit's 0.5 um piece fails Magic's poly.1a).
+     - tests/test_production.py refuses a 0.5 um piece and accepts 0.505 um.
+       tests/test_production_sizing.py checks that R_P's trim segments are
+       res_high_po alone, that R_C's unit holds both kinds and that the
+       segments are 1, 2, 4 and 8 units.
+   * - 16
+     - The settling residual is 2 V times exp(-(10 ns - turn-on)/tau), so
+       holding it within 15 % of the prediction needs tau within 1.6 %, and
+       a 5 % error in tau moves it by a factor of 1.57.
+     - medium
+     - The prediction check compares the time constant and the turn-on
+       delay separately, each within 15 %, and the residual is the row's
+       figure only.
+     - Not built yet (pending simbiasarray:size_sh).

@@ -572,6 +572,16 @@ def reading_series(corners, design, strings, code, readings=READINGS, corner_nam
     return {"ptat": ptat, "ctat": ctat}
 
 
+def corner_spans(corners, design, strings, corner_name, code) -> dict:
+    series = reading_series(corners, design, strings, code, corner_name=corner_name)
+    spans = {}
+    for reading in READINGS:
+        values = {t: (design.out_ptat * series["ptat"][reading][t] + design.out_ctat * series["ctat"][reading][t])
+                  / design.diode_units for t in TEMPS}
+        spans[reading] = round(span(values), 3)
+    return spans
+
+
 def block_sigmas(corner: Corner, design: Design, mismatch: dict, strings: dict, code: int) -> dict:
     r_p = string_ohm(corner, design, strings["rp"], code, 27)
     r_c = string_ohm(corner, design, strings["rc"], code, 27)
@@ -810,6 +820,7 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
             "vstar_mp_v": round(vstar(design.fet(corner, "pfet", design.diode_units), 27, ptat["vsg"], ptat["vsg"], 0.0), 4),
             "vstar_m5_v": round(vstar(m5, 27, ctat["vx"], ctat["vy"], 0.0), 4),
             "noise_pct": round(network.integrated(27) / point["iref"] * 100, 5),
+            "span_pct": corner_spans(corners, design, strings, name, code),
             "trim": figures[name],
         }
     core = {name: core_prediction(corner, design, mismatch, strings, sigma=(name == "tt")) for name, corner in corners.items()}
@@ -819,12 +830,15 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
     headroom = {}
     for temp in (-40, 125):
         point = block_point(corners, design, strings, "tt", tt_code, temp, vdd=design.vdd_min)
-        ptat = point["ptat"]
+        ptat, ctat = point["ptat"], point["ctat"]
         m2 = design.fet(corners["tt"], "nfet", design.m1 * design.k)
+        diode = design.fet(corners["tt"], "pfet", design.diode_units)
+        mirror = max(vstar(diode, temp, ptat["vsg"], ptat["vsg"], 0.0), vstar(diode, temp, ctat["vsg"], ctat["vsg"], 0.0))
         headroom[str(temp)] = {
             "m2_vds_v": round(ptat["vds2"], 3),
             "m2_vstar_v": round(vstar(m2, temp, ptat["vgs1"] - ptat["vs"], ptat["vds2"], ptat["vs"]), 3),
-            "mirror_node_v": round(design.vdd_min - max(ptat["vsg"], point["ctat"]["vsg"]), 3),
+            "mirror_vstar_v": round(mirror, 3),
+            "cascode_budget_v": round(design.vdd_min - OUT_VOLTS - mirror, 3),
         }
 
     sizing = {
