@@ -15,7 +15,7 @@ def edit_spec(text: str, section: str, key: str, value: str | None) -> str:
     current = None
     done = False
     for line in text.splitlines():
-        stripped = line.strip()
+        stripped = line.split("#", 1)[0].strip()
         if stripped.startswith("["):
             if current == section and not done and value is not None:
                 lines.append(f"{key} = {value}")

@@ -1,4 +1,8 @@
+from pathlib import Path
+
 import pytest
+
+from conftest import edit_spec
 
 from simbiasarray.spec import SpecError, load_spec
 
@@ -200,3 +204,83 @@ def test_units_below_one_fail(variant, section, key):
 def test_design_name_must_suit_cell_names(variant):
     with pytest.raises(SpecError, match="design.name = 'Ref core'"):
         load_spec(variant(("design", "name", '"Ref core"')))
+
+
+# PRODUCTION SPEC
+
+PRODUCTION = Path(__file__).resolve().parents[1] / "specs" / "ibias_5u.toml"
+
+
+@pytest.fixture
+def production(tmp_path):
+    def make(*edits, name="production.toml"):
+        text = PRODUCTION.read_text()
+        for section, key, value in edits:
+            text = edit_spec(text, section, key, value)
+        path = tmp_path / name
+        path.write_text(text)
+        return path
+
+    return make
+
+
+def test_production_spec_loads():
+    spec = load_spec(PRODUCTION)
+    assert spec["design"]["mode"] == "gmid"
+    assert spec["devices"]["high"] == "sky130_fd_pr__res_high_po_1p41"
+
+
+def test_unknown_mode_fails(production):
+    with pytest.raises(SpecError, match="design.mode = 'spice' is not one of square, gmid"):
+        load_spec(production(("design", "mode", '"spice"')))
+
+
+@pytest.mark.parametrize(("section", "key"), [("ctat", "current_ua"), ("switch", "rc_w_um"), ("trim", "units"),
+                                              ("matching", "ratio_sigma_pct"), ("budget", "margin_ua")])
+def test_production_missing_key_fails(production, section, key):
+    with pytest.raises(SpecError, match=rf"missing key {section}.{key}"):
+        load_spec(production((section, key, None)))
+
+
+def test_square_keys_are_unknown_in_production(production):
+    with pytest.raises(SpecError, match="unknown key core.ucox_ua_per_v2"):
+        load_spec(production(("core", "ucox_ua_per_v2", "200.0")))
+
+
+@pytest.mark.parametrize("value", ["[]", "[0.03, true]", "0.03", '["a"]'])
+def test_trim_units_must_be_a_list_of_numbers(production, value):
+    with pytest.raises(SpecError, match="trim.units must be a non-empty list of finite numbers"):
+        load_spec(production(("trim", "units", value)))
+
+
+def test_trim_centre_past_the_codes_fails(production):
+    with pytest.raises(SpecError, match="trim.centres must lie between codes 0 and 15"):
+        load_spec(production(("trim", "centres", "[8.0, 15.0]")))
+    assert load_spec(production(("trim", "centres", "[14.9]")))["trim"]["centres"] == [14.9]
+
+
+def test_other_high_resistor_fails(production):
+    with pytest.raises(SpecError, match="devices.high = 'sky130_fd_pr__res_xhigh_po_1p41' is not one of the kit's res_high_po"):
+        load_spec(production(("devices", "high", '"sky130_fd_pr__res_xhigh_po_1p41"')))
+
+
+def test_narrow_switch_fails_just_below_the_bin(production):
+    with pytest.raises(SpecError, match="switch.rc_w_um = 3.35 gives a bit-3 switch under the 0.42 um"):
+        load_spec(production(("switch", "rc_w_um", "3.35")))
+    assert load_spec(production(("switch", "rc_w_um", "3.36")))["switch"]["rc_w_um"] == 3.36
+
+
+def test_low_supply_above_nominal_fails(production):
+    with pytest.raises(SpecError, match="design.vdd_min must not exceed design.vdd"):
+        load_spec(production(("design", "vdd_min", "3.4")))
+
+
+@pytest.mark.parametrize("section", ["bias", "switch"])
+def test_production_length_outside_bins_fails(production, section):
+    with pytest.raises(SpecError, match=rf"{section}.l_um = 0.49 is outside the thick-oxide model range"):
+        load_spec(production((section, "l_um", "0.49")))
+
+
+def test_fractional_k_fails_in_production(production):
+    with pytest.raises(SpecError, match="core.k = 4.5 must be a whole number of unit devices"):
+        load_spec(production(("core", "k", "4.5")))

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import time
 from pathlib import Path
 
 from simbiasarray.patterns import check_rows
@@ -156,9 +157,13 @@ def ensure_tables(grid: dict, folder: Path, workers: int | None) -> dict:
             index = None
         if index and index.get("grid") == grid and sorted(index.get("corners", [])) == sorted(CORNER_NAMES):
             return index
-    print(f"size: building the gm/ID and resistor tables in {folder}")
-    build_tables(grid, folder, workers or len(os.sched_getaffinity(0)))
-    return json.loads(index_path.read_text())
+    workers = workers or len(os.sched_getaffinity(0))
+    print(f"size: building the gm/ID and resistor tables in {folder} with {workers} ngspice processes")
+    started = time.monotonic()
+    build_tables(grid, folder, workers)
+    index = json.loads(index_path.read_text())
+    print(f"size: tables of {len(index['points'])} corners built in {time.monotonic() - started:.0f} s")
+    return index
 
 
 def load_corners(folder: Path, index: dict) -> dict:

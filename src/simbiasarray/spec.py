@@ -199,7 +199,11 @@ def check_common(path: Path, data: dict, mode: str) -> None:
             )
     if data["core"]["k"] <= 1:
         raise SpecError(f"{path}: core.k must be greater than 1 (got {data['core']['k']})")
-    for section in ("nfet_unit", "pfet_unit"):
+    check_lengths(path, data, ("nfet_unit", "pfet_unit"))
+
+
+def check_lengths(path: Path, data: dict, sections: tuple) -> None:
+    for section in sections:
         length = data[section]["l_um"]
         if not LENGTH_MIN_UM <= length <= LENGTH_MAX_UM:
             raise SpecError(
@@ -249,13 +253,7 @@ def check_production(path: Path, data: dict) -> None:
         )
     if data["design"]["vdd_min"] > data["design"]["vdd"]:
         raise SpecError(f"{path}: design.vdd_min must not exceed design.vdd")
-    for section in ("bias", "switch"):
-        length = data[section]["l_um"]
-        if not LENGTH_MIN_UM <= length <= LENGTH_MAX_UM:
-            raise SpecError(
-                f"{path}: {section}.l_um = {length} is outside the thick-oxide "
-                f"model range of {LENGTH_MIN_UM} to {LENGTH_MAX_UM} um"
-            )
+    check_lengths(path, data, ("bias", "switch"))
     # each higher bit's switch is half as wide, so bit 3 takes an eighth
     for key in ("rc_w_um", "rp_w_um"):
         if data["switch"][key] / 8 < WIDTH_MIN_UM:

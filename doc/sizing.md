@@ -1,0 +1,110 @@
+# Production sizing of ref
+
+We size the reference from the kit's own models. `size ref specs/ibias_5u.toml` sweeps gm/ID, noise and resistor tables at the seven locked corners, solves both loops on their resistor strings, chooses the output weights and unit counts, sizes the trim, and writes build/ref/sizing.json with a prediction for every figure that the benches will simulate. The square-law mode stays as the worked case of the specification (specs/worked_case.toml, R = 14.14 kOhm).
+
+Every figure below comes from `make size` at commit 8b88685 on this machine, unless the row names `simbiasarray predict ref` at the same commit.
+
+## Tables
+
+| Table | Grid | Reading |
+|---|---|---|
+| nfet_g5v0d10v5, W = 5 um | L 0.5 and 2 um, VGS 0 to 3.3 V in 20 mV steps, VDS 0.05 to 3 V (6 values), VSB 0 to 1.5 V (5 values), -40, 27 and 125 C | ID, gm, gds, gmbs, Vth, Cgg, Cgs; drain noise at 10 Hz and 1 MHz |
+| pfet_g5v0d10v5, W = 5 um | L 20 um, the same biases as magnitudes | the same |
+| res_xhigh_po_0p35, res_high_po_1p41 | six lengths from 0.5 to 20 um, heads included | ohm as ngspice evaluates the combined models |
+
+- One ngspice process per corner loops over lengths and temperatures with `set temp` and never resets. The runner requires the whole labelled grid and fails on any error line, a non-zero exit or a value that does not parse.
+- The combined card (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom = 25 C) takes rs from the corner's parameter file (2000, 2300 and 1700 ohm/sq at tt, ff_rhigh and ss_rlow). The device card (tc1 = -1.47e-3, tc2 = 2.7e-6) is read from the per-device model, with ngspice's nominal 27 C.
+- The solver interpolates log ID and the ratios gm/ID, gds/ID and gmbs/ID. A linear interpolation of gm across one VSB step put M2's overdrive 20 % off in weak inversion, where a step of 0.25 V moves gm by a factor of four.
+
+## The design
+
+| Part | Size |
+|---|---|
+| M1, M2 | 2 and 8 units of nfet 5/2 (K = 4) |
+| M5, M6 | 1 and 2 units of nfet 5/2 |
+| PTAT mirror MP1, MP2 and CTAT mirror MP3, MP4 | 2 units each of pfet 5/20 |
+| each output | 3 PTAT units and 5 CTAT units of pfet 5/20 |
+| M7, cascode bias leg | nfet 2.5/2 on the CTAT gate |
+| trim switches, bit 0 | nfet 16/0.5 on R_P, 4/0.5 on R_C, bit b at 2^-b of that width |
+
+| Loop | Current at tt, 27 C | Resistor | d ln I / d ln R |
+|---|---:|---:|---:|
+| PTAT core, per leg | 1.097 uA | R_P 50.23 kOhm | 1.03 |
+| CTAT loop | 1.371 uA | R_C 635.0 kOhm | 1.08 |
+
+- The PTAT share that makes the worst span over the three readings least is 0.317. Whole units over a 2-unit diode give 0.324, and both loops are scaled by 0.914 so that the drawn weights give 5 uA at the centre code.
+- The unit counts are the least that meet the matching targets with the share within 0.01. The widths of the resistor pieces are fixed by the kit's subcircuits, and their body and head mismatch enter the same sigma.
+
+| String | Pieces | Trim unit |
+|---|---|---|
+| R_P | 1 res_xhigh_po of 1.73 um, 6 res_high_po of 18.475 um, 15 trim pieces of res_high_po 5.81 um | 1.48 kOhm |
+| R_C | 1 res_xhigh_po of 17.84 um, 81 res_high_po of 19.92 um, 15 trim units of res_xhigh_po 0.65 um with 3 res_high_po 18.685 um | 17.78 kOhm |
+
+The trim unit is 0.028 of R_C and the strings are nominal at code 9.3, chosen from a scan of 7 units and 6 centres for the largest worst margin over both trim rows (0.69 %).
+
+## Predictions at 27 C
+
+| Corner | Code | IREF (uA) | I(0) (uA) | I(15) (uA) | Bracket (%) | Largest step (%) | Noise (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 9 | 5.027 | 3.949 | 6.137 | 21.02 | 4.37 | 0.023 |
+| ss | 8 | 5.018 | 4.067 | 6.306 | 18.67 | 4.44 | 0.023 |
+| ff | 10 | 5.037 | 3.834 | 5.966 | 19.33 | 4.23 | 0.023 |
+| sf | 10 | 4.925 | 3.747 | 5.838 | 16.75 | 4.17 | 0.024 |
+| fs | 7 | 4.978 | 4.150 | 6.433 | 17.01 | 4.55 | 0.024 |
+| ff_rhigh | 14 | 5.010 | 3.336 | 5.196 | 3.92 | 3.72 | 0.022 |
+| ss_rlow | 2 | 5.054 | 4.815 | 7.457 | 3.69 | 5.27 | 0.025 |
+
+- The code-0 current at ss_rlow is 1.443 times that at ff_rhigh, under the 1.49 at which 15 equal steps can still hold both rows.
+- The noise is IREF's current noise from 10 Hz to 1 MHz over IREF, from a small-signal model of both loops and the IREF leg with the table's densities. The on trim switches and the filter capacitors are not in it yet.
+
+| Span over -40, 27 and 125 C at tt (%) | Simulator | Combined card | Device card |
+|---|---:|---:|---:|
+| code 0 | 5.52 | 3.94 | 1.38 |
+| code 9 (tt) | 5.03 | 5.23 | 1.69 |
+| code 15 | 4.56 | 6.51 | 2.07 |
+
+The span at each corner's own code is 4.4 % to 5.3 % under the simulator, 4.4 % to 6.6 % under the combined card (ff_rhigh worst) and 1.7 % to 1.9 % under the device card. These are three-point spans, because the tables hold three temperatures.
+
+| Supply legs (uA), code trimmed at 27 C | PTAT | CTAT | Bias | Outputs | Total |
+|---|---:|---:|---:|---:|---:|
+| ff_rhigh, simulator, 125 C | 2.83 | 2.17 | 0.54 | 14.44 | 19.99 |
+| ff_rhigh, combined card, 125 C | 3.04 | 2.31 | 0.58 | 15.43 | 21.36 |
+| tt, combined card, 125 C | 2.91 | 2.37 | 0.59 | 15.36 | 21.23 |
+| ss_rlow, combined card, 125 C | 2.81 | 2.42 | 0.60 | 15.37 | 21.21 |
+
+The worst total, 21.36 uA, leaves 8.6 uA of the 30 uA row for the start-up devices and the margin. The other rows of the table (tt, ff_rhigh and ss_rlow at 27 C and 125 C under both readings) are in sizing.json.
+
+## Matching
+
+| Sigma from mismatch at tt | Predicted | Target |
+|---|---:|---:|
+| IREF of the block | 1.06 % | 2 % |
+| each output over IREF | 0.29 % | 0.5 % |
+| IREF of ref_core | 3.15 % | none |
+
+M1 and M2 give most of the block's figure (0.78 % and 0.39 %), then R_P (0.39 %), R_C (0.27 %) and M5 (0.22 %). ref_core is the PTAT core alone, so its IREF carries the core's sigma undiluted by the CTAT share.
+
+## Headroom at 2.7 V
+
+| Temperature | M2 Vds | M2 V* | Mirror V* | Left for the cascode above 1.0 V |
+|---|---:|---:|---:|---:|
+| -40 C | 1.257 V | 0.084 V | 0.391 V | 1.309 V |
+| 125 C | 1.321 V | 0.143 V | 0.490 V | 1.210 V |
+
+The solver holds each output mirror at its diode's Vsd, which the cascode bias leg of the full schematic must set. A 20 um pfet changes its current by about 1 % per volt of Vsd, so the remainder is small and common to every output.
+
+## ref_core against simulation
+
+ref_core is the PTAT core on the whole R_P string, which is code 0, with MP3 copying the PTAT leg into 1.0 V. `simbiasarray predict ref` runs the core benches in `signoff sim` on the schematic at every corner.
+
+| Figure | Worst corner | Error | Limit |
+|---|---|---:|---:|
+| IREF | ff_rhigh | 1.63 % | 10 % |
+| IDD | ff_rhigh | 1.64 % | 10 % |
+| V* of M1 | ff_rhigh | 0.33 % | 20 % |
+| V* of M2 | ss_rlow | 0.92 % | 20 % |
+| V* of MP2 | ff_rhigh | 0.86 % | 20 % |
+| noise | tt | 4.60 % | 20 % |
+| sigma of IREF, 30 samples | tt | 3.33 % (3.15 % against 3.26 %) | 35 % |
+
+At tt the schematic gives IREF 0.855 uA against 0.868 uA predicted, and `signoff run` gives 0.845 uA on the extracted ref_core. We define the overdrive as V* = 2 ID/gm, which equals VGS - Vth in strong inversion and stays positive in weak inversion, where M2 runs.
