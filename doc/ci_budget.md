@@ -1,33 +1,25 @@
 # CI budget
 
-We hold .ci/run within 60 minutes on two cores. Today it builds and signs off the PTAT core only: the leaf cells, the three arrays, ref_core, the netgen compare and `signoff run signoff/ref.toml` with its one core bench at seven corners.
+We hold .ci/run within 60 minutes on two cores. Today it sweeps the gm/ID and resistor tables of the seven corners, sizes the block in production mode, builds and signs off the PTAT core (the leaf cells, the three arrays and ref_core), runs the netgen compare, and holds the sizing's predictions against `signoff sim` on the schematic.
 
-## Runs
+## Run
 
-Both runs are clean clones of commit 7a101a9 with an empty HOME, on this machine (8 cores, Debian 13) on 2026-12-25.
+The run is a clean clone of commit bde2f06 with an empty HOME, on this machine (8 cores, Debian 13) on 2026-12-25, as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process that .ci/run starts is pinned to cores 0 and 1.
 
-- **A.** `HOME=$(mktemp -d) CI=true bash .ci/run`, all cores.
-- **B.** `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, every process that .ci/run starts pinned to cores 0 and 1.
+| Stage | Does | Time (s) |
+|---|---|---:|
+| packages | venv, pip install of the package and its dependencies | 22 |
+| tools | magic, netgen, ngspice, klayout, signoff, rsync, make and sky130A present | 0 |
+| build | `make tile`: the tables (124 s, two ngspice processes), the production sizing, Magic leaves, arrays and ref_core | 169 |
+| test | `make test`: 525 pytest cases, then `make compare` | 46 |
+| predict | `make predict`: 14 `signoff sim` calls of the core and core_op benches at seven corners, then 30 mismatch samples at tt | 14 |
+| signoff | `signoff run signoff/ref.toml`: drc, lvs and pex of four cells, and the core bench at seven corners on the extracted ref_core | 13 |
+| total | | 264 |
 
-| Stage | Does | A (s) | B (s) |
-|---|---|---:|---:|
-| packages | venv, pip install of the package and its dependencies | 29 | 30 |
-| tools | magic, netgen, ngspice, klayout, signoff, rsync, make and sky130A present | 0 | 0 |
-| build | `make tile`: size, Magic leaves, arrays and ref_core | 1 | 1 |
-| test | `make test`: 185 pytest cases, then `make compare` | 9 | 8 |
-| signoff | `signoff run signoff/ref.toml` | 7 | 7 |
-| total | | 46 | 46 |
-
-The stage times are whole seconds from bash's SECONDS, so a stage under one second reads 0 or 1.
-
-Inside the signoff stage of run B, signoff printed drc 5 s, pex 5 s, spec 6 s (the core bench at seven corners on the extracted ref_core), lvs 2 s and lock 0 s; its checks overlap.
+The stage times are whole seconds from bash's SECONDS.
 
 ## What it means
 
-- The pip install is two thirds of the run and does not depend on the cores.
-- Pinning to two cores costs nothing measurable today, since the simulations are seven short operating points.
-- The full block adds about 180 simulations for one clean run of ref and 84 for sh (finding 1 of doc/design_review.rst). The start-up benches, with step and stop time scaled with the ramp, and the 30-sample match bench will dominate. We measure each stage again in run B's form as each bench lands, and keep `check`, `mc` and the crossing runs out of CI.
-
-## Prediction stage
-
-The predict stage runs `make predict` after the test stage. It makes 14 `signoff sim` calls of one core each, two at a time, for the core and core_op benches at the seven corners on the schematic, and then one call of 31 runs (tt and 30 mismatch samples) with -j 2. We timed `python -m simbiasarray.predict --build build` alone on this machine, with a predictions block written by hand into build/ref/sizing.json because the square-law sizing writes none. It took 18 s and 21 s with every core free and 19 s with taskset pinning it to cores 0 and 1. Size and tile add about a second before it. The stage exits 2 until the production mode of `size` writes the predictions.
+- The table sweep is now the largest stage. It is one ngspice process per corner over 3 lengths, 3 temperatures, 6 drain and 5 body voltages and 166 gate voltages, with noise on a coarser grid. Printing each point with its labels costs more than the simulation, which is why the gate step is 20 mV.
+- The production sizing itself takes about 40 s on one core after the tables.
+- The full block adds about 180 simulations for one clean run of ref and 84 for sh (finding 1 of doc/design_review.rst). The start-up benches, with step and stop time scaled with the ramp, and the 30-sample match bench will dominate. We measure each stage again in this form as each bench lands, and keep `check`, `mc` and the crossing runs out of CI.
