@@ -498,17 +498,6 @@ def offset_gain(function, key, step=1e-3) -> float:
 
 
 # MAIN SIZING
-@dataclass
-class Result:
-    design: Design
-    r_p: float
-    r_c: float
-    strings: dict
-    share: float
-    figures: dict
-    report: list
-
-
 def build_strings(tt: Corner, design: Design, spec: dict, solved: dict, unit, centre) -> dict:
     r_p, r_c, alpha_p, alpha_c = solved["r_p"], solved["r_c"], solved["alpha_p"], solved["alpha_c"]
     devices, strings = spec["devices"], spec["strings"]
