@@ -6,6 +6,7 @@ import pytest
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SPEC = REPOSITORY / "specs" / "worked_case.toml"
+PRODUCTION = REPOSITORY / "specs" / "ibias_5u.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -39,17 +40,26 @@ def spec_path() -> Path:
     return SPEC
 
 
-@pytest.fixture
-def variant(tmp_path):
-    def make(*edits: tuple[str, str, str | None], name: str = "variant.toml") -> Path:
-        text = SPEC.read_text()
+def spec_variant(folder: Path, base: Path, default_name: str):
+    def make(*edits: tuple[str, str, str | None], name: str = default_name) -> Path:
+        text = base.read_text()
         for section, key, value in edits:
             text = edit_spec(text, section, key, value)
-        path = tmp_path / name
+        path = folder / name
         path.write_text(text)
         return path
 
     return make
+
+
+@pytest.fixture
+def variant(tmp_path):
+    return spec_variant(tmp_path, SPEC, "variant.toml")
+
+
+@pytest.fixture
+def production(tmp_path):
+    return spec_variant(tmp_path, PRODUCTION, "production.toml")
 
 
 @pytest.fixture

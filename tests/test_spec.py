@@ -1,8 +1,4 @@
-from pathlib import Path
-
 import pytest
-
-from conftest import edit_spec
 
 from simbiasarray.spec import SpecError, load_spec
 
@@ -208,24 +204,8 @@ def test_design_name_must_suit_cell_names(variant):
 
 # PRODUCTION SPEC
 
-PRODUCTION = Path(__file__).resolve().parents[1] / "specs" / "ibias_5u.toml"
-
-
-@pytest.fixture
-def production(tmp_path):
-    def make(*edits, name="production.toml"):
-        text = PRODUCTION.read_text()
-        for section, key, value in edits:
-            text = edit_spec(text, section, key, value)
-        path = tmp_path / name
-        path.write_text(text)
-        return path
-
-    return make
-
-
-def test_production_spec_loads():
-    spec = load_spec(PRODUCTION)
+def test_production_spec_loads(production):
+    spec = load_spec(production())
     assert spec["design"]["mode"] == "gmid"
     assert spec["devices"]["high"] == "sky130_fd_pr__res_high_po_1p41"
 
