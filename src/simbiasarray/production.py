@@ -61,10 +61,10 @@ class Fet:
         return white * self.scale(), flicker * self.scale()
 
 
-def diode_vgs(fet: Fet, temp, current, vsb=0.0, offset=0.0) -> float:
+def diode_vgs(fet: Fet, temp, current, offset=0.0) -> float:
     vgs = 1.0
     for _ in range(3):
-        vgs = fet.vgs(temp, current, vgs, vsb) + offset
+        vgs = fet.vgs(temp, current, vgs, 0.0) + offset
     return vgs
 
 
@@ -95,8 +95,8 @@ class Design:
     out_ptat: int = 4
     out_ctat: int = 8
 
-    def fet(self, corner: Corner, kind: str, units: float, unit: dict | None = None) -> Fet:
-        unit = unit or (self.nfet if kind == "nfet" else self.pfet)
+    def fet(self, corner: Corner, kind: str, units: float) -> Fet:
+        unit = self.nfet if kind == "nfet" else self.pfet
         table = corner.nfet if kind == "nfet" else corner.pfet
         return Fet(table, corner.table_w[kind], units * unit["w"], unit["l"])
 
@@ -268,9 +268,9 @@ def string_ohm(corner: Corner, design: Design, string: String, code: int, temp, 
 
 
 # OUTPUTS
-def outputs(design: Design, ptat: dict, ctat: dict) -> float:
+def leg_current(design: Design, i2: float, ic: float) -> float:
     # The cascode bias holds each output mirror at its diode's Vsd, so the copy follows the unit ratio.
-    return (design.out_ptat * ptat["i2"] + design.out_ctat * ctat["ic"]) / design.diode_units
+    return (design.out_ptat * i2 + design.out_ctat * ic) / design.diode_units
 
 
 def bias_current(corner: Corner, design: Design, temp, ctat: dict) -> float:
@@ -414,19 +414,25 @@ def string_noise(corner: Corner, pieces: list, temp) -> tuple[float, float]:
     return total, 4 * BOLTZMANN * (temp + KELVIN) * noisy / total**2
 
 
-def core_network(corner: Corner, design: Design, temp, state: dict, pieces: list, vdd,
-                 out_units: int, out_vsd: float) -> Network:
+def ptat_fets(corner: Corner, design: Design, temp, state: dict, vdd) -> list:
     m1 = design.fet(corner, "nfet", design.m1)
     m2 = design.fet(corner, "nfet", design.m1 * design.k)
     diode = design.fet(corner, "pfet", design.diode_units)
-    copy = design.fet(corner, "pfet", out_units)
     vs = state["vs"]
-    network = Network(nodes=["GN", "GP", "S2"], outputs=["MP3"])
-    network.fets = [
+    return [
         fet_entry("M1", m1, temp, "GN", "GN", "0", "0", state["vgs1"], state["vgs1"], 0.0),
         fet_entry("M2", m2, temp, "GP", "GN", "S2", "0", state["vgs1"] - vs, state["vds2"], vs),
         fet_entry("MP1", diode, temp, "GN", "GP", "0", "0", state["vsg"], vdd - state["vgs1"], 0.0),
         fet_entry("MP2", diode, temp, "GP", "GP", "0", "0", state["vsg"], state["vsg"], 0.0),
+    ]
+
+
+def core_network(corner: Corner, design: Design, temp, state: dict, pieces: list, vdd,
+                 out_units: int, out_vsd: float) -> Network:
+    copy = design.fet(corner, "pfet", out_units)
+    network = Network(nodes=["GN", "GP", "S2"], outputs=["MP3"])
+    network.fets = [
+        *ptat_fets(corner, design, temp, state, vdd),
         fet_entry("MP3", copy, temp, "OUT", "GP", "0", "0", state["vsg"], out_vsd, 0.0),
     ]
     ohm, white = string_noise(corner, pieces, temp)
@@ -438,20 +444,15 @@ def block_network(corner: Corner, design: Design, temp, ptat: dict, ctat: dict, 
                   rc_pieces: list) -> Network:
     """IREF leg of the block: both loops and the leg's PTAT and CTAT mirror devices."""
     vdd = design.vdd
-    m1 = design.fet(corner, "nfet", design.m1)
-    m2 = design.fet(corner, "nfet", design.m1 * design.k)
     m5 = design.fet(corner, "nfet", design.m5)
     m6 = design.fet(corner, "nfet", design.m6)
     diode = design.fet(corner, "pfet", design.diode_units)
     out_ptat = design.fet(corner, "pfet", design.out_ptat)
     out_ctat = design.fet(corner, "pfet", design.out_ctat)
-    vs, vx, vy = ptat["vs"], ctat["vx"], ctat["vy"]
+    vx, vy = ctat["vx"], ctat["vy"]
     network = Network(nodes=["GN", "GP", "S2", "X", "Y", "G3"], outputs=["OUTP", "OUTC"])
     network.fets = [
-        fet_entry("M1", m1, temp, "GN", "GN", "0", "0", ptat["vgs1"], ptat["vgs1"], 0.0),
-        fet_entry("M2", m2, temp, "GP", "GN", "S2", "0", ptat["vgs1"] - vs, ptat["vds2"], vs),
-        fet_entry("MP1", diode, temp, "GN", "GP", "0", "0", ptat["vsg"], vdd - ptat["vgs1"], 0.0),
-        fet_entry("MP2", diode, temp, "GP", "GP", "0", "0", ptat["vsg"], ptat["vsg"], 0.0),
+        *ptat_fets(corner, design, temp, ptat, vdd),
         fet_entry("M5", m5, temp, "Y", "X", "0", "0", vx, vy, 0.0),
         fet_entry("M6", m6, temp, "G3", "Y", "X", "0", vy - vx, max(vdd - ctat["vsg"] - vx, 0.05), vx),
         fet_entry("MP3", diode, temp, "Y", "G3", "0", "0", ctat["vsg"], vdd - vy, 0.0),
@@ -468,6 +469,17 @@ def block_network(corner: Corner, design: Design, temp, ptat: dict, ctat: dict, 
 def vstar(fet: Fet, temp, vgs, vds, vsb) -> float:
     ss = fet.small_signal(temp, vgs, vds, vsb)
     return 2 * ss["id"] / ss["gm"]
+
+
+def core_vstars(corner: Corner, design: Design, temp, state: dict) -> dict:
+    m1 = design.fet(corner, "nfet", design.m1)
+    m2 = design.fet(corner, "nfet", design.m1 * design.k)
+    diode = design.fet(corner, "pfet", design.diode_units)
+    return {
+        "vstar_m1_v": round(vstar(m1, temp, state["vgs1"], state["vgs1"], 0.0), 4),
+        "vstar_m2_v": round(vstar(m2, temp, state["vgs1"] - state["vs"], state["vds2"], state["vs"]), 4),
+        "vstar_mp_v": round(vstar(diode, temp, state["vsg"], state["vsg"], 0.0), 4),
+    }
 
 
 # MATCHING
@@ -544,7 +556,7 @@ def trim_currents(corner, design, strings, curves, currents_nominal) -> list:
     for code in CODES:
         r_p = string_ohm(corner, design, strings["rp"], code, 27, current=currents_nominal["p"])
         r_c = string_ohm(corner, design, strings["rc"], code, 27, current=currents_nominal["c"])
-        currents.append((design.out_ptat * curves["p"](r_p) + design.out_ctat * curves["c"](r_c)) / design.diode_units)
+        currents.append(leg_current(design, curves["p"](r_p), curves["c"](r_c)))
     return currents
 
 
@@ -561,14 +573,16 @@ def reading_series(corners, design, strings, code, readings=READINGS, corner_nam
     return {"ptat": ptat, "ctat": ctat}
 
 
-def corner_spans(corners, design, strings, corner_name, code) -> dict:
+def reading_outputs(corners, design, strings, code, corner_name="tt") -> dict:
+    """IREF against temperature under each reading."""
     series = reading_series(corners, design, strings, code, corner_name=corner_name)
-    spans = {}
-    for reading in READINGS:
-        values = {t: (design.out_ptat * series["ptat"][reading][t] + design.out_ctat * series["ctat"][reading][t])
-                  / design.diode_units for t in TEMPS}
-        spans[reading] = round(span(values), 3)
-    return spans
+    return {reading: {t: leg_current(design, series["ptat"][reading][t], series["ctat"][reading][t]) for t in TEMPS}
+            for reading in READINGS}
+
+
+def corner_spans(corners, design, strings, corner_name, code) -> dict:
+    outputs = reading_outputs(corners, design, strings, code, corner_name)
+    return {reading: round(span(values), 3) for reading, values in outputs.items()}
 
 
 def block_sigmas(corner: Corner, design: Design, mismatch: dict, strings: dict, code: int) -> dict:
@@ -578,7 +592,7 @@ def block_sigmas(corner: Corner, design: Design, mismatch: dict, strings: dict, 
     ctat = solve_ctat(corner, design, 27, r_c)
     share_p = design.out_ptat / design.diode_units
     share_c = design.out_ctat / design.diode_units
-    iref = share_p * ptat["i2"] + share_c * ctat["ic"]
+    iref = leg_current(design, ptat["i2"], ctat["ic"])
 
     terms = {}
     for key, units, kind in (("m1", design.m1, "nfet"), ("m2", design.m1 * design.k, "nfet"),
@@ -623,18 +637,13 @@ def core_prediction(corner: Corner, design: Design, mismatch: dict, strings: dic
         return copy.id(temp, state["vsg"] - offsets.get("mp3", 0.0), vdd - OUT_VOLTS, 0.0)
 
     state = solve_ptat(corner, design, temp, r_p)
-    current = iref({})
-    m1 = design.fet(corner, "nfet", design.m1)
-    m2 = design.fet(corner, "nfet", design.m1 * design.k)
-    diode = design.fet(corner, "pfet", design.diode_units)
+    current = copy.id(temp, state["vsg"], vdd - OUT_VOLTS, 0.0)
     network = core_network(corner, design, temp, state, rp_pieces, vdd, design.diode_units, vdd - OUT_VOLTS)
     noise = network.integrated(temp)
     result = {
         "iref_ua": round(current * 1e6, 4),
         "idd_ua": round((state["i1"] + state["i2"] + current) * 1e6, 4),
-        "vstar_m1_v": round(vstar(m1, temp, state["vgs1"], state["vgs1"], 0.0), 4),
-        "vstar_m2_v": round(vstar(m2, temp, state["vgs1"] - state["vs"], state["vds2"], state["vs"]), 4),
-        "vstar_mp_v": round(vstar(diode, temp, state["vsg"], state["vsg"], 0.0), 4),
+        **core_vstars(corner, design, temp, state),
         "noise_pct": round(noise / current * 100, 5),
         "r_p_ohm": round(r_p, 1),
     }
@@ -659,7 +668,7 @@ def block_point(corners, design, strings, corner_name, code, temp, reading="simu
     r_c = string_ohm(corner, design, strings["rc"], code, temp, reading, vdd=vdd)
     ptat = solve_ptat(corner, design, temp, r_p, vdd=vdd)
     ctat = solve_ctat(corner, design, temp, r_c, vdd=vdd)
-    return {"ptat": ptat, "ctat": ctat, "iref": outputs(design, ptat, ctat),
+    return {"ptat": ptat, "ctat": ctat, "iref": leg_current(design, ptat["i2"], ctat["ic"]),
             "bias": bias_current(corner, design, temp, ctat), "r_p": r_p, "r_c": r_c}
 
 
@@ -766,13 +775,9 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
     tt_code = figures["tt"]["code"]
     spans = {}
     for code in sorted({0, tt_code, 15}):
-        series = reading_series(corners, design, strings, code)
-        spans[str(code)] = {}
-        for reading in READINGS:
-            values = {t: (design.out_ptat * series["ptat"][reading][t] + design.out_ctat * series["ctat"][reading][t])
-                      / design.diode_units for t in TEMPS}
-            spans[str(code)][reading] = {"span_pct": round(span(values), 3),
-                                         "iref_ua": {str(t): round(v * 1e6, 4) for t, v in values.items()}}
+        spans[str(code)] = {reading: {"span_pct": round(span(values), 3),
+                                      "iref_ua": {str(t): round(v * 1e6, 4) for t, v in values.items()}}
+                            for reading, values in reading_outputs(corners, design, strings, code).items()}
 
     # SUPPLY LEGS
     budget = spec["budget"]
@@ -803,10 +808,7 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
             "iref_ua": round(point["iref"] * 1e6, 4),
             "core_ua": round(ptat["i2"] * 1e6, 4),
             "ctat_ua": round(ctat["ic"] * 1e6, 4),
-            "vstar_m1_v": round(vstar(design.fet(corner, "nfet", design.m1), 27, ptat["vgs1"], ptat["vgs1"], 0.0), 4),
-            "vstar_m2_v": round(vstar(design.fet(corner, "nfet", design.m1 * design.k), 27,
-                                      ptat["vgs1"] - ptat["vs"], ptat["vds2"], ptat["vs"]), 4),
-            "vstar_mp_v": round(vstar(design.fet(corner, "pfet", design.diode_units), 27, ptat["vsg"], ptat["vsg"], 0.0), 4),
+            **core_vstars(corner, design, 27, ptat),
             "vstar_m5_v": round(vstar(m5, 27, ctat["vx"], ctat["vy"], 0.0), 4),
             "noise_pct": round(network.integrated(27) / point["iref"] * 100, 5),
             "span_pct": corner_spans(corners, design, strings, name, code),
