@@ -10,7 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs", "ff_rhigh", "ss_rlow")
+from simbiasarray.corners import CORNERS as LOCKED_CORNERS
+
+CORNERS = tuple(LOCKED_CORNERS)
 LIMITS_PCT = {
     "iref_ua": 10.0,
     "idd_ua": 10.0,

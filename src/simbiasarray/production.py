@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
+from simbiasarray.corners import CORNERS, TEMPS
 from simbiasarray.spec import SpecError
 
 BOLTZMANN = 1.380649e-23
@@ -12,9 +13,8 @@ GRID_UM = 0.005  # manufacturing grid
 PIECE_MIN_UM = 0.505  # shortest piece clean in Magic DRC (0.5 um fails poly.1a)
 BITS = 4
 CODES = tuple(range(2**BITS))
-TEMPS = (-40, 27, 125)
 READINGS = ("simulator", "combined", "device")
-CORNER_NAMES = ("tt", "ss", "ff", "sf", "fs", "ff_rhigh", "ss_rlow")
+CORNER_NAMES = tuple(CORNERS)
 LEG_CORNERS = ("tt", "ff_rhigh", "ss_rlow")
 SWITCH_VDS = 0.05  # on-resistance probe, in the tables' lowest VDS
 NOISE_BAND = (10.0, 1.0e6)
