@@ -19,12 +19,14 @@ def run_size(args: argparse.Namespace) -> int:
     if args.design == "sh":
         raise NotBuiltError("simbiasarray size sh: not built yet (the track-and-hold sizing comes in a later release)")
 
-    from simbiasarray.netlist import write_schematics
+    from simbiasarray.netlist import bench_parameters, write_schematics
     from simbiasarray.sizing import size_reference
 
     folder = args.out / args.design
     sizing = size_reference(args.spec, folder, design=args.design, tables=args.tables or args.out / "tables")
     netlists = write_schematics(sizing, folder / "netlist")
+    if sizing["mode"] == "gmid":
+        bench_parameters(sizing, folder / "bench_parameters.spice")
     if sizing["mode"] == "square":
         core = sizing["core"]
         print(

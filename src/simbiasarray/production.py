@@ -844,11 +844,20 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
             "bias": {"model": spec["devices"]["nfet"], "w": float(design.bias["w_um"]), "l": float(design.bias["l_um"])},
             "switch": {"model": spec["devices"]["nfet"], "l": float(design.switch["l_um"]),
                        "rp_w": float(design.switch["rp_w_um"]), "rc_w": float(design.switch["rc_w_um"])},
+            "cascode": device(spec, "pfet", spec["cascode"]["w_um"], spec["cascode"]["l_um"]),
+            "replica": device(spec, "pfet", spec["bias"]["replica_w_um"], spec["bias"]["replica_l_um"]),
+            "startup": device(spec, "nfet", spec["startup"]["w_um"], spec["startup"]["l_um"]),
+            "pullup": device(spec, "pfet", spec["startup"]["pullup_w_um"], spec["startup"]["pullup_l_um"]),
+            "pulldown": device(spec, "nfet", spec["startup"]["pulldown_w_um"], spec["startup"]["pulldown_l_um"]),
+            "filter": {"model": spec["filter"]["model"], "w": float(spec["filter"]["w_um"]),
+                       "l": float(spec["filter"]["l_um"])},
         },
         "counts": {
             "m1": design.m1, "m2": design.m1 * design.k, "m5": design.m5, "m6": design.m6,
             "mp1": design.diode_units, "mp2": design.diode_units, "mp3": design.diode_units,
             "mp4": design.diode_units, "out_ptat": design.out_ptat, "out_ctat": design.out_ctat,
+            "bias_diode": spec["bias"]["diode_units"], "pullups": spec["startup"]["pullups"],
+            "filter": spec["filter"]["units"],
         },
         "core": {
             "k": design.k,
@@ -891,6 +900,10 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
         },
     }
     return sizing, report
+
+
+def device(spec: dict, kind: str, width: float, length: float) -> dict:
+    return {"model": spec["devices"][kind], "w": float(width), "l": float(length)}
 
 
 PREDICTED = ("iref_ua", "idd_ua", "vstar_m1_v", "vstar_m2_v", "vstar_mp_v", "noise_pct")

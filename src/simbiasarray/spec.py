@@ -24,6 +24,7 @@ HIGH_WIDTHS_UM = {  # fixed body width of each res_high_po subcircuit
     "sky130_fd_pr__res_high_po_5p73": 5.73,
 }
 WIDTH_MIN_UM = 0.42  # thick-oxide model bins
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 TEXT = "text"
 NUMBER = "number"
@@ -50,7 +51,11 @@ SCHEMAS = {
         "devices": {"nfet": TEXT, "pfet": TEXT, "xhigh": TEXT, "high": TEXT},
         "nfet_unit": {"w_um": NUMBER, "l_um": NUMBER},
         "pfet_unit": {"w_um": NUMBER, "l_um": NUMBER},
-        "bias": {"w_um": NUMBER, "l_um": NUMBER},
+        "bias": {"w_um": NUMBER, "l_um": NUMBER, "diode_units": COUNT, "replica_w_um": NUMBER, "replica_l_um": NUMBER},
+        "cascode": {"w_um": NUMBER, "l_um": NUMBER},
+        "startup": {"w_um": NUMBER, "l_um": NUMBER, "pullup_w_um": NUMBER, "pullup_l_um": NUMBER, "pullups": COUNT,
+                    "pulldown_w_um": NUMBER, "pulldown_l_um": NUMBER},
+        "filter": {"model": TEXT, "w_um": NUMBER, "l_um": NUMBER, "units": COUNT},
         "switch": {"rc_w_um": NUMBER, "rp_w_um": NUMBER, "l_um": NUMBER},
         "strings": {"high_ratio": NUMBER, "longest_piece_um": NUMBER},
         "trim": {"units": NUMBERS, "centres": NUMBERS, "bracket_pct": NUMBER, "step_pct": NUMBER},
@@ -80,6 +85,15 @@ POSITIVE = {
         ("nfet_unit", "w_um"),
         ("pfet_unit", "w_um"),
         ("bias", "w_um"),
+        ("bias", "diode_units"),
+        ("bias", "replica_w_um"),
+        ("cascode", "w_um"),
+        ("startup", "w_um"),
+        ("startup", "pullup_w_um"),
+        ("startup", "pullups"),
+        ("startup", "pulldown_w_um"),
+        ("filter", "w_um"),
+        ("filter", "l_um"),
         ("switch", "rc_w_um"),
         ("switch", "rp_w_um"),
         ("strings", "high_ratio"),
@@ -204,12 +218,15 @@ def check_common(path: Path, data: dict, mode: str) -> None:
 
 def check_lengths(path: Path, data: dict, sections: tuple) -> None:
     for section in sections:
-        length = data[section]["l_um"]
-        if not LENGTH_MIN_UM <= length <= LENGTH_MAX_UM:
-            raise SpecError(
-                f"{path}: {section}.l_um = {length} is outside the thick-oxide "
-                f"model range of {LENGTH_MIN_UM} to {LENGTH_MAX_UM} um"
-            )
+        check_length(path, f"{section}.l_um", data[section]["l_um"])
+
+
+def check_length(path: Path, name: str, length: float) -> None:
+    if not LENGTH_MIN_UM <= length <= LENGTH_MAX_UM:
+        raise SpecError(
+            f"{path}: {name} = {length} is outside the thick-oxide "
+            f"model range of {LENGTH_MIN_UM} to {LENGTH_MAX_UM} um"
+        )
 
 
 def check_values(path: Path, data: dict) -> None:
@@ -253,7 +270,15 @@ def check_production(path: Path, data: dict) -> None:
         )
     if data["design"]["vdd_min"] > data["design"]["vdd"]:
         raise SpecError(f"{path}: design.vdd_min must not exceed design.vdd")
-    check_lengths(path, data, ("bias", "switch"))
+    check_lengths(path, data, ("bias", "switch", "cascode", "startup"))
+    for key in ("replica_l_um",):
+        check_length(path, f"bias.{key}", data["bias"][key])
+    for key in ("pullup_l_um", "pulldown_l_um"):
+        check_length(path, f"startup.{key}", data["startup"][key])
+    if data["filter"]["model"] != MIM:
+        raise SpecError(f"{path}: filter.model = {data['filter']['model']!r} is not the kit's {MIM!r}")
+    if data["filter"]["units"] < 0:
+        raise SpecError(f"{path}: filter.units must not be negative (got {data['filter']['units']})")
     # each higher bit's switch is half as wide, so bit 3 takes an eighth
     for key in ("rc_w_um", "rp_w_um"):
         if data["switch"][key] / 8 < WIDTH_MIN_UM:
