@@ -7,7 +7,7 @@ DUMMIES ?= 2
 GRID ?=
 WORKERS ?=
 
-.PHONY: all venv size tables tile predict signoff compare test clean
+.PHONY: all venv size tables tile predict signoff compare test study clean
 
 all: signoff
 
@@ -51,5 +51,9 @@ test: venv
 	$(PYTHON) -m pytest tests -q
 	$(MAKE) compare
 
+# STUDIES
+study: venv
+	PYTHONPATH=src $(PYTHON) studies/tempco_study.py
+
 clean:
-	rm -rf build/ref build/leaves build/signoff build/studies build/predict build/tables
+	rm -rf build/ref build/leaves build/signoff build/study build/predict build/tables

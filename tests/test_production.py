@@ -9,6 +9,7 @@ from simbiasarray.production import (
     Network,
     SizingError,
     String,
+    build_strings,
     card_ratio,
     check_trim,
     centred_share,
@@ -120,6 +121,39 @@ def test_long_pieces_split_under_the_longest():
     corner = fake_corner(resistors=LinearResistors(head=0.0))
     pieces = pieces_for(corner, HIGH, 325 / 1.41 * 50.0, 20.0)
     assert pieces == [(HIGH, pytest.approx(50.0 / 3, abs=0.005))] * 3
+
+
+def test_a_kind_with_no_share_draws_no_piece():
+    assert pieces_for(fake_corner(), HIGH, 0.0, 20.0) == []
+
+
+def strings_at(ratio):
+    spec = {"devices": {"xhigh": XHIGH, "high": HIGH}, "strings": {"high_ratio": ratio, "longest_piece_um": 20.0}}
+    solved = {"r_p": 50e3, "r_c": 600e3, "alpha_p": 1.0, "alpha_c": 1.0}
+    return build_strings(fake_corner(), design(), spec, solved, 0.028, 9.0)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 3.0])
+def test_strings_are_nominal_at_the_centre_code(ratio):
+    strings = strings_at(ratio)
+    corner = fake_corner()
+    assert string_ohm(corner, design(), strings["rp"], 9, 27) == pytest.approx(50e3, rel=1e-3)
+    assert string_ohm(corner, design(), strings["rc"], 9, 27) == pytest.approx(600e3, rel=1e-3)
+
+
+def test_no_high_ratio_leaves_res_high_po_to_the_rp_segments():
+    strings = strings_at(0.0)
+    rp, rc = strings["rp"].pieces(), strings["rc"].pieces()
+    assert {model for model, _, _ in rc} == {XHIGH}
+    assert {model for model, _, segment in rp if segment == "fixed"} == {XHIGH}
+    assert {model for model, _, segment in rp if segment != "fixed"} == {HIGH}
+
+
+def test_a_high_ratio_puts_both_kinds_in_each_string():
+    strings = strings_at(3.0)
+    for name in ("rp", "rc"):
+        fixed = {model for model, _, segment in strings[name].pieces() if segment == "fixed"}
+        assert fixed == {XHIGH, HIGH}
 
 
 # TRIM

@@ -264,3 +264,9 @@ def test_production_length_outside_bins_fails(production, section):
 def test_fractional_k_fails_in_production(production):
     with pytest.raises(SpecError, match="core.k = 4.5 must be a whole number of unit devices"):
         load_spec(production(("core", "k", "4.5")))
+
+
+def test_negative_high_ratio_fails_and_zero_loads(production):
+    with pytest.raises(SpecError, match="strings.high_ratio = -0.1 must not be negative"):
+        load_spec(production(("strings", "high_ratio", "-0.1")))
+    assert load_spec(production(("strings", "high_ratio", "0.0")))["strings"]["high_ratio"] == 0.0

@@ -229,6 +229,8 @@ class String:
 
 
 def pieces_for(corner: Corner, model: str, ohm: float, longest: float) -> list:
+    if ohm == 0:  # a kind with no share in the string
+        return []
     intercept, slope = corner.resistors.fit(model, 27)
     count = 1
     while (ohm / count - intercept) / slope > longest:
@@ -531,9 +533,13 @@ def build_strings(tt: Corner, design: Design, spec: dict, solved: dict, unit, ce
     ron_p = switch_ron(tt, design, rp_switch, 27, 0.0)
     piece_p = pieces_for(tt, high, unit_p + ron_p, longest)
     fixed_high = r_p * ratio / (1 + ratio) - (15 * (unit_p + ron_p) - centre * unit_p)
-    if fixed_high <= 0:
+    fixed_xhigh = r_p / (1 + ratio)
+    if ratio == 0:
+        # R_P's trim segments stay res_high_po, so the res_xhigh_po part makes room for them
+        fixed_xhigh, fixed_high = r_p + fixed_high, 0.0
+    elif fixed_high <= 0:
         raise SizingError("R_P's trim segments exceed its res_high_po share; lower trim.units")
-    rp = String("rp", pieces_for(tt, xhigh, r_p / (1 + ratio), longest) + pieces_for(tt, high, fixed_high, longest),
+    rp = String("rp", pieces_for(tt, xhigh, fixed_xhigh, longest) + pieces_for(tt, high, fixed_high, longest),
                 [piece_p * 2**bit for bit in range(BITS)], rp_switch, top="S2")
     return {"rp": rp, "rc": rc, "unit": unit, "centre": centre, "unit_c_ohm": unit_c, "unit_p_ohm": unit_p}
 

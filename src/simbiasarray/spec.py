@@ -96,7 +96,6 @@ POSITIVE = {
         ("filter", "l_um"),
         ("switch", "rc_w_um"),
         ("switch", "rp_w_um"),
-        ("strings", "high_ratio"),
         ("strings", "longest_piece_um"),
         ("trim", "bracket_pct"),
         ("trim", "step_pct"),
@@ -288,6 +287,11 @@ def check_production(path: Path, data: dict) -> None:
             )
     if data["core"]["k"] != int(data["core"]["k"]):
         raise SpecError(f"{path}: core.k = {data['core']['k']} must be a whole number of unit devices")
+    if data["strings"]["high_ratio"] < 0:
+        raise SpecError(
+            f"{path}: strings.high_ratio = {data['strings']['high_ratio']} must not be negative; "
+            "0 draws each string of res_xhigh_po alone apart from R_P's trim segments"
+        )
     for key in ("units", "centres"):
         values = data["trim"][key]
         if any(value <= 0 for value in values):

@@ -1,0 +1,516 @@
+#!/usr/bin/env python3
+import itertools
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+OUT = Path("build/study")
+TABLES = Path("build/tables")
+CONFIG = Path("signoff/ref.toml")
+REPORT = OUT / "tempco_study.md"
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "ff_rhigh", "ss_rlow")
+JOBS = 2  # sizings at once, and ngspice processes of each signoff sim
+HEAD_UM = 2.0  # both heads of a resistor piece
+SPACING_UM = 1.25  # between neighbouring pieces
+READINGS = ("simulator", "combined", "device")
+CODES = ("0", "tt", "15")
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    spec: str
+    about: str
+
+
+DESIGNS = (
+    Design("production", "specs/ibias_5u.toml", "3:1 strings (production spec)"),
+    Design("ratio_1p5", "studies/specs/ratio_1p5.toml", "1.5:1 strings"),
+    Design("ratio_4", "studies/specs/ratio_4.toml", "4:1 strings, trim units from 0.029"),
+    Design("xhigh_alone", "studies/specs/xhigh_alone.toml", "res_xhigh_po alone, 0.3 uA core"),
+)
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    benches: tuple
+    corners: tuple
+    at: tuple = ()  # (name, values) pairs given to --at
+
+
+RUNS = (
+    Run("span", ("tempco", "headroom", "tempco_card"), ("tt",)),
+    Run("trim", ("trim",), CORNERS),
+    Run("headroom", ("headroom",), CORNERS, (("vdd", (2.7,)), ("temp", (-40, 125)))),
+    Run("supply", ("dc", "dc_card"), ("ff_rhigh",), (("temp", (125,)),)),
+)
+CARD_BENCHES = ("tempco_card", "dc_card")
+
+# figure names of each reading at codes 0, tt and 15
+SPAN_FIGURES = {
+    "simulator": ("tempco", ("span_code0_pct", "span_pct", "span_code15_pct")),
+    "combined": ("tempco_card", ("span_code0_pct", "span_pct", "span_code15_pct")),
+    "device": ("tempco_card", ("span_code0_device_pct", "span_device_pct", "span_code15_device_pct")),
+}
+
+PRINTED_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
+MARGIN_LINE = re.compile(r"margin_(?P<device>\w+)_v = (?P<value>\S+)")
+ROW_LINE = re.compile(r"row (?P<name>[\w.+-]+), (?P<status>[^:]+): (?P<detail>.*)")
+GROUP_LINE = re.compile(r"(?P<bench>\w+) (?P<point>[^:]+): (?P<summary>.*)")
+VALUES_SUMMARY = re.compile(r"\w+=")
+
+
+class StudyError(Exception):
+    pass
+
+
+class Missing:
+    """A figure that no run could give, with the reason."""
+
+    def __init__(self, reason: str):
+        self.reason = reason
+
+    def __repr__(self):
+        return f"Missing({self.reason!r})"
+
+
+# PRINTED FIGURES
+def number(text: str, where: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"{where} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise StudyError(f"{where} = {text!r} is not a finite number")
+    return value
+
+
+def log_lines(path: Path) -> list:
+    if not path.is_file():
+        raise StudyError(f"{path}: run log not found; the run did not write it")
+    return [line.strip() for line in path.read_text(errors="replace").splitlines()]
+
+
+def read_printed(path: Path, names: tuple) -> dict:
+    found = {}
+    for line in log_lines(path):
+        match = PRINTED_LINE.fullmatch(line)
+        if match and match["name"] in names:
+            found.setdefault(match["name"], []).append(match["value"])
+    figures = {}
+    for name in names:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise StudyError(f"{path}: {name} is printed {len(values)} times, where exactly once is expected")
+        figures[name] = number(values[0], f"{path}: {name}")
+    return figures
+
+
+def read_margins(path: Path) -> dict:
+    margins = {}
+    for line in log_lines(path):
+        match = MARGIN_LINE.fullmatch(line)
+        if match:
+            if match["device"] in margins:
+                raise StudyError(f"{path}: margin_{match['device']}_v is printed twice")
+            margins[match["device"]] = number(match["value"], f"{path}: margin_{match['device']}_v")
+    if not margins:
+        raise StudyError(f"{path}: no margin_DEVICE_v line; the headroom bench prints one for each key device")
+    return margins
+
+
+def at_temperature(path: Path, expected: float) -> None:
+    printed = read_printed(path, ("temp_c",))["temp_c"]
+    if abs(printed - expected) > 0.01:
+        raise StudyError(f"{path}: the run printed temp_c = {printed:g}, where {expected:g} C was asked for")
+
+
+# WORST OF
+def greatest(values: dict) -> tuple:
+    return max(values.items(), key=lambda item: item[1])
+
+
+def least(values: dict) -> tuple:
+    return min(values.items(), key=lambda item: item[1])
+
+
+def least_margin(path: Path) -> tuple:
+    """The least saturation margin of one run and the device that has it."""
+    printed = read_printed(path, ("least_margin_v",))["least_margin_v"]
+    device, value = least(read_margins(path))
+    if abs(value - printed) > 1e-6:
+        raise StudyError(f"{path}: least_margin_v = {printed:g} V, but the least printed margin is {value:g} V "
+                         f"({device})")
+    return value, device
+
+
+# SIGNOFF SIM
+def point_name(corner: str, at: dict) -> str:
+    # signoff names a run's folder after its corner and the changed values, in the order of their names
+    return corner + "".join(f"_{name}_{float(value)}" for name, value in sorted(at.items()))
+
+
+def run_points(run: Run) -> list:
+    names = [name for name, _ in run.at]
+    return [(corner, dict(zip(names, values)))
+            for corner in run.corners for values in itertools.product(*(values for _, values in run.at))]
+
+
+def run_log(out: Path, bench: str, corner: str, at: dict) -> Path:
+    return out / "spec" / bench / point_name(corner, at) / "run.log"
+
+
+def sim_command(run: Run, benches: tuple, build: Path, out: Path) -> list:
+    command = ["signoff", "sim", str(CONFIG), *benches, "--schematic", "-D", f"build={build}",
+               "--corner", ",".join(run.corners), "-j", str(JOBS), "--out", str(out)]
+    for name, values in run.at:
+        command += ["--at", f"{name}={','.join(str(value) for value in values)}"]
+    return command
+
+
+def verdicts(text: str, benches: tuple) -> tuple:
+    """Failed runs and missed rows in the lines signoff sim prints."""
+    failed, missed = [], []
+    for line in text.splitlines():
+        row = ROW_LINE.fullmatch(line)
+        if row:
+            if row["status"].startswith("missed"):
+                missed.append(line)
+            elif not row["status"].startswith(("met", "measured")):
+                failed.append(line)
+            continue
+        group = GROUP_LINE.fullmatch(line)
+        if group and group["bench"] in benches and not VALUES_SUMMARY.match(group["summary"]):
+            failed.append(line)
+    return failed, missed
+
+
+def judge_sim(command: list, returncode: int, text: str, log: Path, benches: tuple) -> list:
+    """Missed rows of a signoff sim call whose runs all worked; anything else stops the study."""
+    failed, missed = verdicts(text, benches)
+    if failed:
+        raise StudyError(f"{' '.join(command)}: {failed[0]}; see {log}")
+    if returncode != 0 and not (returncode == 1 and missed):
+        raise StudyError(f"{' '.join(command)} exited {returncode} with no missed row to explain it; see {log}")
+    return missed
+
+
+def simulate(run: Run, benches: tuple, build: Path, out: Path) -> tuple:
+    command = sim_command(run, benches, build, out)
+    log = out.parent / f"{run.name}.log"
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    try:
+        done = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, env=environment,
+                              stdin=subprocess.DEVNULL, check=False)
+    except FileNotFoundError:
+        raise StudyError("signoff is not on PATH; the study runs the machine's signoff sim") from None
+    log.write_text(done.stdout + done.stderr)
+    return command, judge_sim(command, done.returncode, done.stdout + done.stderr, log, benches)
+
+
+def config_benches(path: Path) -> set:
+    try:
+        with open(REPOSITORY / path, "rb") as stream:
+            config = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: cannot read the signoff configuration ({error})") from None
+    return {entry.get("name") for entry in config.get("bench", [])}
+
+
+# SIZING
+def check_tables(design: Design) -> None:
+    # size rebuilds tables that differ from its spec's grid with every core, so we stop instead
+    from simbiasarray.sizing import tables_grid
+    from simbiasarray.spec import load_spec
+
+    index = REPOSITORY / TABLES / "index.json"
+    if not index.is_file():
+        raise StudyError(f"{index} not found; build the tables with make tables")
+    grid = json.loads(index.read_text()).get("grid")
+    if grid != tables_grid(load_spec(REPOSITORY / design.spec)):
+        raise StudyError(f"{design.spec} needs tables other than those in {TABLES}; keep its devices and lengths "
+                         "to those of specs/ibias_5u.toml or build its own tables first")
+
+
+def size_command(design: Design) -> list:
+    return ["python", "-m", "simbiasarray", "size", "ref", design.spec, "--tables", str(TABLES),
+            "--out", str(OUT / design.name)]
+
+
+def size(design: Design) -> Path:
+    folder = REPOSITORY / OUT / design.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    command = [sys.executable, *size_command(design)[1:]]
+    environment = os.environ | {"PYTHONPATH": str(REPOSITORY / "src"), "OMP_NUM_THREADS": "1"}
+    log = folder / "size.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(command, cwd=REPOSITORY, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=environment, check=False)
+    if done.returncode != 0:
+        raise StudyError(f"{' '.join(command)} exited {done.returncode}; see {log}")
+    return OUT / design.name / "ref"
+
+
+def load_sizing(path: Path) -> dict:
+    try:
+        sizing = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise StudyError(f"{path}: cannot read the sizing ({error})") from None
+    if not isinstance(sizing, dict) or sizing.get("mode") != "gmid":
+        raise StudyError(f"{path}: not a production sizing")
+    return sizing
+
+
+def string_area(string: dict, where: str) -> float:
+    """Estimate: each piece with its heads, and spacing on its width."""
+    pieces = string.get("pieces") if isinstance(string, dict) else None
+    if not pieces:
+        raise StudyError(f"{where}: no pieces")
+    total = 0.0
+    for index, piece in enumerate(pieces):
+        length = number(str(piece.get("l")), f"{where}.pieces[{index}].l")
+        width = number(str(piece.get("w")), f"{where}.pieces[{index}].w")
+        total += (length + HEAD_UM) * (width + SPACING_UM)
+    return total
+
+
+# FIGURES OF ONE DESIGN
+def gather(design: Design, build: Path, available: set) -> dict:
+    runs = REPOSITORY / OUT / design.name / "runs"
+    runs.mkdir(parents=True, exist_ok=True)
+    sizing = load_sizing(REPOSITORY / build / "sizing.json")
+    figures = {"sizing": sizing, "commands": {"size": size_command(design)}, "missed": []}
+    outs = {}
+    for run in RUNS:
+        benches = tuple(bench for bench in run.benches if bench in available)
+        outs[run.name] = runs / run.name
+        figures["commands"][run.name] = sim_command(run, benches, build, OUT / design.name / "runs" / run.name)
+        _, missed = simulate(run, benches, build, OUT / design.name / "runs" / run.name)
+        figures["missed"] += missed
+
+    span, supply = outs["span"], outs["supply"]
+    figures["spans"] = {}
+    for reading, (bench, names) in SPAN_FIGURES.items():
+        if bench in available:
+            printed = read_printed(run_log(span, bench, "tt", {}), names)
+            figures["spans"][reading] = {code: printed[name] for code, name in zip(CODES, names)}
+        else:
+            figures["spans"][reading] = dict.fromkeys(CODES, Missing(f"no {bench} bench in {CONFIG}"))
+    headroom_tt = read_printed(run_log(span, "headroom", "tt", {}), ("code", "noise_pct"))
+    figures["tt_code"] = int(headroom_tt["code"])
+    figures["noise_pct"] = headroom_tt["noise_pct"]
+
+    hot = {"temp": 125}
+    at_temperature(run_log(supply, "dc", "ff_rhigh", hot), 125)
+    figures["idd_ua"] = read_printed(run_log(supply, "dc", "ff_rhigh", hot), ("idd_ua",))["idd_ua"]
+    if "dc_card" in available:
+        figures["idd_card_ua"] = read_printed(run_log(supply, "dc_card", "ff_rhigh", hot), ("idd_ua",))["idd_ua"]
+    else:
+        figures["idd_card_ua"] = Missing(f"no dc_card bench in {CONFIG}")
+
+    margins = {}
+    for corner, at in run_points(next(run for run in RUNS if run.name == "headroom")):
+        path = run_log(outs["headroom"], "headroom", corner, at)
+        at_temperature(path, at["temp"])
+        margins[(corner, at["temp"])] = least_margin(path)
+    figures["margin_tt"] = least({where: value for where, value in margins.items() if where[0] == "tt"})
+    figures["margin_worst"] = least(margins)
+
+    trims = {corner: read_printed(run_log(outs["trim"], "trim", corner, {}), ("max_step_pct", "bracket_pct"))
+             for corner in CORNERS}
+    figures["step"] = greatest({corner: trim["max_step_pct"] for corner, trim in trims.items()})
+    figures["bracket"] = least({corner: trim["bracket_pct"] for corner, trim in trims.items()})
+
+    strings = sizing.get("strings", {})
+    figures["area"] = {name: string_area(strings.get(name), f"{build}/sizing.json: strings.{name}")
+                       for name in ("rp", "rc")}
+    return figures
+
+
+# REPORT
+def missing_figures(results: dict) -> list:
+    found = []
+    for name, figures in results.items():
+        for reading, codes in figures["spans"].items():
+            absent = {code: value for code, value in codes.items() if isinstance(value, Missing)}
+            if absent:
+                reason = next(iter(absent.values())).reason
+                found.append(f"{name}: span under the {reading} reading at code {', '.join(absent)}: {reason}")
+        if isinstance(figures["idd_card_ua"], Missing):
+            found.append(f"{name}: supply under the combined card: {figures['idd_card_ua'].reason}")
+    return found
+
+
+def cell(value, digits: int) -> str:
+    return "missing" if isinstance(value, Missing) else f"{value:.{digits}f}"
+
+
+def margin_cell(pick: tuple, corner: bool) -> str:
+    (where, temp), (value, device) = pick
+    place = f"{where}, {temp:g} C" if corner else f"{temp:g} C"
+    return f"{value:.3f} ({place}, {device})"
+
+
+def render(results: dict, commit: str, seconds: float) -> str:
+    names = list(results)
+    lines = [
+        "# Temperature study of the ref strings",
+        "",
+        f"Made by `make study` (studies/tempco_study.py) at commit {commit} in {seconds / 60:.1f} minutes.",
+        "Every figure is a schematic simulation by `signoff sim` except the string area, which `size` gives.",
+        "",
+        "## Designs",
+        "",
+        "| Design | Spec | Strings | Core (uA per leg) | CTAT (uA) | R_P (kohm) | R_C (kohm) | PTAT share | "
+        "Output units (PTAT, CTAT, diode) | Trim unit, centre | tt code |",
+        "|---|---|---|---:|---:|---:|---:|---:|---|---|---:|",
+    ]
+    for design in DESIGNS:
+        figures = results[design.name]
+        sizing = figures["sizing"]
+        counts, trim = sizing["counts"], sizing["trim"]
+        lines.append(
+            f"| {design.name} | {design.spec} | {design.about} | {sizing['core']['current_ua']:.3f} "
+            f"| {sizing['ctat']['current_ua']:.3f} | {sizing['core']['r_p_ohm'] / 1e3:.2f} "
+            f"| {sizing['ctat']['r_c_ohm'] / 1e3:.1f} | {sizing['weights']['drawn_share']:.3f} "
+            f"| {counts['out_ptat']}, {counts['out_ctat']}, {counts['mp2']} | {trim['unit']}, {trim['centre']} "
+            f"| {figures['tt_code']} |")
+    lines += [
+        "",
+        "## Runs",
+        "",
+        "Each design is sized into build/study/DESIGN/ref, and each run writes build/study/DESIGN/runs/RUN.",
+        "",
+        "| Run | Command for the production design |",
+        "|---|---|",
+    ]
+    first = results[DESIGNS[0].name]["commands"]
+    lines += [f"| {run} | `{' '.join(command)}` |" for run, command in first.items()]
+    lines += [
+        "",
+        "## Span of IREF from -40 C to 125 C at tt",
+        "",
+        "Spans are in % of IREF at 27 C. The simulator reading comes from run span (tempco), the two cards "
+        "from run span (tempco_card). The tt code is the code searched at 27 C.",
+        "",
+        "| Design | Reading | Code 0 | tt code | Code 15 |",
+        "|---|---|---:|---:|---:|",
+    ]
+    for name in names:
+        for reading in READINGS:
+            codes = results[name]["spans"][reading]
+            lines.append(f"| {name} | {reading} | {cell(codes['0'], 2)} | {cell(codes['tt'], 2)} "
+                         f"| {cell(codes['15'], 2)} |")
+    lines += [
+        "",
+        "The spans that `size` predicts over -40, 27 and 125 C from its tables, for comparison:",
+        "",
+        "| Design | Reading | Code 0 | tt code | Code 15 |",
+        "|---|---|---:|---:|---:|",
+    ]
+    for name in names:
+        predicted = results[name]["sizing"]["spans"]
+        codes = sorted(predicted, key=int)
+        for reading in READINGS:
+            values = [predicted[code][reading]["span_pct"] for code in codes]
+            lines.append(f"| {name} | {reading} | {values[0]:.2f} | {values[1]:.2f} | {values[-1]:.2f} |")
+    lines += [
+        "",
+        "## Supply, noise, headroom, trim and area",
+        "",
+        "| Figure | Run | " + " | ".join(names) + " |",
+        "|---|---|" + "---:|" * len(names),
+    ]
+
+    def row(label, run, values):
+        lines.append(f"| {label} | {run} | " + " | ".join(values) + " |")
+
+    row("Supply at ff_rhigh, 125 C, simulator (uA)", "supply (dc)",
+        [cell(results[name]["idd_ua"], 2) for name in names])
+    row("Supply at ff_rhigh, 125 C, combined card (uA)", "supply (dc_card)",
+        [cell(results[name]["idd_card_ua"], 2) for name in names])
+    row("Noise at tt, 27 C, 10 Hz to 1 MHz (% of IREF)", "span (headroom)",
+        [f"{results[name]['noise_pct']:.4f}" for name in names])
+    row("Least saturation margin at tt, 2.7 V, -40 and 125 C (V)", "headroom",
+        [margin_cell(results[name]["margin_tt"], False) for name in names])
+    row("Least saturation margin over the corners, 2.7 V, -40 and 125 C (V)", "headroom",
+        [margin_cell(results[name]["margin_worst"], True) for name in names])
+    row("Largest trim step over the corners (% of 5 uA)", "trim",
+        [f"{results[name]['step'][1]:.2f} ({results[name]['step'][0]})" for name in names])
+    row("Least trim bracket over the corners (% of 5 uA)", "trim",
+        [f"{results[name]['bracket'][1]:.2f} ({results[name]['bracket'][0]})" for name in names])
+    row("R_P string area, estimate (um2)", "size", [f"{results[name]['area']['rp']:.0f}" for name in names])
+    row("R_C string area, estimate (um2)", "size", [f"{results[name]['area']['rc']:.0f}" for name in names])
+    row("Both strings, estimate (um2)", "size", [f"{sum(results[name]['area'].values()):.0f}" for name in names])
+    lines += [
+        "",
+        f"The area estimate takes each piece as (l + {HEAD_UM:g} um of heads) times (w + {SPACING_UM:g} um of "
+        "spacing), summed over both strings. It leaves out the trim switches, dummies and routing.",
+        "",
+        "## Rows that signoff sim reports missed",
+        "",
+    ]
+    missed = [f"- {name}: {line}" for name in names for line in results[name]["missed"]]
+    lines += missed or ["None."]
+    absent = missing_figures(results)
+    lines += ["", "## Missing figures", ""] + ([f"- {entry}" for entry in absent] or ["None."])
+    return "\n".join(lines) + "\n"
+
+
+# ENTRY POINT
+def commit_label() -> str:
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=REPOSITORY, capture_output=True, text=True, check=True).stdout
+
+    try:
+        head = git("rev-parse", "--short=12", "HEAD").strip()
+        changed = git("status", "--porcelain").strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise StudyError(f"cannot read the commit of {REPOSITORY} ({error})") from None
+    return head + " with uncommitted changes" * bool(changed)
+
+
+def main() -> int:
+    started = time.monotonic()
+    report = REPOSITORY / REPORT
+    report.unlink(missing_ok=True)
+    try:
+        commit = commit_label()
+        available = config_benches(CONFIG)
+        needed = {bench for run in RUNS for bench in run.benches} - set(CARD_BENCHES)
+        if needed - available:
+            raise StudyError(f"{CONFIG} lacks the bench {', '.join(sorted(needed - available))}")
+        for design in DESIGNS:
+            check_tables(design)
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            builds = dict(zip((design.name for design in DESIGNS), pool.map(size, DESIGNS)))
+        results = {}
+        for design in DESIGNS:
+            print(f"tempco_study: simulating {design.name}", flush=True)
+            results[design.name] = gather(design, builds[design.name], available)
+    except StudyError as error:
+        print(f"tempco_study: error: {error}", file=sys.stderr)
+        return 2
+    seconds = time.monotonic() - started
+    report.write_text(render(results, commit, seconds))
+    print(f"tempco_study: wrote {REPORT} in {seconds:.0f} s")
+    absent = missing_figures(results)
+    for entry in absent:
+        print(f"tempco_study: missing: {entry}", file=sys.stderr)
+    return 1 if absent else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
