@@ -145,7 +145,8 @@ echo "untrimmed_pct = $&untrimmed_pct"
 
 TEMPCO = """Temperature span of IREF of ref in one run: code searched at 27 C, then {count} temperatures with no reset
 {circuit}.control
-{search}{sweeps}.endc
+{search}echo "code = $best_code"
+{sweeps}.endc
 .end
 """
 

@@ -1,0 +1,2 @@
+* tt
+.param vdd=3.3
