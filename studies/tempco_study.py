@@ -57,11 +57,11 @@ RUNS = (
 )
 CARD_BENCHES = ("tempco_card", "dc_card")
 
-# figure names of each reading at codes 0, tt and 15
+# bench, spans at codes 0, tt and 15, and the tt code of each reading
 SPAN_FIGURES = {
-    "simulator": ("tempco", ("span_code0_pct", "span_pct", "span_code15_pct")),
-    "combined": ("tempco_card", ("span_code0_pct", "span_pct", "span_code15_pct")),
-    "device": ("tempco_card", ("span_code0_device_pct", "span_device_pct", "span_code15_device_pct")),
+    "simulator": ("tempco", ("span_code0_pct", "span_pct", "span_code15_pct"), "code"),
+    "combined": ("tempco_card", ("span_code0_pct", "span_pct", "span_code15_pct"), "code"),
+    "device": ("tempco_card", ("span_code0_device_pct", "span_device_pct", "span_code15_device_pct"), "code_device"),
 }
 
 PRINTED_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
@@ -73,16 +73,6 @@ VALUES_SUMMARY = re.compile(r"\w+=")
 
 class StudyError(Exception):
     pass
-
-
-class Missing:
-    """A figure that no run could give, with the reason."""
-
-    def __init__(self, reason: str):
-        self.reason = reason
-
-    def __repr__(self):
-        return f"Missing({self.reason!r})"
 
 
 # PRINTED FIGURES
@@ -168,11 +158,13 @@ def run_points(run: Run) -> list:
 
 
 def run_log(out: Path, bench: str, corner: str, at: dict) -> Path:
-    return out / "spec" / bench / point_name(corner, at) / "run.log"
+    # signoff keeps the output of a command bench in command.log
+    name = "command.log" if bench in CARD_BENCHES else "run.log"
+    return out / "spec" / bench / point_name(corner, at) / name
 
 
-def sim_command(run: Run, benches: tuple, build: Path, out: Path) -> list:
-    command = ["signoff", "sim", str(CONFIG), *benches, "--schematic", "-D", f"build={build}",
+def sim_command(run: Run, build: Path, out: Path) -> list:
+    command = ["signoff", "sim", str(CONFIG), *run.benches, "--schematic", "-D", f"build={build}",
                "--corner", ",".join(run.corners), "-j", str(JOBS), "--out", str(out)]
     for name, values in run.at:
         command += ["--at", f"{name}={','.join(str(value) for value in values)}"]
@@ -206,9 +198,9 @@ def judge_sim(command: list, returncode: int, text: str, log: Path, benches: tup
     return missed
 
 
-def simulate(run: Run, benches: tuple, build: Path, out: Path) -> tuple:
-    command = sim_command(run, benches, build, out)
-    log = out.parent / f"{run.name}.log"
+def simulate(run: Run, build: Path, out: Path) -> tuple:
+    command = sim_command(run, build, out)
+    log = REPOSITORY / out.parent / f"{run.name}.log"
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
     try:
         done = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, env=environment,
@@ -216,7 +208,7 @@ def simulate(run: Run, benches: tuple, build: Path, out: Path) -> tuple:
     except FileNotFoundError:
         raise StudyError("signoff is not on PATH; the study runs the machine's signoff sim") from None
     log.write_text(done.stdout + done.stderr)
-    return command, judge_sim(command, done.returncode, done.stdout + done.stderr, log, benches)
+    return command, judge_sim(command, done.returncode, done.stdout + done.stderr, log, run.benches)
 
 
 def config_benches(path: Path) -> set:
@@ -287,38 +279,29 @@ def string_area(string: dict, where: str) -> float:
 
 
 # FIGURES OF ONE DESIGN
-def gather(design: Design, build: Path, available: set) -> dict:
-    runs = REPOSITORY / OUT / design.name / "runs"
-    runs.mkdir(parents=True, exist_ok=True)
+def gather(design: Design, build: Path) -> dict:
+    runs = OUT / design.name / "runs"
+    (REPOSITORY / runs).mkdir(parents=True, exist_ok=True)
     sizing = load_sizing(REPOSITORY / build / "sizing.json")
     figures = {"sizing": sizing, "commands": {"size": size_command(design)}, "missed": []}
-    outs = {}
     for run in RUNS:
-        benches = tuple(bench for bench in run.benches if bench in available)
-        outs[run.name] = runs / run.name
-        figures["commands"][run.name] = sim_command(run, benches, build, OUT / design.name / "runs" / run.name)
-        _, missed = simulate(run, benches, build, OUT / design.name / "runs" / run.name)
+        command, missed = simulate(run, build, runs / run.name)
+        figures["commands"][run.name] = command
         figures["missed"] += missed
+    outs = {run.name: REPOSITORY / runs / run.name for run in RUNS}
 
     span, supply = outs["span"], outs["supply"]
-    figures["spans"] = {}
-    for reading, (bench, names) in SPAN_FIGURES.items():
-        if bench in available:
-            printed = read_printed(run_log(span, bench, "tt", {}), names)
-            figures["spans"][reading] = {code: printed[name] for code, name in zip(CODES, names)}
-        else:
-            figures["spans"][reading] = dict.fromkeys(CODES, Missing(f"no {bench} bench in {CONFIG}"))
-    headroom_tt = read_printed(run_log(span, "headroom", "tt", {}), ("code", "noise_pct"))
-    figures["tt_code"] = int(headroom_tt["code"])
-    figures["noise_pct"] = headroom_tt["noise_pct"]
+    figures["spans"], figures["codes"] = {}, {}
+    for reading, (bench, names, code) in SPAN_FIGURES.items():
+        printed = read_printed(run_log(span, bench, "tt", {}), (*names, code))
+        figures["spans"][reading] = {label: printed[name] for label, name in zip(CODES, names)}
+        figures["codes"][reading] = int(printed[code])
+    figures["noise_pct"] = read_printed(run_log(span, "headroom", "tt", {}), ("noise_pct",))["noise_pct"]
 
     hot = {"temp": 125}
-    at_temperature(run_log(supply, "dc", "ff_rhigh", hot), 125)
-    figures["idd_ua"] = read_printed(run_log(supply, "dc", "ff_rhigh", hot), ("idd_ua",))["idd_ua"]
-    if "dc_card" in available:
-        figures["idd_card_ua"] = read_printed(run_log(supply, "dc_card", "ff_rhigh", hot), ("idd_ua",))["idd_ua"]
-    else:
-        figures["idd_card_ua"] = Missing(f"no dc_card bench in {CONFIG}")
+    for bench, name in (("dc", "idd_ua"), ("dc_card", "idd_card_ua")):
+        at_temperature(run_log(supply, bench, "ff_rhigh", hot), 125)
+        figures[name] = read_printed(run_log(supply, bench, "ff_rhigh", hot), ("idd_ua",))["idd_ua"]
 
     margins = {}
     for corner, at in run_points(next(run for run in RUNS if run.name == "headroom")):
@@ -340,23 +323,6 @@ def gather(design: Design, build: Path, available: set) -> dict:
 
 
 # REPORT
-def missing_figures(results: dict) -> list:
-    found = []
-    for name, figures in results.items():
-        for reading, codes in figures["spans"].items():
-            absent = {code: value for code, value in codes.items() if isinstance(value, Missing)}
-            if absent:
-                reason = next(iter(absent.values())).reason
-                found.append(f"{name}: span under the {reading} reading at code {', '.join(absent)}: {reason}")
-        if isinstance(figures["idd_card_ua"], Missing):
-            found.append(f"{name}: supply under the combined card: {figures['idd_card_ua'].reason}")
-    return found
-
-
-def cell(value, digits: int) -> str:
-    return "missing" if isinstance(value, Missing) else f"{value:.{digits}f}"
-
-
 def margin_cell(pick: tuple, corner: bool) -> str:
     (where, temp), (value, device) = pick
     place = f"{where}, {temp:g} C" if corner else f"{temp:g} C"
@@ -386,7 +352,7 @@ def render(results: dict, commit: str, seconds: float) -> str:
             f"| {sizing['ctat']['current_ua']:.3f} | {sizing['core']['r_p_ohm'] / 1e3:.2f} "
             f"| {sizing['ctat']['r_c_ohm'] / 1e3:.1f} | {sizing['weights']['drawn_share']:.3f} "
             f"| {counts['out_ptat']}, {counts['out_ctat']}, {counts['mp2']} | {trim['unit']}, {trim['centre']} "
-            f"| {figures['tt_code']} |")
+            f"| {figures['codes']['simulator']} |")
     lines += [
         "",
         "## Runs",
@@ -403,16 +369,16 @@ def render(results: dict, commit: str, seconds: float) -> str:
         "## Span of IREF from -40 C to 125 C at tt",
         "",
         "Spans are in % of IREF at 27 C. The simulator reading comes from run span (tempco), the two cards "
-        "from run span (tempco_card). The tt code is the code searched at 27 C.",
+        "from run span (tempco_card). The tt code, in brackets, is the code that each bench searched at 27 C.",
         "",
         "| Design | Reading | Code 0 | tt code | Code 15 |",
         "|---|---|---:|---:|---:|",
     ]
     for name in names:
         for reading in READINGS:
-            codes = results[name]["spans"][reading]
-            lines.append(f"| {name} | {reading} | {cell(codes['0'], 2)} | {cell(codes['tt'], 2)} "
-                         f"| {cell(codes['15'], 2)} |")
+            spans = results[name]["spans"][reading]
+            lines.append(f"| {name} | {reading} | {spans['0']:.2f} | {spans['tt']:.2f} "
+                         f"({results[name]['codes'][reading]}) | {spans['15']:.2f} |")
     lines += [
         "",
         "The spans that `size` predicts over -40, 27 and 125 C from its tables, for comparison:",
@@ -438,9 +404,9 @@ def render(results: dict, commit: str, seconds: float) -> str:
         lines.append(f"| {label} | {run} | " + " | ".join(values) + " |")
 
     row("Supply at ff_rhigh, 125 C, simulator (uA)", "supply (dc)",
-        [cell(results[name]["idd_ua"], 2) for name in names])
+        [f"{results[name]['idd_ua']:.2f}" for name in names])
     row("Supply at ff_rhigh, 125 C, combined card (uA)", "supply (dc_card)",
-        [cell(results[name]["idd_card_ua"], 2) for name in names])
+        [f"{results[name]['idd_card_ua']:.2f}" for name in names])
     row("Noise at tt, 27 C, 10 Hz to 1 MHz (% of IREF)", "span (headroom)",
         [f"{results[name]['noise_pct']:.4f}" for name in names])
     row("Least saturation margin at tt, 2.7 V, -40 and 125 C (V)", "headroom",
@@ -464,8 +430,6 @@ def render(results: dict, commit: str, seconds: float) -> str:
     ]
     missed = [f"- {name}: {line}" for name in names for line in results[name]["missed"]]
     lines += missed or ["None."]
-    absent = missing_figures(results)
-    lines += ["", "## Missing figures", ""] + ([f"- {entry}" for entry in absent] or ["None."])
     return "\n".join(lines) + "\n"
 
 
@@ -489,7 +453,7 @@ def main() -> int:
     try:
         commit = commit_label()
         available = config_benches(CONFIG)
-        needed = {bench for run in RUNS for bench in run.benches} - set(CARD_BENCHES)
+        needed = {bench for run in RUNS for bench in run.benches}
         if needed - available:
             raise StudyError(f"{CONFIG} lacks the bench {', '.join(sorted(needed - available))}")
         for design in DESIGNS:
@@ -499,17 +463,14 @@ def main() -> int:
         results = {}
         for design in DESIGNS:
             print(f"tempco_study: simulating {design.name}", flush=True)
-            results[design.name] = gather(design, builds[design.name], available)
+            results[design.name] = gather(design, builds[design.name])
     except StudyError as error:
         print(f"tempco_study: error: {error}", file=sys.stderr)
-        return 2
+        return 1
     seconds = time.monotonic() - started
     report.write_text(render(results, commit, seconds))
     print(f"tempco_study: wrote {REPORT} in {seconds:.0f} s")
-    absent = missing_figures(results)
-    for entry in absent:
-        print(f"tempco_study: missing: {entry}", file=sys.stderr)
-    return 1 if absent else 0
+    return 0
 
 
 if __name__ == "__main__":

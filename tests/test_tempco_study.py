@@ -134,7 +134,7 @@ def test_headroom_points_cover_every_corner_and_temperature():
     assert ("ss_rlow", {"vdd": 2.7, "temp": 125}) in points
 
 
-# AREA AND MISSING FIGURES
+# AREA
 
 def test_string_area_counts_heads_and_spacing():
     string = {"pieces": [{"l": 10.0, "w": 0.35}, {"l": 20.0, "w": 1.41}]}
@@ -146,13 +146,6 @@ def test_a_garbled_piece_fails():
         study.string_area({"pieces": [{"l": 10.0, "w": 0.35}, {"w": 1.41}]}, "rc")
 
 
-def test_a_missing_card_figure_is_listed():
-    absent = study.Missing("no tempco_card bench in signoff/ref.toml")
-    results = {"production": {
-        "spans": {"simulator": {"0": 5.7, "tt": 5.1, "15": 4.5}, "combined": {"0": absent, "tt": 5.2, "15": 6.5}},
-        "idd_card_ua": 21.4,
-    }}
-    assert study.missing_figures(results) == [
-        "production: span under the combined reading at code 0: no tempco_card bench in signoff/ref.toml"]
-    results["production"]["spans"]["combined"]["0"] = 3.9
-    assert study.missing_figures(results) == []
+def test_card_benches_read_their_command_log():
+    assert study.run_log(Path("span"), "tempco_card", "tt", {}) == Path("span/spec/tempco_card/tt/command.log")
+    assert study.run_log(Path("span"), "tempco", "tt", {}) == Path("span/spec/tempco/tt/run.log")
