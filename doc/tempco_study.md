@@ -90,7 +90,7 @@ Every string design stays under the 20 % of the tempco rows at all three codes u
 - The largest step falls at ss_rlow and the least bracket at ff_rhigh in every design.
 - The noise figure is the headroom bench's `.noise` result, in which the kit's fully-on trim switches read low.
 
-Every design meets the supply row with the 3 uA margin under both readings, and the noise row with room to spare. The production design, ratio_4 and xhigh_alone miss trim_range at ff_rhigh on the schematic. In every design the simulated bracket there lies 0.5 to 1.0 points under the one that `size` predicted (3.92 %, 3.68 %, 3.60 % and 3.28 % in the order of the table), and ratio_1p5 meets the row only because its prediction had the most room. All four miss the stretch row untrimmed at ff_rhigh and 125 C (19.4 % to 28.6 % against 15 %).
+Every design meets the supply row with the 3 uA margin under both readings, and the noise row with room to spare. The production design, ratio_4 and xhigh_alone miss trim_range at ff_rhigh on the schematic. In every design the simulated bracket there lies 0.5 to 1.0 points under the one that `size` predicted (3.92 %, 3.68 %, 3.60 % and 3.28 % in the order of the table). ratio_1p5 meets the row by 0.18 points. All four miss the stretch row untrimmed at ff_rhigh and 125 C (19.4 % to 28.6 % against 15 %).
 
 ## Choice
 
