@@ -86,3 +86,37 @@ def test_core_op_probes_exist(tmp_path):
     for block, device, model, _ in probes:
         cell = instances[("ref_core", block)]
         assert instances[(cell, device)] == model
+
+
+# REF BENCHES
+
+def test_ref_benches_are_the_generator_output():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("make_benches", BENCHES / "make_benches.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    for name, text in generator.benches().items():
+        assert (BENCHES / name).read_text() == text, f"benches/{name} differs from benches/make_benches.py; rerun it"
+    assert len(generator.TEMPS) >= 10 and min(generator.TEMPS) == -40 and max(generator.TEMPS) == 125
+
+
+@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp"])
+def test_ref_bench_searches_at_27_c_and_never_resets(name):
+    text = (BENCHES / name).read_text()
+    control = text[text.index(".control"):]
+    assert "reset" not in control.split()
+    search = control.index("set temp = 27")
+    assert control.index("set run_temp") < search
+    assert "alter vt0 dc" in control and "alter vt3 dc" in control
+    assert ".nodeset" in text and "v(xdut.gp)" in text and "v(xdut.x)" in text
+    if name != "trim.sp":
+        later = [control.find(line, search) for line in ("set temp = $run_temp", "set temp = $celsius")]
+        assert max(later) > search
+
+
+def test_tempco_prints_each_figure_with_its_temperature():
+    text = (BENCHES / "tempco.sp").read_text()
+    for label in ("trimmed", "code0", "code15"):
+        assert f'echo "temp_c_{label}_$index = $&temp_c"' in text
+        assert f'echo "iref_ua_{label}_$index = $&value"' in text

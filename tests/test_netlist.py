@@ -152,3 +152,74 @@ def test_counts_follow_sizing(tmp_path, sizing):
     assert len(instances_of(pair, "XM2")) == 8
     assert [len(instances_of(mirror, prefix)) for prefix in ("XMP1", "XMP2", "XMP3")] == [3, 3, 5]
     assert len(rp) == 6
+
+
+# FULL BLOCK
+
+@pytest.fixture
+def block(tmp_path, cases):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    write_schematics(sizing, tmp_path)
+    return sizing, parse(tmp_path / "ref.spice")
+
+
+def test_block_ports(block):
+    _, (name, ports, _) = block
+    assert (name, ports) == ("ref", ["VDD", "VSS", "SUVSS", "IREF", "IOUT1", "IOUT2", "TRIM0", "TRIM1", "TRIM2", "TRIM3"])
+
+
+def test_block_switch_shorts_its_segment(block):
+    sizing, (_, _, instances) = block
+    for name in ("rp", "rc"):
+        links = string_links(sizing, name)
+        switches = {int(fields[0].split("_")[1]): fields for fields in instances_of(instances, f"XS{name[1].upper()}")}
+        assert sorted(switches) == [0, 1, 2, 3]
+        for bit, fields in switches.items():
+            segment = [(upper, lower) for upper, lower, piece in links if piece["segment"] == f"bit{bit}"]
+            assert fields[1:5] == [segment[0][0], f"TRIM{bit}", segment[-1][1], "VSS"]
+            assert fields[6] == f"w={format_number(sizing['strings'][name]['switch_w'] / 2**bit)}"
+        assert links[-1][2]["segment"] == "bit0" and links[-1][1] == "VSS"
+
+
+def test_block_outputs_sum_both_gates_under_one_cascode(block):
+    sizing, (_, _, instances) = block
+    counts = sizing["counts"]
+    for output in ("IREF", "IOUT1", "IOUT2"):
+        ptat, ctat = instances_of(instances, f"XOP{output}"), instances_of(instances, f"XOC{output}")
+        assert len(ptat) == counts["out_ptat"] and len(ctat) == counts["out_ctat"]
+        assert {tuple(fields[1:5]) for fields in ptat} == {(f"C{output}", "GP", "VDD", "VDD")}
+        assert {tuple(fields[1:5]) for fields in ctat} == {(f"C{output}", "GC", "VDD", "VDD")}
+        [cascode] = instances_of(instances, f"XCAS{output}")
+        assert cascode[1:5] == [output, "VC", f"C{output}", f"C{output}"]
+
+
+def test_block_startup_returns_through_suvss(block):
+    _, (_, _, instances) = block
+    for loop, gate, sense in (("P", "GP", "GN"), ("C", "GC", "X")):
+        [device] = instances_of(instances, f"XSU{loop}")
+        assert device[1:5] == [gate, f"SENSE{loop}", "SUVSS", "VSS"]
+        [pulldown] = instances_of(instances, f"XPD{loop}")
+        assert pulldown[1:5] == [f"SENSE{loop}", sense, "VSS", "VSS"]
+    sources = [fields[3] for fields in instances if fields[0].startswith("X") and len(fields) > 5 and "fet" in fields[5]]
+    assert sources.count("SUVSS") == 2
+
+
+def test_block_filters_tie_gates_to_vdd(block):
+    sizing, (_, _, instances) = block
+    for loop, gate in (("P", "GP"), ("C", "GC")):
+        filters = instances_of(instances, f"XCF{loop}")
+        assert len(filters) == sizing["counts"]["filter"]
+        assert {tuple(fields[1:4]) for fields in filters} == {(gate, "VDD", "sky130_fd_pr__cap_mim_m3_1")}
+
+
+def test_block_has_no_ideal_element(block):
+    _, (_, _, instances) = block
+    assert all(fields[0].startswith("X") for fields in instances)
+    models = {[field for field in fields if "=" not in field][-1] for fields in instances}
+    assert models <= {
+        NFET, PFET, "sky130_fd_pr__cap_mim_m3_1", *{f"sky130_fd_pr__res_{kind}_po_{width}" for kind in ("high", "xhigh")
+                                                  for width in ("0p35", "0p69", "1p41", "2p85", "5p73")}}
+
+
+def test_square_mode_writes_no_block(cells):
+    assert "ref" not in cells

@@ -264,3 +264,27 @@ def test_production_length_outside_bins_fails(production, section):
 def test_fractional_k_fails_in_production(production):
     with pytest.raises(SpecError, match="core.k = 4.5 must be a whole number of unit devices"):
         load_spec(production(("core", "k", "4.5")))
+
+
+@pytest.mark.parametrize(("section", "key"), [("cascode", "w_um"), ("startup", "pullups"), ("filter", "model"),
+                                              ("bias", "replica_w_um")])
+def test_block_missing_key_fails(production, section, key):
+    with pytest.raises(SpecError, match=f"missing key {section}.{key}"):
+        load_spec(production((section, key, None)))
+
+
+def test_filter_of_another_capacitor_fails(production):
+    with pytest.raises(SpecError, match="filter.model"):
+        load_spec(production(("filter", "model", '"sky130_fd_pr__cap_mim_m4_2"')))
+
+
+@pytest.mark.parametrize(("section", "key", "value"), [("bias", "replica_l_um", "0.45"), ("startup", "pullup_l_um", "20.3"),
+                                                        ("cascode", "l_um", "0.49")])
+def test_block_length_outside_the_bins_fails(production, section, key, value):
+    with pytest.raises(SpecError, match=f"{section}.{key} = {value} is outside"):
+        load_spec(production((section, key, value)))
+
+
+def test_negative_filter_units_fail(production):
+    with pytest.raises(SpecError, match="filter.units must not be negative"):
+        load_spec(production(("filter", "units", "-1")))

@@ -538,25 +538,12 @@ def build_strings(tt: Corner, design: Design, spec: dict, solved: dict, unit, ce
     return {"rp": rp, "rc": rc, "unit": unit, "centre": centre, "unit_c_ohm": unit_c, "unit_p_ohm": unit_p}
 
 
-class Curve:
-    """Loop current against resistance at one corner and temperature, for the trim search."""
-
-    def __init__(self, solve, corner, design, temp, nominal, key):
-        self.ohms = np.geomspace(nominal * 0.55, nominal * 1.7, 29)
-        self.currents = np.array([solve(corner, design, temp, ohm)[key] for ohm in self.ohms])
-
-    def __call__(self, ohm):
-        if not self.ohms[0] <= ohm <= self.ohms[-1]:
-            raise SizingError(f"trim search: {ohm:.0f} ohm is outside the searched range")
-        return float(np.exp(np.interp(np.log(ohm), np.log(self.ohms), np.log(self.currents))))
-
-
 def trim_currents(corner, design, strings, curves, currents_nominal) -> list:
     currents = []
     for code in CODES:
         r_p = string_ohm(corner, design, strings["rp"], code, 27, current=currents_nominal["p"])
         r_c = string_ohm(corner, design, strings["rc"], code, 27, current=currents_nominal["c"])
-        currents.append(leg_current(design, curves["p"](r_p), curves["c"](r_c)))
+        currents.append(curves["p"](r_p) + curves["c"](r_c))
     return currents
 
 
@@ -733,13 +720,11 @@ def choose_design(corners, base: Design, spec: dict, mismatch: dict, report: lis
                       f"({'; '.join(tried)}); use a larger pfet_unit or nfet_unit")
 
 
-def scan_trim(corners, design, spec, solved, report):
+def scan_trim(corners, design, spec, solved, curves, report):
+    """Unit and centre code of the trim with the largest worst margin, on each loop's simulated share of IREF."""
     trim = spec["trim"]
     target = spec["design"]["iref_ua"] * 1e-6
     nominal = {"p": solved["current_p"], "c": solved["current_c"]}
-    curves = {name: {"p": Curve(solve_ptat, corner, design, 27, solved["r_p"], "i2"),
-                     "c": Curve(solve_ctat, corner, design, 27, solved["r_c"], "ic")}
-              for name, corner in corners.items()}
     best = None
     report.append("trim scan, worst over the corners at 27 C: unit, centre, bracket %, step %, margin %")
     for unit in trim["units"]:
@@ -756,7 +741,8 @@ def scan_trim(corners, design, spec, solved, report):
     return best
 
 
-def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tuple[dict, list]:
+def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curves) -> tuple[dict, list]:
+    """curves(sizing, vdd, r_p, r_c) gives each corner's simulated share of IREF of each loop at 27 C."""
     design_spec = spec["design"]
     target = design_spec["iref_ua"] * 1e-6
     base = Design(
@@ -767,7 +753,11 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
     )
     report = []
     design, solved = choose_design(corners, base, spec, mismatch, report)
-    margin, strings, figures = scan_trim(corners, design, spec, solved, report)
+    units, counts = unit_table(spec, design), count_table(spec, design)
+    shares = curves({"units": units, "counts": counts, "strings": EMPTY_STRINGS}, design.vdd, solved["r_p"], solved["r_c"])
+    report.append("trim curves: each loop's share of IREF simulated in ngspice at every corner, 27 C, "
+                  "with its string as one resistor")
+    margin, strings, figures = scan_trim(corners, design, spec, solved, shares, report)
     check_trim(figures, spec["trim"])
     spread = figures["ss_rlow"]["iref_ua"][0] / figures["ff_rhigh"]["iref_ua"][0]
 
@@ -838,27 +828,8 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
         "mode": "gmid",
         "kit": design_spec["kit"],
         "vdd": design.vdd,
-        "units": {
-            "nfet": {"model": spec["devices"]["nfet"], "w": float(design.nfet["w"]), "l": float(design.nfet["l"])},
-            "pfet": {"model": spec["devices"]["pfet"], "w": float(design.pfet["w"]), "l": float(design.pfet["l"])},
-            "bias": {"model": spec["devices"]["nfet"], "w": float(design.bias["w_um"]), "l": float(design.bias["l_um"])},
-            "switch": {"model": spec["devices"]["nfet"], "l": float(design.switch["l_um"]),
-                       "rp_w": float(design.switch["rp_w_um"]), "rc_w": float(design.switch["rc_w_um"])},
-            "cascode": device(spec, "pfet", spec["cascode"]["w_um"], spec["cascode"]["l_um"]),
-            "replica": device(spec, "pfet", spec["bias"]["replica_w_um"], spec["bias"]["replica_l_um"]),
-            "startup": device(spec, "nfet", spec["startup"]["w_um"], spec["startup"]["l_um"]),
-            "pullup": device(spec, "pfet", spec["startup"]["pullup_w_um"], spec["startup"]["pullup_l_um"]),
-            "pulldown": device(spec, "nfet", spec["startup"]["pulldown_w_um"], spec["startup"]["pulldown_l_um"]),
-            "filter": {"model": spec["filter"]["model"], "w": float(spec["filter"]["w_um"]),
-                       "l": float(spec["filter"]["l_um"])},
-        },
-        "counts": {
-            "m1": design.m1, "m2": design.m1 * design.k, "m5": design.m5, "m6": design.m6,
-            "mp1": design.diode_units, "mp2": design.diode_units, "mp3": design.diode_units,
-            "mp4": design.diode_units, "out_ptat": design.out_ptat, "out_ctat": design.out_ctat,
-            "bias_diode": spec["bias"]["diode_units"], "pullups": spec["startup"]["pullups"],
-            "filter": spec["filter"]["units"],
-        },
+        "units": units,
+        "counts": counts,
         "core": {
             "k": design.k,
             "current_ua": round(solved["current_p"] * 1e6, 4),
@@ -900,6 +871,36 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str) -> tu
         },
     }
     return sizing, report
+
+
+EMPTY_STRINGS = {"rp": {"top": "S2", "bottom": "VSS", "pieces": []}, "rc": {"top": "X", "bottom": "VSS", "pieces": []}}
+
+
+def unit_table(spec: dict, design: Design) -> dict:
+    return {
+        "nfet": {"model": spec["devices"]["nfet"], "w": float(design.nfet["w"]), "l": float(design.nfet["l"])},
+        "pfet": {"model": spec["devices"]["pfet"], "w": float(design.pfet["w"]), "l": float(design.pfet["l"])},
+        "bias": {"model": spec["devices"]["nfet"], "w": float(design.bias["w_um"]), "l": float(design.bias["l_um"])},
+        "switch": {"model": spec["devices"]["nfet"], "l": float(design.switch["l_um"]),
+                   "rp_w": float(design.switch["rp_w_um"]), "rc_w": float(design.switch["rc_w_um"])},
+        "cascode": device(spec, "pfet", spec["cascode"]["w_um"], spec["cascode"]["l_um"]),
+        "replica": device(spec, "pfet", spec["bias"]["replica_w_um"], spec["bias"]["replica_l_um"]),
+        "startup": device(spec, "nfet", spec["startup"]["w_um"], spec["startup"]["l_um"]),
+        "pullup": device(spec, "pfet", spec["startup"]["pullup_w_um"], spec["startup"]["pullup_l_um"]),
+        "pulldown": device(spec, "nfet", spec["startup"]["pulldown_w_um"], spec["startup"]["pulldown_l_um"]),
+        "filter": {"model": spec["filter"]["model"], "w": float(spec["filter"]["w_um"]),
+                   "l": float(spec["filter"]["l_um"])},
+    }
+
+
+def count_table(spec: dict, design: Design) -> dict:
+    return {
+        "m1": design.m1, "m2": design.m1 * design.k, "m5": design.m5, "m6": design.m6,
+        "mp1": design.diode_units, "mp2": design.diode_units, "mp3": design.diode_units,
+        "mp4": design.diode_units, "out_ptat": design.out_ptat, "out_ctat": design.out_ctat,
+        "bias_diode": spec["bias"]["diode_units"], "pullups": spec["startup"]["pullups"],
+        "filter": spec["filter"]["units"],
+    }
 
 
 def device(spec: dict, kind: str, width: float, length: float) -> dict:

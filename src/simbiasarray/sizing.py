@@ -118,7 +118,7 @@ def size_reference(spec_path: Path, folder: Path, design: str = "ref", tables: P
             f"but this run sizes {design!r}"
         )
     if spec["design"].get("mode") == GMID:
-        sizing = size_gmid(spec, spec_label(spec_path), Path(tables or "build/tables"), workers)
+        sizing = size_gmid(spec, spec_label(spec_path), Path(tables or "build/tables"), workers, Path(folder))
     else:
         sizing = size_square(spec, spec_label(spec_path))
     check_rows(sizing["counts"])
@@ -180,9 +180,16 @@ def load_corners(folder: Path, index: dict) -> dict:
     return corners
 
 
-def size_gmid(spec: dict, label: str, tables: Path, workers: int | None) -> dict:
+def size_gmid(spec: dict, label: str, tables: Path, workers: int | None, folder: Path) -> dict:
+    from simbiasarray.trim_curves import simulated_curves
+
     index = ensure_tables(tables_grid(spec), tables, workers)
-    sizing, report = size_production(spec, load_corners(tables, index), index["mismatch"], label)
+    processes = workers or len(os.sched_getaffinity(0))
+
+    def curves(partial, vdd, r_p, r_c):
+        return simulated_curves(CORNER_NAMES, partial, vdd, r_p, r_c, folder / "trim_curves", processes)
+
+    sizing, report = size_production(spec, load_corners(tables, index), index["mismatch"], label, curves)
     sizing["tables"] = {"folder": tables.as_posix(), "points": index["points"]}
     sizing["report"] = report
     return sizing
