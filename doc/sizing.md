@@ -2,7 +2,7 @@
 
 We size the reference from the kit's own models. `size ref specs/ibias_5u.toml` sweeps gm/ID, noise and resistor tables at the seven locked corners, solves both loops on their resistor strings, chooses the output weights and unit counts, sizes the trim, and writes build/ref/sizing.json with a prediction for every figure that the benches will simulate. The square-law mode stays as the worked case of the specification (specs/worked_case.toml, R = 14.14 kOhm).
 
-Every figure below comes from `make size` at commit 8b88685 on this machine, unless the row names `simbiasarray predict ref` at the same commit.
+Every figure below comes from `make size` at commit 49d048d on this machine, unless it names another run. The ref_core comparison with simulation is from `simbiasarray predict ref` at commit 8b88685, whose core sizes are the same.
 
 ## Tables
 
@@ -24,8 +24,13 @@ Every figure below comes from `make size` at commit 8b88685 on this machine, unl
 | M5, M6 | 1 and 2 units of nfet 5/2 |
 | PTAT mirror MP1, MP2 and CTAT mirror MP3, MP4 | 2 units each of pfet 5/20 |
 | each output | 3 PTAT units and 5 CTAT units of pfet 5/20 |
-| M7, cascode bias leg | nfet 2.5/2 on the CTAT gate |
+| M7, cascode bias leg | nfet 2.5/2 on the CTAT gate X, under an upper diode of 8 units of pfet 5/20 and a 24/1 pfet replica of the cascode |
+| each output cascode | pfet 10/1, body on its source |
 | trim switches, bit 0 | nfet 16/0.5 on R_P, 4/0.5 on R_C, bit b at 2^-b of that width |
+| start-up, each loop | nfet 0.42/20 from the mirror gate to SUVSS, driven by an inverter of three 0.42/20 pfets and a 5/2 nfet that senses M1's gate (PTAT) or X (CTAT) |
+| filters | two cap_mim_m3_1 of 20 um by 20 um from each mirror gate, GP and GC, to VDD |
+
+The replica and the three cascodes sit on their own n-wells with their bodies on their sources. With every body on VDD the replica and the cascodes carried about 0.2 V of body effect, and M7 went into triode (|Vds| - |Vdsat| of -0.04 V to -0.08 V) at 2.7 V and -40 C at every corner. The output mirrors now sit at about 1.0 V of Vsd against 1.35 V to 1.4 V on their diodes, so each output copies about 0.6 % low, the same for every output.
 
 | Loop | Current at tt, 27 C | Resistor | d ln I / d ln R |
 |---|---:|---:|---:|
@@ -37,42 +42,44 @@ Every figure below comes from `make size` at commit 8b88685 on this machine, unl
 
 | String | Pieces | Trim unit |
 |---|---|---|
-| R_P | 1 res_xhigh_po of 1.73 um, 6 res_high_po of 18.475 um, 15 trim pieces of res_high_po 5.81 um | 1.48 kOhm |
-| R_C | 1 res_xhigh_po of 17.84 um, 81 res_high_po of 19.92 um, 15 trim units of res_xhigh_po 0.65 um with 3 res_high_po 18.685 um | 17.78 kOhm |
+| R_P | 1 res_xhigh_po of 1.73 um, 6 res_high_po of 18.045 um, 15 trim pieces of res_high_po 5.81 um | 1.48 kOhm |
+| R_C | 1 res_xhigh_po of 17.6 um, 80 res_high_po of 19.895 um, 15 trim units of res_xhigh_po 0.65 um with 3 res_high_po 18.685 um | 17.78 kOhm |
 
-The trim unit is 0.028 of R_C and the strings are nominal at code 9.3, chosen from a scan of 7 units and 6 centres for the largest worst margin over both trim rows (0.69 %).
+The trim unit is 0.028 of R_C and the strings are nominal at code 8.9, chosen from a scan of 7 units and 6 centres for the largest worst margin over both trim rows (0.64 %).
+
+The scan runs on each loop's share of IREF simulated in ngspice at every corner and 27 C, with its string as one plain resistor swept from 0.55 to 1.7 times nominal in 29 points (build/ref/trim_curves). The strings' resistance at each code comes from the resistor tables and the switches' on-resistance from the nfet table. The table solver put the PTAT loop 1.3 % and the outputs 0.6 % above ngspice, which is more than the trim rows have to spare, so it no longer sets the trim. With the simulated curves the 16 currents of the trim bench agree with the prediction within 0.3 % at tt (3.944 against 3.944 uA at code 0, 6.164 against 6.176 uA at code 15).
 
 ## Predictions at 27 C
 
 | Corner | Code | IREF (uA) | I(0) (uA) | I(15) (uA) | Bracket (%) | Largest step (%) | Noise (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 9 | 5.027 | 3.949 | 6.137 | 21.02 | 4.37 | 0.023 |
-| ss | 8 | 5.018 | 4.067 | 6.306 | 18.67 | 4.44 | 0.023 |
-| ff | 10 | 5.037 | 3.834 | 5.966 | 19.33 | 4.23 | 0.023 |
-| sf | 10 | 4.925 | 3.747 | 5.838 | 16.75 | 4.17 | 0.024 |
-| fs | 7 | 4.978 | 4.150 | 6.433 | 17.01 | 4.55 | 0.024 |
-| ff_rhigh | 14 | 5.010 | 3.336 | 5.196 | 3.92 | 3.72 | 0.022 |
-| ss_rlow | 2 | 5.054 | 4.815 | 7.457 | 3.69 | 5.27 | 0.025 |
+| tt | 9 | 5.033 | 3.944 | 6.164 | 21.13 | 4.45 | 0.023 |
+| ss | 8 | 5.024 | 4.061 | 6.335 | 18.79 | 4.55 | 0.023 |
+| ff | 10 | 5.045 | 3.828 | 5.995 | 19.89 | 4.34 | 0.023 |
+| sf | 10 | 4.933 | 3.741 | 5.863 | 17.27 | 4.26 | 0.024 |
+| fs | 7 | 4.981 | 4.145 | 6.463 | 17.10 | 4.63 | 0.024 |
+| ff_rhigh | 14 | 5.027 | 3.330 | 5.216 | 4.32 | 3.79 | 0.022 |
+| ss_rlow | 2 | 5.054 | 4.811 | 7.497 | 3.78 | 5.36 | 0.025 |
 
-- The code-0 current at ss_rlow is 1.443 times that at ff_rhigh, under the 1.49 at which 15 equal steps can still hold both rows.
+- The code-0 current at ss_rlow is 1.445 times that at ff_rhigh, under the 1.49 at which 15 equal steps can still hold both rows.
 - The noise is IREF's current noise from 10 Hz to 1 MHz over IREF, from a small-signal model of both loops and the IREF leg with the table's densities. The on trim switches and the filter capacitors are not in it yet.
 
 | Span over -40, 27 and 125 C at tt (%) | Simulator | Combined card | Device card |
 |---|---:|---:|---:|
-| code 0 | 5.52 | 3.94 | 1.38 |
-| code 9 (tt) | 5.03 | 5.23 | 1.69 |
-| code 15 | 4.56 | 6.51 | 2.07 |
+| code 0 | 5.47 | 4.02 | 1.35 |
+| code 9 (tt) | 4.97 | 5.34 | 1.72 |
+| code 15 | 4.47 | 6.67 | 2.13 |
 
-The span at each corner's own code is 4.4 % to 5.3 % under the simulator, 4.4 % to 6.6 % under the combined card (ff_rhigh worst) and 1.7 % to 1.9 % under the device card. These are three-point spans, because the tables hold three temperatures.
+These are three-point spans from the tables, which hold three temperatures. The tempco benches of the schematic run 14 temperatures (doc/ref_schematic_results.md).
 
 | Supply legs (uA), code trimmed at 27 C | PTAT | CTAT | Bias | Outputs | Total |
 |---|---:|---:|---:|---:|---:|
-| ff_rhigh, simulator, 125 C | 2.83 | 2.17 | 0.54 | 14.44 | 19.99 |
-| ff_rhigh, combined card, 125 C | 3.04 | 2.31 | 0.58 | 15.43 | 21.36 |
-| tt, combined card, 125 C | 2.91 | 2.37 | 0.59 | 15.36 | 21.23 |
-| ss_rlow, combined card, 125 C | 2.81 | 2.42 | 0.60 | 15.37 | 21.21 |
+| ff_rhigh, simulator, 125 C | 2.88 | 2.20 | 0.55 | 14.66 | 20.28 |
+| ff_rhigh, combined card, 125 C | 3.09 | 2.35 | 0.58 | 15.67 | 21.69 |
+| tt, combined card, 125 C | 2.95 | 2.40 | 0.60 | 15.56 | 21.50 |
+| ss_rlow, combined card, 125 C | 2.84 | 2.45 | 0.61 | 15.53 | 21.44 |
 
-The worst total, 21.36 uA, leaves 8.6 uA of the 30 uA row for the start-up devices and the margin. The other rows of the table (tt, ff_rhigh and ss_rlow at 27 C and 125 C under both readings) are in sizing.json.
+The worst total, 21.69 uA, leaves 8.3 uA of the 30 uA row for the start-up devices and the margin. The legs come from the table solver, whose outputs run about 1 % above ngspice, so they overstate the supply slightly. The other rows of the table (tt, ff_rhigh and ss_rlow at 27 C and 125 C under both readings) are in sizing.json.
 
 ## Matching
 
@@ -86,12 +93,12 @@ M1 and M2 give most of the block's figure (0.78 % and 0.39 %), then R_P (0.39 %)
 
 ## Headroom at 2.7 V
 
-| Temperature | M2 Vds | M2 V* | Mirror V* | Left for the cascode above 1.0 V |
-|---|---:|---:|---:|---:|
-| -40 C | 1.257 V | 0.084 V | 0.391 V | 1.309 V |
-| 125 C | 1.321 V | 0.143 V | 0.490 V | 1.210 V |
+| Temperature | M2 Vds | M2 V* | Mirror V* |
+|---|---:|---:|---:|
+| -40 C | 1.255 V | 0.084 V | 0.394 V |
+| 125 C | 1.317 V | 0.143 V | 0.493 V |
 
-The solver holds each output mirror at its diode's Vsd, which the cascode bias leg of the full schematic must set. A 20 um pfet changes its current by about 1 % per volt of Vsd, so the remainder is small and common to every output.
+The solver gives the core's figures at tt. The full schematic's margins (|Vds| - |Vdsat| of every loop, bias, mirror and cascode device at 2.7 V, -40 C and 125 C, every corner) are held by the own row saturation, at least 0.05 V, and listed in doc/ref_schematic_results.md.
 
 ## ref_core against simulation
 
