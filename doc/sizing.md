@@ -2,7 +2,7 @@
 
 We size the reference from the kit's own models. `size ref specs/ibias_5u.toml` sweeps gm/ID, noise and resistor tables at the seven locked corners, solves both loops on their resistor strings, chooses the output weights and unit counts, sizes the trim, and writes build/ref/sizing.json with a prediction for every figure that the benches will simulate. The square-law mode stays as the worked case of the specification (specs/worked_case.toml, R = 14.14 kOhm).
 
-Every figure below comes from `make size` at commit 49d048d on this machine, unless it names another run. The ref_core comparison with simulation is from `simbiasarray predict ref` at commit 8b88685, whose core sizes are the same.
+Every figure below comes from `make size` at commit 49d048d on this machine, unless it names another run. The ref_core comparison with simulation is from `make predict` in the clean-clone CI run at commit 142fce8.
 
 ## Tables
 
@@ -106,12 +106,12 @@ ref_core is the PTAT core on the whole R_P string, which is code 0, with MP3 cop
 
 | Figure | Worst corner | Error | Limit |
 |---|---|---:|---:|
-| IREF | ff_rhigh | 1.63 % | 10 % |
+| IREF | ff_rhigh | 1.64 % | 10 % |
 | IDD | ff_rhigh | 1.64 % | 10 % |
-| V* of M1 | ff_rhigh | 0.33 % | 20 % |
-| V* of M2 | ss_rlow | 0.92 % | 20 % |
-| V* of MP2 | ff_rhigh | 0.86 % | 20 % |
-| noise | tt | 4.60 % | 20 % |
-| sigma of IREF, 30 samples | tt | 3.33 % (3.15 % against 3.26 %) | 35 % |
+| V* of M1 | ff_rhigh | 0.34 % | 20 % |
+| V* of M2 | ss_rlow | 0.93 % | 20 % |
+| V* of MP2 | ff_rhigh | 0.85 % | 20 % |
+| noise | tt | 4.54 % | 20 % |
+| sigma of IREF, 30 samples | tt | 3.41 % (3.16 % against 3.27 %) | 35 % |
 
-At tt the schematic gives IREF 0.855 uA against 0.868 uA predicted, and `signoff run` gives 0.845 uA on the extracted ref_core. We define the overdrive as V* = 2 ID/gm, which equals VGS - Vth in strong inversion and stays positive in weak inversion, where M2 runs.
+At tt the schematic gives IREF 0.863 uA against 0.876 uA predicted. We define the overdrive as V* = 2 ID/gm, which equals VGS - Vth in strong inversion and stays positive in weak inversion, where M2 runs.
