@@ -225,3 +225,57 @@ that stands for it.
        delay separately, each within 15 %, and the residual is the row's
        figure only.
      - Not built yet (pending simbiasarray:size_sh).
+   * - 17
+     - With the cascode bias leg's upper diode of 2 units of pfet 5/20 and a
+       3/1 replica, all bodies on VDD, M7 sat in triode at 2.7 V and -40 C
+       at every corner (|Vds| - |Vdsat| from -0.04 V to -0.08 V, headroom
+       bench of the schematic), because the replica and the cascodes carried
+       about 0.2 V of body effect. The plan set headroom at 125 C only.
+     - high
+     - The upper diode is 8 units of pfet 5/20 and the replica 24/1, and the
+       replica and the three output cascodes sit on their own n-wells with
+       their bodies on their sources. The output mirrors then sit at about
+       1.0 V of Vsd and copy about 0.6 % low, the same for every output.
+     - Own row saturation (least margin at least 0.05 V over the loop, bias,
+       mirror and cascode devices at 2.7 V, -40 C and 125 C, every corner),
+       judged on the schematic by ``signoff run`` in CI. The least margin is
+       0.085 V (the CTAT loop's copy at fs and -40 C); M7's least is at sf,
+       where the thick-oxide pfets are slowest.
+   * - 18
+     - The table solver put the PTAT loop 1.3 % and the outputs 0.6 % above
+       ngspice at tt, while the trim rows have 0.6 % to 0.8 % to spare.
+       After the bias change of row 17, trim_range read 2.96 % at ff_rhigh
+       on the schematic (limit 3 %).
+     - high
+     - ``size`` scans the trim unit and centre on each loop's share of IREF
+       simulated in ngspice at every corner and 27 C, with its string as one
+       resistor on a log-spaced sweep and log-log interpolation. The sweep
+       sets nodesets, requires every labelled point, a share that falls with
+       resistance and a resistance inside the sweep. Prediction and the
+       trim bench now agree within 0.3 %.
+     - The trim rows' schematic items in ``signoff run`` (CI) hold every
+       code at every corner. tests/test_trim_curves.py covers the sweep, the
+       interpolation, a missing point, a rising share and a resistance
+       outside the sweep.
+   * - 19
+     - The own row saturation reads devices by instance name, so it cannot
+       run on an extracted netlist, where signoff renumbers devices, and a
+       hand-written list could leave a device out.
+     - medium
+     - The list holds one unit of every array that must be saturated (loop
+       devices, both loop copies, M7, the replica, each output's mirror
+       devices and cascode); diodes, switches and start-up devices are left
+       out by rule. When ref's layout exists, the bench must find each
+       device by its terminal nets and count them against sizing.json.
+     - Pending ref:spec:saturation (the extracted item) and
+       simbiasarray:block_ref.
+   * - 20
+     - An on trim switch sits at the TRIM high level, which is VDD, so its
+       on-resistance moves by 19 % to 46 % between 2.7 V and 3.6 V. At code
+       15 the switches hold about fifteen times bit 0's on-resistance in
+       each string, which the line and psrr rows see.
+     - low
+     - The line and psrr benches move the TRIM high level with VDD, and
+       print the switches' share of each string.
+     - Not built yet (pending simbiasarray:stretch_rows, issue of the
+       start-up, line and PSRR benches).
