@@ -120,3 +120,48 @@ def test_tempco_prints_each_figure_with_its_temperature():
     for label in ("trimmed", "code0", "code15"):
         assert f'echo "temp_c_{label}_$index = $&temp_c"' in text
         assert f'echo "iref_ua_{label}_$index = $&value"' in text
+
+
+# TEMPCO RUN
+
+@pytest.fixture(scope="module")
+def tempco_run(tmp_path_factory):
+    if not (REPOSITORY / "build" / "ref" / "netlist" / "ref.spice").is_file():
+        pytest.fail("build/ref/netlist/ref.spice is missing; run `make size` first")
+    out = tmp_path_factory.mktemp("tempco")
+    done = subprocess.run(["signoff", "sim", "signoff/ref.toml", "tempco", "--corner", "tt", "--schematic", "-j", "1",
+                           "--out", str(out)], cwd=REPOSITORY, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"}, check=False)
+    assert done.returncode == 0, done.stdout + done.stderr
+    log = (out / "spec" / "tempco" / "tt" / "run.log").read_text()
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
+    return {name: float(value) for name, value in printed.items()}
+
+
+def series(printed, name, label):
+    count = len([key for key in printed if key.startswith(f"temp_c_{label}_")])
+    return [printed[f"{name}_{label}_{index}"] for index in range(count)]
+
+
+def test_tempco_runs_at_each_temperature_of_the_list(tempco_run):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("make_benches", BENCHES / "make_benches.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    for label in ("trimmed", "code0", "code15"):
+        assert series(tempco_run, "temp_c", label) == pytest.approx(generator.TEMPS, abs=1e-6)
+
+
+def test_tempco_diode_probe_moves_with_temperature(tempco_run):
+    # M1 runs in weak inversion at about 1 uA, where its Vgs falls by 1 to 2 mV/K
+    temps = series(tempco_run, "temp_c", "trimmed")
+    volts = series(tempco_run, "vgn_v", "trimmed")
+    slope = (volts[-1] - volts[0]) / (temps[-1] - temps[0]) * 1e3
+    assert -3.5 < slope < -1.0, f"M1's gate moves {slope:.2f} mV/K over the tempco run"
+
+
+def test_tempco_span_is_taken_over_the_printed_currents(tempco_run):
+    currents = series(tempco_run, "iref_ua", "trimmed")
+    at_27 = currents[series(tempco_run, "temp_c", "trimmed").index(27.0)]
+    assert tempco_run["span_pct"] == pytest.approx((max(currents) - min(currents)) / at_27 * 100, rel=1e-4)
