@@ -795,7 +795,7 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curve
         m5 = design.fet(corner, "nfet", design.m5)
         corner_table[name] = {
             "code": code,
-            "iref_ua": round(point["iref"] * 1e6, 4),
+            "iref_ua": figures[name]["iref_ua"][code],
             "core_ua": round(ptat["i2"] * 1e6, 4),
             "ctat_ua": round(ctat["ic"] * 1e6, 4),
             **core_vstars(corner, design, 27, ptat),
