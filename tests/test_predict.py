@@ -10,12 +10,17 @@ import pytest
 from simbiasarray.predict import (
     CORNERS,
     LIMITS_PCT,
+    PRINTED,
     SAMPLES,
+    TRIM_FIGURES,
+    TRIM_LIMIT_PCT,
     PredictInputError,
     compare,
+    compare_trim,
     corner_calls,
     read_printed,
     read_samples,
+    read_trim,
     read_values,
     render,
     sigma_pct,
@@ -39,8 +44,17 @@ def simulated():
     return copy.deepcopy(BASE["simulated"])
 
 
+@pytest.fixture
+def corners():
+    return copy.deepcopy(BASE["corners"])
+
+
 def judge(predicted, simulated):
     return compare(predicted, simulated, "sizing.json", "runs")
+
+
+def judge_trim(corners, simulated):
+    return compare_trim(corners, simulated, "sizing.json", "runs")
 
 
 def only(comparisons, corner, figure):
@@ -135,6 +149,113 @@ def test_zero_simulated_value_fails(predicted, simulated):
         judge(predicted, simulated)
 
 
+# TRIM COMPARISON
+
+def test_trim_base_case_passes(corners, simulated):
+    comparisons = judge_trim(corners, simulated)
+    assert len(comparisons) == len(CORNERS) * len(TRIM_FIGURES)
+    assert all(one.passed and one.limit_pct == 1 for one in comparisons)
+    assert only(comparisons, "tt", "iref_code15_ua").error_pct == pytest.approx((6.17551 - 6.1643) / 6.17551 * 100)
+    assert only(comparisons, "fs", "iref_trimmed_ua").codes == (9, 8)
+
+
+@pytest.mark.parametrize("figure", TRIM_FIGURES)
+@pytest.mark.parametrize(("offset", "passed"), [(0.01, False), (-0.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_figure_just_past_its_limit(corners, simulated, figure, offset, passed, sign):
+    code = {"iref_code0_ua": 0, "iref_code15_ua": 15, "iref_trimmed_ua": 9}[figure]
+    simulated["trim"]["ss"]["iref_ua"][code] = 5.0
+    corners["ss"]["trim"]["iref_ua"][code] = 5.0 * (1 + sign * (TRIM_LIMIT_PCT + offset) / 100)
+    comparison = only(judge_trim(corners, simulated), "ss", figure)
+    assert comparison.error_pct == pytest.approx(TRIM_LIMIT_PCT + offset)
+    assert comparison.passed is passed
+
+
+def test_trimmed_current_is_taken_at_the_predicted_code(corners, simulated):
+    simulated["trim"]["sf"]["code"] = 3
+    simulated["trim"]["sf"]["iref_ua"][3] = 9.0
+    corners["sf"]["trim"]["iref_ua"][3] = 1.0
+    comparisons = judge_trim(corners, simulated)
+    assert all(one.passed for one in comparisons)
+    assert only(comparisons, "sf", "iref_trimmed_ua").simulated == 5.03718
+
+
+def test_code_difference_is_reported_not_failed(corners, simulated):
+    simulated["trim"]["ss"]["code"] = 10
+    comparisons = judge_trim(corners, simulated)
+    text = render(comparisons, ("sizing.json", "runs"))
+    assert all(one.passed for one in comparisons)
+    assert "| ss | 9 | 10 | 3.9436 | 3.9437 | 0.00 | 6.1643 | 6.1755 | 0.18 | 5.0329 | 5.0372 | 0.08 | pass |" in text
+    assert "The simulated code differs from the predicted one at ss, fs." in text
+
+
+def test_equal_codes_are_reported(corners, simulated):
+    simulated["trim"]["fs"]["code"] = 9
+    text = render(judge_trim(corners, simulated), ("sizing.json", "runs"))
+    assert "The simulated code equals the predicted one at every corner." in text
+
+
+def test_trim_failure_is_reported(predicted, simulated, corners):
+    corners["ff"]["trim"]["iref_ua"][0] = 3.94367 * 0.98
+    comparisons = judge(predicted, simulated) + judge_trim(corners, simulated)
+    text = render(comparisons, ("sizing.json", "runs"))
+    assert "| ff | 9 | 9 | 3.8648 | 3.9437 | 2.00 |" in text
+    assert text.count("| FAIL |") == 2
+    assert "| iref_code0_ua | ff | 2.00 | 1 | FAIL |" in text
+    assert f"{len(comparisons) - 1} of {len(comparisons)} comparisons are within their limits." in text
+
+
+@pytest.mark.parametrize(("first", "second", "worst"), [("ss", "ff_rhigh", "ss"), ("ff_rhigh", "ss", "ff_rhigh")])
+def test_worst_trim_corner_in_both_orders(corners, simulated, first, second, worst):
+    corners[first]["trim"]["iref_ua"][15] = 6.17551 * 1.008
+    corners[second]["trim"]["iref_ua"][15] = 6.17551 * 1.006
+    assert worst_corners(judge_trim(corners, simulated))["iref_code15_ua"].corner == worst
+
+
+@pytest.mark.parametrize("remove", ["trim", "corner", "block"])
+def test_sizing_without_trim_fails(corners, simulated, remove):
+    if remove == "trim":
+        del corners["ss_rlow"]["trim"]
+    elif remove == "corner":
+        del corners["ss_rlow"]
+    else:
+        corners = None
+    corner = "ss_rlow" if remove != "block" else "tt"
+    with pytest.raises(PredictInputError, match=rf"^sizing.json: corners\.{corner}\.trim is missing; .* run size again"):
+        judge_trim(corners, simulated)
+
+
+@pytest.mark.parametrize(
+    ("key", "value", "message"),
+    [
+        ("iref_ua", [4.0] * 15, r"corners\.ff\.trim\.iref_ua must list IREF in uA at the 16 codes"),
+        ("iref_ua", "4.0", r"corners\.ff\.trim\.iref_ua must list IREF in uA at the 16 codes"),
+        ("iref_ua", [4.0] * 15 + ["6.2"], r"corners\.ff\.trim\.iref_ua\[15\] = '6.2' is not a finite number"),
+        ("iref_ua", [math.nan] + [4.0] * 15, r"corners\.ff\.trim\.iref_ua\[0\] = nan is not a finite number"),
+        ("code", 16, r"corners\.ff\.code = 16 is not a trim code from 0 to 15"),
+        ("code", 8.5, r"corners\.ff\.code = 8.5 is not a trim code from 0 to 15"),
+        ("code", True, r"corners\.ff\.code = True is not a trim code"),
+        ("code", None, r"corners\.ff\.code = None is not a trim code"),
+    ],
+)
+def test_garbled_trim_prediction_fails(corners, simulated, key, value, message):
+    (corners["ff"]["trim"] if key == "iref_ua" else corners["ff"])[key] = value
+    with pytest.raises(PredictInputError, match=rf"^sizing.json: {message}"):
+        judge_trim(corners, simulated)
+
+
+def test_missing_trim_run_fails(corners, simulated):
+    del simulated["trim"]["sf"]
+    with pytest.raises(PredictInputError, match=r"^runs: trim\.sf is missing"):
+        judge_trim(corners, simulated)
+
+
+def test_zero_simulated_trim_fails(corners, simulated):
+    simulated["trim"]["tt"]["iref_ua"][15] = 0.0
+    with pytest.raises(PredictInputError, match=r"runs: trim\.tt\.iref_ua\[15\] is 0"):
+        judge_trim(corners, simulated)
+
+
 # VALUES FILE
 
 def test_values_of_a_real_sim():
@@ -201,6 +322,34 @@ def test_missing_log_fails(tmp_path):
         read_printed(tmp_path / "run.log", CORE)
 
 
+def place_trim_log(runs: Path, corner: str, name: str) -> None:
+    log = runs / f"trim_{corner}" / "spec" / "trim" / corner / "run.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text((CASES / name).read_text())
+
+
+def test_trim_figures_of_a_real_run(tmp_path):
+    place_trim_log(tmp_path, "tt", "run_trim.txt")
+    trim = read_trim(tmp_path, "tt")
+    assert trim["code"] == 9
+    assert len(trim["iref_ua"]) == 16
+    assert (trim["iref_ua"][0], trim["iref_ua"][9], trim["iref_ua"][15]) == (3.94367, 5.03718, 6.17551)
+
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [
+        ("run_trim_no_code15.txt", "printed iref_code_ua_15 0 times"),
+        ("run_trim_nan.txt", "iref_code_ua_7 = nan is not a finite number"),
+        ("run_trim_half_code.txt", "run.log: code = 9.5 is not a trim code from 0 to 15"),
+    ],
+)
+def test_garbled_trim_log_fails(tmp_path, name, message):
+    place_trim_log(tmp_path, "tt", name)
+    with pytest.raises(PredictInputError, match=message):
+        read_trim(tmp_path, "tt")
+
+
 # MONTE CARLO
 
 def write_samples(folder: Path, currents: list[float]) -> None:
@@ -243,7 +392,8 @@ def test_missing_sample_fails(tmp_path):
 def test_every_call_has_its_own_folder(tmp_path):
     calls = corner_calls(tmp_path / "predict", "signoff/ref.toml")
     outs = [Path(command[command.index("--out") + 1]) for command, _ in calls]
-    assert len(calls) == 2 * len(CORNERS)
+    assert len(calls) == 3 * len(CORNERS)
+    assert {command[3] for command, _ in calls} == {"core", "core_op", "trim"}
     assert len(set(outs)) == len(outs)
     assert all(out.parent == tmp_path / "predict" for out in outs)
     assert all("--schematic" in command and command[command.index("-j") + 1] == "1" for command, _ in calls)
@@ -262,14 +412,20 @@ def write_runs(runs: Path, simulated: dict) -> None:
         log = runs / f"core_op_{corner}" / "spec" / "core_op" / corner / "run.log"
         log.parent.mkdir(parents=True)
         log.write_text("".join(f"{name} = {figures[name]}\n" for name in ("vstar_m1_v", "vstar_m2_v", "vstar_mp_v")))
+    for corner, trim in simulated["trim"].items():
+        log = runs / f"trim_{corner}" / "spec" / "trim" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        currents = "".join(f"iref_code_ua_{code} = {value}\n" for code, value in enumerate(trim["iref_ua"]))
+        log.write_text(f"{currents}code = {trim['code']}\nerror_pct = 0.7436\n")
     write_samples(runs / "mc", spread(SAMPLES))
 
 
 @pytest.fixture
-def build(tmp_path, predicted, simulated):
+def build(tmp_path, predicted, simulated, corners):
     (tmp_path / "ref").mkdir()
     predicted["core_sigma_pct"] = sigma_pct(spread(SAMPLES)) * 1.1
-    (tmp_path / "ref" / "sizing.json").write_text(json.dumps({"design": "ref", "predictions": predicted}))
+    (tmp_path / "ref" / "sizing.json").write_text(
+        json.dumps({"design": "ref", "corners": corners, "predictions": predicted}))
     write_runs(tmp_path / "predict", simulated)
     return tmp_path
 
@@ -285,7 +441,10 @@ def test_reused_runs_pass(build):
     report = (build / "predict" / "report.md").read_text()
     assert result.stdout == report
     assert "| tt | core_sigma_pct |" in report
-    assert json.loads((build / "predict" / "simulated.json").read_text())["core"]["ss"]["idd_ua"] == 15.0
+    assert "| fs | 9 | 8 | 3.9436 | 3.9437 | 0.00 | 6.1643 | 6.1755 | 0.18 | 5.0329 | 5.0372 | 0.08 | pass |" in report
+    simulated = json.loads((build / "predict" / "simulated.json").read_text())
+    assert simulated["core"]["ss"]["idd_ua"] == 15.0
+    assert simulated["trim"]["fs"] == BASE["simulated"]["trim"]["fs"]
 
 
 def test_prediction_off_exits_1(build):
@@ -298,11 +457,22 @@ def test_prediction_off_exits_1(build):
     assert "| ss_rlow | idd_ua | 18 | 15 | 20.00 | 10 | FAIL |" in result.stdout
 
 
+def test_trim_prediction_off_exits_1(build):
+    sizing = build / "ref" / "sizing.json"
+    data = json.loads(sizing.read_text())
+    data["corners"]["ff_rhigh"]["trim"]["iref_ua"][9] = 5.03718 * 0.9899
+    sizing.write_text(json.dumps(data))
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 1
+    assert "| 4.9863 | 5.0372 | 1.01 | FAIL |" in result.stdout
+    assert "| iref_trimmed_ua | ff_rhigh | 1.01 | 1 | FAIL |" in result.stdout
+
+
 def test_command_line_of_the_tool(build):
     result = subprocess.run([sys.executable, "-m", "simbiasarray", "predict", "ref", "--build", build, "--reuse"],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False)
     assert result.returncode == 0, result.stderr
-    assert "43 of 43 comparisons are within their limits." in result.stdout
+    assert "64 of 64 comparisons are within their limits." in result.stdout
 
 
 def test_missing_values_file_exits_2(build):
@@ -313,6 +483,33 @@ def test_missing_values_file_exits_2(build):
     assert "core_fs/spec/values.csv: values file not found" in result.stderr
     assert "Traceback" not in result.stderr
     assert not (build / "predict" / "report.md").exists()
+
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [
+        ("run_trim_no_code15.txt", "trim_ss/spec/trim/ss/run.log: the bench printed iref_code_ua_15 0 times"),
+        ("run_trim_nan.txt", "trim_ss/spec/trim/ss/run.log: iref_code_ua_7 = nan is not a finite number"),
+        ("run_trim_half_code.txt", "trim_ss/spec/trim/ss/run.log: code = 9.5 is not a trim code from 0 to 15"),
+    ],
+)
+def test_garbled_trim_log_exits_2(build, name, message):
+    place_trim_log(build / "predict", "ss", name)
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (build / "predict" / "report.md").exists()
+
+
+def test_sizing_without_trim_exits_2(build):
+    sizing = build / "ref" / "sizing.json"
+    data = json.loads(sizing.read_text())
+    del data["corners"]["fs"]["trim"]
+    sizing.write_text(json.dumps(data))
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 2
+    assert "sizing.json: corners.fs.trim is missing; the production mode of size writes" in result.stderr
 
 
 def test_sizing_without_predictions_exits_2(build):

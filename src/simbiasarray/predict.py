@@ -21,6 +21,9 @@ LIMITS_PCT = {
     "vstar_mp_v": 20.0,
     "noise_pct": 20.0,
 }
+TRIM_LIMIT_PCT = 1.0
+TRIM_FIGURES = ("iref_code0_ua", "iref_code15_ua", "iref_trimmed_ua")  # IREF at codes 0, 15 and the predicted code
+CODES = 16
 SIGMA_FIGURE = "core_sigma_pct"
 SIGMA_LIMIT_PCT = 35.0
 SAMPLES = 30
@@ -32,6 +35,7 @@ SUPPLY_ROW = "core_supply"  # the row of the config that holds core.idd_ua
 PRINTED = {
     "core": ("iref_ua", "noise_pct"),
     "core_op": ("vstar_m1_v", "vstar_m2_v", "vstar_mp_v"),
+    "trim": tuple(f"iref_code_ua_{code}" for code in range(CODES)) + ("code",),
 }
 
 
@@ -49,6 +53,7 @@ class Comparison:
     simulated: float
     error_pct: float
     limit_pct: float
+    codes: tuple[int, int] | None = None  # predicted and simulated trim code
 
     @property
     def passed(self) -> bool:
@@ -94,6 +99,50 @@ def compare(predicted: dict, simulated: dict, predicted_source: str, simulated_s
     return comparisons
 
 
+# TRIM COMPARISON
+
+def trim_currents(values, where: str) -> list[float]:
+    if not isinstance(values, list) or len(values) != CODES:
+        raise PredictInputError(f"{where} must list IREF in uA at the {CODES} codes 0 to {CODES - 1}")
+    return [finite(value, f"{where}[{code}]") for code, value in enumerate(values)]
+
+
+def trim_code(value, where: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value not in range(CODES):
+        raise PredictInputError(f"{where} = {value!r} is not a trim code from 0 to {CODES - 1}")
+    return int(value)
+
+
+def predicted_trim(corners, corner: str, source: str) -> tuple[list[float], int]:
+    entry = corners.get(corner) if isinstance(corners, dict) else None
+    if not isinstance(entry, dict) or not isinstance(entry.get("trim"), dict):
+        raise PredictInputError(f"{source}: corners.{corner}.trim is missing; the production mode of size writes "
+                                "the predicted trim of every corner, so run size again")
+    where = f"{source}: corners.{corner}"
+    currents = trim_currents(entry["trim"].get("iref_ua"), f"{where}.trim.iref_ua")
+    return currents, trim_code(entry.get("code"), f"{where}.code")
+
+
+def simulated_trim(simulated: dict, corner: str, source: str) -> tuple[list[float], int]:
+    entry = simulated.get("trim", {}).get(corner)
+    if not isinstance(entry, dict):
+        raise PredictInputError(f"{source}: trim.{corner} is missing; every corner {', '.join(CORNERS)} needs "
+                                "the trim bench's IREF at every code and its code")
+    where = f"{source}: trim.{corner}"
+    return trim_currents(entry.get("iref_ua"), f"{where}.iref_ua"), trim_code(entry.get("code"), f"{where}.code")
+
+
+def compare_trim(corners, simulated: dict, predicted_source: str, simulated_source: str) -> list[Comparison]:
+    comparisons = []
+    for corner in CORNERS:
+        guesses, code = predicted_trim(corners, corner, predicted_source)
+        results, found = simulated_trim(simulated, corner, simulated_source)
+        for figure, at in zip(TRIM_FIGURES, (0, CODES - 1, code)):
+            error = relative_error_pct(guesses[at], results[at], f"{simulated_source}: trim.{corner}.iref_ua[{at}]")
+            comparisons.append(Comparison(corner, figure, guesses[at], results[at], error, TRIM_LIMIT_PCT, (code, found)))
+    return comparisons
+
+
 def worst_corners(comparisons: list[Comparison]) -> dict[str, Comparison]:
     worst = {}
     for comparison in comparisons:
@@ -107,8 +156,9 @@ def worst_corners(comparisons: list[Comparison]) -> dict[str, Comparison]:
 
 def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
     failed = [comparison for comparison in comparisons if not comparison.passed]
+    trim = [comparison for comparison in comparisons if comparison.codes is not None]
     lines = [
-        "# Prediction check of ref_core",
+        "# Prediction check of ref_core and the trim of ref",
         "",
         f"We compare the predictions in {sources[0]} with `signoff sim` on the schematic in {sources[1]}. "
         "The error is relative to the simulated value.",
@@ -117,10 +167,14 @@ def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
         "|---|---|---:|---:|---:|---:|---|",
     ]
     for comparison in comparisons:
+        if comparison.codes is not None:
+            continue
         lines.append(
             f"| {comparison.corner} | {comparison.figure} | {comparison.predicted:.5g} | {comparison.simulated:.5g} "
             f"| {comparison.error_pct:.2f} | {comparison.limit_pct:g} | {verdict(comparison)} |"
         )
+    if trim:
+        lines += render_trim(trim)
     lines += [
         "",
         "| Figure | Worst corner | Error (%) | Limit (%) | Verdict |",
@@ -136,13 +190,42 @@ def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def render_trim(trim: list[Comparison]) -> list[str]:
+    lines = [
+        "",
+        f"The trim bench's IREF at 27 C is compared in uA at code 0 (I(0), {TRIM_FIGURES[0]}), code 15 "
+        f"(I(15), {TRIM_FIGURES[1]}) and the predicted code (I(code), {TRIM_FIGURES[2]}), each within "
+        f"{TRIM_LIMIT_PCT:g} %. A simulated code other than the predicted one is reported and not failed, because "
+        "two codes can lie within the trim_error row.",
+        "",
+        "| Corner | Predicted code | Simulated code | I(0) predicted | I(0) simulated | Error (%) | I(15) predicted "
+        "| I(15) simulated | Error (%) | I(code) predicted | I(code) simulated | Error (%) | Verdict |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    corners = {}
+    for comparison in trim:
+        corners.setdefault(comparison.corner, []).append(comparison)
+    for corner, row in corners.items():
+        code, found = row[0].codes
+        cells = "".join(f" {one.predicted:.5g} | {one.simulated:.5g} | {one.error_pct:.2f} |" for one in row)
+        passed = all(one.passed for one in row)
+        lines.append(f"| {corner} | {code} | {found} |{cells} {'pass' if passed else 'FAIL'} |")
+    moved = [corner for corner, row in corners.items() if row[0].codes[0] != row[0].codes[1]]
+    lines += [
+        "",
+        f"The simulated code differs from the predicted one at {', '.join(moved)}." if moved
+        else "The simulated code equals the predicted one at every corner.",
+    ]
+    return lines
+
+
 def verdict(comparison: Comparison) -> str:
     return "pass" if comparison.passed else "FAIL"
 
 
 # PREDICTIONS
 
-def load_predictions(path: Path) -> dict:
+def load_sizing(path: Path) -> dict:
     if not path.is_file():
         raise PredictInputError(f"{path}: sizing file not found; run `make tile` first")
     try:
@@ -151,7 +234,7 @@ def load_predictions(path: Path) -> dict:
         raise PredictInputError(f"{path}: not valid JSON ({exc}); run `make tile` again") from None
     if not isinstance(sizing, dict) or not isinstance(sizing.get("predictions"), dict):
         raise PredictInputError(f"{path}: no predictions block; the production mode of size writes it")
-    return sizing["predictions"]
+    return sizing
 
 
 # SIMULATED VALUES
@@ -220,6 +303,15 @@ def read_corner(runs: Path, corner: str) -> dict[str, float]:
     return figures
 
 
+def read_trim(runs: Path, corner: str) -> dict:
+    log = run_log(runs / f"trim_{corner}", "trim", corner)
+    printed = read_printed(log, PRINTED["trim"])
+    return {
+        "iref_ua": [printed[f"iref_code_ua_{code}"] for code in range(CODES)],
+        "code": trim_code(printed["code"], f"{log}: code"),
+    }
+
+
 def read_samples(out: Path) -> list[float]:
     values = out / "spec" / "values.csv"
     supply_at(read_values(values), SAMPLE_CORNER, values)
@@ -242,6 +334,7 @@ def sigma_pct(samples: list[float]) -> float:
 def read_simulated(runs: Path) -> dict:
     return {
         "core": {corner: read_corner(runs, corner) for corner in CORNERS},
+        "trim": {corner: read_trim(runs, corner) for corner in CORNERS},
         SIGMA_FIGURE: sigma_pct(read_samples(runs / "mc")),
     }
 
@@ -301,11 +394,12 @@ def run(build: Path, config: str = CONFIG, jobs: int = JOBS, reuse: bool = False
     report = runs / "report.md"
     try:
         report.unlink(missing_ok=True)
-        predicted = load_predictions(sizing)
+        sized = load_sizing(sizing)
         if not reuse:
             simulate(runs, config, jobs)
         simulated = read_simulated(runs)
-        comparisons = compare(predicted, simulated, str(sizing), str(runs))
+        comparisons = compare(sized["predictions"], simulated, str(sizing), str(runs))
+        comparisons += compare_trim(sized.get("corners"), simulated, str(sizing), str(runs))
     except PredictInputError as exc:
         print(f"predict: error: {exc}", file=sys.stderr)
         return 2
@@ -318,7 +412,8 @@ def run(build: Path, config: str = CONFIG, jobs: int = JOBS, reuse: bool = False
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m simbiasarray.predict",
-                                     description="compare the sizing's predictions of ref_core with signoff sim")
+                                     description="compare the sizing's predictions of ref_core and of the trim "
+                                                 "with signoff sim")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
     parser.add_argument("--config", default=CONFIG, help=f"signoff configuration (default {CONFIG})")
     parser.add_argument("--jobs", type=job_count, default=JOBS, help=f"signoff sim processes at once (default {JOBS})")

@@ -21,7 +21,7 @@ The steps can also be run one by one from the project's root:
 | `simbiasarray size ref specs/worked_case.toml` | the square-law worked case of the specification (W/L 5/2, K = 4, 5 uA, R = 14.14 kOhm) |
 | `simbiasarray tile ref --pattern abba --dummies 2` | Magic leaf cells, the arrays and ref_core as GDS, and the array netlists |
 | `python -m simbiasarray.compare` | netgen between the array netlists and the schematic |
-| `simbiasarray predict ref` | `signoff sim` of the core benches on the schematic at the seven corners and 30 mismatch samples, held against the predictions in build/ref/sizing.json, report in build/predict/report.md |
+| `simbiasarray predict ref` | `signoff sim` of the core benches and the trim bench on the schematic at the seven corners and 30 mismatch samples, held against the predictions in build/ref/sizing.json, report in build/predict/report.md |
 | `python -m simbiasarray.tables --grid GRID --out build/tables` | one ngspice run per corner over lengths, temperatures and biases, writes mos_CORNER.npz, res_CORNER.npz and index.json |
 | `python -m simbiasarray.results build/signoff/ref/spec/values.csv --rows ROW ...` | each row's worst figure at every corner of a signoff run, with its margin, as a Markdown table |
 | `python benches/make_benches.py` | writes the ref benches trim, dc, tempco and headroom from one circuit and one trim search |
@@ -69,7 +69,7 @@ Every bench holds each output at 1.0 V and sets nodesets on the loop nodes.
 |---|---|---|
 | benches/core.sp | iref_ua, idd_ua, and noise_pct, the IREF current noise from 10 Hz to 1 MHz in % of IREF | extracted in `signoff run` (row core_supply), schematic in `predict` |
 | benches/core_op.sp | vstar_m1_v, vstar_m2_v and vstar_mp_v, the overdrive 2 ID/gm of one unit of M1, M2 and the mirror diode MP2 | schematic only |
-| benches/trim.sp | IREF at the 16 codes at 27 C, set by `alter` on the TRIM sources; error_pct, bracket_pct, max_step_pct and the code nearest 5 uA | ref (rows trim_error, trim_range, trim_step) |
+| benches/trim.sp | IREF at the 16 codes at 27 C, set by `alter` on the TRIM sources; error_pct, bracket_pct, max_step_pct and the code nearest 5 uA | ref (rows trim_error, trim_range, trim_step), schematic in `predict` |
 | benches/dc.sp | the code searched at 27 C, then the run's temperature with no reset: idd_ua, ratio_out1, ratio_out2, and untrimmed_pct at the default code (the tt code, from build/ref/bench_parameters.spice) | ref (supply, ratio_out1, ratio_out2, untrimmed) |
 | benches/tempco.sp | the code searched at 27 C, then IREF at 14 temperatures from -40 to 125 C at that code and at codes 0 and 15, each printed with its analysis temperature; span_pct, span_code0_pct, span_code15_pct | ref (tempco) |
 | benches/headroom.sp | after the dc bench's search, |Vds| - |Vdsat| of the loop, bias, mirror and cascode devices and their least, least_margin_v, and noise_pct at the trimmed code | ref schematic only (own row saturation at 2.7 V, -40 and 125 C) |
@@ -78,7 +78,13 @@ The four ref benches are written by benches/make_benches.py, and a test holds th
 
 core_op reads the devices' operating points by instance name. signoff renumbers extracted devices, so the bench runs only under `signoff sim ... --schematic`. No row uses it, and `signoff run` leaves it out with a note.
 
-`predict` runs each bench and corner with its own --out folder under build/predict, two `signoff sim` processes at a time. signoff's spec/values.csv holds only the figures that a row names (core_supply, that is idd_ua), so the other figures are read from the run logs in spec/BENCH/POINT/run.log. The check fails above 10 % on iref_ua and idd_ua, above 20 % on the overdrives and on noise, and above 35 % on the sigma of IREF over its mean in 30 mismatch samples at tt, each error relative to the simulated value. It exits 1 when a comparison is out of its limit and 2 on a missing or garbled input. The square-law mode of `size` writes no predictions, so the check exits 2 on the worked case.
+`predict` runs the core, core_op and trim benches at every corner, each call with its own --out folder under build/predict, two `signoff sim` processes at a time. signoff's spec/values.csv holds only the figures that a row names (core_supply, that is idd_ua), so the other figures are read from the run logs in spec/BENCH/POINT/run.log. Each error is taken relative to the simulated value, and the check fails
+
+- above 10 % on iref_ua and idd_ua, above 20 % on the overdrives and on noise,
+- above 35 % on the sigma of IREF over its mean in 30 mismatch samples at tt,
+- above 1 % on the trim, where IREF at codes 0 and 15 and at the predicted code (corners.CORNER.trim.iref_ua and corners.CORNER.code in sizing.json) is held against the trim bench's iref_code_ua_N.
+
+The trim is held this tightly because the trim rows have less than 1 % to spare at ss_rlow. The report places the predicted and simulated codes beside the trim currents. A differing code is reported and does not fail, since two codes can lie within trim_error. The check exits 1 when a comparison is out of its limit and 2 on a missing or garbled input. The square-law mode of `size` writes no predictions, so the check exits 2 on the worked case.
 
 The row core_iref of signoff/ref.toml bounds IREF of ref_core between 0.6 uA and 1.4 uA at every corner, so that a dead core, or one off by a factor of 2, fails where core_supply alone would pass.
 
