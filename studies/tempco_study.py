@@ -20,6 +20,7 @@ CONFIG = Path("signoff/ref.toml")
 REPORT = OUT / "tempco_study.md"
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "ff_rhigh", "ss_rlow")
 JOBS = 2  # sizings at once, and ngspice processes of each signoff sim
+SIZE_WORKERS = 1  # ngspice processes of each sizing, so that two sizings run two at most
 HEAD_UM = 2.0  # both heads of a resistor piece
 SPACING_UM = 1.25  # between neighbouring pieces
 READINGS = ("simulator", "combined", "device")
@@ -201,7 +202,8 @@ def judge_sim(command: list, returncode: int, text: str, log: Path, benches: tup
 def simulate(run: Run, build: Path, out: Path) -> tuple:
     command = sim_command(run, build, out)
     log = REPOSITORY / out.parent / f"{run.name}.log"
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    # the card benches import simbiasarray, so they must find this worktree's package
+    environment = os.environ | {"PYTHONPATH": str(REPOSITORY / "src"), "OMP_NUM_THREADS": "1"}
     try:
         done = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True, env=environment,
                               stdin=subprocess.DEVNULL, check=False)
@@ -237,7 +239,7 @@ def check_tables(design: Design) -> None:
 
 def size_command(design: Design) -> list:
     return ["python", "-m", "simbiasarray", "size", "ref", design.spec, "--tables", str(TABLES),
-            "--out", str(OUT / design.name)]
+            "--out", str(OUT / design.name), "--workers", str(SIZE_WORKERS)]
 
 
 def size(design: Design) -> Path:

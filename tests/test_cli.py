@@ -5,6 +5,7 @@ import types
 import pytest
 
 from simbiasarray.cli import main
+from simbiasarray.spec import SpecError
 
 
 def assert_clean_failure(result, *fragments):
@@ -29,6 +30,24 @@ def test_size_writes_sizing_and_netlists(run_cli, spec_path, tmp_path):
         "ref_pair.spice",
         "ref_rp.spice",
     ]
+
+
+def test_size_passes_its_workers(monkeypatch, spec_path, tmp_path):
+    seen = {}
+
+    def stop(spec, folder, design, tables, workers=None):
+        seen["workers"] = workers
+        raise SpecError("stopped after the arguments")
+
+    monkeypatch.setattr("simbiasarray.sizing.size_reference", stop)
+    assert main(["size", "ref", str(spec_path), "--out", str(tmp_path), "--workers", "1"]) == 2
+    assert seen == {"workers": 1}
+
+
+def test_size_without_workers_fails(run_cli, spec_path):
+    result = run_cli("size", "ref", spec_path, "--workers", "0")
+    assert result.returncode == 2
+    assert "must be at least 1" in result.stderr
 
 
 def test_size_default_folder_and_relative_spec(run_cli, spec_path, tmp_path):

@@ -23,7 +23,8 @@ def run_size(args: argparse.Namespace) -> int:
     from simbiasarray.sizing import size_reference
 
     folder = args.out / args.design
-    sizing = size_reference(args.spec, folder, design=args.design, tables=args.tables or args.out / "tables")
+    sizing = size_reference(args.spec, folder, design=args.design, tables=args.tables or args.out / "tables",
+                            workers=args.workers)
     netlists = write_schematics(sizing, folder / "netlist")
     if sizing["mode"] == "gmid":
         bench_parameters(sizing, folder / "bench_parameters.spice")
@@ -114,6 +115,8 @@ def build_parser() -> argparse.ArgumentParser:
     size.add_argument("spec", type=Path, help="spec TOML file")
     size.add_argument("--tables", type=Path, help="gm/ID and resistor tables, built when missing (default OUT/tables)")
     size.add_argument("--out", type=Path, default=Path("build"), help="build folder (default build)")
+    size.add_argument("--workers", type=job_count, help="ngspice processes at once for the tables and the trim curves "
+                      "(default every core)")
     size.set_defaults(handler=run_size)
 
     tile = commands.add_parser("tile", help="place the leaf cells into arrays and write the layout")
