@@ -50,11 +50,13 @@ class Run:
     at: tuple = ()  # (name, values) pairs given to --at
 
 
+# Every run but span names its conditions, because --at wins over the rows' own.
 RUNS = (
-    Run("span", ("tempco", "headroom", "tempco_card"), ("tt",)),
-    Run("trim", ("trim",), CORNERS),
+    Run("span", ("tempco", "tempco_card"), ("tt",)),
+    Run("noise", ("headroom",), ("tt",), (("vdd", (3.3,)), ("temp", (27,)))),
+    Run("trim", ("trim",), CORNERS, (("vdd", (3.3,)), ("temp", (27,)))),
     Run("headroom", ("headroom",), CORNERS, (("vdd", (2.7,)), ("temp", (-40, 125)))),
-    Run("supply", ("dc", "dc_card"), ("ff_rhigh",), (("temp", (125,)),)),
+    Run("supply", ("dc", "dc_card"), ("ff_rhigh",), (("vdd", (3.3,)), ("temp", (125,)))),
 )
 CARD_BENCHES = ("tempco_card", "dc_card")
 
@@ -89,7 +91,9 @@ def number(text: str, where: str) -> float:
 
 def log_lines(path: Path) -> list:
     if not path.is_file():
-        raise StudyError(f"{path}: run log not found; the run did not write it")
+        points = path.parent.parent
+        found = ", ".join(sorted(child.name for child in points.iterdir())) if points.is_dir() else "none"
+        raise StudyError(f"{path}: run log not found; the runs of {points.name} are {found}")
     return [line.strip() for line in path.read_text(errors="replace").splitlines()]
 
 
@@ -298,9 +302,12 @@ def gather(design: Design, build: Path) -> dict:
         printed = read_printed(run_log(span, bench, "tt", {}), (*names, code))
         figures["spans"][reading] = {label: printed[name] for label, name in zip(CODES, names)}
         figures["codes"][reading] = int(printed[code])
-    figures["noise_pct"] = read_printed(run_log(span, "headroom", "tt", {}), ("noise_pct",))["noise_pct"]
+    nominal = {"vdd": 3.3, "temp": 27}
+    noise = run_log(outs["noise"], "headroom", "tt", nominal)
+    at_temperature(noise, 27)
+    figures["noise_pct"] = read_printed(noise, ("noise_pct",))["noise_pct"]
 
-    hot = {"temp": 125}
+    hot = {"vdd": 3.3, "temp": 125}
     for bench, name in (("dc", "idd_ua"), ("dc_card", "idd_card_ua")):
         at_temperature(run_log(supply, bench, "ff_rhigh", hot), 125)
         figures[name] = read_printed(run_log(supply, bench, "ff_rhigh", hot), ("idd_ua",))["idd_ua"]
@@ -313,7 +320,7 @@ def gather(design: Design, build: Path) -> dict:
     figures["margin_tt"] = least({where: value for where, value in margins.items() if where[0] == "tt"})
     figures["margin_worst"] = least(margins)
 
-    trims = {corner: read_printed(run_log(outs["trim"], "trim", corner, {}), ("max_step_pct", "bracket_pct"))
+    trims = {corner: read_printed(run_log(outs["trim"], "trim", corner, nominal), ("max_step_pct", "bracket_pct"))
              for corner in CORNERS}
     figures["step"] = greatest({corner: trim["max_step_pct"] for corner, trim in trims.items()})
     figures["bracket"] = least({corner: trim["bracket_pct"] for corner, trim in trims.items()})
@@ -409,7 +416,7 @@ def render(results: dict, commit: str, seconds: float) -> str:
         [f"{results[name]['idd_ua']:.2f}" for name in names])
     row("Supply at ff_rhigh, 125 C, combined card (uA)", "supply (dc_card)",
         [f"{results[name]['idd_card_ua']:.2f}" for name in names])
-    row("Noise at tt, 27 C, 10 Hz to 1 MHz (% of IREF)", "span (headroom)",
+    row("Noise at tt, 27 C, 10 Hz to 1 MHz (% of IREF)", "noise (headroom)",
         [f"{results[name]['noise_pct']:.4f}" for name in names])
     row("Least saturation margin at tt, 2.7 V, -40 and 125 C (V)", "headroom",
         [margin_cell(results[name]["margin_tt"], False) for name in names])

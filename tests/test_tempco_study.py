@@ -45,8 +45,17 @@ def test_a_garbled_margin_fails():
 
 
 def test_a_missing_log_fails(tmp_path):
-    with pytest.raises(study.StudyError, match=r"run log not found"):
-        study.read_printed(tmp_path / "run.log", ("idd_ua",))
+    with pytest.raises(study.StudyError, match=r"run log not found; the runs of .* are none"):
+        study.read_printed(tmp_path / "headroom" / "tt" / "run.log", ("idd_ua",))
+
+
+def test_a_missing_log_names_the_runs_there(tmp_path):
+    other = tmp_path / "headroom" / "tt_temp_-40_vdd_2.7"
+    other.mkdir(parents=True)
+    (other / "run.log").write_text("least_margin_v = 0.19\n")
+    wanted = study.run_log(tmp_path, "headroom", "tt", {"vdd": 2.7, "temp": -40}).parent.name
+    with pytest.raises(study.StudyError, match=r"the runs of headroom are tt_temp_-40_vdd_2.7"):
+        study.read_printed(tmp_path / "headroom" / wanted / "run.log", ("least_margin_v",))
 
 
 def test_a_log_without_margins_fails():
