@@ -1,6 +1,6 @@
 # Temperature study of the resistor strings
 
-We compare four sizings of ref that differ in how R_P and R_C are made, and choose one. Each design is sized by `size` with its PTAT and CTAT weights centred between the three readings of res_xhigh_po, and simulated on its schematic by `signoff sim` at tt from -40 C to 125 C under the simulator, the combined card and the device card. Every figure in this note comes from `make study` (studies/tempco_study.py) at commit bdcec674790f, and each table names the run that made it, except the three refusals below, which come from `size ref` at the same commit on a copy of specs/ibias_5u.toml with the keys named.
+We compare four sizings of ref that differ in how R_P and R_C are made, and choose one. Each design is sized by `size` with its PTAT and CTAT weights centred between the three readings of res_xhigh_po, and simulated on its schematic by `signoff sim` at tt from -40 C to 125 C under the simulator, the combined card and the device card. Every figure in this note comes from `make study` (studies/tempco_study.py) at commit fb9bf9583f35, and each table names the run that made it, except the three refusals below, which come from `size ref` at the same commit on a copy of specs/ibias_5u.toml with the keys named.
 
 ## Designs
 
@@ -21,30 +21,31 @@ The sized designs (run size):
 
 | Design | Core (uA per leg) | CTAT (uA) | R_P (kohm) | R_C (kohm) | PTAT share | Output units (PTAT, CTAT, diode) | Trim unit, centre |
 |---|---:|---:|---:|---:|---:|---|---|
-| production | 1.097 | 1.371 | 50.23 | 635.0 | 0.324 | 3, 5, 2 | 0.028, 9.3 |
-| ratio_1p5 | 1.230 | 1.537 | 48.04 | 571.3 | 0.242 | 2, 5, 2 | 0.029, 9.3 |
-| ratio_4 | 1.098 | 1.373 | 53.07 | 634.2 | 0.324 | 3, 5, 2 | 0.029, 9.5 |
-| xhigh_alone | 0.307 | 1.537 | 180.51 | 571.5 | 0.015 | 1, 13, 4 | 0.0295, 9.3 |
+| production | 1.097 | 1.371 | 50.23 | 635.0 | 0.324 | 3, 5, 2 | 0.028, 8.9 |
+| ratio_1p5 | 1.230 | 1.537 | 48.04 | 571.3 | 0.242 | 2, 5, 2 | 0.029, 9.1 |
+| ratio_4 | 1.098 | 1.373 | 53.07 | 634.2 | 0.324 | 3, 5, 2 | 0.029, 9.3 |
+| xhigh_alone | 0.307 | 1.537 | 180.51 | 571.5 | 0.015 | 1, 13, 4 | 0.0295, 9.1 |
 
 ## Method
 
-studies/tempco_study.py sizes each design into build/study/DESIGN/ref against build/tables, two at a time, and then makes four `signoff sim` calls for each design on its schematic, one after the other, each with `-j 2`.
+studies/tempco_study.py sizes each design into build/study/DESIGN/ref against build/tables, two at a time with `--workers 1`, so that the trim curves of `size` run one ngspice process each. It then makes five `signoff sim` calls for each design on its schematic, one after the other, each with `-j 2`.
 
 | Run | Benches | Corners | Conditions | Figures taken |
 |---|---|---|---|---|
 | size | | | | string pieces, for the area estimate |
-| span | tempco, headroom, tempco_card | tt | 3.3 V, 27 C, and the benches' own sweep from -40 C to 125 C | spans at codes 0, tt and 15 under the three readings, noise_pct |
+| span | tempco, tempco_card | tt | 3.3 V, the benches' own sweep from -40 C to 125 C | spans at codes 0, tt and 15 under the three readings |
+| noise | headroom | tt | 3.3 V, 27 C | noise_pct |
 | trim | trim | all seven | 3.3 V, 27 C | max_step_pct, bracket_pct |
 | headroom | headroom | all seven | 2.7 V, -40 C and 125 C | least_margin_v and the device that has it |
 | supply | dc, dc_card | ff_rhigh | 3.3 V, 125 C | idd_ua under the simulator and the combined card |
 
-For the production design the span run is
+Every run but span gives its conditions with `--at`, which wins over the conditions of the rows. For the production design the headroom run is
 
 ```
-signoff sim signoff/ref.toml tempco headroom tempco_card --schematic -D build=build/study/production/ref --corner tt -j 2 --out build/study/production/runs/span
+signoff sim signoff/ref.toml headroom --schematic -D build=build/study/production/ref --corner tt,ss,ff,sf,fs,ff_rhigh,ss_rlow -j 2 --out build/study/production/runs/headroom --at vdd=2.7 --at temp=-40,125
 ```
 
-and the others differ only in benches, corners and `--at vdd=2.7 --at temp=-40,125` or `--at temp=125`. build/study/tempco_study.md lists every command.
+and build/study/tempco_study.md lists every command.
 
 The script takes each figure from the run's run.log, or command.log for a card bench, and stops with an error when a figure is missing, printed twice or not a finite number, when a run's printed temperature differs from the one asked for, or when a run fails. A missed row is not a failed run. `signoff sim` exits 1 for it, and the script lists the row in its report. The area of a string is an estimate, the sum over its pieces of (l + 2 um of heads) times (w + 1.25 um of spacing), without switches, dummies or routing.
 
@@ -56,18 +57,18 @@ The span runs from -40 C to 125 C in % of IREF at 27 C (run span). Each bench se
 
 | Design | Reading | Code 0 | Code 9 | Code 15 |
 |---|---|---:|---:|---:|
-| production | simulator | 5.73 | 5.07 | 4.46 |
-| production | combined card | 3.95 | 5.22 | 6.68 |
-| production | device card | 1.55 | 1.87 | 2.54 |
-| ratio_1p5 | simulator | 9.35 | 8.44 | 7.66 |
-| ratio_1p5 | combined card | 6.76 | 8.79 | 10.81 |
-| ratio_1p5 | device card | 1.57 | 2.24 | 3.19 |
-| ratio_4 | simulator | 5.37 | 4.49 | 3.70 |
-| ratio_4 | combined card | 2.78 | 4.03 | 5.53 |
-| ratio_4 | device card | 1.79 | 1.48 | 2.22 |
-| xhigh_alone | simulator | 22.67 | 21.39 | 20.59 |
-| xhigh_alone | combined card | 21.35 | 22.60 | 23.54 |
-| xhigh_alone | device card | 2.76 | 3.65 | 4.35 |
+| production | simulator | 5.68 | 5.00 | 4.38 |
+| production | combined card | 4.02 | 5.34 | 6.84 |
+| production | device card | 1.51 | 1.92 | 2.62 |
+| ratio_1p5 | simulator | 9.32 | 8.40 | 7.61 |
+| ratio_1p5 | combined card | 6.81 | 8.87 | 10.92 |
+| ratio_1p5 | device card | 1.55 | 2.27 | 3.25 |
+| ratio_4 | simulator | 5.34 | 4.45 | 3.64 |
+| ratio_4 | combined card | 2.81 | 4.08 | 5.62 |
+| ratio_4 | device card | 1.77 | 1.51 | 2.26 |
+| xhigh_alone | simulator | 22.64 | 21.35 | 20.55 |
+| xhigh_alone | combined card | 21.39 | 22.64 | 23.59 |
+| xhigh_alone | device card | 2.78 | 3.69 | 4.38 |
 
 Every string design stays under the 20 % of the tempco rows at all three codes under every reading. xhigh_alone misses tempco and tempco_card, close to the 21.4 %, 4.0 % and 23.7 % that shared/studies/resistor_pair.py gives for res_xhigh_po alone with centred weights under the simulator, the device card and the combined card. `size` predicts these spans over -40 C, 27 C and 125 C to within 0.8 points of the 14-temperature simulations (build/study/tempco_study.md gives both).
 
@@ -75,32 +76,32 @@ Every string design stays under the 20 % of the tempco rows at all three codes u
 
 | Figure | Run | production | ratio_1p5 | ratio_4 | xhigh_alone |
 |---|---|---:|---:|---:|---:|
-| Supply at ff_rhigh, 125 C, simulator (uA) | supply (dc) | 20.38 | 20.87 | 20.38 | 17.42 |
-| Supply at ff_rhigh, 125 C, combined card (uA) | supply (dc_card) | 21.74 | 23.34 | 21.50 | 23.08 |
-| Noise at tt, 27 C, 10 Hz to 1 MHz (% of IREF) | span (headroom) | 0.0199 | 0.0191 | 0.0229 | 0.0157 |
-| Least margin at tt, 2.7 V (V) | headroom | 0.190 | 0.160 | 0.191 | 0.258 |
-| Least margin over the corners, 2.7 V (V) | headroom | 0.080 | 0.059 | 0.082 | 0.088 |
-| Largest trim step over the corners (% of 5 uA) | trim | 5.27 | 5.58 | 5.57 | 5.65 |
-| Least trim bracket over the corners (%) | trim | 2.96 | 3.18 | 2.92 | 2.78 |
-| R_P string area, estimate (um2) | size | 644 | 521 | 708 | 1123 |
-| R_C string area, estimate (um2) | size | 7294 | 5363 | 7869 | 220 |
-| Both strings, estimate (um2) | size | 7939 | 5884 | 8577 | 1343 |
+| Supply at ff_rhigh, 125 C, simulator (uA) | supply (dc) | 20.67 | 21.03 | 20.53 | 17.56 |
+| Supply at ff_rhigh, 125 C, combined card (uA) | supply (dc_card) | 22.07 | 23.53 | 21.67 | 23.26 |
+| Noise at tt, 27 C, 10 Hz to 1 MHz (% of IREF) | noise (headroom) | 0.0198 | 0.0190 | 0.0228 | 0.0156 |
+| Least margin at tt, 2.7 V (V) | headroom | 0.187 | 0.158 | 0.189 | 0.258 |
+| Least margin over the corners, 2.7 V (V) | headroom | 0.085 | 0.058 | 0.080 | 0.087 |
+| Largest trim step over the corners (% of 5 uA) | trim | 5.42 | 5.66 | 5.65 | 5.73 |
+| Least trim bracket over the corners (%) | trim | 3.77 | 3.89 | 3.72 | 3.59 |
+| R_P string area, estimate (um2) | size | 638 | 518 | 704 | 1123 |
+| R_C string area, estimate (um2) | size | 7230 | 5340 | 7835 | 219 |
+| Both strings, estimate (um2) | size | 7868 | 5857 | 8539 | 1342 |
 
 - The least margin at tt falls at -40 C on the follower M6 (xm6_1) in the string designs and on the bias leg's M7 (xm7_1) in xhigh_alone. Over the corners it falls at fs and -40 C on the CTAT mirror device MP3 (xmp3_1) in the string designs, and at sf and -40 C on M7 in xhigh_alone. All margins are positive.
-- The largest step falls at ss_rlow and the least bracket at ff_rhigh in every design.
+- The largest step falls at ss_rlow in every design. The least bracket falls at ss_rlow in production and ratio_1p5, and at ff_rhigh in ratio_4 and xhigh_alone.
 - The noise figure is the headroom bench's `.noise` result, in which the kit's fully-on trim switches read low.
 
-Every design meets the supply row with the 3 uA margin under both readings, and the noise row with room to spare. The production design, ratio_4 and xhigh_alone miss trim_range at ff_rhigh on the schematic. In every design the simulated bracket there lies 0.5 to 1.0 points under the one that `size` predicted (3.92 %, 3.68 %, 3.60 % and 3.28 % in the order of the table). ratio_1p5 meets the row by 0.18 points. All four miss the stretch row untrimmed at ff_rhigh and 125 C (19.4 % to 28.6 % against 15 %).
+Every design meets the supply row with the 3 uA margin under both readings, the noise row with room to spare, and trim_range and trim_step at every corner. All four miss the stretch row untrimmed at ff_rhigh and 125 C (18.4 % to 28.1 % against 15 %).
 
 ## Choice
 
 We keep the production design, with strings at 3:1.
 
-- ratio_4 narrows the worst span over the readings and codes by 1.15 points, which the 20 % rows do not need. It costs 8 % more string area, and R_C's trim unit can only just be drawn, so its trim unit is larger and its largest step lies 0.3 points closer to 6 %.
-- ratio_1p5 saves 26 % of the string area, but its worst span rises by 4.1 points under the combined card, it draws 1.6 uA more under that card, and its least headroom margin over the corners is 21 mV lower.
+- ratio_4 narrows the worst span over the readings and codes by 1.2 points, which the 20 % rows do not need. It costs 9 % more string area, and R_C's trim unit can only just be drawn, so its trim unit is larger and its largest step lies 0.23 points closer to 6 %.
+- ratio_1p5 saves 26 % of the string area, but its worst span rises by 4.1 points under the combined card, it draws 1.5 uA more under that card, and its least headroom margin over the corners is 27 mV lower.
 - xhigh_alone misses the tempco rows under the simulator and the combined card.
 
-The figures do not argue against the production strings on temperature, supply, noise or headroom. They do show that the production sizing at this commit misses trim_range by 0.04 points. That miss comes from the trim prediction, which every design shares, not from the string ratio.
+The figures do not argue against the production strings on any row that the study covers.
 
 ## Regenerating
 
