@@ -152,20 +152,23 @@ that stands for it.
        length.
    * - 11
      - IREF meets the tempco row only because ngspice drops the temperature
-       coefficient of res_xhigh_po's body. The plan's PTAT and CTAT sum spans
+       coefficient of res_xhigh_po's body. In a study of this project that
+       is now retired (studies/card_tc_sum.py, removed with the temperature
+       study of doc/tempco_study.md), the plan's PTAT and CTAT sum spanned
        0.40 % with the kit's resistor as ngspice evaluates it and 55.18 %
        with the card's tc1 = -2.47e-3/K and tc2 = 2.7e-6/K² applied to plain
-       resistors. The three outputs at 125 C go from 15.06 uA to 20.82 uA.
+       resistors. The three outputs at 125 C went from 15.06 uA to 20.82 uA.
      - high
      - R_P and R_C use a resistor, or a series pair of opposite
        coefficients, whose card coefficient is small. The tempco and supply
        rows are held both with and without the card's coefficients.
-     - In part. ``size`` makes R_P and R_C strings of res_xhigh_po and
-       res_high_po at 3:1 and predicts the span under the simulator, the
-       combined card and the device card (build/ref/sizing.json, key
-       ``spans``). The card benches that simulate the rows come with the
-       full schematic (pending ref:spec:tempco_card and
-       simbiasarray:review:card_tc).
+     - ``size`` makes R_P and R_C strings of res_xhigh_po and res_high_po
+       at 3:1. The rows tempco, tempco_card, tempco_device, supply and
+       supply_card are judged on the schematic of ref by ``signoff run`` in
+       CI (5.00 %, 5.34 %, 1.92 %, 21.54 uA and 22.07 uA worst,
+       doc/ref_schematic_results.md). doc/tempco_study.md compares the 3:1
+       strings with 1.5:1, 4:1 and res_xhigh_po alone, which spans 21.4 %
+       and 22.6 % at tt under the simulator and the combined card.
    * - 12
      - The track_settle row steps the input while the switch is already in
        track, but in use the bootstrap capacitor must first be placed across
@@ -188,9 +191,15 @@ that stands for it.
        prints the 125 C to 27 C ratio of one replaced instance, held by rows
        of our own near 0.784 (combined card at rs = 2000) and 0.882 (device
        card). A planted patch that skips the swap must fail them.
-     - The card ratios are tested in tests/test_production.py (0.7839 and
-       0.8819 at 125 C, and their sense). The card bench, its count and the
-       fault come with the full schematic (pending ref:spec:tempco_card).
+     - The card benches tempco_card and dc_card count 17 replaced
+       res_xhigh_po_0p35 at every run, and the own rows tempco_card_ratio,
+       tempco_device_ratio and supply_card_ratio hold the measured ratios
+       (0.7839, 0.8819, and 0.769 to 0.799 over rs). The [[fault]] entries
+       skip_card_swap_tempco_ratio and skip_card_swap_supply_ratio plant
+       tests/faults/skip_card_swap.patch and are caught by those ratio rows
+       in ``signoff run``; the card rows themselves stay met with the kit
+       resistors, as this case foresaw. tests/test_card.py covers the
+       counts, the six model names, garbled lines and the ratio's sense.
    * - 14
      - A single nfet_g5v0d10v5 switch with its body at VSS spreads its
        on-resistance over 0.5 V to 2.5 V by 10.6 % at tt and 27 C and
