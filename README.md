@@ -11,13 +11,14 @@ make          # tables, size, tile and signoff run on specs/ibias_5u.toml
 make test     # pytest, then make compare (netgen between the tiler's array netlists and the schematic)
 make predict  # the sizing's predictions against signoff sim on the schematic
 make tables   # gm/ID, noise and resistor tables of the seven corners in build/tables (GRID=file.json, WORKERS=n)
+make study    # the temperature study of the resistor strings (doc/tempco_study.md), not part of make or make test
 ```
 
 The steps can also be run one by one from the project's root:
 
 | Command | Does |
 |---|---|
-| `simbiasarray size ref specs/ibias_5u.toml` | production sizing from the tables in build/tables (built first when missing or made for another grid), writes build/ref/sizing.json and the schematic of every cell |
+| `simbiasarray size ref specs/ibias_5u.toml` | production sizing from the tables in build/tables (built first when missing or made for another grid), writes build/ref/sizing.json, build/ref/bench_parameters.spice and the schematic of every cell; `--workers N` bounds its ngspice processes |
 | `simbiasarray size ref specs/worked_case.toml` | the square-law worked case of the specification (W/L 5/2, K = 4, 5 uA, R = 14.14 kOhm) |
 | `simbiasarray tile ref --pattern abba --dummies 2` | Magic leaf cells, the arrays and ref_core as GDS, and the array netlists |
 | `python -m simbiasarray.compare` | netgen between the array netlists and the schematic |
@@ -72,9 +73,10 @@ Every bench holds each output at 1.0 V and sets nodesets on the loop nodes.
 | benches/trim.sp | IREF at the 16 codes at 27 C, set by `alter` on the TRIM sources; error_pct, bracket_pct, max_step_pct and the code nearest 5 uA | ref (rows trim_error, trim_range, trim_step), schematic in `predict` |
 | benches/dc.sp | the code searched at 27 C, then the run's temperature with no reset: idd_ua, ratio_out1, ratio_out2, and untrimmed_pct at the default code (the tt code, from build/ref/bench_parameters.spice) | ref (supply, ratio_out1, ratio_out2, untrimmed) |
 | benches/tempco.sp | the code searched at 27 C, then IREF at 14 temperatures from -40 to 125 C at that code and at codes 0 and 15, each printed with its analysis temperature; span_pct, span_code0_pct, span_code15_pct | ref (tempco) |
+| tempco_card, dc_card | `python -m simbiasarray.card tempco` and `... card dc`, command benches: the tempco or dc deck on two copies of signoff's netlist in which each res_xhigh_po (six model names) is a plain resistor of its measured 27 C value on the combined card (rs of the corner) or the device card. They print the spans, idd_ua, the count replaced under each model name, and the measured 125 C to 27 C ratio of one replaced line, and exit 2 when the count differs from the netlist's or sizing.json's | ref (tempco_card, tempco_device, supply_card, own rows tempco_card_ratio, tempco_device_ratio, supply_card_ratio) |
 | benches/headroom.sp | after the dc bench's search, |Vds| - |Vdsat| of the loop, bias, mirror and cascode devices and their least, least_margin_v, and noise_pct at the trimmed code | ref schematic only (own row saturation at 2.7 V, -40 and 125 C) |
 
-The four ref benches are written by benches/make_benches.py, and a test holds them equal to its output. Each reads the run's temperature from a behavioural source on `temper`, searches the code at 27 C and then sets the run's temperature back with `set temp`, because `reset` would restore the deck's `.temp` (ngspice hazard).
+The four ref benches are written by benches/make_benches.py, and a test holds them equal to its output. The [[fault]] entries skip_card_swap_tempco_ratio and skip_card_swap_supply_ratio plant tests/faults/skip_card_swap.patch, which leaves the kit's res_xhigh_po in the card copies, and must fail the ratio rows. Each reads the run's temperature from a behavioural source on `temper`, searches the code at 27 C and then sets the run's temperature back with `set temp`, because `reset` would restore the deck's `.temp` (ngspice hazard).
 
 core_op reads the devices' operating points by instance name. signoff renumbers extracted devices, so the bench runs only under `signoff sim ... --schematic`. No row uses it, and `signoff run` leaves it out with a note.
 
