@@ -66,7 +66,7 @@ def test_a_row_without_limits_fails(values):
     ("", "first line"),
     ("row,where,value,unit\n", "first line"),
     ("row,where,value,unit,netlist\nsupply,tt,abc,uA,schematic\n", "not a number"),
-    ("row,where,value,unit,netlist\nsupply,tt,nan,uA,schematic\n", "not finite"),
+    ("row,where,value,unit,netlist\nsupply,tt,nan,uA,schematic\n", "not a finite number"),
     ("row,where,value,unit,netlist\nsupply,tt,1.0,uA\n", "4 fields"),
     ("row,where,value,unit,netlist\nsupply,nokit,1.0,uA,schematic\n", "not a locked corner"),
 ])
@@ -79,7 +79,7 @@ def test_garbled_values_fail(tmp_path, text, message):
 
 def test_missing_values_fail(tmp_path, capsys):
     assert main([str(tmp_path / "none.csv"), "--rows", "supply"]) == 2
-    assert "cannot read" in capsys.readouterr().err
+    assert "values file not found" in capsys.readouterr().err
 
 
 def test_limits_come_from_both_files(tmp_path):

@@ -5,12 +5,12 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from simbiasarray.corners import KitError, combined_card, device_card
-from simbiasarray.runner import SPICE_INIT, RunError, first_errors
+from simbiasarray.corners import card_factor as factor  # the name the tests know
+from simbiasarray.runner import SPICE_INIT, RunError, run_ngspice
 
 MODELS = {
     "sky130_fd_pr__res_xhigh_po": "generic",
@@ -197,11 +197,6 @@ def count_lines(counts: collections.Counter) -> list[str]:
 
 # CARDS
 
-def factor(card: tuple[float, float, float], celsius: float) -> float:
-    tc1, tc2, tnom = card
-    return 1 + tc1 * (celsius - tnom) + tc2 * (celsius - tnom) ** 2
-
-
 def card_of(name: str, corner: str) -> tuple[float, float, float]:
     try:
         return combined_card(corner) if name == "combined" else device_card()
@@ -302,23 +297,8 @@ def bench_deck(deck: Path, header: Path, copy: Path, name: str, bench: str) -> s
 # RUNS
 
 def simulate(deck: str, folder: Path) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(RUN_INIT) + "\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, env=environment)
-    except FileNotFoundError:
-        raise RunError(f"ngspice is not on PATH, so {folder / 'deck.sp'} cannot run") from None
-    log = folder / "run.log"
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if errors := first_errors(text):
-        raise RunError(f"{log}: ngspice reported {' | '.join(errors)}")
-    if done.returncode != 0:
-        raise RunError(f"{log}: ngspice exited with {done.returncode}")
-    return text
+    _, log = run_ngspice(deck, folder, RUN_INIT)
+    return log
 
 
 def figures(text: str, names: list[str], log: Path) -> dict[str, float]:

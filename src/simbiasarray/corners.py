@@ -130,6 +130,12 @@ def sheet_resistance(corner: str, kind: str) -> float:
     return base + corner_factor(corner) * step
 
 
+def card_factor(card: tuple[float, float, float], celsius: float) -> float:
+    """A card's resistance at celsius over its value at tnom."""
+    tc1, tc2, tnom = card
+    return 1 + tc1 * (celsius - tnom) + tc2 * (celsius - tnom) ** 2
+
+
 def combined_card(corner: str) -> tuple[float, float, float]:
     path, text = read_kit(RESISTORS)
     body = subcircuit(text, "sky130_fd_pr__res_xhigh_po", path)

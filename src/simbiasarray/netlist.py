@@ -8,7 +8,6 @@ PORTS = {
     "block": ["VDD", "VSS", "SUVSS", "IREF", "IOUT1", "IOUT2", "TRIM0", "TRIM1", "TRIM2", "TRIM3"],
 }
 OUTPUTS = ("IREF", "IOUT1", "IOUT2")
-BITS = 4
 LOOPS = {"P": ("GP", "GN"), "C": ("GC", "X")}  # mirror gate, sensed nfet gate
 
 
@@ -56,11 +55,15 @@ def string_links(sizing: dict, name: str) -> list[tuple[str, str, dict]]:
     return [(nets[index], nets[index + 1], piece) for index, piece in enumerate(pieces)]
 
 
-def rp_devices(sizing: dict) -> list[str]:
+def string_pieces(sizing: dict, name: str) -> list[str]:
     return [
-        format_device(f"XRP_{index}", [upper, lower, "VSS"], piece["model"], {"l": piece["l"]})
-        for index, (upper, lower, piece) in enumerate(string_links(sizing, "rp"), start=1)
+        format_device(f"XR{name[1].upper()}_{index}", [upper, lower, "VSS"], piece["model"], {"l": piece["l"]})
+        for index, (upper, lower, piece) in enumerate(string_links(sizing, name), start=1)
     ]
+
+
+def rp_devices(sizing: dict) -> list[str]:
+    return string_pieces(sizing, "rp")
 
 
 def core_devices(sizing: dict) -> list[str]:
@@ -73,10 +76,10 @@ def core_devices(sizing: dict) -> list[str]:
 
 
 def string_devices(sizing: dict, name: str) -> list[str]:
-    lines = []
+    """The string's pieces, and across each trim segment its switch."""
+    lines = string_pieces(sizing, name)
     bounds = {}
-    for index, (upper, lower, piece) in enumerate(string_links(sizing, name), start=1):
-        lines.append(format_device(f"XR{name[1].upper()}_{index}", [upper, lower, "VSS"], piece["model"], {"l": piece["l"]}))
+    for upper, lower, piece in string_links(sizing, name):
         if piece["segment"].startswith("bit"):
             bounds.setdefault(int(piece["segment"][3:]), [upper, lower])[1] = lower
     switch = sizing["units"]["switch"]

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from simbiasarray.corners import CORNERS, TEMPS
+from simbiasarray.corners import CORNERS, TEMPS, card_factor
 from simbiasarray.spec import SpecError
 
 BOLTZMANN = 1.380649e-23
@@ -199,10 +199,7 @@ def resistance_for(solve, corner, design, temp, current, key, low, high, what) -
 
 # RESISTOR READINGS
 def card_ratio(card: tuple, temp) -> float:
-    tc1, tc2, tnom = card
-    def factor(t):
-        return 1 + tc1 * (t - tnom) + tc2 * (t - tnom) ** 2
-    return factor(temp) / factor(27)
+    return card_factor(card, temp) / card_factor(card, 27)
 
 
 def piece_ohm(corner: Corner, model: str, length: float, temp, reading: str) -> float:

@@ -1,13 +1,11 @@
 import argparse
-import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
 
 from simbiasarray.corners import CORNERS
-
-HEADER = ["row", "where", "value", "unit", "netlist"]
+from simbiasarray.predict import PredictInputError
+from simbiasarray.predict import read_values as read_run_values
 
 
 class ResultsError(Exception):
@@ -17,30 +15,16 @@ class ResultsError(Exception):
 # INPUTS
 
 def read_values(path: Path) -> list[dict]:
-    path = Path(path)
+    """signoff's spec/values.csv, each line with the corner and the point of its place."""
     try:
-        text = path.read_text()
-    except OSError as exc:
-        raise ResultsError(f"{path}: cannot read the values of the run ({exc.strerror}); run signoff run first") from None
-    rows = list(csv.reader(text.splitlines()))
-    if not rows or rows[0] != HEADER:
-        raise ResultsError(f"{path}: the first line must be {','.join(HEADER)}")
-    values = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(HEADER):
-            raise ResultsError(f"{path}, line {number}: {len(fields)} fields, expected {len(HEADER)}")
-        entry = dict(zip(HEADER, fields))
-        try:
-            entry["value"] = float(entry["value"])
-        except ValueError:
-            raise ResultsError(f"{path}, line {number}: value {entry['value']!r} is not a number") from None
-        if not math.isfinite(entry["value"]):
-            raise ResultsError(f"{path}, line {number}: value {entry['value']!r} is not finite")
+        values = read_run_values(Path(path))
+    except PredictInputError as exc:
+        raise ResultsError(str(exc)) from None
+    for number, entry in enumerate(values, start=2):
         corner, _, point = entry["where"].partition(" ")
         if corner not in CORNERS:
             raise ResultsError(f"{path}, line {number}: {corner!r} is not a locked corner")
         entry["corner"], entry["point"] = corner, point
-        values.append(entry)
     return values
 
 

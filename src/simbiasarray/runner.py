@@ -96,10 +96,16 @@ def parse_rows(stdout: str, expected: list[dict], log: Path) -> list[dict]:
 # RUNS
 
 def run_deck(deck: str, folder: Path, expected: list[dict]) -> list[dict]:
+    stdout, _ = run_ngspice(deck, folder)
+    return parse_rows(stdout, expected, Path(folder) / "run.log")
+
+
+def run_ngspice(deck: str, folder: Path, init: list[str] = SPICE_INIT) -> tuple[str, str]:
+    """Standard output and whole log of one batch run in its own folder; an error line or a non-zero exit fails it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
         result = subprocess.run(
@@ -117,7 +123,7 @@ def run_deck(deck: str, folder: Path, expected: list[dict]) -> list[dict]:
     if result.returncode != 0:
         last = next((line.strip() for line in reversed(log_text.splitlines()) if line.strip()), "(empty log)")
         raise RunError(f"{log}: ngspice exited with {result.returncode}, last line: {last}")
-    return parse_rows(result.stdout, expected, log)
+    return result.stdout, log_text
 
 
 def run_many(jobs: dict[str, tuple[str, Path, list[dict]]], workers: int,

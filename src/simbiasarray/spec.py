@@ -270,8 +270,7 @@ def check_production(path: Path, data: dict) -> None:
     if data["design"]["vdd_min"] > data["design"]["vdd"]:
         raise SpecError(f"{path}: design.vdd_min must not exceed design.vdd")
     check_lengths(path, data, ("bias", "switch", "cascode", "startup"))
-    for key in ("replica_l_um",):
-        check_length(path, f"bias.{key}", data["bias"][key])
+    check_length(path, "bias.replica_l_um", data["bias"]["replica_l_um"])
     for key in ("pullup_l_um", "pulldown_l_um"):
         check_length(path, f"startup.{key}", data["startup"][key])
     if data["filter"]["model"] != MIM:
