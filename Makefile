@@ -7,7 +7,7 @@ DUMMIES ?= 2
 GRID ?=
 WORKERS ?=
 
-.PHONY: all venv size tables tile predict signoff compare test study clean
+.PHONY: all venv size tables tile predict signoff compare test study startup-study clean
 
 all: signoff
 
@@ -54,6 +54,9 @@ test: venv
 # STUDIES
 study: venv
 	PYTHONPATH=src $(PYTHON) studies/tempco_study.py
+
+startup-study: size
+	PYTHONPATH=src $(PYTHON) studies/startup_removed.py
 
 clean:
 	rm -rf build/ref build/leaves build/signoff build/study build/predict build/tables

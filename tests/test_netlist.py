@@ -2,6 +2,7 @@ import json
 
 import pytest
 
+from simbiasarray import netlist
 from simbiasarray.netlist import format_device, format_number, string_links, write_schematics
 from simbiasarray.sizing import size_square
 from simbiasarray.spec import load_spec
@@ -9,6 +10,7 @@ from simbiasarray.spec import load_spec
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+JUNCTIONS_5UM = ["ad=1.45", "as=1.45", "pd=10.58", "ps=10.58"]  # 5 x 0.29 um2 and 2 x (5 + 0.29) um, as Magic extracts
 
 
 def parse(path):
@@ -75,7 +77,7 @@ def test_pair(cells):
     assert len(m1) == 1 and len(m2) == 4 and len(instances) == 5
     assert all(fields[1:6] == ["GN", "GN", "VSS", "VSS", NFET] for fields in m1)
     assert all(fields[1:6] == ["GP", "GN", "S2", "VSS", NFET] for fields in m2)
-    assert all(fields[6:] == ["w=5", "l=2"] for fields in instances)
+    assert all(fields[6:] == ["w=5", "l=2", *JUNCTIONS_5UM] for fields in instances)
     assert [fields[0] for fields in m2] == ["XM2_1", "XM2_2", "XM2_3", "XM2_4"]
 
 
@@ -88,7 +90,7 @@ def test_mirror(cells):
         assert len(devices) == 2, prefix
         assert all(fields[1:6] == [drain, gate, "VDD", "VDD", PFET] for fields in devices)
     assert len(instances) == 6
-    assert all(fields[6:] == ["w=5", "l=4"] for fields in instances)
+    assert all(fields[6:] == ["w=5", "l=4", *JUNCTIONS_5UM] for fields in instances)
 
 
 def test_rp_is_one_series_string(cells):
@@ -204,6 +206,17 @@ def test_block_startup_returns_through_suvss(block):
     assert sources.count("SUVSS") == 2
 
 
+def test_block_pullups_stack_with_bodies_on_sources(block):
+    sizing, (_, _, instances) = block
+    for loop, sense in (("P", "GN"), ("C", "X")):
+        pullups = [instances_of(instances, f"XPU{loop}{index}")[0] for index in range(1, sizing["counts"]["pullups"] + 1)]
+        upper = "VDD"
+        for fields in pullups:
+            assert fields[2:5] == [sense, upper, upper]
+            upper = fields[1]
+        assert upper == f"SENSE{loop}"
+
+
 def test_block_filters_tie_gates_to_vdd(block):
     sizing, (_, _, instances) = block
     for loop, gate in (("P", "GP"), ("C", "GC")):
@@ -223,3 +236,27 @@ def test_block_has_no_ideal_element(block):
 
 def test_square_mode_writes_no_block(cells):
     assert "ref" not in cells
+
+
+# REWRITE FROM SIZING
+
+def test_rewrite_equals_written(tmp_path, cases, capsys):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    written = {path.name: path.read_text() for path in write_schematics(sizing, tmp_path / "first")}
+    (tmp_path / "sizing.json").write_text(json.dumps(sizing))
+    assert netlist.main([str(tmp_path)]) == 0
+    assert {path.name: path.read_text() for path in (tmp_path / "netlist").iterdir()} == written
+    assert "wrote" in capsys.readouterr().out
+
+
+def test_rewrite_without_sizing(tmp_path, capsys):
+    assert netlist.main([str(tmp_path)]) == 2
+    assert "run simbiasarray size first" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["{not json", '{"design": "ref"}'])
+def test_rewrite_garbled_sizing(tmp_path, capsys, text):
+    (tmp_path / "sizing.json").write_text(text)
+    assert netlist.main([str(tmp_path)]) == 2
+    assert "not a sizing" in capsys.readouterr().err
+    assert not (tmp_path / "netlist" / "ref.spice").exists()
