@@ -1,4 +1,4 @@
-"""Writes the ref benches trim, dc, tempco and headroom from one circuit and one trim search."""
+"""Writes the ref benches trim, dc, tempco, headroom and match from one circuit and one trim search."""
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
@@ -174,6 +174,22 @@ let span = (vecmax(series) - vecmin(series)) / $reference * 100
 echo "{name} = $&span"
 """
 
+MATCH = """Output ratios of ref under mismatch: code searched at 27 C for each sample, then the run's temperature, outputs at 1.0 V
+{circuit}.control
+{search}* RATIOS AT THE TRIMMED CODE, NO RESET
+{set_code}set temp = $run_temp
+op
+let iref_ua = i(vmeter) * 1e6
+let ratio_out1 = i(vmeter1) / i(vmeter)
+let ratio_out2 = i(vmeter2) / i(vmeter)
+echo "code = $best_code"
+echo "iref_ua = $&iref_ua"
+echo "ratio_out1 = $&ratio_out1"
+echo "ratio_out2 = $&ratio_out2"
+.endc
+.end
+"""
+
 HEADROOM = """Saturation margins and noise of ref at the trimmed code, schematic only (devices by instance name)
 {circuit}hsense sense 0 vmeter 1
 .control
@@ -228,6 +244,7 @@ def benches() -> dict[str, str]:
             sweep("code15", "span_code15_pct", "15"),
         ])),
         "headroom.sp": HEADROOM.format(**shared, at_run_temp=at_run_temp, margins=margins()),
+        "match.sp": MATCH.format(**shared, set_code=set_code("$best_code")),
     }
 
 

@@ -101,7 +101,7 @@ def test_ref_benches_are_the_generator_output():
     assert len(generator.TEMPS) >= 10 and min(generator.TEMPS) == -40 and max(generator.TEMPS) == 125
 
 
-@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp"])
+@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp", "match.sp"])
 def test_ref_bench_searches_at_27_c_and_never_resets(name):
     text = (BENCHES / name).read_text()
     control = text[text.index(".control"):]
