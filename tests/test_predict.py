@@ -12,16 +12,20 @@ from simbiasarray.predict import (
     LIMITS_PCT,
     PRINTED,
     SAMPLES,
+    SIGMA_LIMIT_PCT,
     TRIM_FIGURES,
     TRIM_LIMIT_PCT,
     PredictInputError,
     compare,
+    compare_ratios,
     compare_trim,
     corner_calls,
     read_printed,
+    read_ratio_samples,
     read_samples,
     read_trim,
     read_values,
+    ratio_sigma_pct,
     render,
     sigma_pct,
     supply_at,
@@ -49,12 +53,21 @@ def corners():
     return copy.deepcopy(BASE["corners"])
 
 
+@pytest.fixture
+def matching():
+    return copy.deepcopy(BASE["matching"])
+
+
 def judge(predicted, simulated):
     return compare(predicted, simulated, "sizing.json", "runs")
 
 
 def judge_trim(corners, simulated):
     return compare_trim(corners, simulated, "sizing.json", "runs")
+
+
+def judge_ratios(matching, simulated):
+    return compare_ratios({"matching": matching}, simulated, "sizing.json", "runs")
 
 
 def only(comparisons, corner, figure):
@@ -387,6 +400,148 @@ def test_missing_sample_fails(tmp_path):
         read_samples(tmp_path / "mc")
 
 
+# OUTPUT RATIOS
+
+RATIO_FIGURES = ("ratio_out1_sigma_pct", "ratio_out2_sigma_pct")
+
+
+def test_ratio_base_case_passes(matching, simulated):
+    comparisons = judge_ratios(matching, simulated)
+    assert [one.figure for one in comparisons] == list(RATIO_FIGURES)
+    assert all(one.passed and one.corner == "tt" and one.predicted == 0.29 for one in comparisons)
+    assert comparisons[0].error_pct == pytest.approx((0.31 - 0.29) / 0.31 * 100)
+
+
+@pytest.mark.parametrize("figure", RATIO_FIGURES)
+@pytest.mark.parametrize(("offset", "passed"), [(0.01, False), (-0.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ratio_sigma_just_past_its_limit(matching, simulated, figure, offset, passed, sign):
+    simulated[figure] = 0.3
+    matching["ratio_sigma_pct"] = 0.3 * (1 + sign * (SIGMA_LIMIT_PCT + offset) / 100)
+    comparison = only(judge_ratios(matching, simulated), "tt", figure)
+    assert comparison.error_pct == pytest.approx(SIGMA_LIMIT_PCT + offset)
+    assert comparison.passed is passed
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_ratio_sigma_off_by_two_fails(matching, simulated, factor):
+    matching["ratio_sigma_pct"] = simulated["ratio_out2_sigma_pct"] * factor
+    assert not only(judge_ratios(matching, simulated), "tt", "ratio_out2_sigma_pct").passed
+
+
+def test_ratio_failure_is_reported(matching, simulated):
+    simulated["ratio_out1_sigma_pct"] = 0.58
+    text = render(judge_ratios(matching, simulated), ("sizing.json", "runs"))
+    assert "| tt | ratio_out1_sigma_pct | 0.29 | 0.58 | 50.00 | 35 | FAIL |" in text
+    assert "| tt | ratio_out2_sigma_pct | 0.29 | 0.28 | 3.57 | 35 | pass |" in text
+    assert "1 of 2 comparisons are within their limits." in text
+
+
+def test_missing_ratio_prediction_fails(simulated):
+    with pytest.raises(PredictInputError, match=r"^sizing.json: matching is missing; the production mode of size"):
+        compare_ratios({"predictions": {}}, simulated, "sizing.json", "runs")
+    with pytest.raises(PredictInputError, match=r"^sizing.json: matching\.ratio_sigma_pct is missing; .* run size again"):
+        judge_ratios({"iref_sigma_pct": 1.0}, simulated)
+
+
+@pytest.mark.parametrize("value", ["0.29", None, math.nan, -math.inf])
+def test_garbled_ratio_prediction_fails(matching, simulated, value):
+    matching["ratio_sigma_pct"] = value
+    with pytest.raises(PredictInputError, match=r"^sizing.json: matching\.ratio_sigma_pct = .* is not a finite number"):
+        judge_ratios(matching, simulated)
+
+
+def test_missing_simulated_ratio_fails(matching, simulated):
+    del simulated["ratio_out2_sigma_pct"]
+    with pytest.raises(PredictInputError, match=r"^runs: ratio_out2_sigma_pct is missing; the match bench's 30 samples"):
+        judge_ratios(matching, simulated)
+
+
+def test_zero_simulated_ratio_sigma_fails(matching, simulated):
+    simulated["ratio_out1_sigma_pct"] = 0.0
+    with pytest.raises(PredictInputError, match=r"runs: ratio_out1_sigma_pct is 0"):
+        judge_ratios(matching, simulated)
+
+
+def write_match_samples(folder: Path, ratios: list[float], values: Path = FIXTURES / "values_match_tt.csv") -> None:
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(values.read_text())
+    for sample, ratio in enumerate(ratios, start=1):
+        log = folder / "spec" / "match" / f"tt_sample_{sample}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"code = 9\niref_ua = 5.0\nratio_out1 = {ratio}\nratio_out2 = {2 - ratio}\n")
+
+
+def ratio_spread(count: int) -> list[float]:
+    return [1.0 + (0.003 if sample % 2 else -0.003) for sample in range(count)]
+
+
+def test_sigma_of_ratios():
+    assert ratio_sigma_pct([0.99, 1.0, 1.01]) == pytest.approx(1.0)
+
+
+def test_ratio_samples_read(tmp_path):
+    write_match_samples(tmp_path / "match", ratio_spread(SAMPLES))
+    ratios = read_ratio_samples(tmp_path / "match")
+    assert list(ratios) == ["ratio_out1", "ratio_out2"]
+    assert [len(samples) for samples in ratios.values()] == [SAMPLES, SAMPLES]
+    expected = 0.3 * math.sqrt(SAMPLES / (SAMPLES - 1))
+    assert [ratio_sigma_pct(samples) for samples in ratios.values()] == pytest.approx([expected, expected])
+
+
+def test_ratio_log_of_a_real_run():
+    assert read_printed(CASES / "run_match.txt", ("ratio_out1", "ratio_out2")) == {
+        "ratio_out1": 0.997583, "ratio_out2": 0.999672}
+
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [
+        ("run_match_nan.txt", "tt_sample_7/run.log: ratio_out2 = nan is not a finite number"),
+        ("run_match_no_out1.txt", "tt_sample_7/run.log: the bench printed ratio_out1 0 times"),
+    ],
+)
+def test_garbled_ratio_log_fails(tmp_path, name, message):
+    write_match_samples(tmp_path / "match", ratio_spread(SAMPLES))
+    (tmp_path / "match" / "spec" / "match" / "tt_sample_7" / "run.log").write_text((CASES / name).read_text())
+    with pytest.raises(PredictInputError, match=message):
+        read_ratio_samples(tmp_path / "match")
+
+
+def test_missing_ratio_sample_fails(tmp_path):
+    write_match_samples(tmp_path / "match", ratio_spread(SAMPLES + 1))
+    with pytest.raises(PredictInputError, match="31 sample runs where tt_sample_1 to tt_sample_30 are expected"):
+        read_ratio_samples(tmp_path / "match")
+
+
+@pytest.mark.parametrize(
+    ("text", "message"),
+    [
+        ("ratio_sigma_out1,\"tt, sigma of 30 samples\",0.0037,,layout\n"
+         "ratio_sigma_out2,\"tt, sigma of 30 samples\",0.0029,,layout\n",
+         "row ratio_sigma_out1 at tt, sigma of 30 samples ran on the layout netlist"),
+        ("ratio_sigma_out1,\"tt, sigma of 10 samples\",0.0037,,schematic\n"
+         "ratio_sigma_out2,\"tt, sigma of 10 samples\",0.0029,,schematic\n",
+         "0 lines of row ratio_sigma_out1 at tt, sigma of 30 samples"),
+        ("ratio_sigma_out1,\"tt, sigma of 30 samples\",0.0037,,schematic\n",
+         "0 lines of row ratio_sigma_out2 at tt, sigma of 30 samples"),
+    ],
+)
+def test_ratio_values_off_the_schematic_or_short_fail(tmp_path, text, message):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n" + text)
+    write_match_samples(tmp_path / "match", ratio_spread(SAMPLES), values)
+    with pytest.raises(PredictInputError, match=message):
+        read_ratio_samples(tmp_path / "match")
+
+
+def test_missing_ratio_values_fail(tmp_path):
+    write_match_samples(tmp_path / "match", ratio_spread(SAMPLES))
+    (tmp_path / "match" / "spec" / "values.csv").unlink()
+    with pytest.raises(PredictInputError, match="match/spec/values.csv: values file not found"):
+        read_ratio_samples(tmp_path / "match")
+
+
 # SIMULATION CALLS
 
 def test_every_call_has_its_own_folder(tmp_path):
@@ -418,14 +573,16 @@ def write_runs(runs: Path, simulated: dict) -> None:
         currents = "".join(f"iref_code_ua_{code} = {value}\n" for code, value in enumerate(trim["iref_ua"]))
         log.write_text(f"{currents}code = {trim['code']}\nerror_pct = 0.7436\n")
     write_samples(runs / "mc", spread(SAMPLES))
+    write_match_samples(runs / "match", ratio_spread(SAMPLES))
 
 
 @pytest.fixture
 def build(tmp_path, predicted, simulated, corners):
     (tmp_path / "ref").mkdir()
     predicted["core_sigma_pct"] = sigma_pct(spread(SAMPLES)) * 1.1
+    matching = {"ratio_sigma_pct": 0.29}
     (tmp_path / "ref" / "sizing.json").write_text(
-        json.dumps({"design": "ref", "corners": corners, "predictions": predicted}))
+        json.dumps({"design": "ref", "corners": corners, "predictions": predicted, "matching": matching}))
     write_runs(tmp_path / "predict", simulated)
     return tmp_path
 
@@ -441,10 +598,13 @@ def test_reused_runs_pass(build):
     report = (build / "predict" / "report.md").read_text()
     assert result.stdout == report
     assert "| tt | core_sigma_pct |" in report
+    assert "| tt | ratio_out1_sigma_pct | 0.29 | 0.30513 | 4.96 | 35 | pass |" in report
+    assert "| tt | ratio_out2_sigma_pct | 0.29 | 0.30513 | 4.96 | 35 | pass |" in report
     assert "| fs | 9 | 8 | 3.9436 | 3.9437 | 0.00 | 6.1643 | 6.1755 | 0.18 | 5.0329 | 5.0372 | 0.08 | pass |" in report
     simulated = json.loads((build / "predict" / "simulated.json").read_text())
     assert simulated["core"]["ss"]["idd_ua"] == 15.0
     assert simulated["trim"]["fs"] == BASE["simulated"]["trim"]["fs"]
+    assert simulated["ratio_out1_sigma_pct"] == pytest.approx(0.3 * math.sqrt(SAMPLES / (SAMPLES - 1)))
 
 
 def test_prediction_off_exits_1(build):
@@ -468,11 +628,39 @@ def test_trim_prediction_off_exits_1(build):
     assert "| iref_trimmed_ua | ff_rhigh | 1.01 | 1 | FAIL |" in result.stdout
 
 
+def test_ratio_prediction_off_exits_1(build):
+    sizing = build / "ref" / "sizing.json"
+    data = json.loads(sizing.read_text())
+    data["matching"]["ratio_sigma_pct"] = 0.61
+    sizing.write_text(json.dumps(data))
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 1
+    assert "| tt | ratio_out1_sigma_pct | 0.61 | 0.30513 | 99.92 | 35 | FAIL |" in result.stdout
+
+
+def test_missing_match_run_exits_2(build):
+    (build / "predict" / "match" / "spec" / "match" / "tt_sample_30" / "run.log").unlink()
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 2
+    assert "match/spec/match/tt_sample_30/run.log: run log not found" in result.stderr
+    assert not (build / "predict" / "report.md").exists()
+
+
+def test_sizing_without_matching_exits_2(build):
+    sizing = build / "ref" / "sizing.json"
+    data = json.loads(sizing.read_text())
+    del data["matching"]
+    sizing.write_text(json.dumps(data))
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 2
+    assert "sizing.json: matching is missing; the production mode of size writes" in result.stderr
+
+
 def test_command_line_of_the_tool(build):
     result = subprocess.run([sys.executable, "-m", "simbiasarray", "predict", "ref", "--build", build, "--reuse"],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False)
     assert result.returncode == 0, result.stderr
-    assert "64 of 64 comparisons are within their limits." in result.stdout
+    assert "66 of 66 comparisons are within their limits." in result.stdout
 
 
 def test_missing_values_file_exits_2(build):

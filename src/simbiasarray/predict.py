@@ -25,7 +25,11 @@ TRIM_LIMIT_PCT = 1.0
 TRIM_FIGURES = ("iref_code0_ua", "iref_code15_ua", "iref_trimmed_ua")  # IREF at codes 0, 15 and the predicted code
 CODES = 16
 SIGMA_FIGURE = "core_sigma_pct"
+# A sigma of 30 samples has a standard error of about 13 %. At 35 % an exact prediction fails in about 2 % of
+# seeds (sample sigma below 0.74 of the true one), and one off by a factor of 2 either way fails (50 % or 100 %).
 SIGMA_LIMIT_PCT = 35.0
+RATIOS = ("ratio_out1", "ratio_out2")  # printed by the match bench, IOUT1 and IOUT2 over IREF
+RATIO_ROWS = ("ratio_sigma_out1", "ratio_sigma_out2")  # the rows of the config that judge their sigma
 SAMPLES = 30
 SAMPLE_CORNER = "tt"
 CONFIG = "signoff/ref.toml"
@@ -66,13 +70,14 @@ def finite(value, where: str) -> float:
     return float(value)
 
 
-def figure_at(block: dict, keys: tuple, source: str) -> float:
+def figure_at(block: dict, keys: tuple, source: str, fix: str = "") -> float:
+    fix = fix or (f"every corner {', '.join(CORNERS)} needs {', '.join(LIMITS_PCT)}, "
+                  f"and {SIGMA_FIGURE} is needed once")
     value = block
     for depth, key in enumerate(keys):
         if not isinstance(value, dict) or key not in value:
             path = ".".join(keys[: depth + 1])
-            raise PredictInputError(f"{source}: {path} is missing; every corner {', '.join(CORNERS)} needs "
-                                    f"{', '.join(LIMITS_PCT)}, and {SIGMA_FIGURE} is needed once")
+            raise PredictInputError(f"{source}: {path} is missing; {fix}")
         value = value[key]
     return finite(value, f"{source}: {'.'.join(keys)}")
 
@@ -96,6 +101,25 @@ def compare(predicted: dict, simulated: dict, predicted_source: str, simulated_s
     result = figure_at(simulated, (SIGMA_FIGURE,), simulated_source)
     error = relative_error_pct(guess, result, f"{simulated_source}: {SIGMA_FIGURE}")
     comparisons.append(Comparison(SAMPLE_CORNER, SIGMA_FIGURE, guess, result, error, SIGMA_LIMIT_PCT))
+    return comparisons
+
+
+# RATIO COMPARISON
+
+def ratio_figure(name: str) -> str:
+    return f"{name}_sigma_pct"
+
+
+def compare_ratios(sizing: dict, simulated: dict, predicted_source: str, simulated_source: str) -> list[Comparison]:
+    guess = figure_at(sizing, ("matching", "ratio_sigma_pct"), predicted_source,
+                      "the production mode of size writes the Pelgrom sigma of an output ratio, so run size again")
+    comparisons = []
+    for name in RATIOS:
+        figure = ratio_figure(name)
+        result = figure_at(simulated, (figure,), simulated_source,
+                           f"the match bench's {SAMPLES} samples at {SAMPLE_CORNER} are needed")
+        error = relative_error_pct(guess, result, f"{simulated_source}: {figure}")
+        comparisons.append(Comparison(SAMPLE_CORNER, figure, guess, result, error, SIGMA_LIMIT_PCT))
     return comparisons
 
 
@@ -158,7 +182,7 @@ def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
     failed = [comparison for comparison in comparisons if not comparison.passed]
     trim = [comparison for comparison in comparisons if comparison.codes is not None]
     lines = [
-        "# Prediction check of ref_core and the trim of ref",
+        "# Prediction check of ref_core, the trim and the output ratios of ref",
         "",
         f"We compare the predictions in {sources[0]} with `signoff sim` on the schematic in {sources[1]}. "
         "The error is relative to the simulated value.",
@@ -260,14 +284,18 @@ def read_values(path: Path) -> list[dict]:
     return records
 
 
-def supply_at(records: list[dict], corner: str, path: Path) -> float:
-    found = [record for record in records if record["row"] == SUPPLY_ROW and record["where"] == corner]
+def row_value(records: list[dict], row: str, where: str, path: Path) -> float:
+    found = [record for record in records if record["row"] == row and record["where"] == where]
     if len(found) != 1:
-        raise PredictInputError(f"{path}: {len(found)} lines of row {SUPPLY_ROW} at {corner}, where exactly 1 is expected")
+        raise PredictInputError(f"{path}: {len(found)} lines of row {row} at {where}, where exactly 1 is expected")
     if found[0]["netlist"] != "schematic":
-        raise PredictInputError(f"{path}: row {SUPPLY_ROW} at {corner} ran on the {found[0]['netlist']} netlist; "
+        raise PredictInputError(f"{path}: row {row} at {where} ran on the {found[0]['netlist']} netlist; "
                                 "the predictions are held on the schematic (--schematic)")
     return found[0]["value"]
+
+
+def supply_at(records: list[dict], corner: str, path: Path) -> float:
+    return row_value(records, SUPPLY_ROW, corner, path)
 
 
 def read_printed(path: Path, names: tuple) -> dict[str, float]:
@@ -312,16 +340,29 @@ def read_trim(runs: Path, corner: str) -> dict:
     }
 
 
-def read_samples(out: Path) -> list[float]:
-    values = out / "spec" / "values.csv"
-    supply_at(read_values(values), SAMPLE_CORNER, values)
-    folder = out / "spec" / "core"
+def sample_logs(out: Path, bench: str) -> list[Path]:
+    folder = out / "spec" / bench
     found = sorted(path.name for path in folder.glob(f"{SAMPLE_CORNER}_sample_*"))
     expected = sorted(f"{SAMPLE_CORNER}_sample_{sample}" for sample in range(1, SAMPLES + 1))
     if found != expected:
         raise PredictInputError(f"{folder}: {len(found)} sample runs where {SAMPLE_CORNER}_sample_1 to "
                                 f"{SAMPLE_CORNER}_sample_{SAMPLES} are expected; run signoff sim again")
-    return [read_printed(run_log(out, "core", name), ("iref_ua",))["iref_ua"] for name in expected]
+    return [run_log(out, bench, name) for name in expected]
+
+
+def read_samples(out: Path) -> list[float]:
+    values = out / "spec" / "values.csv"
+    supply_at(read_values(values), SAMPLE_CORNER, values)
+    return [read_printed(log, ("iref_ua",))["iref_ua"] for log in sample_logs(out, "core")]
+
+
+def read_ratio_samples(out: Path) -> dict[str, list[float]]:
+    values = out / "spec" / "values.csv"
+    records = read_values(values)
+    for row in RATIO_ROWS:
+        row_value(records, row, f"{SAMPLE_CORNER}, sigma of {SAMPLES} samples", values)
+    printed = [read_printed(log, RATIOS) for log in sample_logs(out, "match")]
+    return {name: [sample[name] for sample in printed] for name in RATIOS}
 
 
 def sigma_pct(samples: list[float]) -> float:
@@ -331,11 +372,17 @@ def sigma_pct(samples: list[float]) -> float:
     return statistics.stdev(samples) / mean * 100
 
 
+def ratio_sigma_pct(samples: list[float]) -> float:
+    return statistics.stdev(samples) * 100
+
+
 def read_simulated(runs: Path) -> dict:
+    ratios = read_ratio_samples(runs / "match")
     return {
         "core": {corner: read_corner(runs, corner) for corner in CORNERS},
         "trim": {corner: read_trim(runs, corner) for corner in CORNERS},
         SIGMA_FIGURE: sigma_pct(read_samples(runs / "mc")),
+        **{ratio_figure(name): ratio_sigma_pct(samples) for name, samples in ratios.items()},
     }
 
 
@@ -375,8 +422,9 @@ def simulate(runs: Path, config: str, jobs: int) -> None:
     errors = [outcome.exception() for outcome in outcomes if outcome.exception()]
     if errors:
         raise errors[0]
-    # The mismatch call runs after the pool, so that its own -j keeps to the same count of processes.
+    # The mismatch calls run after the pool, so that their own -j keeps to the same count of processes.
     run_sim(sim_command(config, "core", SAMPLE_CORNER, runs / "mc", jobs, SAMPLES), runs / "mc.log")
+    run_sim(sim_command(config, "match", SAMPLE_CORNER, runs / "match", jobs, SAMPLES), runs / "match.log")
 
 
 # ENTRY POINT
@@ -400,6 +448,7 @@ def run(build: Path, config: str = CONFIG, jobs: int = JOBS, reuse: bool = False
         simulated = read_simulated(runs)
         comparisons = compare(sized["predictions"], simulated, str(sizing), str(runs))
         comparisons += compare_trim(sized.get("corners"), simulated, str(sizing), str(runs))
+        comparisons += compare_ratios(sized, simulated, str(sizing), str(runs))
     except PredictInputError as exc:
         print(f"predict: error: {exc}", file=sys.stderr)
         return 2
@@ -412,8 +461,8 @@ def run(build: Path, config: str = CONFIG, jobs: int = JOBS, reuse: bool = False
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m simbiasarray.predict",
-                                     description="compare the sizing's predictions of ref_core and of the trim "
-                                                 "with signoff sim")
+                                     description="compare the sizing's predictions of ref_core, of the trim and of "
+                                                 "the output ratios with signoff sim")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
     parser.add_argument("--config", default=CONFIG, help=f"signoff configuration (default {CONFIG})")
     parser.add_argument("--jobs", type=job_count, default=JOBS, help=f"signoff sim processes at once (default {JOBS})")
