@@ -101,18 +101,34 @@ def test_ref_benches_are_the_generator_output():
     assert len(generator.TEMPS) >= 10 and min(generator.TEMPS) == -40 and max(generator.TEMPS) == 125
 
 
-@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp", "match.sp"])
+@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp", "match.sp", "line.sp", "psrr.sp"])
 def test_ref_bench_searches_at_27_c_and_never_resets(name):
     text = (BENCHES / name).read_text()
     control = text[text.index(".control"):]
     assert "reset" not in control.split()
     search = control.index("set temp = 27")
     assert control.index("set run_temp") < search
-    assert "alter vt0 dc" in control and "alter vt3 dc" in control
+    source = "vbit" if name in ("line.sp", "psrr.sp") else "vt"
+    assert f"alter {source}0 dc" in control and f"alter {source}3 dc" in control
     assert ".nodeset" in text and "v(xdut.gp)" in text and "v(xdut.x)" in text
     if name != "trim.sp":
         later = [control.find(line, search) for line in ("set temp = $run_temp", "set temp = $celsius")]
         assert max(later) > search
+
+
+@pytest.mark.parametrize("name", ["line.sp", "psrr.sp"])
+def test_supply_bench_trim_pins_follow_vdd(name):
+    text = (BENCHES / name).read_text()
+    control = text[text.index(".control"):]
+    for bit in range(4):
+        assert f"btrim{bit} trim{bit} 0 v = v(bit{bit}) * v(vdd)\n" in text
+        assert f"vbit{bit} bit{bit} 0 0\n" in text
+        assert f"vt{bit} trim{bit}" not in text
+    assert "set high = 1\n" in control
+    steps = re.findall(r"(?m)^alter vdd dc = (\S+)$", control)
+    assert steps == (["2.7", "3.3", "3.6"] if name == "line.sp" else ["3.25", "3.35", "3.3"])
+    assert control.index("set temp = $run_temp") < control.index("alter vdd dc")
+    assert control.index("option reltol = 1e-5") < control.index("alter vdd dc")
 
 
 def test_tempco_prints_each_figure_with_its_temperature():
@@ -165,3 +181,40 @@ def test_tempco_span_is_taken_over_the_printed_currents(tempco_run):
     currents = series(tempco_run, "iref_ua", "trimmed")
     at_27 = currents[series(tempco_run, "temp_c", "trimmed").index(27.0)]
     assert tempco_run["span_pct"] == pytest.approx((max(currents) - min(currents)) / at_27 * 100, rel=1e-4)
+
+
+# SUPPLY RUNS
+
+@pytest.fixture(scope="module")
+def supply_runs(tmp_path_factory):
+    if not (REPOSITORY / "build" / "ref" / "netlist" / "ref.spice").is_file():
+        pytest.fail("build/ref/netlist/ref.spice is missing; run `make size` first")
+    printed = {}
+    for bench in ("line", "psrr"):
+        out = tmp_path_factory.mktemp(bench)
+        done = subprocess.run(["signoff", "sim", "signoff/ref.toml", bench, "--corner", "tt", "--schematic", "-j", "1",
+                               "--out", str(out)], cwd=REPOSITORY, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"}, check=False)
+        assert done.returncode == 0, done.stdout + done.stderr
+        log = (out / "spec" / bench / "tt" / "run.log").read_text()
+        printed[bench] = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    return printed
+
+
+def test_line_change_is_taken_over_the_printed_currents(supply_runs):
+    line = supply_runs["line"]
+    change = abs(line["iref_high_ua"] - line["iref_low_ua"]) / line["iref_mid_ua"] * 100
+    assert line["change_pct"] == pytest.approx(change, rel=1e-4)
+
+
+def test_psrr_is_taken_over_the_printed_currents(supply_runs):
+    psrr = supply_runs["psrr"]
+    sensitivity = (psrr["iref_plus_ua"] - psrr["iref_minus_ua"]) / 0.1 / psrr["iref_mid_ua"]
+    assert psrr["sensitivity_ppm_v"] == pytest.approx(sensitivity * 1e6, rel=1e-4)
+    assert psrr["dc_db"] == pytest.approx(-20 * math.log10(abs(sensitivity)), abs=0.01)
+
+
+def test_psrr_difference_agrees_with_ac_at_1_hz(supply_runs):
+    # The 50 mV step leaves 0.02 % of curvature in the difference, so 1 % catches a lost factor of 2 or a sign
+    psrr = supply_runs["psrr"]
+    assert psrr["sensitivity_ppm_v"] == pytest.approx(psrr["ac_sensitivity_ppm_v"], rel=0.01)
