@@ -101,7 +101,7 @@ def test_ref_benches_are_the_generator_output():
     assert len(generator.TEMPS) >= 10 and min(generator.TEMPS) == -40 and max(generator.TEMPS) == 125
 
 
-@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp"])
+@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp", "noise.sp"])
 def test_ref_bench_searches_at_27_c_and_never_resets(name):
     text = (BENCHES / name).read_text()
     control = text[text.index(".control"):]
@@ -113,6 +113,23 @@ def test_ref_bench_searches_at_27_c_and_never_resets(name):
     if name != "trim.sp":
         later = [control.find(line, search) for line in ("set temp = $run_temp", "set temp = $celsius")]
         assert max(later) > search
+
+
+@pytest.mark.parametrize("name", ["noise.sp", "noise_code.sp"])
+def test_noise_decks_keep_the_power_of_each_device(name):
+    text = (BENCHES / name).read_text()
+    words = noise_line(BENCHES / name).split()
+    assert words[1:4] == ["v(sense)", "vdd", "dec"]
+    assert (frequency(words[5]), frequency(words[6]), words[7]) == (10.0, 1e6, "1")
+    control = text[text.index(".control"):]
+    assert control.index("set sqrnoise") < control.index("noise v(sense)") < control.index("print all")
+    assert "hsense sense 0 vmeter 1" in text and "reset" not in control.split()
+
+
+def test_code_deck_takes_its_code_and_stays_at_the_run_temperature():
+    control = (BENCHES / "noise_code.sp").read_text().split(".control")[1]
+    assert "let given = v(code_level)" in control and "alter vt3 dc" in control
+    assert "set temp" not in control
 
 
 def test_tempco_prints_each_figure_with_its_temperature():
