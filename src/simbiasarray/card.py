@@ -248,15 +248,15 @@ def statement_at(lines: list[str], index: int) -> str:
 
 # DECKS
 
-def probe_deck(header: Path, netlist: Path, geometries: list[tuple], corner: str) -> str:
+def probe_deck(header: Path, netlist: Path, geometries: list[tuple], corner: str, temp: float = NOMINAL_C) -> str:
     # The netlist comes along for its options and parameters; none of its subcircuits is placed
-    lines = [f"res_xhigh_po geometries at {NOMINAL_C} C, corner {corner}", f'.include "{header}"', f'.include "{netlist}"']
+    lines = [f"res_xhigh_po geometries at {temp:g} C, corner {corner}", f'.include "{header}"', f'.include "{netlist}"']
     for index, (model, params) in enumerate(geometries, start=1):
         values = " ".join(f"{key}={value}" for key, value in params)
         lines += [f"xgeometry{index} geometry{index} 0 0 {model} {values}", f"vgeometry{index} geometry{index} 0 dc {PROBE_VOLTS}"]
-    lines += [".control", f"set temp = {NOMINAL_C}", "op"]
+    lines += [".control", f"set temp = {temp:g}", "op"]
     for index in range(1, len(geometries) + 1):
-        lines += [f"let r27_{index} = {PROBE_VOLTS} / -i(vgeometry{index})", f"print r27_{index}"]
+        lines += [f"let ohm_{index} = {PROBE_VOLTS} / -i(vgeometry{index})", f"print ohm_{index}"]
     return "\n".join([*lines, ".endc", ".end", ""])
 
 
@@ -315,12 +315,12 @@ def temperatures(text: str) -> list[float]:
     return [float(value) for value in re.findall(rf"Doing analysis at TEMP = ({NUMBER})", text)]
 
 
-def nominal_resistances(netlist: Netlist, header: Path, corner: str, folder: Path) -> dict:
+def nominal_resistances(netlist: Netlist, header: Path, corner: str, folder: Path, temp: float = NOMINAL_C) -> dict:
     geometries = sorted({each.geometry for each in netlist.instances})
-    text = simulate(probe_deck(header, netlist.path.resolve(), geometries, corner), folder)
-    if temperatures(text) != [NOMINAL_C]:
-        raise RunError(f"{folder / 'run.log'}: the probe ran at {temperatures(text)} C, not at {NOMINAL_C} C alone")
-    found = figures(text, [f"r27_{index}" for index in range(1, len(geometries) + 1)], folder / "run.log")
+    text = simulate(probe_deck(header, netlist.path.resolve(), geometries, corner, temp), folder)
+    if temperatures(text) != [temp]:
+        raise RunError(f"{folder / 'run.log'}: the probe ran at {temperatures(text)} C, not at {temp:g} C alone")
+    found = figures(text, [f"ohm_{index}" for index in range(1, len(geometries) + 1)], folder / "run.log")
     ohms = dict(zip(geometries, found.values()))
     if bad := [geometry for geometry, value in ohms.items() if value <= 0]:
         raise RunError(f"{folder / 'run.log'}: {bad[0][0]} {bad[0][1]} measured {ohms[bad[0]]} Ohm")
@@ -387,9 +387,9 @@ def run_card(bench: str, netlist_path: Path, header: Path, folder: Path, corner:
     return results
 
 
-def required(environment: dict, name: str) -> str:
+def required(environment: dict, name: str, bench: str = "tempco_card") -> str:
     if not environment.get(name):
-        raise CardError(f"{name} is not set; run this as a signoff bench (signoff sim signoff/ref.toml tempco_card) or set it")
+        raise CardError(f"{name} is not set; run this as a signoff bench (signoff sim signoff/ref.toml {bench}) or set it")
     return environment[name]
 
 
