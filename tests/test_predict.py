@@ -10,14 +10,18 @@ import pytest
 from simbiasarray.predict import (
     CORNERS,
     LIMITS_PCT,
+    NOISE_FIGURE,
     PRINTED,
     SAMPLES,
     TRIM_FIGURES,
     TRIM_LIMIT_PCT,
     PredictInputError,
     compare,
+    compare_noise,
     compare_trim,
     corner_calls,
+    noise_call,
+    read_noise,
     read_printed,
     read_samples,
     read_trim,
@@ -55,6 +59,10 @@ def judge(predicted, simulated):
 
 def judge_trim(corners, simulated):
     return compare_trim(corners, simulated, "sizing.json", "runs")
+
+
+def judge_noise(corners, simulated):
+    return compare_noise(corners, simulated, "sizing.json", "runs")
 
 
 def only(comparisons, corner, figure):
@@ -256,6 +264,91 @@ def test_zero_simulated_trim_fails(corners, simulated):
         judge_trim(corners, simulated)
 
 
+# NOISE COMPARISON
+
+def test_noise_base_case_passes(corners, simulated):
+    [comparison] = judge_noise(corners, simulated)
+    assert (comparison.corner, comparison.figure, comparison.limit_pct) == ("tt", NOISE_FIGURE, 20)
+    assert comparison.error_pct == pytest.approx((0.02328 - 0.0198181) / 0.0198181 * 100)
+    assert comparison.passed
+
+
+@pytest.mark.parametrize(("offset", "passed"), [(0.01, False), (-0.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_noise_just_past_its_limit(corners, simulated, offset, passed, sign):
+    simulated[NOISE_FIGURE] = 0.02
+    corners["tt"]["noise_pct"] = 0.02 * (1 + sign * (20 + offset) / 100)
+    [comparison] = judge_noise(corners, simulated)
+    assert comparison.error_pct == pytest.approx(20 + offset)
+    assert comparison.passed is passed
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_noise_off_by_two_fails(corners, simulated, factor):
+    corners["tt"]["noise_pct"] = simulated[NOISE_FIGURE] * factor
+    assert not judge_noise(corners, simulated)[0].passed
+
+
+def test_noise_failure_is_reported(corners, simulated):
+    corners["tt"]["noise_pct"] = simulated[NOISE_FIGURE] * 2
+    text = render(judge_noise(corners, simulated), ("sizing.json", "runs"))
+    assert "| tt | block_noise_pct | 0.039636 | 0.019818 | 100.00 | 20 | FAIL |" in text
+    assert "block_noise_pct is the noise bench's irms_pct on the kit netlist at tt and 27 C" in text
+
+
+@pytest.mark.parametrize("value", ["0.02", None, math.nan])
+def test_garbled_noise_prediction_fails(corners, simulated, value):
+    corners["tt"]["noise_pct"] = value
+    with pytest.raises(PredictInputError, match=r"^sizing.json: corners\.tt\.noise_pct = .* is not a finite number"):
+        judge_noise(corners, simulated)
+
+
+def test_missing_noise_prediction_fails(corners, simulated):
+    del corners["tt"]["noise_pct"]
+    with pytest.raises(PredictInputError, match=r"^sizing.json: corners\.tt\.noise_pct is missing; .* run size again"):
+        judge_noise(corners, simulated)
+
+
+def test_missing_noise_run_fails(corners, simulated):
+    del simulated[NOISE_FIGURE]
+    with pytest.raises(PredictInputError, match=r"^runs: block_noise_pct is missing"):
+        judge_noise(corners, simulated)
+
+
+def place_noise_log(runs: Path, name: str) -> None:
+    log = runs / "noise_tt" / "spec" / "noise" / "tt_temp_27.0" / "command.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text((CASES / name).read_text())
+
+
+def test_noise_of_a_real_run(tmp_path):
+    place_noise_log(tmp_path, "run_noise.txt")
+    assert read_noise(tmp_path) == 0.0198180986
+
+
+@pytest.mark.parametrize(("name", "message"), [
+    ("run_noise_hot.txt", "command.log: the noise bench ran at 125 C, not at 27 C"),
+    ("run_noise_no_irms.txt", "command.log: the bench printed irms_pct 0 times"),
+])
+def test_garbled_noise_log_fails(tmp_path, name, message):
+    place_noise_log(tmp_path, name)
+    with pytest.raises(PredictInputError, match=message):
+        read_noise(tmp_path)
+
+
+def test_missing_noise_log_fails(tmp_path):
+    with pytest.raises(PredictInputError, match="command.log: run log not found"):
+        read_noise(tmp_path)
+
+
+def test_noise_call_runs_tt_at_27_c_in_its_own_folder(tmp_path):
+    command, log = noise_call(tmp_path, "signoff/ref.toml")
+    assert command[:4] == ["signoff", "sim", "signoff/ref.toml", "noise"]
+    assert command[command.index("--corner") + 1] == "tt" and command[command.index("--at") + 1] == "temp=27"
+    assert command[command.index("--out") + 1] == str(tmp_path / "noise_tt") and log == tmp_path / "noise_tt.log"
+    assert "--schematic" in command and command[command.index("-j") + 1] == "1"
+
+
 # VALUES FILE
 
 def test_values_of_a_real_sim():
@@ -418,6 +511,7 @@ def write_runs(runs: Path, simulated: dict) -> None:
         currents = "".join(f"iref_code_ua_{code} = {value}\n" for code, value in enumerate(trim["iref_ua"]))
         log.write_text(f"{currents}code = {trim['code']}\nerror_pct = 0.7436\n")
     write_samples(runs / "mc", spread(SAMPLES))
+    place_noise_log(runs, "run_noise.txt")
 
 
 @pytest.fixture
@@ -445,6 +539,8 @@ def test_reused_runs_pass(build):
     simulated = json.loads((build / "predict" / "simulated.json").read_text())
     assert simulated["core"]["ss"]["idd_ua"] == 15.0
     assert simulated["trim"]["fs"] == BASE["simulated"]["trim"]["fs"]
+    assert simulated["block_noise_pct"] == 0.0198180986
+    assert "| tt | block_noise_pct | 0.02328 | 0.019818 | 17.47 | 20 | pass |" in report
 
 
 def test_prediction_off_exits_1(build):
@@ -472,7 +568,7 @@ def test_command_line_of_the_tool(build):
     result = subprocess.run([sys.executable, "-m", "simbiasarray", "predict", "ref", "--build", build, "--reuse"],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False)
     assert result.returncode == 0, result.stderr
-    assert "64 of 64 comparisons are within their limits." in result.stdout
+    assert "65 of 65 comparisons are within their limits." in result.stdout
 
 
 def test_missing_values_file_exits_2(build):

@@ -24,6 +24,11 @@ LIMITS_PCT = {
 TRIM_LIMIT_PCT = 1.0
 TRIM_FIGURES = ("iref_code0_ua", "iref_code15_ua", "iref_trimmed_ua")  # IREF at codes 0, 15 and the predicted code
 CODES = 16
+NOISE_FIGURE = "block_noise_pct"  # IREF noise of ref, trimmed, against corners.<corner>.noise_pct
+NOISE_CORNER = "tt"
+NOISE_TEMP = 27
+# The kit run: the prediction, like the kit, gives res_xhigh_po no thermal noise and holds no trim switch
+NOISE_PRINTED = "irms_pct"
 SIGMA_FIGURE = "core_sigma_pct"
 SIGMA_LIMIT_PCT = 35.0
 SAMPLES = 30
@@ -143,6 +148,19 @@ def compare_trim(corners, simulated: dict, predicted_source: str, simulated_sour
     return comparisons
 
 
+# NOISE COMPARISON
+
+def compare_noise(corners, simulated: dict, predicted_source: str, simulated_source: str) -> list[Comparison]:
+    entry = corners.get(NOISE_CORNER) if isinstance(corners, dict) else None
+    if not isinstance(entry, dict) or "noise_pct" not in entry:
+        raise PredictInputError(f"{predicted_source}: corners.{NOISE_CORNER}.noise_pct is missing; the production mode "
+                                "of size writes the predicted noise of every corner, so run size again")
+    guess = finite(entry["noise_pct"], f"{predicted_source}: corners.{NOISE_CORNER}.noise_pct")
+    result = figure_at(simulated, (NOISE_FIGURE,), simulated_source)
+    error = relative_error_pct(guess, result, f"{simulated_source}: {NOISE_FIGURE}")
+    return [Comparison(NOISE_CORNER, NOISE_FIGURE, guess, result, error, LIMITS_PCT["noise_pct"])]
+
+
 def worst_corners(comparisons: list[Comparison]) -> dict[str, Comparison]:
     worst = {}
     for comparison in comparisons:
@@ -158,7 +176,7 @@ def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
     failed = [comparison for comparison in comparisons if not comparison.passed]
     trim = [comparison for comparison in comparisons if comparison.codes is not None]
     lines = [
-        "# Prediction check of ref_core and the trim of ref",
+        "# Prediction check of ref_core, and of the trim and noise of ref",
         "",
         f"We compare the predictions in {sources[0]} with `signoff sim` on the schematic in {sources[1]}. "
         "The error is relative to the simulated value.",
@@ -173,6 +191,9 @@ def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
             f"| {comparison.corner} | {comparison.figure} | {comparison.predicted:.5g} | {comparison.simulated:.5g} "
             f"| {comparison.error_pct:.2f} | {comparison.limit_pct:g} | {verdict(comparison)} |"
         )
+    if any(comparison.figure == NOISE_FIGURE for comparison in comparisons):
+        lines += ["", f"{NOISE_FIGURE} is the noise bench's {NOISE_PRINTED} on the kit netlist at {NOISE_CORNER} and "
+                      f"{NOISE_TEMP} C, compared with corners.{NOISE_CORNER}.noise_pct."]
     if trim:
         lines += render_trim(trim)
     lines += [
@@ -312,6 +333,18 @@ def read_trim(runs: Path, corner: str) -> dict:
     }
 
 
+def noise_point() -> str:
+    return f"{NOISE_CORNER}_temp_{float(NOISE_TEMP)}"
+
+
+def read_noise(runs: Path) -> float:
+    log = runs / f"noise_{NOISE_CORNER}" / "spec" / "noise" / noise_point() / "command.log"
+    printed = read_printed(log, (NOISE_PRINTED, "temp_c"))
+    if printed["temp_c"] != NOISE_TEMP:
+        raise PredictInputError(f"{log}: the noise bench ran at {printed['temp_c']:g} C, not at {NOISE_TEMP} C")
+    return printed[NOISE_PRINTED]
+
+
 def read_samples(out: Path) -> list[float]:
     values = out / "spec" / "values.csv"
     supply_at(read_values(values), SAMPLE_CORNER, values)
@@ -336,15 +369,19 @@ def read_simulated(runs: Path) -> dict:
         "core": {corner: read_corner(runs, corner) for corner in CORNERS},
         "trim": {corner: read_trim(runs, corner) for corner in CORNERS},
         SIGMA_FIGURE: sigma_pct(read_samples(runs / "mc")),
+        NOISE_FIGURE: read_noise(runs),
     }
 
 
 # SIMULATION
 
-def sim_command(config: str, bench: str, corner: str, out: Path, cores: int, samples: int = 0) -> list[str]:
+def sim_command(config: str, bench: str, corner: str, out: Path, cores: int, samples: int = 0,
+                temp: float | None = None) -> list[str]:
     command = ["signoff", "sim", config, bench, "--corner", corner, "--schematic", "-j", str(cores), "--out", str(out)]
     if samples:
         command += ["--samples", str(samples)]
+    if temp is not None:
+        command += ["--at", f"temp={temp}"]
     return command
 
 
@@ -368,10 +405,16 @@ def corner_calls(runs: Path, config: str) -> list[tuple[list[str], Path]]:
     ]
 
 
+def noise_call(runs: Path, config: str) -> tuple[list[str], Path]:
+    out = runs / f"noise_{NOISE_CORNER}"
+    return sim_command(config, "noise", NOISE_CORNER, out, 1, temp=NOISE_TEMP), runs / f"noise_{NOISE_CORNER}.log"
+
+
 def simulate(runs: Path, config: str, jobs: int) -> None:
     runs.mkdir(parents=True, exist_ok=True)
+    calls = [*corner_calls(runs, config), noise_call(runs, config)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        outcomes = [pool.submit(run_sim, command, log) for command, log in corner_calls(runs, config)]
+        outcomes = [pool.submit(run_sim, command, log) for command, log in calls]
     errors = [outcome.exception() for outcome in outcomes if outcome.exception()]
     if errors:
         raise errors[0]
@@ -400,6 +443,7 @@ def run(build: Path, config: str = CONFIG, jobs: int = JOBS, reuse: bool = False
         simulated = read_simulated(runs)
         comparisons = compare(sized["predictions"], simulated, str(sizing), str(runs))
         comparisons += compare_trim(sized.get("corners"), simulated, str(sizing), str(runs))
+        comparisons += compare_noise(sized.get("corners"), simulated, str(sizing), str(runs))
     except PredictInputError as exc:
         print(f"predict: error: {exc}", file=sys.stderr)
         return 2
