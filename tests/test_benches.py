@@ -90,25 +90,31 @@ def test_core_op_probes_exist(tmp_path):
 
 # REF BENCHES
 
-def test_ref_benches_are_the_generator_output():
+def load_generator():
     import importlib.util
 
     spec = importlib.util.spec_from_file_location("make_benches", BENCHES / "make_benches.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
+    return generator
+
+
+def test_ref_benches_are_the_generator_output():
+    generator = load_generator()
     for name, text in generator.benches().items():
         assert (BENCHES / name).read_text() == text, f"benches/{name} differs from benches/make_benches.py; rerun it"
     assert len(generator.TEMPS) >= 10 and min(generator.TEMPS) == -40 and max(generator.TEMPS) == 125
 
 
-@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp", "match.sp", "line.sp", "psrr.sp"])
+@pytest.mark.parametrize("name", ["trim.sp", "dc.sp", "tempco.sp", "headroom.sp", "noise.sp", "match.sp", "line.sp", "psrr.sp",
+                                  "startup.sp"])
 def test_ref_bench_searches_at_27_c_and_never_resets(name):
     text = (BENCHES / name).read_text()
     control = text[text.index(".control"):]
     assert "reset" not in control.split()
     search = control.index("set temp = 27")
     assert control.index("set run_temp") < search
-    source = "vbit" if name in ("line.sp", "psrr.sp") else "vt"
+    source = "vbit" if name in ("line.sp", "psrr.sp", "startup.sp") else "vt"
     assert f"alter {source}0 dc" in control and f"alter {source}3 dc" in control
     assert ".nodeset" in text and "v(xdut.gp)" in text and "v(xdut.x)" in text
     if name != "trim.sp":
@@ -129,6 +135,38 @@ def test_supply_bench_trim_pins_follow_vdd(name):
     assert steps == (["2.7", "3.3", "3.6"] if name == "line.sp" else ["3.25", "3.35", "3.3"])
     assert control.index("set temp = $run_temp") < control.index("alter vdd dc")
     assert control.index("option reltol = 1e-5") < control.index("alter vdd dc")
+
+
+@pytest.mark.parametrize("name", ["noise.sp", "noise_code.sp"])
+def test_noise_decks_keep_the_power_of_each_device(name):
+    text = (BENCHES / name).read_text()
+    words = noise_line(BENCHES / name).split()
+    assert words[1:4] == ["v(sense)", "vdd", "dec"]
+    assert (frequency(words[5]), frequency(words[6]), words[7]) == (10.0, 1e6, "1")
+    control = text[text.index(".control"):]
+    assert control.index("set sqrnoise") < control.index("noise v(sense)") < control.index("print all")
+    assert "hsense sense 0 vmeter 1" in text and "reset" not in control.split()
+
+
+def test_code_deck_takes_its_code_and_stays_at_the_run_temperature():
+    control = (BENCHES / "noise_code.sp").read_text().split(".control")[1]
+    assert "let given = v(code_level)" in control and "alter vt3 dc" in control
+    assert "set temp" not in control
+
+
+def test_startup_bench_ramps_from_zero_with_trim_pins_on_vdd():
+    text = (BENCHES / "startup.sp").read_text()
+    control = text[text.index(".control"):]
+    assert "vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})\n" in text
+    for bit in range(4):
+        assert f"btrim{bit} trim{bit} 0 v = v(bit{bit}) * v(vdd)\n" in text
+    nodesets = re.search(r"(?m)^\.nodeset (.*)$", text).group(1).split()
+    zeros = re.search(r"(?m)^\.ic (.*)$", text).group(1).split()
+    assert zeros == [item.split("=")[0] + "=0" for item in nodesets]
+    assert control.index("set temp = $run_temp") < control.index("option method=gear") < control.index("tran ")
+    assert control.index("tran ") < control.index("write startup.raw") < control.index("let last")
+    generator = load_generator()
+    assert generator.RAMP_STEPS == 1000 and generator.LEAST_STEP == "10n"
 
 
 def test_tempco_prints_each_figure_with_its_temperature():
