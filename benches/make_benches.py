@@ -234,6 +234,20 @@ LINE = """Line regulation of IREF of ref: code searched at 27 C and the corner's
 {precision}{steps}let change_pct = abs({{$plot_high}}.iref_high_ua - {{$plot_low}}.iref_low_ua) / {{$plot_mid}}.iref_mid_ua * 100
 echo "code = $best_code"
 echo "change_pct = $&change_pct"
+* START-UP RELEASE AT THE HIGHEST VDD, TRIMMED CODE AND CODE 0
+let istart_trimmed_na = abs(i(vsuvss)) * 1e9
+echo "istart_trimmed_na = $&istart_trimmed_na"
+set istart_trimmed = "$&istart_trimmed_na"
+{code_zero}op
+let istart_code0_na = abs(i(vsuvss)) * 1e9
+let iref_code0_ua = i(vmeter) * 1e6
+echo "iref_code0_ua = $&iref_code0_ua"
+echo "istart_code0_na = $&istart_code0_na"
+let istart_release_na = $istart_trimmed
+if istart_code0_na > istart_release_na
+  let istart_release_na = istart_code0_na
+end
+echo "istart_release_na = $&istart_release_na"
 .endc
 .end
 """
@@ -424,7 +438,7 @@ def benches() -> dict[str, str]:
         "noise.sp": NOISE.format(**shared, at_run_temp=at_run_temp, conductances=conductances(), analysis=ANALYSIS),
         "noise_code.sp": NOISE_AT_CODE.format(circuit=circuit(), set_code=set_code("$best_code"), analysis=ANALYSIS),
         "match.sp": MATCH.format(**shared, set_code=set_code("$best_code")),
-        "line.sp": LINE.format(**supply, steps=steps(LINE_VOLTS)),
+        "line.sp": LINE.format(**supply, steps=steps(LINE_VOLTS), code_zero=set_code("0", "vbit")),
         "startup.sp": startup(),
         "psrr.sp": PSRR.format(**supply, steps=steps(differences), step=f"{PSRR_STEP_VOLTS:g}", volts=f"{PSRR_VOLTS:g}"),
     }

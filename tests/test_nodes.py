@@ -68,6 +68,14 @@ def test_highest_and_lowest_in_both_orders(tmp_path, monkeypatch, capsys, order)
     assert f"highest {expected}" in printed.out
 
 
+@pytest.mark.parametrize("high, kept", [(3.999, False), (4.001, True)])
+def test_remove_only_inside_the_range(tmp_path, monkeypatch, capsys, high, kept):
+    write_raw(tmp_path / "startup.raw", NAMES, [[0.0, high, 0.0, 27.0, 0.0]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nodes.main(["startup.raw", "--remove"]) == (1 if kept else 0)
+    assert (tmp_path / "startup.raw").exists() == kept
+
+
 # BAD INPUT
 
 def test_missing_file(tmp_path, monkeypatch, capsys):

@@ -88,6 +88,7 @@ def main(argv: list[str] | None = None) -> int:
                                      description="print the highest and lowest node voltage of a transient and fail "
                                                  f"outside {LOWEST_V} V to {HIGHEST_V} V")
     parser.add_argument("raw", help="binary raw file, relative to $SIGNOFF_DIR when that is set")
+    parser.add_argument("--remove", action="store_true", help="delete the raw file when every node is inside the range")
     args = parser.parse_args(argv)
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.raw
     try:
@@ -100,8 +101,11 @@ def main(argv: list[str] | None = None) -> int:
     print(f"node_low_v = {low:.6g}")
     print(f"node check: highest {high_node} {high:.4g} V, lowest {low_node} {low:.4g} V")
     if high > HIGHEST_V or low < LOWEST_V:
-        print(f"node check: a node left {LOWEST_V} V to {HIGHEST_V} V, so the run is not physical", file=sys.stderr)
+        print(f"node check: a node left {LOWEST_V} V to {HIGHEST_V} V, so the run is not physical; {path} is kept",
+              file=sys.stderr)
         return 1
+    if args.remove:
+        path.unlink()
     return 0
 
 
