@@ -266,6 +266,11 @@ echo "dc_db = $&dc_db"
 ac lin 1 1 1
 let ac_ppm_v = real(i(vmeter)) / ({{$plot_mid}}.iref_mid_ua * 1e-6) * 1e6
 echo "ac_sensitivity_ppm_v = $&ac_ppm_v"
+* TRIM PINS HELD AT {volts} V, THE ON SWITCHES' SHARE OF THE SENSITIVITY
+{held}let held_ppm_v = ({{$plot_held_plus}}.iref_held_plus_ua - {{$plot_held_minus}}.iref_held_minus_ua) / (2 * {step}) / {{$plot_mid}}.iref_mid_ua * 1e6
+let switch_share_pct = (1 - held_ppm_v / {{$plot_mid}}.sensitivity_ppm_v) * 100
+echo "held_sensitivity_ppm_v = $&held_ppm_v"
+echo "switch_share_pct = $&switch_share_pct"
 .endc
 .end
 """
@@ -274,6 +279,15 @@ PRECISION = """* VDD STEPS AT 1E-5 RELATIVE TOLERANCE
 * the default reltol of 1e-3 leaves IREF up to 10 ppm apart between two op runs, 10 % of its change at the psrr limit
 option reltol = 1e-5
 set numdgt = 10
+"""
+
+HELD_STEP = """* IREF AT VDD = {volts} V, TRIM PINS AT {held} V
+set high = {scale}
+{set_code}alter vdd dc = {volts}
+op
+let iref_{label}_ua = i(vmeter) * 1e6
+print iref_{label}_ua
+set plot_{label} = $curplot
 """
 
 # A set variable holds 6 digits, which resolve the 100 ppm change of IREF at the psrr limit to only a few %,
@@ -386,6 +400,11 @@ def set_code(code: str, source: str = "vt") -> str:
     return SET_CODE.format(code=code, source=source)
 
 
+def held_steps(points: dict[str, float], held: float) -> str:
+    return "".join(HELD_STEP.format(label=label, volts=f"{volts:g}", held=f"{held:g}", scale=f"{held / volts:.9g}",
+                                    set_code=set_code("$best_code", "vbit")) for label, volts in points.items())
+
+
 def steps(points: dict[str, float]) -> str:
     return "".join(STEP.format(label=label, volts=f"{volts:g}") for label, volts in points.items())
 
@@ -440,7 +459,9 @@ def benches() -> dict[str, str]:
         "match.sp": MATCH.format(**shared, set_code=set_code("$best_code")),
         "line.sp": LINE.format(**supply, steps=steps(LINE_VOLTS), code_zero=set_code("0", "vbit")),
         "startup.sp": startup(),
-        "psrr.sp": PSRR.format(**supply, steps=steps(differences), step=f"{PSRR_STEP_VOLTS:g}", volts=f"{PSRR_VOLTS:g}"),
+        "psrr.sp": PSRR.format(**supply, steps=steps(differences), step=f"{PSRR_STEP_VOLTS:g}", volts=f"{PSRR_VOLTS:g}",
+                               held=held_steps({"held_minus": differences["minus"], "held_plus": differences["plus"]},
+                                               PSRR_VOLTS)),
     }
 
 

@@ -132,7 +132,7 @@ def test_supply_bench_trim_pins_follow_vdd(name):
         assert f"vt{bit} trim{bit}" not in text
     assert "set high = 1\n" in control
     steps = re.findall(r"(?m)^alter vdd dc = (\S+)$", control)
-    assert steps == (["2.7", "3.3", "3.6"] if name == "line.sp" else ["3.25", "3.35", "3.3"])
+    assert steps == (["2.7", "3.3", "3.6"] if name == "line.sp" else ["3.25", "3.35", "3.3", "3.25", "3.35"])
     assert control.index("set temp = $run_temp") < control.index("alter vdd dc")
     assert control.index("option reltol = 1e-5") < control.index("alter vdd dc")
 
@@ -152,6 +152,15 @@ def test_code_deck_takes_its_code_and_stays_at_the_run_temperature():
     control = (BENCHES / "noise_code.sp").read_text().split(".control")[1]
     assert "let given = v(code_level)" in control and "alter vt3 dc" in control
     assert "set temp" not in control
+
+
+def test_psrr_bench_holds_the_trim_pins_for_the_switch_share():
+    control = (BENCHES / "psrr.sp").read_text().split(".control")[1]
+    held = control[control.index("* TRIM PINS HELD AT 3.3 V"):]
+    # 3.3 / 3.25 and 3.3 / 3.35, so that bit times VDD stays at 3.3 V
+    assert re.findall(r"(?m)^set high = (\S+)$", held) == ["1.01538462", "0.985074627"]
+    assert held.index("set high = 1.01538462") < held.index("alter vdd dc = 3.25") < held.index("set high = 0.985074627")
+    assert "let switch_share_pct = (1 - held_ppm_v / {$plot_mid}.sensitivity_ppm_v) * 100" in held
 
 
 def test_startup_bench_ramps_from_zero_with_trim_pins_on_vdd():

@@ -225,6 +225,15 @@ def test_block_filters_tie_gates_to_vdd(block):
         assert {tuple(fields[1:4]) for fields in filters} == {(gate, "VDD", "sky130_fd_pr__cap_mim_m3_1")}
 
 
+def test_block_sense_caps_tie_sense_nodes_to_vdd(block):
+    sizing, (_, _, instances) = block
+    for loop in ("P", "C"):
+        [cap] = instances_of(instances, f"XCS{loop}")
+        assert cap[1:4] == [f"SENSE{loop}", "VDD", "sky130_fd_pr__cap_mim_m3_1"]
+        assert cap[4:] == [f"w={format_number(sizing['units']['sense_cap']['w'])}",
+                           f"l={format_number(sizing['units']['sense_cap']['l'])}"]
+
+
 def test_block_has_no_ideal_element(block):
     _, (_, _, instances) = block
     assert all(fields[0].startswith("X") for fields in instances)

@@ -145,6 +145,10 @@ def block_devices(sizing: dict) -> list[str]:
     for loop, (gate, _) in LOOPS.items():
         lines += [format_device(f"XCF{loop}_{index}", [gate, "VDD"], cap["model"], {"w": cap["w"], "l": cap["l"]})
                   for index in range(1, counts["filter"] + 1)]
+    # the sense node's own cap holds it within a few hundred millivolts of VDD when its gate steps
+    sense = units["sense_cap"]
+    for loop in LOOPS:
+        lines.append(format_device(f"XCS{loop}_1", [f"SENSE{loop}", "VDD"], sense["model"], {"w": sense["w"], "l": sense["l"]}))
     return lines
 
 

@@ -893,6 +893,8 @@ def unit_table(spec: dict, design: Design) -> dict:
         "pulldown": device(spec, "nfet", spec["startup"]["pulldown_w_um"], spec["startup"]["pulldown_l_um"]),
         "filter": {"model": spec["filter"]["model"], "w": float(spec["filter"]["w_um"]),
                    "l": float(spec["filter"]["l_um"])},
+        "sense_cap": {"model": spec["filter"]["model"], "w": float(spec["startup"]["sense_cap_w_um"]),
+                      "l": float(spec["startup"]["sense_cap_l_um"])},
     }
 
 
