@@ -25,8 +25,8 @@ that stands for it.
        at a 10 ns step and 30 us stop takes 7 s. ``check``, ``mc`` and the
        crossing runs stay out of CI.
      - .ci/run prints each stage's time, and doc/ci_budget.md keeps those
-       times, measured on two cores, for what exists now. The full ref runs
-       are not built yet (pending ref:spec:startup_settle).
+       times, measured on two cores, with every schematic bench of ref and
+       the two start-up faults in place (row 25).
    * - 2
      - The hold capacitor sized at 245 fF nominal is 214 fF at cap low, where
        kT/C at 125 C is 160 uV against the 150 uV row. At cap high it is
@@ -116,9 +116,11 @@ that stands for it.
      - The bench prints the magnitude of the SUVSS current and lists
        startup.istart_na in as_printed. A second planted fault ties the
        start-up gate on and must fail startup_off.
-     - Not built yet. The start-up devices, their bench and the fault come
-       with the full block (pending ref:spec:startup_off and
-       simbiasarray:fault_startup_on).
+     - The start-up bench prints istart_na as the magnitude of I(SUVSS),
+       and signoff/ref.toml lists it in as_printed. The [[fault]]
+       startup_gate_on (tests/faults/startup_gate_on.patch) fails
+       startup_off with 5471 nA to 13679 nA at all 84 points of
+       ``signoff run`` at 311f3f3.
    * - 9
      - ``reset`` re-reads the deck, and the ``.temp`` that signoff writes wins
        over ``set temp`` after it. A 125 C run that searches the trim at
@@ -284,7 +286,147 @@ that stands for it.
        15 the switches hold about fifteen times bit 0's on-resistance in
        each string, which the line and psrr rows see.
      - low
-     - The line and psrr benches move the TRIM high level with VDD, and
-       print the switches' share of each string.
-     - Not built yet (pending simbiasarray:stretch_rows, issue of the
-       start-up, line and PSRR benches).
+     - The line and psrr benches move the TRIM high level with VDD. The
+       psrr bench repeats its difference with the TRIM pins held at 3.3 V
+       and prints the switches' share of the supply sensitivity.
+     - benches/psrr.sp prints switch_share_pct, 34 % at ff_rhigh
+       (``signoff sim`` psrr at ff_rhigh). The psrr row itself is missed by
+       about 20 dB (row 31).
+   * - 21
+     - The start-up sense of each loop is three pfet 0.42/20 pull-ups in
+       series. With their bodies on VDD, the two nodes between them float
+       while VDD is under the pfet threshold, and ngspice swung them to
+       -3.3 V and +3.7 V on the 1 us ramp (also in a deck of the stack
+       alone), outside the node window of the start-up bench.
+     - high
+     - Each pull-up's body is on its own source, so the upper two each need
+       an n-well of their own. The stack draws 0.26 uA instead of 0.22 uA
+       per loop at tt.
+     - tests/test_netlist.py checks the stack's connections. The node check
+       of every start-up run (src/simbiasarray/nodes.py) voids a run with a
+       node outside -0.5 V to 4 V; the 84 runs of ``signoff run`` at
+       311f3f3 stay inside.
+   * - 22
+     - The schematic transistors had no drain and source areas, so the
+       schematic had no junction diodes. On the 1 us ramp at 125 C the
+       cascode gate VC, pushed up through the three cascodes' gate
+       capacitance when the output nodes jumped, reached 4.02 V at tt, ff,
+       fs and ff_rhigh, with nothing to clamp it.
+     - high
+     - Every schematic transistor carries ad = as = 0.29 um x W and
+       pd = ps = 2 (W + 0.29 um), as Magic extracts one finger of the kit's
+       generator (ad = 1.45, pd = 10.58 for W = 5). LVS deletes these
+       properties. Every node of the 84 runs then stayed inside the window,
+       the highest at 3.80 V.
+     - tests/test_netlist.py holds the four values for W = 5 against the
+       hand figures. The node check of the start-up bench.
+   * - 23
+     - Trapezoidal integration left I(SUVSS) alternating by +-130 nA from
+       step to step at the end of the 1 us ramp at tt, 27 C, beyond the
+       50 nA of startup_off, while the settled current is under 1e-3 nA.
+       Damped integration could also hide a real oscillation.
+     - high
+     - The start-up transient uses Gear integration. The ringing was shown
+       to be numerical: with trapezoidal integration it alternates sign at
+       every step, at 52 nA with a 10 ns step and 1.3 pA with a 2 ns step,
+       so its amplitude and frequency follow the step.
+     - benches/startup.sp sets ``option method=gear``; the two trapezoidal
+       runs were made by hand on the tt, 27 C, 1 us deck and are not in CI.
+   * - 24
+     - The start-up faults could be caught by a failed code search or a
+       voided run rather than by their figures. A DC reference at zero
+       current would also give a small settling error on a dead block.
+     - high
+     - Both faults were run whole. Tied off, startup_settle prints 24 % to
+       100 % at all 84 points; tied on, startup_off prints 5471 nA to
+       13679 nA. The own row startup_dc holds the DC reference that the
+       bench settles against between 4 uA and 6 uA.
+     - The faults check of ``signoff run`` at 311f3f3; own row startup_dc
+       (4.746 uA to 5.112 uA over the 84 points).
+   * - 25
+     - The start-up row and the two start-up faults are 252 transients, and
+       each run's raw file of all node voltages is about 25 MB, so one
+       ``signoff run`` wrote 3.8 GB.
+     - medium
+     - The node check deletes a raw file whose nodes are all inside the
+       window and keeps it otherwise. The stop time stays at
+       2 x ramp + 30 us, because the 1 us ramp needs 8.5 us after the ramp
+       to settle within 0.1 % (sf, 125 C).
+     - tests/test_nodes.py (deleted at 3.999 V, kept at 4.001 V);
+       doc/ci_budget.md for the stage times on two cores.
+   * - 26
+     - The sense's pull-down mirrored the loop diode 1:1. At 3.6 V, code 0,
+       ff_rhigh and -40 C the PTAT loop's 0.50 uA did not beat the pull-up
+       stack, SENSEP sat at 1.27 V and the start-up device leaked 255 nA
+       (47 nA at the trimmed code). startup_off runs only at 3.3 V and the
+       trimmed code, so it could not see this.
+     - high
+     - The pull-down is 20/2, four times the loop diode. The own row
+       startup_release holds I(SUVSS) at 3.6 V, at the trimmed code and at
+       code 0, at every corner and -40, 27 and 125 C, under 50 nA.
+     - Own row startup_release on the line bench (at most 0.0003 nA after
+       the change, ``signoff sim`` line at all corners and temperatures).
+   * - 27
+     - The highest node of the start-up runs sits a few hundred millivolts
+       under the 4 V window, on junctions forward biased above VDD: 3.71 V
+       (VC, fs, 125 C, 1 us ramp) after the fix of row 32. A ramp to 3.6 V
+       would read about 0.3 V more, and RC extraction adds capacitance that
+       moves the coupling.
+     - medium
+     - The rows ramp to 3.3 V, as the specification sets, and the node
+       check prints the highest node of every run. A cap_mim_m3_1 filter
+       from VC to VDD is the fix if the extracted runs leave the window.
+     - Open until the extracted start-up runs exist (pending
+       ref:spec:startup_settle, the extracted item).
+   * - 28
+     - After RC extraction a net splits into pieces, and a node check that
+       looks for schematic names would miss the far pieces; a raw file with
+       no node of the block would pass with nothing checked.
+     - medium
+     - The node check reads every vector v(xdut.*), which includes the
+       pieces, and fails when there is none. A count of the pieces against
+       the extracted netlist is not built.
+     - tests/test_nodes.py (no node of the block fails). The count comes
+       with the layout of ref (pending simbiasarray:block_ref).
+   * - 29
+     - ``size``'s leg table leaves out the two sense inverters, which draw
+       about 0.26 uA to 0.5 uA each, so the predicted total supply is low
+       by up to 1 uA.
+     - low
+     - The supply rows simulate the whole block, with at least 7.9 uA to
+       spare. The leg table should gain the sense leg.
+     - Supply and supply_card on the schematic. The sense leg in the table
+       is not built (pending simbiasarray:check).
+   * - 30
+     - The bench sets each TRIM pin to its bit times VDD, so the code is
+       present during the ramp. A code from a register arrives after
+       power-up, and code 0 is the weakest release of the sense.
+     - low
+     - The datasheet must state that the trim code is valid before VDD
+       rises, or a run must show start-up at code 0 followed by the code
+       step.
+     - Not built (pending simbiasarray:views, which writes the datasheet).
+   * - 31
+     - The stretch rows line (at most 1 %) and psrr (at least 60 dB) are
+       missed: line 1.07 % at ff_rhigh, psrr 39.2 dB to 42.5 dB at every
+       corner. The on switches give about a third of the supply
+       sensitivity and the core loops the rest.
+     - low
+     - Stretch rows gate nothing and stay printed. Reaching 60 dB needs
+       cascoded loop mirrors, which is a change of the architecture.
+     - The line and psrr benches at every corner; pending
+       simbiasarray:stretch_rows.
+   * - 32
+     - With the sense pull-down at 20/2, its gate step at start-up coupled
+       the sense node above VDD: SENSEC reached 3.83 V on the 1 us ramp at
+       -40 C. In the gate-on fault, where the sense node no longer carries
+       the start-up device's gate, it reached 4.05 V and voided 3 of 84
+       runs, and signoff counted the fault as not caught.
+     - high
+     - A cap_mim_m3_1 of 10 um by 10 um from each sense node to VDD. The
+       highest node is then 3.71 V in the block, 3.68 V in the gate-on
+       fault and 3.86 V in the gate-off fault, and every run of the block
+       still settles within 0.0032 %.
+     - The faults check of ``signoff run`` at 311f3f3 (all 84 points of both
+       start-up faults judged on their figures); tests/test_netlist.py
+       checks the two caps.

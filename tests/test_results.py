@@ -77,6 +77,13 @@ def test_garbled_values_fail(tmp_path, text, message):
         read_values(path)
 
 
+def test_sample_rows_name_their_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\nratio_sigma_out1,"tt, sigma of 30 samples",0.0037,,schematic\n')
+    [entry] = read_values(path)
+    assert (entry["corner"], entry["point"], entry["value"]) == ("tt", "sigma of 30 samples", 0.0037)
+
+
 def test_missing_values_fail(tmp_path, capsys):
     assert main([str(tmp_path / "none.csv"), "--rows", "supply"]) == 2
     assert "values file not found" in capsys.readouterr().err

@@ -22,6 +22,7 @@ def read_values(path: Path) -> list[dict]:
         raise ResultsError(str(exc)) from None
     for number, entry in enumerate(values, start=2):
         corner, _, point = entry["where"].partition(" ")
+        corner = corner.removesuffix(",")  # a sample row reads "tt, sigma of 30 samples"
         if corner not in CORNERS:
             raise ResultsError(f"{path}, line {number}: {corner!r} is not a locked corner")
         entry["corner"], entry["point"] = corner, point

@@ -12,6 +12,7 @@ make test     # pytest, then make compare (netgen between the tiler's array netl
 make predict  # the sizing's predictions against signoff sim on the schematic
 make tables   # gm/ID, noise and resistor tables of the seven corners in build/tables (GRID=file.json, WORKERS=n)
 make study    # the temperature study of the resistor strings (doc/tempco_study.md), not part of make or make test
+make startup-study  # the start-up bench on ref with its start-up devices removed, not part of make or make test
 ```
 
 The steps can also be run one by one from the project's root:
@@ -22,10 +23,11 @@ The steps can also be run one by one from the project's root:
 | `simbiasarray size ref specs/worked_case.toml` | the square-law worked case of the specification (W/L 5/2, K = 4, 5 uA, R = 14.14 kOhm) |
 | `simbiasarray tile ref --pattern abba --dummies 2` | Magic leaf cells, the arrays and ref_core as GDS, and the array netlists |
 | `python -m simbiasarray.compare` | netgen between the array netlists and the schematic |
-| `simbiasarray predict ref` | `signoff sim` of the core benches and the trim bench on the schematic at the seven corners and 30 mismatch samples, held against the predictions in build/ref/sizing.json, report in build/predict/report.md |
+| `simbiasarray predict ref` | `signoff sim` of the core benches and the trim bench on the schematic at the seven corners, of the core and match benches at 30 mismatch samples and of the noise bench at tt and 27 C, held against the predictions in build/ref/sizing.json, report in build/predict/report.md |
 | `python -m simbiasarray.tables --grid GRID --out build/tables` | one ngspice run per corner over lengths, temperatures and biases, writes mos_CORNER.npz, res_CORNER.npz and index.json |
 | `python -m simbiasarray.results build/signoff/ref/spec/values.csv --rows ROW ...` | each row's worst figure at every corner of a signoff run, with its margin, as a Markdown table |
-| `python benches/make_benches.py` | writes the ref benches trim, dc, tempco and headroom from one circuit and one trim search |
+| `python benches/make_benches.py` | writes the ref benches trim, dc, tempco, headroom, noise, match, line, psrr and startup from one circuit and one trim search |
+| `python -m simbiasarray.netlist build/ref` | rewrites the schematic netlists from build/ref/sizing.json (the build step of the start-up faults) |
 | `signoff run signoff/ref.toml` | the project's sign-off |
 
 `check`, `mc`, `trim`, `views` and `size sh` are not built yet and exit with a message.
@@ -75,15 +77,21 @@ Every bench holds each output at 1.0 V and sets nodesets on the loop nodes.
 | benches/tempco.sp | the code searched at 27 C, then IREF at 14 temperatures from -40 to 125 C at that code and at codes 0 and 15, each printed with its analysis temperature; span_pct, span_code0_pct, span_code15_pct | ref (tempco) |
 | tempco_card, dc_card | `python -m simbiasarray.card tempco` and `... card dc`, command benches: the tempco or dc deck on two copies of signoff's netlist in which each res_xhigh_po (six model names) is a plain resistor of its measured 27 C value on the combined card (rs of the corner) or the device card. They print the spans, idd_ua, the count replaced under each model name, and the measured 125 C to 27 C ratio of one replaced line, and exit 2 when the count differs from the netlist's or sizing.json's | ref (tempco_card, tempco_device, supply_card, own rows tempco_card_ratio, tempco_device_ratio, supply_card_ratio) |
 | benches/headroom.sp | after the dc bench's search, |Vds| - |Vdsat| of the loop, bias, mirror and cascode devices and their least, least_margin_v, and noise_pct at the trimmed code | ref schematic only (own row saturation at 2.7 V, -40 and 125 C) |
+| benches/startup.sp | every nodeset node at 0 V (`.ic`) with VDD at 0 V, VDD ramped to the corner's VDD in the row's ramp time, the TRIM pins at bit times VDD; the code searched at 27 C first, then the DC value dc_ua at the run's temperature, then the transient by Gear integration at a step of ramp/1000 (at least 10 ns) to 2 x ramp + 30 us. It prints settle_error_pct against dc_ua and istart_na, the magnitude of I(SUVSS) (listed in as_printed). Its post, `python -m simbiasarray.nodes`, reads every node of the block from the run's raw file, prints node_high_v and node_low_v, and voids the run when a node leaves -0.5 V to 4 V | ref (startup_settle, startup_off, own row startup_dc) |
+| noise | `python -m simbiasarray.noise`, a command bench: benches/noise.sp at the trimmed code, `.noise` on IREF through a current-controlled source on its meter from 10 Hz to 1 MHz over the DC current (irms_pct) and the on trim switches' share of the noise power; then benches/noise_code.sp at that code on three copies of the netlist: the on switches as resistors of 1/gds, each res_xhigh_po as a plain resistor of its measured value, and both | ref (noise, own rows noise_switch_resistor, noise_xhigh_plain, noise_counted) |
+| benches/match.sp | the dc bench's search in each mismatch sample, then ratio_out1 and ratio_out2 | ref, 30 samples at tt (ratio_sigma_out1, ratio_sigma_out2) |
+| benches/line.sp | TRIM pins at bit times VDD, the code searched at 27 C, IREF at 2.7, 3.3 and 3.6 V by `alter`; change_pct, then I(SUVSS) at 3.6 V at the trimmed code and at code 0 | ref (line, stretch; own row startup_release) |
+| benches/psrr.sp | as line, the symmetric difference of IREF over 3.25 V to 3.35 V (dc_db), the `.ac` sensitivity at 1 Hz beside it, and the same difference with the TRIM pins held at 3.3 V (switch_share_pct) | ref (psrr, stretch) |
 
-The four ref benches are written by benches/make_benches.py, and a test holds them equal to its output. The [[fault]] entries skip_card_swap_tempco_ratio and skip_card_swap_supply_ratio plant tests/faults/skip_card_swap.patch, which leaves the kit's res_xhigh_po in the card copies, and must fail the ratio rows. Each reads the run's temperature from a behavioural source on `temper`, searches the code at 27 C and then sets the run's temperature back with `set temp`, because `reset` would restore the deck's `.temp` (ngspice hazard).
+The ref benches are written by benches/make_benches.py, and a test holds them equal to its output. The [[fault]] entries skip_card_swap_tempco_ratio and skip_card_swap_supply_ratio plant tests/faults/skip_card_swap.patch, which leaves the kit's res_xhigh_po in the card copies, and must fail the ratio rows. startup_gate_off and startup_gate_on plant tests/faults/startup_gate_off.patch and startup_gate_on.patch in the netlister, which tie both start-up devices' gates to VSS or VDD, rebuild the schematic with `python -m simbiasarray.netlist` and must fail startup_settle and startup_off. Each reads the run's temperature from a behavioural source on `temper`, searches the code at 27 C and then sets the run's temperature back with `set temp`, because `reset` would restore the deck's `.temp` (ngspice hazard).
 
 core_op reads the devices' operating points by instance name. signoff renumbers extracted devices, so the bench runs only under `signoff sim ... --schematic`. No row uses it, and `signoff run` leaves it out with a note.
 
 `predict` runs the core, core_op and trim benches at every corner, each call with its own --out folder under build/predict, two `signoff sim` processes at a time. signoff's spec/values.csv holds only the figures that a row names (core_supply, that is idd_ua), so the other figures are read from the run logs in spec/BENCH/POINT/run.log. Each error is taken relative to the simulated value, and the check fails
 
 - above 10 % on iref_ua and idd_ua, above 20 % on the overdrives and on noise,
-- above 35 % on the sigma of IREF over its mean in 30 mismatch samples at tt,
+- above 35 % on the sigma of IREF over its mean in 30 mismatch samples at tt, and on the sigma of each output ratio over the match bench's 30 samples against matching.ratio_sigma_pct,
+- above 20 % on the noise bench's irms_pct at tt and 27 C against corners.tt.noise_pct,
 - above 1 % on the trim, where IREF at codes 0 and 15 and at the predicted code (corners.CORNER.trim.iref_ua and corners.CORNER.code in sizing.json) is held against the trim bench's iref_code_ua_N.
 
 The trim is held this tightly because the trim rows have less than 1 % to spare at ss_rlow. The report places the predicted and simulated codes beside the trim currents. A differing code is reported and does not fail, since two codes can lie within trim_error. The check exits 1 when a comparison is out of its limit and 2 on a missing or garbled input. The square-law mode of `size` writes no predictions, so the check exits 2 on the worked case.
