@@ -368,16 +368,19 @@ that stands for it.
        the change, ``signoff sim`` line at all corners and temperatures).
    * - 27
      - The highest node of the start-up runs sits a few hundred millivolts
-       under the 4 V window, on junctions forward biased above VDD: 3.71 V
-       (VC, fs, 125 C, 1 us ramp) after the fix of row 32. A ramp to 3.6 V
-       would read about 0.3 V more, and RC extraction adds capacitance that
-       moves the coupling.
+       under the 4 V window, on junctions forward biased above VDD. On a
+       1 us ramp to 3.6 V the cascode gate VC reached 4.01 V to 4.03 V at
+       125 C at ff, fs and ff_rhigh, outside the window, and RC extraction
+       adds capacitance that moves the coupling.
      - medium
-     - The rows ramp to 3.3 V, as the specification sets, and the node
-       check prints the highest node of every run. A cap_mim_m3_1 filter
-       from VC to VDD is the fix if the extracted runs leave the window.
-     - Open until the extracted start-up runs exist (pending
-       ref:spec:startup_settle, the extracted item).
+     - One cap_mim_m3_1 of 20 um by 20 um from VC to VDD. The highest node
+       is then 3.90 V on the ramp to 3.6 V (PULLC2, ss_rlow, -40 C),
+       3.81 V on the ramp to 3.3 V (CIREF, fs, 27 C, held by its mirror's
+       drain junction) and 3.04 V on the ramp to 2.7 V.
+     - The node check of every start-up run in ``signoff run``. The ramps to
+       3.6 V and 2.7 V at the seven corners, -40 and 125 C, 1 us and 1 ms,
+       were ``signoff sim`` runs and are not in CI, because the rows ramp to
+       3.3 V. The extracted runs stay open (pending ref:spec:startup_settle).
    * - 28
      - After RC extraction a net splits into pieces, and a node check that
        looks for schematic names would miss the far pieces; a raw file with
@@ -430,3 +433,31 @@ that stands for it.
      - The faults check of ``signoff run`` at 311f3f3 (all 84 points of both
        start-up faults judged on their figures); tests/test_netlist.py
        checks the two caps.
+   * - 33
+     - The sense node follows about four fifths of a fast VDD step through
+       its cap, so a rise of about 0.9 V within 0.1 us turns the start-up
+       device on for about 0.1 us and glitches IREF. A fast dip pulls the
+       sense node toward -0.5 V.
+     - low
+     - None for the rows: the sense has no memory and the mirror gates
+       follow VDD through their own caps.
+     - Not built: a run that settles at 3.3 V, steps VDD to 2.7 V and to
+       3.6 V in 10 ns and holds IREF, I(SUVSS) and the node window after
+       30 us.
+   * - 34
+     - The pull-down is one 20/2 device against the loop's 5/2 units, so its
+       four-to-one release ratio carries the systematic error of a
+       different geometry.
+     - low
+     - Draw the pull-down as four 5/2 units beside the loop diode, in the
+       same orientation, when the start-up cell is drawn. The release
+       needs the ratio to fall to about 1, far beyond mismatch.
+     - Pending simbiasarray:cell_startup.
+   * - 35
+     - The cap_mim_m3_1 plates now take about 2200 um2 (four 20 um filters
+       on the mirror gates, one on VC and two 10 um sense caps), beside
+       about 7900 um2 of strings, against the 20000 um2 of the area row.
+     - low
+     - Place the caps over the resistor strings, where only met1 and met2
+       run beneath the bottom plate.
+     - Pending simbiasarray:stretch_rows (area) and simbiasarray:block_ref.

@@ -219,9 +219,9 @@ def test_block_pullups_stack_with_bodies_on_sources(block):
 
 def test_block_filters_tie_gates_to_vdd(block):
     sizing, (_, _, instances) = block
-    for loop, gate in (("P", "GP"), ("C", "GC")):
+    for loop, gate, count in (("P", "GP", "filter"), ("C", "GC", "filter"), ("V", "VC", "filter_cascode")):
         filters = instances_of(instances, f"XCF{loop}")
-        assert len(filters) == sizing["counts"]["filter"]
+        assert len(filters) == sizing["counts"][count] > 0
         assert {tuple(fields[1:4]) for fields in filters} == {(gate, "VDD", "sky130_fd_pr__cap_mim_m3_1")}
 
 

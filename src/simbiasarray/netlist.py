@@ -145,6 +145,9 @@ def block_devices(sizing: dict) -> list[str]:
     for loop, (gate, _) in LOOPS.items():
         lines += [format_device(f"XCF{loop}_{index}", [gate, "VDD"], cap["model"], {"w": cap["w"], "l": cap["l"]})
                   for index in range(1, counts["filter"] + 1)]
+    # the cascode gate's cap keeps VC under VDD when the outputs' drains jump at start-up
+    lines += [format_device(f"XCFV_{index}", ["VC", "VDD"], cap["model"], {"w": cap["w"], "l": cap["l"]})
+              for index in range(1, counts["filter_cascode"] + 1)]
     # the sense node's own cap holds it within a few hundred millivolts of VDD when its gate steps
     sense = units["sense_cap"]
     for loop in LOOPS:

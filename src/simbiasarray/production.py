@@ -904,7 +904,7 @@ def count_table(spec: dict, design: Design) -> dict:
         "mp1": design.diode_units, "mp2": design.diode_units, "mp3": design.diode_units,
         "mp4": design.diode_units, "out_ptat": design.out_ptat, "out_ctat": design.out_ctat,
         "bias_diode": spec["bias"]["diode_units"], "pullups": spec["startup"]["pullups"],
-        "filter": spec["filter"]["units"],
+        "filter": spec["filter"]["units"], "filter_cascode": spec["filter"]["cascode_units"],
     }
 
 

@@ -56,7 +56,7 @@ SCHEMAS = {
         "startup": {"w_um": NUMBER, "l_um": NUMBER, "pullup_w_um": NUMBER, "pullup_l_um": NUMBER, "pullups": COUNT,
                     "pulldown_w_um": NUMBER, "pulldown_l_um": NUMBER, "sense_cap_w_um": NUMBER,
                     "sense_cap_l_um": NUMBER},
-        "filter": {"model": TEXT, "w_um": NUMBER, "l_um": NUMBER, "units": COUNT},
+        "filter": {"model": TEXT, "w_um": NUMBER, "l_um": NUMBER, "units": COUNT, "cascode_units": COUNT},
         "switch": {"rc_w_um": NUMBER, "rp_w_um": NUMBER, "l_um": NUMBER},
         "strings": {"high_ratio": NUMBER, "longest_piece_um": NUMBER},
         "trim": {"units": NUMBERS, "centres": NUMBERS, "bracket_pct": NUMBER, "step_pct": NUMBER},
@@ -278,8 +278,9 @@ def check_production(path: Path, data: dict) -> None:
         check_length(path, f"startup.{key}", data["startup"][key])
     if data["filter"]["model"] != MIM:
         raise SpecError(f"{path}: filter.model = {data['filter']['model']!r} is not the kit's {MIM!r}")
-    if data["filter"]["units"] < 0:
-        raise SpecError(f"{path}: filter.units must not be negative (got {data['filter']['units']})")
+    for key in ("units", "cascode_units"):
+        if data["filter"][key] < 0:
+            raise SpecError(f"{path}: filter.{key} must not be negative (got {data['filter'][key]})")
     # each higher bit's switch is half as wide, so bit 3 takes an eighth
     for key in ("rc_w_um", "rp_w_um"):
         if data["switch"][key] / 8 < WIDTH_MIN_UM:

@@ -52,8 +52,8 @@ The spec's `design.mode` chooses the mode (`gmid` in specs/ibias_5u.toml, square
 | `units.nfet`, `units.pfet` | `model`, `w` and `l` of the unit transistors |
 | `counts.m1`, `counts.m2`, `counts.mp1`, `counts.mp2`, `counts.mp3` | units per device of ref_core |
 | `counts.m5`, `counts.m6`, `counts.mp4`, `counts.out_ptat`, `counts.out_ctat` | units of the CTAT loop and of each output (production mode) |
-| `units.bias`, `units.replica`, `units.cascode`, `units.startup`, `units.pullup`, `units.pulldown`, `units.switch`, `units.filter` | M7, the cascode replica, the output cascodes, the start-up device, its inverter, the trim switches (bit-0 widths) and the filter capacitor (production mode) |
-| `counts.bias_diode`, `counts.pullups`, `counts.filter` | pfet units of the bias leg's upper diode, pull-ups in each start-up inverter, filter capacitors on each mirror gate |
+| `units.bias`, `units.replica`, `units.cascode`, `units.startup`, `units.pullup`, `units.pulldown`, `units.switch`, `units.filter`, `units.sense_cap` | M7, the cascode replica, the output cascodes, the start-up device, its inverter, the trim switches (bit-0 widths), the filter capacitor and the cap on each start-up sense node (production mode) |
+| `counts.bias_diode`, `counts.pullups`, `counts.filter`, `counts.filter_cascode` | pfet units of the bias leg's upper diode, pull-ups in each start-up inverter, filter capacitors on each mirror gate and on the cascode gate VC |
 | `strings.rc` | R_C from X to VSS, in the same form as R_P (production mode) |
 | `strings.rp.top`, `strings.rp.bottom` | the ends of R_P, S2 and VSS |
 | `strings.rp.pieces` | the pieces of R_P in series order from the top, each with `model`, `w`, `l` and `segment` (`fixed` or `bit0` to `bit3`) |

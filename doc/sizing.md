@@ -28,9 +28,9 @@ Every figure below comes from `make size` at commit 49d048d on this machine, unl
 | each output cascode | pfet 10/1, body on its source |
 | trim switches, bit 0 | nfet 16/0.5 on R_P, 4/0.5 on R_C, bit b at 2^-b of that width |
 | start-up, each loop | nfet 0.42/20 from the mirror gate to SUVSS, driven by a sense inverter of three 0.42/20 pfets in series, each with its body on its source, over a 20/2 nfet on M1's gate (PTAT) or X (CTAT), with a cap_mim_m3_1 of 10 um by 10 um from the sense node to VDD |
-| filters | two cap_mim_m3_1 of 20 um by 20 um from each mirror gate, GP and GC, to VDD |
+| filters | two cap_mim_m3_1 of 20 um by 20 um from each mirror gate, GP and GC, to VDD, and one from the cascode gate VC to VDD |
 
-The start-up benches set the sense inverter (doc/ref_schematic_results.md, Start-up). Its pull-down is four times the loop diode, so that at 3.6 V, code 0, ff_rhigh and -40 C the loop's 0.5 uA per diode unit still beats the pull-up stack and the start-up device is off. The pull-ups' bodies sit on their sources, because with their bodies on VDD the nodes between them float below the pfet threshold and swing to -3 V during a fast ramp in ngspice. The sense node's cap holds it near VDD when the loop's gate steps at start-up, so that no node goes above 3.71 V on the 1 us ramp. Every schematic transistor carries the drain and source areas and perimeters that Magic extracts for one finger (ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um)), so that the schematic has the junctions of the layout.
+The start-up benches set the sense inverter (doc/ref_schematic_results.md, Start-up). Its pull-down is four times the loop diode, so that at 3.6 V, code 0, ff_rhigh and -40 C the loop's 0.5 uA per diode unit still beats the pull-up stack and the start-up device is off. The pull-ups' bodies sit on their sources, because with their bodies on VDD the nodes between them float below the pfet threshold and swing to -3 V during a fast ramp in ngspice. The sense node's cap holds it near VDD when the loop's gate steps at start-up, and the cap on VC holds the cascode gate under VDD when the outputs' drains jump, so that no node leaves -0.5 V to 4 V on a 1 us ramp to 3.6 V. Every schematic transistor carries the drain and source areas and perimeters that Magic extracts for one finger (ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um)), so that the schematic has the junctions of the layout.
 
 The replica and the three cascodes sit on their own n-wells with their bodies on their sources. With every body on VDD the replica and the cascodes carried about 0.2 V of body effect, and M7 went into triode (|Vds| - |Vdsat| of -0.04 V to -0.08 V) at 2.7 V and -40 C at every corner. The output mirrors now sit at about 1.0 V of Vsd against 1.35 V to 1.4 V on their diodes, so each output copies about 0.6 % low, the same for every output.
 
