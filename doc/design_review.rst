@@ -26,7 +26,8 @@ that stands for it.
        crossing runs stay out of CI.
      - .ci/run prints each stage's time, and doc/ci_budget.md keeps those
        times, measured on two cores, with every schematic bench of ref and
-       the two start-up faults in place (row 25).
+       the four faults in place: 1601 s at e51ab42, 1189 s of it in
+       ``signoff run`` (row 25).
    * - 2
      - The hold capacitor sized at 245 fF nominal is 214 fF at cap low, where
        kT/C at 125 C is 160 uV against the 150 uV row. At cap high it is

@@ -1,26 +1,42 @@
 # CI budget
 
-We hold .ci/run within 60 minutes on two cores. Today it sweeps the gm/ID and resistor tables of the seven corners, sizes the block in production mode (with the trim curves simulated at every corner), builds and signs off the PTAT core (the leaf cells, the three arrays and ref_core), runs the netgen compare, holds the sizing's predictions against `signoff sim` on the schematic, and judges the schematic of the whole block ref in `signoff run`.
+We hold .ci/run within 60 minutes on two cores. It sweeps the gm/ID and resistor tables of the seven corners, sizes the block in production mode (with the trim curves simulated at every corner), builds and signs off the PTAT core (the leaf cells, the three arrays and ref_core), runs the netgen compare, holds the sizing's predictions against `signoff sim` on the schematic, and judges the schematic of the whole block ref in `signoff run` with every bench of its rows and four planted faults.
 
 ## Run
 
-The run is a clean clone of commit 7761ab2 with an empty HOME, on this machine (8 cores, Debian 13) on 2026-12-25, as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process that .ci/run starts is pinned to cores 0 and 1.
+The run is a clean clone of commit e51ab42 with an empty HOME, on this machine (8 cores, Debian 13) on 2026-12-25, as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, so every process that .ci/run starts is pinned to cores 0 and 1. It ended green (exit 0, SIGNOFF OPEN on pending rows only).
 
 | Stage | Does | Time (s) |
 |---|---|---:|
-| packages | venv, pip install of the package and its dependencies | 23 |
+| packages | venv, pip install of the package and its dependencies | 24 |
 | tools | magic, netgen, ngspice, klayout, signoff, rsync, make and sky130A present | 0 |
-| build | `make tile`: the tables (117 s, two ngspice processes), the production sizing with its trim curves (seven ngspice processes, two at a time), Magic leaves, arrays and ref_core | 172 |
-| test | `make test`: 690 pytest cases, then `make compare` | 95 |
-| predict | `make predict`: 21 `signoff sim` calls of the core, core_op and trim benches at seven corners, then 30 mismatch samples at tt | 20 |
-| signoff | `signoff run signoff/ref.toml`: drc, lvs and pex of four cells, the core bench on the extracted ref_core, the trim, dc, tempco, headroom, tempco_card and dc_card benches on the schematic of ref (spec 56 s), and the two card faults (49 s) | 106 |
-| total | | 416 |
+| build | `make tile`: the tables (two ngspice processes), the production sizing with its trim curves, Magic leaves, arrays and ref_core | 216 |
+| test | `make test`: 809 pytest cases, then `make compare` | 130 |
+| predict | `make predict`: 21 `signoff sim` calls of the core, core_op and trim benches at seven corners, 30 mismatch samples of the core and of the match bench at tt, and the noise bench at tt, 27 C; 67 of 67 comparisons within their limits | 42 |
+| signoff | `signoff run signoff/ref.toml`: drc, lvs and pex of four cells (41 s), the spec rows (480 s) and the four faults (707 s) | 1189 |
+| total | | 1601 |
 
-The stage times are whole seconds from bash's SECONDS.
+The stage times are whole seconds from bash's SECONDS, and the check times are signoff's own (report.json).
+
+## Where the signoff stage goes
+
+We read each run folder's first and last file times in build/signoff/ref of that clone. The times are wall seconds per run summed over the runs, so runs that shared the two cores count at their shared speed.
+
+| Bench | Runs | Time (s) |
+|---|---:|---:|
+| startup (rows startup_settle, startup_off, startup_dc) | 84 | 636 |
+| noise (four `.noise` runs each) | 21 | 90 |
+| dc_card | 21 | 56 |
+| line (line and startup_release) | 28 | 32 |
+| match | 30 | 31 |
+| trim, headroom, dc, core, psrr, tempco, tempco_card | 58 | 101 |
+| fault startup_gate_on (startup, two faults at a time) | 84 | 1256 |
+| fault startup_gate_off (startup, two faults at a time) | 84 | 1223 |
+| faults skip_card_swap (dc_card and tempco_card) | 22 | 140 |
 
 ## What it means
 
-- The table sweep is now the largest stage. It is one ngspice process per corner over 3 lengths, 3 temperatures, 6 drain and 5 body voltages and 166 gate voltages, with noise on a coarser grid. Printing each point with its labels costs more than the simulation, which is why the gate step is 20 mV.
-- The production sizing itself takes about 50 s after the tables, most of it the solver on one core; the trim curves are one ngspice process per corner.
-- The card faults rerun their ratio rows on a patched copy, so the faults stage grows with every [[fault]] entry that names a row of the dc benches (21 points each).
-- The full block adds about 180 simulations for one clean run of ref and 84 for sh (finding 1 of doc/design_review.rst). The start-up benches, with step and stop time scaled with the ramp, and the 30-sample match bench will dominate. We measure each stage again in this form as each bench lands, and keep `check`, `mc` and the crossing runs out of CI.
+- The start-up transients are now most of the run: 252 of them, the row's 84 and each start-up fault's 84, since a fault reruns its whole row. The 1 us ramp, with the most steps, sets their length.
+- 1601 s leaves 1999 s, about 33 minutes, of the 60 for the layout of ref: its drc, lvs and pex, the rows on the extracted netlist, which is larger and slower to simulate than the schematic, and the layout faults (the trim segment, the branch count, the dummy and guard ring). The extracted start-up runs and the start-up faults on them will not fit as the schematic runs do, unless the extracted netlist simulates within about twice the schematic's time; the layout issue measures this first, as the first extracted start-up run is built.
+- The tables and the sizing (216 s) and the tests (130 s) are fixed costs that the layout does not grow.
+- `check`, `mc`, the temperature study and the start-up-removed study stay out of CI.

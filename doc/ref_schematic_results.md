@@ -1,8 +1,8 @@
 # ref at the schematic level
 
-The block ref is the PTAT core and the CTAT loop on their resistor strings, the cascode bias leg, the three cascoded summing outputs IREF, IOUT1 and IOUT2, the start-up devices with their sense inverters returning through SUVSS, the cap_mim_m3_1 filters from both mirror gates and both sense nodes to VDD, and the trim switches on TRIM0 to TRIM3. `size` writes its schematic, build/ref/netlist/ref.spice, from build/ref/sizing.json (doc/sizing.md). Its layout is not drawn, so `signoff run` judges each row on the schematic (items ROW/schematic) and the extracted items stay in signoff/pending.
+The block ref is the PTAT core and the CTAT loop on their resistor strings, the cascode bias leg, the three cascoded summing outputs IREF, IOUT1 and IOUT2, the start-up devices with their sense inverters returning through SUVSS, the cap_mim_m3_1 filters from both mirror gates, the cascode gate VC and both sense nodes to VDD, and the trim switches on TRIM0 to TRIM3. `size` writes its schematic, build/ref/netlist/ref.spice, from build/ref/sizing.json (doc/sizing.md). Its layout is not drawn, so `signoff run` judges each row on the schematic (items ROW/schematic) and the extracted items stay in signoff/pending.
 
-Every figure below comes from `make tile` and `signoff run signoff/ref.toml` at commit 311f3f3 on this machine, read from build/signoff/ref/spec/values.csv with `python -m simbiasarray.results` or from the run logs under build/signoff/ref/spec, unless the line names another run. That run passed every schematic item (27 of 51 items; the other 24 are the extracted items of ref, which has no layout) and caught all four faults.
+Every figure below comes from `make tile` and `signoff run signoff/ref.toml` at commit e51ab42 on this machine, read from build/signoff/ref/spec/values.csv with `python -m simbiasarray.results` or from the run logs under build/signoff/ref/spec, unless the line names another run. That run passed every schematic item (27 of 51 items; the other 24 are the extracted items of ref, which has no layout) and caught all four faults.
 
 ## Benches
 
@@ -36,12 +36,12 @@ Where a row runs at several temperatures, supplies or ramps, the cell gives the 
 | tempco_device | at most 20 % | 1.918 |  |  |  |  |  |  | 1.918 at tt, margin 18.1 |
 | supply | at most 30 uA | 21.43 (temp=-40) | 21.24 (temp=-40) | 21.64 (temp=-40) | 21.07 (temp=-40) | 21.17 (temp=-40) | 21.57 (temp=-40) | 21.34 (temp=-40) | 21.64 at ff temp=-40, margin 8.36 |
 | supply_card | at most 30 uA | 21.85 (temp=125) | 21.68 (temp=125) | 22.03 (temp=125) | 21.48 (temp=125) | 21.56 (temp=125) | 22.16 (temp=125) | 21.68 (temp=125) | 22.16 at ff_rhigh temp=125, margin 7.84 |
-| startup_settle | at most 3 % | 0.0001257 (ramp=1u temp=-40) | 0.003147 (ramp=10u temp=125) | 0.0004145 (ramp=10u temp=125) | 0.0011 (ramp=100u temp=27) | 0.0005263 (ramp=1u temp=125) | 0.0004546 (ramp=10u temp=125) | 0.00303 (ramp=1u temp=125) | 0.003147 at ss ramp=10u temp=125, margin 3 |
-| startup_off | at most 50 nA | 5.05e-05 (ramp=10u temp=125) | 2.807e-05 (ramp=10u temp=125) | 9.665e-05 (ramp=10u temp=125) | 0.0002696 (ramp=1u temp=125) | 9.373e-06 (ramp=10u temp=125) | 9.666e-05 (ramp=1u temp=125) | 2.806e-05 (ramp=1u temp=125) | 0.0002696 at sf ramp=1u temp=125, margin 50 |
+| startup_settle | at most 3 % | 0.0001257 (ramp=10u temp=-40) | 0.003147 (ramp=100u temp=125) | 0.0004145 (ramp=100u temp=125) | 0.0011 (ramp=100u temp=27) | 0.0005263 (ramp=1m temp=125) | 0.0004546 (ramp=100u temp=125) | 0.00303 (ramp=1u temp=125) | 0.003147 at ss ramp=100u temp=125, margin 3 |
+| startup_off | at most 50 nA | 5.05e-05 (ramp=1u temp=125) | 2.807e-05 (ramp=1u temp=125) | 9.665e-05 (ramp=1u temp=125) | 0.0002696 (ramp=1u temp=125) | 9.374e-06 (ramp=1u temp=125) | 9.666e-05 (ramp=1u temp=125) | 2.806e-05 (ramp=1u temp=125) | 0.0002696 at sf ramp=1u temp=125, margin 50 |
 | ratio_out1 | at least 0.98 and at most 1.02 | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 at tt temp=-40, margin 0.02 |
 | ratio_out2 | at least 0.98 and at most 1.02 | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 at tt temp=-40, margin 0.02 |
-| ratio_sigma_out1 | at most 0.01 | 0.003724 (sigma of 30 samples) |  |  |  |  |  |  | 0.003724 at tt, sigma of 30 samples, margin 0.00628 |
-| ratio_sigma_out2 | at most 0.01 | 0.00293 (sigma of 30 samples) |  |  |  |  |  |  | 0.00293 at tt, sigma of 30 samples, margin 0.00707 |
+| ratio_sigma_out1 | at most 0.01 | 0.003728 (sigma of 30 samples) |  |  |  |  |  |  | 0.003728 at tt, sigma of 30 samples, margin 0.00627 |
+| ratio_sigma_out2 | at most 0.01 | 0.002932 (sigma of 30 samples) |  |  |  |  |  |  | 0.002932 at tt, sigma of 30 samples, margin 0.00707 |
 | noise | at most 0.5 % | 0.02245 (temp=125) | 0.02212 (temp=125) | 0.02279 (temp=125) | 0.02312 (temp=125) | 0.02212 (temp=125) | 0.02253 (temp=125) | 0.02235 (temp=125) | 0.02312 at sf temp=125, margin 0.477 |
 | untrimmed (stretch) | at most 15 % | 3.054 (temp=125) | 4.809 (temp=-40) | 5.902 (temp=125) | 8.076 (temp=125) | 6.971 (temp=-40) | 18.38 (temp=125) | 23.85 (temp=-40) | 23.85 at ss_rlow temp=-40, margin -8.85 |
 | line (stretch) | at most 1 % | 0.9513 | 0.9516 | 0.958 | 0.9865 | 0.8485 | 1.069 | 0.7044 | 1.069 at ff_rhigh, margin -0.0689 |
@@ -50,8 +50,8 @@ Where a row runs at several temperatures, supplies or ramps, the cell gives the 
 | startup_dc (own) | at least 4 and at most 6 uA | 4.847 (ramp=1u temp=125) | 4.839 (ramp=1u temp=125) | 4.858 (ramp=1u temp=125) | 4.746 (ramp=1u temp=125) | 4.8 (ramp=1u temp=125) | 4.842 (ramp=1u temp=125) | 4.876 (ramp=1u temp=125) | 4.746 at sf ramp=1u temp=125, margin 0.746 |
 | startup_release (own) | at most 50 nA | 5.459e-05 (temp=125) | 2.987e-05 (temp=125) | 0.0001065 (temp=125) | 0.0002931 (temp=125) | 1.005e-05 (temp=125) | 0.0001099 (temp=125) | 2.924e-05 (temp=125) | 0.0002931 at sf temp=125, margin 50 |
 | noise_switch_resistor (own) | at most 0.5 % | 0.02251 (temp=125) | 0.02216 (temp=125) | 0.02286 (temp=125) | 0.0232 (temp=125) | 0.02216 (temp=125) | 0.02263 (temp=125) | 0.02236 (temp=125) | 0.0232 at sf temp=125, margin 0.477 |
-| noise_xhigh_plain (own) | at most 0.5 % | 0.02298 (temp=125) | 0.02262 (temp=125) | 0.02334 (temp=125) | 0.02369 (temp=125) | 0.02261 (temp=125) | 0.02313 (temp=125) | 0.0228 (temp=125) | 0.02369 at sf temp=125, margin 0.476 |
-| noise_counted (own) | at most 0.5 % | 0.02303 (temp=125) | 0.02266 (temp=125) | 0.02341 (temp=125) | 0.02376 (temp=125) | 0.02264 (temp=125) | 0.02323 (temp=125) | 0.02282 (temp=125) | 0.02376 at sf temp=125, margin 0.476 |
+| noise_xhigh_plain (own) | at most 0.5 % | 0.02298 (temp=125) | 0.02262 (temp=125) | 0.02334 (temp=125) | 0.02369 (temp=125) | 0.0226 (temp=125) | 0.02313 (temp=125) | 0.0228 (temp=125) | 0.02369 at sf temp=125, margin 0.476 |
+| noise_counted (own) | at most 0.5 % | 0.02303 (temp=125) | 0.02266 (temp=125) | 0.02341 (temp=125) | 0.02376 (temp=125) | 0.02264 (temp=125) | 0.02322 (temp=125) | 0.02282 (temp=125) | 0.02376 at sf temp=125, margin 0.476 |
 | tempco_card_ratio (own) | at least 0.774 and at most 0.794 | 0.7839 |  |  |  |  |  |  | 0.7839 at tt, margin 0.00986 |
 | tempco_device_ratio (own) | at least 0.872 and at most 0.892 | 0.8819 |  |  |  |  |  |  | 0.8819 at tt, margin 0.00987 |
 | supply_card_ratio (own) | at least 0.76 and at most 0.81 | 0.7839 (temp=-40) | 0.7839 (temp=-40) | 0.7839 (temp=-40) | 0.7839 (temp=-40) | 0.7839 (temp=-40) | 0.769 (temp=-40) | 0.7987 (temp=-40) | 0.769 at ff_rhigh temp=-40, margin 0.00902 |
@@ -104,13 +104,13 @@ The code-0 and code-15 spans are printed by the same tempco and tempco_card runs
 
 The start-up bench begins with every node at 0 V and VDD at 0 V, ramps VDD to 3.3 V and settles for one more ramp and 30 us. It runs at the seven corners, at -40, 27 and 125 C and on the four ramps, 84 runs. In all of them IREF ends within 0.0032 % of its DC value and I(SUVSS) is at most 2.7e-4 nA. The DC value that it settles against lies between 4.746 uA and 5.112 uA (own row startup_dc), so a reference at zero cannot pass.
 
-- The 1 us ramp takes longest to settle: IREF is within 0.1 % of its final value 8.5 us after the ramp at worst (sf, 125 C, measured on the raw files of a `signoff sim` startup run at 9814124), against the 31 us that the bench allows.
-- The node check reads every node voltage of the block from each run's raw file. The highest node of the 84 runs is 3.71 V (VC, fs, 125 C, 1 us ramp) and the lowest -0.11 V (Y, sf, 125 C, 100 us ramp), inside the window of -0.5 V to 4 V. Before the sense nodes had their caps, SENSEC reached 3.83 V, and 4.05 V in the gate-on fault (doc/design_review.rst, rows 21 to 27 and 32).
+- The 1 us ramp takes longest to settle: IREF is within 0.1 % of its final value 8.5 us after the ramp at worst (sf, 125 C, measured on the raw files of a `signoff sim` startup run at 1e839f1, before the sense and VC caps), against the 31 us that the bench allows.
+- The node check reads every node voltage of the block from each run's raw file. The highest node of the 84 runs is 3.81 V (CIREF, fs, 27 C, 1 us ramp, held by its mirror's drain junction) and the lowest -0.11 V (Y, sf, 125 C, 100 us ramp), inside the window of -0.5 V to 4 V. Before the sense nodes had their caps, SENSEC reached 3.83 V, and 4.05 V in the gate-on fault; before VC had its cap, VC reached 4.03 V on a ramp to 3.6 V (doc/design_review.rst, rows 21 to 27 and 32).
 - The own row startup_release (line bench) holds I(SUVSS) at 3.6 V, at the trimmed code and at code 0, under 50 nA at every corner and -40, 27 and 125 C: at most 2.9e-4 nA, at sf, 125 C. With the sense's pull-down at 5/2 it was 255 nA at ff_rhigh, -40 C, code 0.
 
 ### With the start-up devices removed
 
-`make startup-study` (studies/startup_removed.py) runs the start-up bench at every corner, temperature and ramp on a copy of the schematic without XSUP and XSUC, the two start-up devices. The run at 311f3f3 took 2.6 minutes on four ngspice processes.
+`make startup-study` (studies/startup_removed.py) runs the start-up bench at every corner, temperature and ramp on a copy of the schematic without XSUP and XSUC, the two start-up devices. The table is its run at e51ab42, which took 3.3 minutes on four ngspice processes.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -119,7 +119,7 @@ The start-up bench begins with every node at 0 V and VDD at 0 V, ramps VDD to 3.
 | ff | zero on 1, 10, 100 us; 3.78 uA on 1 ms | zero on 1, 10 us; 3.39 uA on 100 us and 1 ms | zero on all four |
 | sf | zero on 1, 10, 100 us; 3.67 uA on 1 ms | zero on 1, 10 us; 3.27 uA on 100 us and 1 ms | zero on all four |
 | fs | zero on 1, 10, 100 us; 3.83 uA on 1 ms | zero on 1, 10, 100 us; 3.46 uA on 1 ms | zero on 1, 10 us, 1 ms; 2.88 uA on 100 us |
-| ff_rhigh | zero on 1, 10, 100 us; 3.76 uA on 1 ms | zero on 1, 10 us; 3.31 uA and 3.36 uA on 100 us and 1 ms | zero on all four |
+| ff_rhigh | zero on 1, 10, 100 us; 3.76 uA on 1 ms | zero on 1, 10 us; 3.58 uA and 3.36 uA on 100 us and 1 ms | zero on all four |
 | ss_rlow | zero on 1, 10, 100 us; 3.86 uA on 1 ms | zero on 1, 10, 100 us; 3.48 uA on 1 ms | zero on 1, 10 us, 1 ms; 2.88 uA on 100 us |
 
 - 63 of the 84 runs stay at zero (IREF under 0.05 uA), among them every corner and temperature on the 1 us and 10 us ramps, for example tt at 27 C on the 1 us ramp.
@@ -128,7 +128,7 @@ The start-up bench begins with every node at 0 V and VDD at 0 V, ramps VDD to 3.
 
 ## Matching
 
-The match bench runs 30 mismatch samples at tt, each with its own trim search at 27 C. The sigma of IOUT1 over IREF is 0.00372 and of IOUT2 over IREF 0.00293, against 0.01. `size` predicts 0.2917 % for both from the Pelgrom terms of the output legs (matching.ratio_sigma_pct in sizing.json), and `make predict` holds each simulated sigma within 35 % of it: 21.6 % and 0.3 % off. In the kit's models the output devices' mismatch is a threshold shift of pfet_g5v0d10v5, which is what the Pelgrom terms of the output legs count.
+The match bench runs 30 mismatch samples at tt, each with its own trim search at 27 C. The sigma of IOUT1 over IREF is 0.00373 and of IOUT2 over IREF 0.00293, against 0.01. `size` predicts 0.2917 % for both from the Pelgrom terms of the output legs (matching.ratio_sigma_pct in sizing.json), and `make predict` holds each simulated sigma within 35 % of it: 21.8 % and 0.5 % off (the predict stage of the CI run at e51ab42). In the kit's models the output devices' mismatch is a threshold shift of pfet_g5v0d10v5, which is what the Pelgrom terms of the output legs count.
 
 ## Noise
 
@@ -157,8 +157,8 @@ Both benches drive each TRIM pin at its bit times VDD, as a pin tied to VDD, and
 | tt | 9 | 0.951 | 40.15 | 9824 | 9822 | 7064 | 28.1 |
 | ss | 8 | 0.952 | 40.21 | 9761 | 9759 | 6933 | 29.0 |
 | ff | 10 | 0.958 | 40.05 | 9941 | 9939 | 7204 | 27.5 |
-| sf | 10 | 0.987 | 39.81 | 10223 | 10222 | 7426 | 27.4 |
-| fs | 7 | 0.849 | 41.12 | 8791 | 8789 | 6789 | 22.8 |
+| sf | 10 | 0.986 | 39.81 | 10223 | 10222 | 7426 | 27.4 |
+| fs | 7 | 0.848 | 41.12 | 8791 | 8789 | 6789 | 22.8 |
 | ff_rhigh | 14 | 1.069 | 39.17 | 11007 | 11005 | 7250 | 34.1 |
 | ss_rlow | 2 | 0.704 | 42.54 | 7466 | 7465 | 6894 | 7.7 |
 
@@ -168,7 +168,7 @@ Both benches drive each TRIM pin at its bit times VDD, as a pin tied to VDD, and
 
 ## Faults
 
-| Fault | Patch | Fails | Caught by, in `signoff run` at 311f3f3 |
+| Fault | Patch | Fails | Caught by, in `signoff run` at e51ab42 |
 |---|---|---|---|
 | skip_card_swap_tempco_ratio | tests/faults/skip_card_swap.patch | tempco_card_ratio | 0.9969 at tt |
 | skip_card_swap_supply_ratio | tests/faults/skip_card_swap.patch | supply_card_ratio | 0.9968 to 0.9970 at all 21 points |
@@ -176,4 +176,4 @@ Both benches drive each TRIM pin at its bit times VDD, as a pin tied to VDD, and
 | startup_gate_on | tests/faults/startup_gate_on.patch | startup_off | 5471 nA to 13679 nA at all 84 points |
 
 - The card patch leaves every kit res_xhigh_po in the card copies while the count still reads 17. With the kit resistors the ratio is that of the heads alone. The card rows themselves cannot catch it, because the copies then read as the simulator does, far inside both limits, which is why the ratio rows exist.
-- The start-up patches tie both start-up devices' gates to VSS or VDD in the netlister and rebuild the schematic with `python -m simbiasarray.netlist build/ref`. Tied on, each 0.42/20 device draws several microamps from its mirror gate, and the DC value of IREF rises to 16.6 uA to 33.2 uA. Every run of both faults stayed inside the node window (at most 3.68 V tied on and 3.86 V tied off), so each point is judged on its printed figure.
+- The start-up patches tie both start-up devices' gates to VSS or VDD in the netlister and rebuild the schematic with `python -m simbiasarray.netlist build/ref`. Tied on, each 0.42/20 device draws several microamps from its mirror gate, and the DC value of IREF rises to 16.6 uA to 33.2 uA. Every run of both faults stayed inside the node window (at most 3.73 V tied on and 3.91 V tied off), so each point is judged on its printed figure.
