@@ -332,7 +332,8 @@ that stands for it.
        every step, at 52 nA with a 10 ns step and 1.3 pA with a 2 ns step,
        so its amplitude and frequency follow the step.
      - benches/startup.sp sets ``option method=gear``; the two trapezoidal
-       runs were made by hand on the tt, 27 C, 1 us deck and are not in CI.
+       runs are copies of the tt, 27 C, 1 us deck of 1e839f1 run once in
+       ngspice, not in CI.
    * - 24
      - The start-up faults could be caught by a failed code search or a
        voided run rather than by their figures. A DC reference at zero

@@ -123,7 +123,7 @@ The start-up bench begins with every node at 0 V and VDD at 0 V, ramps VDD to 3.
 | ss_rlow | zero on 1, 10, 100 us; 3.86 uA on 1 ms | zero on 1, 10, 100 us; 3.48 uA on 1 ms | zero on 1, 10 us, 1 ms; 2.88 uA on 100 us |
 
 - 63 of the 84 runs stay at zero (IREF under 0.05 uA), among them every corner and temperature on the 1 us and 10 us ramps, for example tt at 27 C on the 1 us ramp.
-- The other 21 settle at 2.8 uA to 3.9 uA, the CTAT loop's share of IREF alone. The CTAT loop starts by itself on slow ramps, but the PTAT core stays off (GN at 0.19 V, X at 0.87 V at tt, 27 C, 1 ms), so none of the 84 reaches its DC value.
+- The other 21 settle at 2.8 uA to 3.9 uA, the CTAT loop's share of IREF alone. The CTAT loop starts by itself on slow ramps, but the PTAT core stays off (GN at 0.19 V and X at 0.87 V at the end of a rerun of the study's tt, 27 C, 1 ms deck at 311f3f3 that printed them), so none of the 84 reaches its DC value.
 - The fault that ties both start-up gates to VSS fails startup_settle at all 84 points (24 % to 100 %).
 
 ## Matching
