@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from simbiasarray.card import CardError, read_netlist
+from simbiasarray.card import CardError, read_netlist, replaced
 from simbiasarray.corners import model_lines
 from simbiasarray.noise import (
-    CURRENT_TOLERANCE_PCT, check_copy, device_vector, on_resistances, read_run, read_switches, replaced,
+    CURRENT_TOLERANCE_PCT, check_copy, device_vector, on_resistances, read_run, read_switches,
     resistor_vector, run_noise, switch_swaps,
 )
 from simbiasarray.runner import RunError
@@ -55,7 +55,7 @@ def test_switch_over_two_lines_is_replaced_whole():
     netlist = read_netlist(CASES / "continuation.spice")
     switches = read_switches(netlist, "ref")
     assert [each.name for each in switches] == ["XSP_0", "XSP_1"]
-    lines = replaced(netlist.lines, switch_swaps(switches, 1, {"XSP_0": 500.0}))
+    lines, _ = replaced(netlist.lines, switch_swaps(switches, 1, {"XSP_0": 500.0}))
     assert "RXSP_0 A VSS 500" in lines
     assert "+ w=4 l=0.5" not in lines
     assert len(lines) == len(netlist.lines) - 1

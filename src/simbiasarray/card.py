@@ -88,6 +88,20 @@ def statements(lines: list[str]) -> list[tuple[tuple[int, ...], str]]:
     return found
 
 
+def cell_statements(lines: list[str]):
+    """Each statement with the subcircuit it stands in, '' outside any."""
+    cell = ""
+    for rows, statement in statements(lines):
+        words = statement.split()
+        first = words[0].lower()
+        if first == ".subckt":
+            cell = words[1].lower() if len(words) > 1 else ""
+        elif first == ".ends":
+            cell = ""
+        else:
+            yield rows, statement, cell
+
+
 def garbled(path: Path, rows: tuple[int, ...], statement: str, problem: str) -> CardError:
     return CardError(f"{path}:{rows[0] + 1}: {statement!r} {problem}; write a res_xhigh_po instance as {SHAPE}")
 
@@ -119,15 +133,10 @@ def read_netlist(path: Path) -> Netlist:
     if not path.is_file():
         raise CardError(f"netlist {path} not found; signoff hands it over as $SIGNOFF_NETLIST")
     lines = path.read_text().splitlines()
-    cell, instances, calls = "", [], collections.defaultdict(list)
-    for rows, statement in statements(lines):
-        words = statement.split()
-        first = words[0].lower()
-        if first == ".subckt":
-            cell = words[1].lower() if len(words) > 1 else ""
-        elif first == ".ends":
-            cell = ""
-        elif first.startswith("x") and MODEL_WORD.search(statement):
+    instances, calls = [], collections.defaultdict(list)
+    for rows, statement, cell in cell_statements(lines):
+        first = statement.split()[0].lower()
+        if first.startswith("x") and MODEL_WORD.search(statement):
             instances.append(instance(path, rows, statement, cell))
         elif first.startswith("x"):
             positional = [word for word in re.sub(r"\s*=\s*", "=", statement).split() if "=" not in word]
@@ -222,19 +231,26 @@ def card_line(each: Instance, ohms: float, name: str) -> str:
     return f"R{each.name} {each.nodes[0]} {each.nodes[1]} {ohms:.9g} {model_name(name)}"
 
 
+def replaced(lines: list[str], swaps: dict[tuple[int, ...], str]) -> tuple[list[str], dict[int, int]]:
+    """The lines with each statement, given by its rows, replaced by one line, and the new index of each first row."""
+    first = {rows[0]: line for rows, line in swaps.items()}
+    dropped = {row for rows in swaps for row in rows[1:]}
+    kept, placed = [], {}
+    for index, line in enumerate(lines):
+        if index in first:
+            placed[index] = len(kept)
+            kept.append(first[index])
+        elif index not in dropped:
+            kept.append(line)
+    return kept, placed
+
+
 def substitute(netlist: Netlist, nominal: dict, name: str, card: tuple[float, float, float]) -> tuple[list[str], dict]:
     """The netlist's lines with each res_xhigh_po on the card, and the new line index of each instance."""
-    swaps = {each.rows[0]: each for each in netlist.instances}
-    dropped = {row for each in netlist.instances for row in each.rows[1:]}
-    lines, placed = [], {}
-    for index, line in enumerate(netlist.lines):
-        if index in swaps:
-            each = swaps[index]
-            placed[each] = len(lines)
-            lines.append(card_line(each, nominal[each.geometry] / factor(card, NOMINAL_C), name))
-        elif index not in dropped:
-            lines.append(line)
-    return [*lines, f"* res_xhigh_po on the {name} card", model_card(name, card)], placed
+    swaps = {each.rows: card_line(each, nominal[each.geometry] / factor(card, NOMINAL_C), name) for each in netlist.instances}
+    lines, placed = replaced(netlist.lines, swaps)
+    return ([*lines, f"* res_xhigh_po on the {name} card", model_card(name, card)],
+            {each: placed[each.rows[0]] for each in netlist.instances})
 
 
 def statement_at(lines: list[str], index: int) -> str:
@@ -287,11 +303,16 @@ def ratio_deck(header: Path, copy: Path, statement: str) -> str:
     ])
 
 
-def bench_deck(deck: Path, header: Path, copy: Path, name: str, bench: str) -> str:
+def titled_deck(deck: Path, header: Path, netlist: Path, note: str, extra: tuple[str, ...] = ()) -> str:
+    """A bench deck on the given netlist, its title line extended by the note."""
     if not deck.is_file():
         raise CardError(f"bench deck {deck} not found; run python3 benches/make_benches.py from the project's root")
     title, _, body = deck.read_text().partition("\n")
-    return "\n".join([f"{title}, res_xhigh_po on the {name} card ({bench}_card)", f'.include "{header}"', f'.include "{copy}"', body])
+    return "\n".join([f"{title}, {note}", f'.include "{header}"', f'.include "{netlist}"', *extra, body])
+
+
+def bench_deck(deck: Path, header: Path, copy: Path, name: str, bench: str) -> str:
+    return titled_deck(deck, header, copy, f"res_xhigh_po on the {name} card ({bench}_card)")
 
 
 # RUNS
@@ -400,17 +421,24 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--sizing", type=Path, default=Path("build/ref/sizing.json"))  # counts the sized res_xhigh_po
     parser.add_argument("--cell", default="ref")  # the subcircuit that the bench instantiates
     args = parser.parse_args(argv)
+    return command("card", "tempco_card",
+                   lambda *point: run_card(args.bench, *point[:4], args.sizing, args.cell, *point[4:],
+                                           emit=lambda line: print(line, flush=True)))
+
+
+def command(label: str, bench: str, run) -> int:
+    """Runs a command bench on what signoff hands over in the environment: 2 on bad input, 1 on a failed run."""
     environment = os.environ
     try:
         names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-        netlist, header, folder, corner = (required(environment, name) for name in names)
-        run_card(args.bench, Path(netlist), Path(header).resolve(), Path(folder).resolve(), corner, args.sizing, args.cell,
-                 environment.get("SIGNOFF_TEMP"), environment.get("SIGNOFF_VDD"), emit=lambda line: print(line, flush=True))
+        netlist, header, folder, corner = (required(environment, name, bench) for name in names)
+        run(Path(netlist), Path(header).resolve(), Path(folder).resolve(), corner,
+            environment.get("SIGNOFF_TEMP"), environment.get("SIGNOFF_VDD"))
     except CardError as error:
-        print(f"card: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 2
     except RunError as error:
-        print(f"card: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     return 0
 

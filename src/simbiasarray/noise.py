@@ -1,14 +1,12 @@
 import argparse
 import dataclasses
 import math
-import os
 import re
-import sys
 from pathlib import Path
 
 from simbiasarray.card import (
-    NUMBER, CardError, Netlist, check_counts, check_point, circuit_counts, figures, nominal_resistances, read_netlist,
-    required, simulate, sized_count, statements,
+    NUMBER, CardError, Netlist, cell_statements, check_counts, check_point, circuit_counts, command, figures,
+    nominal_resistances, read_netlist, replaced, simulate, sized_count, titled_deck,
 )
 from simbiasarray.runner import RunError
 
@@ -40,15 +38,10 @@ class Switch:
 
 def read_switches(netlist: Netlist, cell: str) -> list[Switch]:
     """The trim switches of the cell: each nfet_g5v0d10v5 instance whose gate is a TRIM pin."""
-    current, found = "", []
-    for rows, statement in statements(netlist.lines):
+    found = []
+    for rows, statement, current in cell_statements(netlist.lines):
         words = statement.split()
-        first = words[0].lower()
-        if first == ".subckt":
-            current = words[1].lower() if len(words) > 1 else ""
-        elif first == ".ends":
-            current = ""
-        elif current == cell.lower() and first.startswith("x"):
+        if current == cell.lower() and words[0].lower().startswith("x"):
             positional = [word for word in re.sub(r"\s*=\s*", "=", statement).split()[1:] if "=" not in word]
             if len(positional) == 5 and positional[-1].lower() == SWITCH_MODEL and TRIM_PIN.fullmatch(positional[1]):
                 drain, gate, source = positional[:3]
@@ -57,13 +50,6 @@ def read_switches(netlist: Netlist, cell: str) -> list[Switch]:
         raise CardError(f"{netlist.path}: .subckt {cell} has no {SWITCH_MODEL} with its gate on a TRIM pin; "
                         "regenerate the netlist with simbiasarray size")
     return found
-
-
-def replaced(lines: list[str], swaps: dict[tuple[int, ...], str]) -> list[str]:
-    """The lines with each statement, given by its rows, replaced by one line."""
-    first = {rows[0]: line for rows, line in swaps.items()}
-    dropped = {row for rows in swaps for row in rows[1:]}
-    return [first.get(index, line) for index, line in enumerate(lines) if index not in dropped]
 
 
 def switch_swaps(switches: list[Switch], code: int, ohms: dict[str, float]) -> dict:
@@ -79,13 +65,7 @@ def xhigh_swaps(netlist: Netlist, ohms: dict) -> dict:
 # DECKS
 
 def noise_deck(deck: Path, header: Path, netlist: Path, note: str, code: int | None = None) -> str:
-    if not deck.is_file():
-        raise CardError(f"bench deck {deck} not found; run python3 benches/make_benches.py from the project's root")
-    title, _, body = deck.read_text().partition("\n")
-    lines = [f"{title}, {note}", f'.include "{header}"', f'.include "{netlist}"']
-    if code is not None:
-        lines.append(f".param noise_code={code}")
-    return "\n".join([*lines, body])
+    return titled_deck(deck, header, netlist, note, () if code is None else (f".param noise_code={code}",))
 
 
 # RESULTS
@@ -197,7 +177,7 @@ def run_noise(netlist_path: Path, header: Path, folder: Path, corner: str, sizin
         swaps = {**(switch_swaps(switches, kit.code, switch_ohms) if switch else {}),
                  **(xhigh_swaps(netlist, xhigh_ohms) if xhigh else {})}
         copy = folder / f"{netlist_path.stem}_{name}.spice"
-        copy.write_text("\n".join(replaced(netlist.lines, swaps)) + "\n")
+        copy.write_text("\n".join(replaced(netlist.lines, swaps)[0]) + "\n")
         deck = noise_deck(DECKS["code"], header, copy, f"{name.replace('_', ' ')} copy", kit.code)
         run = read_run(simulate(deck, folder / name), folder / name / "run.log")
         check_copy(run, kit, name)
@@ -219,19 +199,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--sizing", type=Path, default=Path("build/ref/sizing.json"))  # counts the sized res_xhigh_po
     parser.add_argument("--cell", default="ref")  # the subcircuit that the bench instantiates
     args = parser.parse_args(argv)
-    environment = os.environ
-    try:
-        names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-        netlist, header, folder, corner = (required(environment, name, "noise") for name in names)
-        run_noise(Path(netlist), Path(header).resolve(), Path(folder).resolve(), corner, args.sizing, args.cell,
-                  environment.get("SIGNOFF_TEMP"), environment.get("SIGNOFF_VDD"), emit=lambda line: print(line, flush=True))
-    except CardError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 2
-    except RunError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("noise", "noise", lambda *point: run_noise(*point[:4], args.sizing, args.cell, *point[4:],
+                                                              emit=lambda line: print(line, flush=True)))
 
 
 if __name__ == "__main__":
