@@ -7,7 +7,7 @@ DUMMIES ?= 2
 GRID ?=
 WORKERS ?=
 
-.PHONY: all venv size tables tile predict signoff compare test study startup-study clean
+.PHONY: all venv size tables tile predict signoff compare crossings test study startup-study clean
 
 all: signoff
 
@@ -26,7 +26,18 @@ LAYOUT = build/ref/ref_core.gds
 # DESIGN STEPS
 size: $(SIZING)
 
-$(SIZING): $(SPEC) $(SOURCES) $(VENV)/installed
+# The stamp holds the spec's path and text and is rewritten only when either changes, so that
+# sizing with another SPEC makes the next plain make size the default again.
+SPEC_STAMP = build/ref/spec.stamp
+
+$(SPEC_STAMP): $(SPEC) FORCE
+	@mkdir -p $(@D)
+	@{ echo '$(SPEC)'; cat '$(SPEC)'; } > $@.next
+	@if cmp -s $@.next $@; then rm $@.next; else mv $@.next $@; fi
+
+FORCE:
+
+$(SIZING): $(SPEC_STAMP) $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m simbiasarray size ref $(SPEC)
 
 tables: venv
@@ -46,6 +57,9 @@ compare: tile
 
 predict: tile
 	$(PYTHON) -m simbiasarray.predict --build build
+
+crossings: tile
+	$(PYTHON) -m simbiasarray.crossings $(if $(WORKERS),--workers $(WORKERS))
 
 test: venv
 	$(PYTHON) -m pytest tests -q

@@ -2,13 +2,15 @@
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
-TARGET_UA = 5.0
 TEMPS = [-40, -30, -20, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115, 125]
 LINE_VOLTS = {"low": 2.7, "mid": 3.3, "high": 3.6}
 PSRR_VOLTS = 3.3
 PSRR_STEP_VOLTS = 0.05  # each side of 3.3 V
 NODESETS = {"gp": 2.0, "gn": 0.9, "s2": 0.05, "gc": 2.0, "y": 1.9, "x": 0.85, "vc": 0.9, "vb": 2.0,
             "ciref": 2.0, "ciout1": 2.0, "ciout2": 2.0, "sensep": 0.05, "sensec": 0.05}
+WINDOW_LOWEST_V = -0.1
+WINDOW_ABOVE_SUPPLY_V = 0.1
+WINDOW_SUPPLY_A = 60e-6
 MARGINS = {  # device: kind, for |vds| - |vdsat|
     "xm2_1": "nfet", "xm1_1": "nfet", "xm5_1": "nfet", "xm6_1": "nfet", "xm7_1": "nfet",
     "xmp1_1": "pfet", "xmp3_1": "pfet", "xmb2_1": "pfet",
@@ -31,8 +33,9 @@ vhold1 iout1_hold 0 1.0
 vmeter1 iout1 iout1_hold 0
 vhold2 iout2_hold 0 1.0
 vmeter2 iout2 iout2_hold 0
-* analysis temperature
+* analysis temperature and the target current of the spec
 btemp temp_probe 0 v=temper
+vtarget target_level 0 {{target_ua}}
 xdut vdd 0 suvss iref iout1 iout2 trim0 trim1 trim2 trim3 ref
 .nodeset {nodesets}
 {start}"""
@@ -77,6 +80,8 @@ SEARCH = """* TRIM SEARCH AT 27 C
 op
 let probe = v(temp_probe)
 set run_temp = "$&probe"
+let target_probe = v(target_level)
+set target = "$&target_probe"
 {high}set temp = 27
 set irefs = ( )
 foreach b3 0 1
@@ -87,6 +92,8 @@ foreach b3 0 1
     let level1 = $b1 * $high
     let level2 = $b2 * $high
     let level3 = $b3 * $high
+    let window_index = 8 * $b3 + 4 * $b2 + 2 * $b1 + $b0
+    set window_code = "$&window_index"
     alter {source}0 dc = $&level0
     alter {source}1 dc = $&level1
     alter {source}2 dc = $&level2
@@ -101,7 +108,7 @@ foreach b3 0 1
  end
 end
 compose iref_code values $irefs
-let error = abs(iref_code - {target})
+let error = abs(iref_code - $target)
 let least = vecmin(error)
 let best = 0
 let index = 0
@@ -115,6 +122,7 @@ set best_code = "$&best"
 """
 
 SET_CODE = """let code = {code}
+set window_code = "$&code"
 let level0 = (code - 2 * floor(code / 2)) * $high
 let level1 = (floor(code / 2) - 2 * floor(code / 4)) * $high
 let level2 = (floor(code / 4) - 2 * floor(code / 8)) * $high
@@ -127,13 +135,13 @@ alter {source}3 dc = $&level3
 
 TRIM = """Trim search of ref at 27 C: IREF at the 16 codes by alter on the TRIM sources, the nearest code, bracket and largest step
 {circuit}.control
-{search}let error_pct = least / {target} * 100
+{search}let error_pct = least / $target * 100
 compose ends values 0 0
-let ends[0] = ({target} - iref_code[0]) / {target} * 100
-let ends[1] = (iref_code[15] - {target}) / {target} * 100
+let ends[0] = ($target - iref_code[0]) / $target * 100
+let ends[1] = (iref_code[15] - $target) / $target * 100
 let bracket_pct = vecmin(ends)
 let steps = abs(iref_code[1,15] - iref_code[0,14])
-let max_step_pct = vecmax(steps) / {target} * 100
+let max_step_pct = vecmax(steps) / $target * 100
 echo "code = $&best"
 echo "error_pct = $&error_pct"
 echo "bracket_pct = $&bracket_pct"
@@ -172,7 +180,7 @@ let default = v(default_code)
 set default_code = "$&default"
 {set_default}op
 let untrimmed_ua = i(vmeter) * 1e6
-let untrimmed_pct = abs(untrimmed_ua - {target}) / {target} * 100
+let untrimmed_pct = abs(untrimmed_ua - $target) / $target * 100
 echo "default_code = $default_code"
 echo "untrimmed_ua = $&untrimmed_ua"
 echo "untrimmed_pct = $&untrimmed_pct"
@@ -383,6 +391,57 @@ print all
 """
 
 
+WINDOW_START = """* DC WINDOW ON EVERY OPERATING POINT
+* Every operating point is appended to points.raw, which the post simbiasarray.window judges node by node.
+set appendwrite
+{code}"""
+
+WINDOW_CHECK = """let window_bad = 0
+let window_high = v(vdd) + {above}
+foreach window_node {nodes}
+  let window_value = v(xdut.$window_node)
+  if window_value < {lowest}
+    let window_bad = 1
+  end
+  if window_value > window_high
+    let window_bad = 1
+  end
+end
+let window_supply = -i(vdd)
+if window_supply > {supply}
+  let window_bad = 1
+end
+"""
+
+# Under ngbehavior=hsa the first Newton solve can settle on a false point (ss_rhigh, 2.7 V, code 6: GP at -0.69 V),
+# which gmin and source stepping alone avoid, so a point outside the window is solved again that way once.
+CHECKED_OP = """option noopiter=0
+op
+{check}if window_bad
+  echo "dc window: the operating point{where} left the window, solved again by gmin and source stepping"
+  option noopiter
+  op
+{check}end
+{code}write points.raw
+"""
+
+
+def window_check(nodes) -> str:
+    return WINDOW_CHECK.format(above=f"{WINDOW_ABOVE_SUPPLY_V:g}", nodes=" ".join(nodes),
+                               lowest=f"{WINDOW_LOWEST_V:g}", supply=f"{WINDOW_SUPPLY_A:g}")
+
+
+def checked(deck: str, nodes=tuple(NODESETS), coded: bool = True) -> str:
+    """Every op of the control block becomes a checked op, and the block opens with the window's settings."""
+    head, control = deck.split(".control\n", 1)
+    start = WINDOW_START.format(code="set window_code = 0\n" if coded else "")
+    operating_point = CHECKED_OP.format(check=window_check(nodes), where=" at code $window_code" if coded else "",
+                                        code="let window_code = $window_code\n" if coded else "")
+    lines = control.split("\n")
+    body = "".join(operating_point if line.strip() == "op" else line + "\n" for line in lines[:-1])
+    return f"{head}.control\n{start}{body}{lines[-1]}"
+
+
 def circuit(trim: str = TRIM_PINS, supply: str = SUPPLY_DC, start: str = "") -> str:
     nodesets = " ".join(f"v(xdut.{node})={value}" for node, value in NODESETS.items())
     zeros = " ".join(f"v(xdut.{node})=0" for node in NODESETS)
@@ -391,7 +450,7 @@ def circuit(trim: str = TRIM_PINS, supply: str = SUPPLY_DC, start: str = "") -> 
 
 def startup() -> str:
     return STARTUP.format(circuit=circuit(TRIM_BITS, SUPPLY_RAMP, START_ZERO),
-                          search=SEARCH.format(target=TARGET_UA, high=HIGH_BITS, source="vbit"),
+                          search=SEARCH.format(high=HIGH_BITS, source="vbit"),
                           set_code=set_code("$best_code", "vbit"), steps=RAMP_STEPS, least_step=LEAST_STEP,
                           settle_ramps=SETTLE_RAMPS, settle=SETTLE)
 
@@ -438,14 +497,13 @@ def conductances() -> str:
 
 
 def benches() -> dict[str, str]:
-    shared = {"circuit": circuit(), "search": SEARCH.format(target=TARGET_UA, high=HIGH_PINS, source="vt"),
-              "target": TARGET_UA}
-    supply = {"circuit": circuit(TRIM_BITS), "search": SEARCH.format(target=TARGET_UA, high=HIGH_BITS, source="vbit"),
+    shared = {"circuit": circuit(), "search": SEARCH.format(high=HIGH_PINS, source="vt")}
+    supply = {"circuit": circuit(TRIM_BITS), "search": SEARCH.format(high=HIGH_BITS, source="vbit"),
               "set_code": set_code("$best_code", "vbit"), "precision": PRECISION}
     # the last step is at the middle, so that .ac linearises IREF there
     differences = {"minus": PSRR_VOLTS - PSRR_STEP_VOLTS, "plus": PSRR_VOLTS + PSRR_STEP_VOLTS, "mid": PSRR_VOLTS}
     at_run_temp = AT_RUN_TEMP.format(set_code=set_code("$best_code"))
-    return {
+    decks = {
         "trim.sp": TRIM.format(**shared),
         "dc.sp": DC.format(**shared, at_run_temp=at_run_temp, set_default=set_code("$default_code")),
         "tempco.sp": TEMPCO.format(**shared, count=len(TEMPS), sweeps="".join([
@@ -463,6 +521,7 @@ def benches() -> dict[str, str]:
                                held=held_steps({"held_minus": differences["minus"], "held_plus": differences["plus"]},
                                                PSRR_VOLTS)),
     }
+    return {name: checked(deck) for name, deck in decks.items()}
 
 
 def main() -> None:

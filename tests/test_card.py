@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -9,10 +10,11 @@ import pytest
 
 from simbiasarray import card
 from simbiasarray.card import (
-    CardError, check_counts, check_point, circuit_counts, count_lines, factor, line_count, model_name, ratio_deck,
-    read_netlist, sized_count, statement_at, substitute,
+    CardError, card_of, check_counts, check_point, circuit_counts, count_lines, factor, figures, line_count, model_name,
+    ratio_deck, read_netlist, resistor_setting, sized_count, statement_at, substitute,
 )
-from simbiasarray.corners import combined_card, device_card, model_lines
+from simbiasarray.corners import combined_card, device_card, model_lines, sheet_resistance, sheet_resistance_at
+from simbiasarray.runner import RunError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "card"
@@ -42,7 +44,12 @@ def run_command(*args, environment=None):
 def signoff_environment(tmp_path, netlist, header="header_tt.spice"):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     return environment | {"SIGNOFF_NETLIST": str(CASES / netlist), "SIGNOFF_HEADER": str(CASES / header),
-                          "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3"}
+                          "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ",
+                          "SIGNOFF_CAP": "typ", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3"}
+
+
+def corner_environment(process, res):
+    return {"SIGNOFF_PROCESS": process, "SIGNOFF_RES": res}
 
 
 # SUBSTITUTION
@@ -221,12 +228,15 @@ def test_header_without_temperature_fails():
         check_point(CASES / "header_no_temp.spice", None, None)
 
 
-def test_missing_netlist_variable_exits_with_a_message(tmp_path):
+@pytest.mark.parametrize("bench", ["dc", "tempco"])
+def test_missing_netlist_variable_names_the_bench(tmp_path, bench):
     environment = signoff_environment(tmp_path, "six_models.spice")
     del environment["SIGNOFF_NETLIST"]
-    done = run_command("dc", "--sizing", CASES / "sizing_six.json", environment=environment)
+    done = run_command(bench, "--sizing", CASES / "sizing_six.json", environment=environment)
     assert done.returncode == 2
-    assert "card: SIGNOFF_NETLIST is not set; run this as a signoff bench" in done.stderr
+    assert (f"card: SIGNOFF_NETLIST is not set; run this as a signoff bench "
+            f"(signoff sim signoff/ref.toml {bench}_card) or set it") in done.stderr
+    assert done.stdout == ""
 
 
 def test_missing_netlist_file_exits_with_a_message(tmp_path):
@@ -246,6 +256,85 @@ def test_count_mismatch_exits_before_any_simulation(tmp_path):
     assert done.returncode == 2
     assert "six_models.spice: 6 res_xhigh_po instances that are no dummy" in done.stderr
     assert not (tmp_path / "probe").exists()
+
+
+# RESISTOR SETTING
+
+def test_unknown_resistor_setting_exits_before_any_figure(tmp_path):
+    environment = signoff_environment(tmp_path, "six_models.spice") | {"SIGNOFF_RES": "medium"}
+    done = run_command("dc", "--sizing", CASES / "sizing_six.json", environment=environment)
+    assert done.returncode == 2
+    assert ("card: SIGNOFF_RES is 'medium', and it takes one of typ, high, low (the corner's res key); "
+            "run this as a signoff bench (signoff sim signoff/ref.toml dc_card) or set it") in done.stderr
+    assert done.stdout == ""
+    assert not (tmp_path / "probe").exists()
+
+
+def test_missing_resistor_setting_exits_before_any_figure(tmp_path):
+    environment = signoff_environment(tmp_path, "six_models.spice")
+    del environment["SIGNOFF_RES"]
+    done = run_command("tempco", "--sizing", CASES / "sizing_six.json", environment=environment)
+    assert done.returncode == 2
+    assert "card: SIGNOFF_RES is not set, and it takes one of typ, high, low (the corner's res key)" in done.stderr
+    assert "signoff sim signoff/ref.toml tempco_card" in done.stderr
+    assert done.stdout == ""
+
+
+def test_missing_process_exits_before_any_figure(tmp_path):
+    environment = signoff_environment(tmp_path, "six_models.spice")
+    del environment["SIGNOFF_PROCESS"]
+    done = run_command("dc", "--sizing", CASES / "sizing_six.json", environment=environment)
+    assert done.returncode == 2
+    assert "card: SIGNOFF_PROCESS is not set, and it takes one of tt, ss, ff, sf, fs (the corner's process key)" in done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("process, res, corner", [("sf", "high", "ff_rhigh"), ("fs", "low", "ss_rlow"), ("tt", "typ", "tt")])
+def test_environment_gives_the_rs_of_the_table_path(process, res, corner):
+    # corner_factor is 1 in every .lib section of the kit, so the process does not move rs
+    resistors = resistor_setting(corner_environment(process, res), "dc_card")
+    assert sheet_resistance_at(*resistors, "xhigh") == sheet_resistance(corner, "xhigh")
+    assert card_of("combined", resistors) == combined_card(corner)
+
+
+def test_rs_by_hand_at_the_new_corners():
+    # parameters_res_high.spice: .param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*300.0}
+    # sky130.lib.spice, .lib sf: .param corner_factor=1, so rs = 2000 + 300 = 2300
+    sf_rhigh = resistor_setting(corner_environment("sf", "high"), "dc_card")
+    assert sheet_resistance_at(*sf_rhigh, "xhigh") == pytest.approx(2300.0, rel=1e-12)
+    # parameters_res_low.spice: .param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*-300.0}
+    # sky130.lib.spice, .lib fs: .param corner_factor=1, so rs = 2000 - 300 = 1700
+    fs_rlow = resistor_setting(corner_environment("fs", "low"), "dc_card")
+    assert sheet_resistance_at(*fs_rlow, "xhigh") == pytest.approx(1700.0, rel=1e-12)
+    # models_resistors.spice: .model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
+    assert card_of("combined", sf_rhigh) == pytest.approx((-1.47e-3 - 5e-7 * 2300, 2.7e-6, 25.0), rel=1e-12)
+    assert card_of("combined", fs_rlow) == pytest.approx((-1.47e-3 - 5e-7 * 1700, 2.7e-6, 25.0), rel=1e-12)
+
+
+def test_typ_reads_the_nominal_file():
+    assert resistor_setting(corner_environment("tt", "typ"), "tempco_card") == ("tt", "nom")
+
+
+# FIGURES IN A RUN LOG
+
+def read_log(name):
+    log = CASES / name
+    return figures(log.read_text(), ["temp_c", "iref_ua", "idd_ua"], log)
+
+
+def test_figures_printed_once_are_read():
+    assert read_log("once.txt") == {"temp_c": 27.0, "iref_ua": 5.05, "idd_ua": 21.4622}
+
+
+@pytest.mark.parametrize("name, values", [("twice_rising.txt", "4.95, 5.05"), ("twice_falling.txt", "5.05, 4.95")])
+def test_figure_printed_twice_fails_in_either_order(name, values):
+    with pytest.raises(RunError, match=rf"{re.escape(name)}: iref_ua is printed 2 times \({values}\); the deck must print each figure once"):
+        read_log(name)
+
+
+def test_figure_printed_twice_with_one_value_fails():
+    with pytest.raises(RunError, match=r"twice_equal\.txt: iref_ua is printed 2 times \(5\.05, 5\.05\)"):
+        read_log("twice_equal.txt")
 
 
 # NGSPICE ON THE KIT

@@ -136,7 +136,7 @@ def string_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("noise")
     header = folder / "header.spice"
     # The expanded include lines of a corner with its own passives load faster than the kit's .lib
-    header.write_text(f"* ss_rlow\n{model_lines('ss_rlow')}\n.temp 27\n.param vdd=3.3\n")
+    header.write_text(f"* ss_rlow\n{model_lines('ss_rlow')}\n.temp 27\n.param vdd=3.3\n.param target_ua=5\n")
     printed = []
     results = run_noise(CASES / "string.spice", header, folder / "run", "ss_rlow", CASES / "sizing_one.json", "ref",
                         "27", "3.3", emit=printed.append)

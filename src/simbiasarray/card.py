@@ -8,9 +8,10 @@ import re
 import sys
 from pathlib import Path
 
-from simbiasarray.corners import KitError, combined_card, device_card
+from simbiasarray.corners import KitError, combined_card_at, device_card
 from simbiasarray.corners import card_factor as factor  # the name the tests know
 from simbiasarray.runner import SPICE_INIT, RunError, run_ngspice
+from simbiasarray.window import POINTS, require_inside
 
 MODELS = {
     "sky130_fd_pr__res_xhigh_po": "generic",
@@ -32,6 +33,8 @@ FIGURES = {
     "dc": ("idd_ua", "iref_ua", "iout1_ua", "iout2_ua", "ratio_out1", "ratio_out2", "code", "temp_c"),
 }
 CARDS = ("combined", "device")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")  # the values of SIGNOFF_PROCESS
+RESISTOR_FILES = {"typ": "nom", "high": "high", "low": "low"}  # SIGNOFF_RES: the kit's parameters_res file
 UNITS = ("_pct", "_ua", "_na", "_c")  # kept last when a figure is renamed for the device card
 PROBE_VOLTS = 0.05  # small enough to leave the body's voltage coefficient out
 NOMINAL_C = 27
@@ -206,9 +209,9 @@ def count_lines(counts: collections.Counter) -> list[str]:
 
 # CARDS
 
-def card_of(name: str, corner: str) -> tuple[float, float, float]:
+def card_of(name: str, resistors: tuple[str, str]) -> tuple[float, float, float]:
     try:
-        return combined_card(corner) if name == "combined" else device_card()
+        return combined_card_at(*resistors) if name == "combined" else device_card()
     except KitError as error:
         raise CardError(str(error)) from None
 
@@ -323,13 +326,19 @@ def simulate(deck: str, folder: Path) -> str:
 
 
 def figures(text: str, names: list[str], log: Path) -> dict[str, float]:
-    found = {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+    found = collections.defaultdict(list)
+    for name, value in FIGURE.findall(text):
+        found[name.lower()].append(float(value))
     missing = [name for name in names if name not in found]
     if missing:
         raise RunError(f"{log}: no line '{missing[0]} = number' ({len(missing)} of {len(names)} figures missing)")
-    if bad := [name for name in names if not math.isfinite(found[name])]:
-        raise RunError(f"{log}: {bad[0]} = {found[bad[0]]} is not a finite number")
-    return {name: found[name] for name in names}
+    if twice := [name for name in names if len(found[name]) > 1]:
+        values = ", ".join(f"{value:g}" for value in found[twice[0]])
+        raise RunError(f"{log}: {twice[0]} is printed {len(found[twice[0]])} times ({values}); "
+                       "the deck must print each figure once")
+    if bad := [name for name in names if not math.isfinite(found[name][0])]:
+        raise RunError(f"{log}: {bad[0]} = {found[bad[0]][0]} is not a finite number")
+    return {name: found[name][0] for name in names}
 
 
 def temperatures(text: str) -> list[float]:
@@ -379,7 +388,7 @@ def check_point(header: Path, temp: str | None, vdd: str | None) -> float:
 # COMMAND
 
 def run_card(bench: str, netlist_path: Path, header: Path, folder: Path, corner: str, sizing: Path, cell: str,
-             temp: str | None = None, vdd: str | None = None, emit=print) -> dict[str, float]:
+             resistors: tuple[str, str], temp: str | None = None, vdd: str | None = None, emit=print) -> dict[str, float]:
     run_temp = check_point(header, temp, vdd)
     netlist = read_netlist(netlist_path)
     counts = circuit_counts(netlist, cell)
@@ -393,11 +402,12 @@ def run_card(bench: str, netlist_path: Path, header: Path, folder: Path, corner:
         raise CardError(f"{netlist.path}: every res_xhigh_po is a dummy, so no ratio can be measured")
     results = {}
     for name in CARDS:
-        card = card_of(name, corner)
+        card = card_of(name, resistors)
         lines, placed = substitute(netlist, nominal, name, card)
         copy = folder / f"{netlist_path.stem}_{name}.spice"
         copy.write_text("\n".join(lines) + "\n")
         text = simulate(bench_deck(BENCHES[bench], header, copy, name, bench), folder / f"{bench}_{name}")
+        require_inside(folder / f"{bench}_{name}" / POINTS)
         found = figures(text, list(FIGURES[bench]), folder / f"{bench}_{name}" / "run.log")
         if bench == "dc" and not math.isclose(found["temp_c"], run_temp, abs_tol=0.01):
             raise RunError(f"{folder / f'{bench}_{name}' / 'run.log'}: the deck ran at {found['temp_c']:g} C, not at {run_temp:g} C")
@@ -408,10 +418,26 @@ def run_card(bench: str, netlist_path: Path, header: Path, folder: Path, corner:
     return results
 
 
-def required(environment: dict, name: str, bench: str = "tempco_card") -> str:
+def required(environment: dict, name: str, bench: str) -> str:
     if not environment.get(name):
         raise CardError(f"{name} is not set; run this as a signoff bench (signoff sim signoff/ref.toml {bench}) or set it")
     return environment[name]
+
+
+def chosen(environment: dict, name: str, values: tuple[str, ...], key: str, bench: str) -> str:
+    given = environment.get(name, "")
+    if given not in values:
+        state = f"is {given!r}" if given else "is not set"
+        raise CardError(f"{name} {state}, and it takes one of {', '.join(values)} (the corner's {key} key); "
+                        f"run this as a signoff bench (signoff sim signoff/ref.toml {bench}) or set it")
+    return given
+
+
+def resistor_setting(environment: dict, bench: str) -> tuple[str, str]:
+    """The kit's .lib section and parameters_res file of the corner that signoff runs."""
+    process = chosen(environment, "SIGNOFF_PROCESS", PROCESSES, "process", bench)
+    res = chosen(environment, "SIGNOFF_RES", tuple(RESISTOR_FILES), "res", bench)
+    return process, RESISTOR_FILES[res]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -421,8 +447,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--sizing", type=Path, default=Path("build/ref/sizing.json"))  # counts the sized res_xhigh_po
     parser.add_argument("--cell", default="ref")  # the subcircuit that the bench instantiates
     args = parser.parse_args(argv)
-    return command("card", "tempco_card",
-                   lambda *point: run_card(args.bench, *point[:4], args.sizing, args.cell, *point[4:],
+    bench = f"{args.bench}_card"
+    return command("card", bench,
+                   lambda *point: run_card(args.bench, *point[:4], args.sizing, args.cell,
+                                           resistor_setting(os.environ, bench), *point[4:],
                                            emit=lambda line: print(line, flush=True)))
 
 

@@ -13,6 +13,7 @@ CORNERS = {
     "ss_rlow": ("ss", "low"),
 }
 TEMPS = (-40, 27, 125)
+PASSIVES = ("nom", "high", "low")  # the kit's parameters_res_<passives>.spice files
 
 COMBINED = "libs.tech/combined"
 LIBRARY = f"{COMBINED}/sky130.lib.spice"
@@ -54,12 +55,19 @@ def number(text: str, path: Path, expected: str) -> float:
         raise KitError(f"{path}: {text!r} is not a number in the line {expected}") from None
 
 
-def section(corner: str) -> tuple[Path, list[str]]:
+def known(corner: str) -> tuple[str, str]:
     if corner not in CORNERS:
         raise KitError(f"unknown corner {corner!r}, use one of {', '.join(CORNERS)}")
-    process = CORNERS[corner][0]
+    return CORNERS[corner]
+
+
+def section(corner: str) -> tuple[Path, list[str]]:
+    return process_section(known(corner)[0])
+
+
+def process_section(process: str) -> tuple[Path, list[str]]:
     path, text = read_kit(LIBRARY)
-    found = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    found = re.search(rf"^\.lib {re.escape(process)}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
     if found is None:
         raise KitError(f"{path}: no section '.lib {process}' ending in '.endl'")
     return path, [line.strip() for line in found[1].splitlines() if line.startswith(".")]
@@ -107,27 +115,36 @@ def model_lines(corner: str) -> str:
 # RESISTOR READINGS
 
 def corner_factor(corner: str) -> float:
-    library, cards = section(corner)
+    return process_factor(known(corner)[0])
+
+
+def process_factor(process: str) -> float:
+    library, cards = process_section(process)
     expected = ".param corner_factor=<number>"
     for card in cards:
         found = re.fullmatch(r"\.param\s+corner_factor\s*=\s*(\S+)", card)
         if found:
             return number(found[1], library, expected)
-    raise KitError(f"{library}: '.lib {CORNERS[corner][0]}' has no line {expected}")
+    raise KitError(f"{library}: '.lib {process}' has no line {expected}")
 
 
 def sheet_resistance(corner: str, kind: str) -> float:
+    return sheet_resistance_at(*known(corner), kind)
+
+
+def sheet_resistance_at(process: str, passives: str, kind: str) -> float:
+    """The sheet resistance of the kit's parameters_res_<passives> file at the corner_factor of .lib <process>."""
     if kind not in SHEETS:
         raise KitError(f"unknown resistor kind {kind!r}, use one of {', '.join(SHEETS)}")
-    if corner not in CORNERS:
-        raise KitError(f"unknown corner {corner!r}, use one of {', '.join(CORNERS)}")
-    path, text = read_kit(f"{COMBINED}/continuous/parameters_res_{CORNERS[corner][1]}.spice")
+    if passives not in PASSIVES:
+        raise KitError(f"unknown resistor file {passives!r}, use one of {', '.join(PASSIVES)}")
+    path, text = read_kit(f"{COMBINED}/continuous/parameters_res_{passives}.spice")
     expected = f".param {SHEETS[kind]} = {{<base>+corner_factor*<step>}}"
     found = re.search(rf"^\.param\s+{SHEETS[kind]}\s*=\s*\{{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}}", text, re.M)
     if found is None:
         raise KitError(f"{path}: no line {expected}")
     base, step = (number(value, path, expected) for value in found.groups())
-    return base + corner_factor(corner) * step
+    return base + process_factor(process) * step
 
 
 def card_factor(card: tuple[float, float, float], celsius: float) -> float:
@@ -137,6 +154,10 @@ def card_factor(card: tuple[float, float, float], celsius: float) -> float:
 
 
 def combined_card(corner: str) -> tuple[float, float, float]:
+    return combined_card_at(*known(corner))
+
+
+def combined_card_at(process: str, passives: str) -> tuple[float, float, float]:
     path, text = read_kit(RESISTORS)
     body = subcircuit(text, "sky130_fd_pr__res_xhigh_po", path)
     expected = f".model resbody r tc1 = {{<a>-<b>*{SHEETS['xhigh']}}} tc2 = <number> tnom = <number>"
@@ -148,7 +169,7 @@ def combined_card(corner: str) -> tuple[float, float, float]:
         raise KitError(f"{path}: no line {expected} in sky130_fd_pr__res_xhigh_po")
     offset, sign, slope, tc2, tnom = found.groups()
     slope = number(slope, path, expected) * (-1 if sign == "-" else 1)
-    tc1 = number(offset, path, expected) + slope * sheet_resistance(corner, "xhigh")
+    tc1 = number(offset, path, expected) + slope * sheet_resistance_at(process, passives, "xhigh")
     return tc1, number(tc2, path, expected), number(tnom, path, expected)
 
 

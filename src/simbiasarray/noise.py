@@ -9,6 +9,7 @@ from simbiasarray.card import (
     nominal_resistances, read_netlist, replaced, simulate, sized_count, titled_deck,
 )
 from simbiasarray.runner import RunError
+from simbiasarray.window import POINTS, require_inside
 
 DECKS = {"kit": Path("benches/noise.sp"), "code": Path("benches/noise_code.sp")}
 SWITCH_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -159,6 +160,7 @@ def run_noise(netlist_path: Path, header: Path, folder: Path, corner: str, sizin
     # KIT NETLIST AS IS
     deck = noise_deck(DECKS["kit"], header, netlist_path.resolve(), "kit netlist")
     kit = read_run(simulate(deck, folder / "kit"), folder / "kit" / "run.log", [each.name.lower() for each in switches])
+    require_inside(folder / "kit" / POINTS)
     if not math.isclose(kit.temp_c, run_temp, abs_tol=0.01):
         raise RunError(f"{kit.log}: the deck ran at {kit.temp_c:g} C, not at {run_temp:g} C")
     on = [each for each in switches if each.on(kit.code)]
@@ -180,6 +182,7 @@ def run_noise(netlist_path: Path, header: Path, folder: Path, corner: str, sizin
         copy.write_text("\n".join(replaced(netlist.lines, swaps)[0]) + "\n")
         deck = noise_deck(DECKS["code"], header, copy, f"{name.replace('_', ' ')} copy", kit.code)
         run = read_run(simulate(deck, folder / name), folder / name / "run.log")
+        require_inside(folder / name / POINTS)
         check_copy(run, kit, name)
         results[f"irms_{name}_pct"] = run.irms_pct
         if name == "switch_resistor":

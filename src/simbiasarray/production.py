@@ -854,6 +854,7 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curve
         "strings": {name: string_record(string) for name, string in (("rp", strings["rp"]), ("rc", strings["rc"]))},
         "trim": {
             "bits": BITS,
+            "target_ua": design_spec["iref_ua"],
             "unit": strings["unit"],
             "centre": strings["centre"],
             "unit_p_ohm": round(strings["unit_p_ohm"], 1),

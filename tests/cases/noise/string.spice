@@ -18,4 +18,18 @@ XSP_3 N4 TRIM3 N5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 XSP_2 N5 TRIM2 N6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 XSP_1 N6 TRIM1 N7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
 XSP_0 N7 TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5
+* the nets that every bench nodesets and the DC window reads, held at VSS
+VNETGP GP VSS 0
+VNETGN GN VSS 0
+VNETS2 S2 VSS 0
+VNETGC GC VSS 0
+VNETY Y VSS 0
+VNETX X VSS 0
+VNETVC VC VSS 0
+VNETVB VB VSS 0
+VNETCIREF CIREF VSS 0
+VNETCIOUT1 CIOUT1 VSS 0
+VNETCIOUT2 CIOUT2 VSS 0
+VNETSENSEP SENSEP VSS 0
+VNETSENSEC SENSEC VSS 0
 .ends ref

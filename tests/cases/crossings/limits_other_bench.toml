@@ -1,0 +1,5 @@
+[[spec]]
+name = "supply"
+figure = "dc_card.idd_ua"
+max = 30
+unit = "uA"
