@@ -1,11 +1,18 @@
 import json
+import os
+import shutil
+import subprocess
 import sys
+import time
 import types
+from pathlib import Path
 
 import pytest
 
 from simbiasarray.cli import main
 from simbiasarray.spec import SpecError
+
+REPOSITORY = Path(__file__).resolve().parents[1]
 
 
 def assert_clean_failure(result, *fragments):
@@ -129,7 +136,42 @@ def test_unbuilt_command_exits_2(run_cli, arguments):
 def test_sh_message(capsys):
     assert main(["size", "sh", "specs/track_hold.toml"]) == 2
     assert capsys.readouterr().err.strip() == (
-        "simbiasarray size sh: not built yet (the track-and-hold sizing comes in a later release)"
+        "simbiasarray size sh: not built yet (the track-and-hold sizing is planned for this first release, "
+        "after check, mc, trim and views)"
+    )
+
+
+LAYOUT_FIRST = "planned once the whole block is laid out and holds every row after RC extraction"
+
+
+@pytest.mark.parametrize(
+    ("arguments", "today"),
+    [
+        (["check", "ref"], "signoff sim signoff/ref.toml BENCH --schematic --corner tt,ss,ff,sf,fs "
+                           "--at temp=-40,27,125 --out DIR"),
+        (["check", "ref", "--corners", "tt,ff_rhigh", "--temps", "-40,125"],
+         "signoff sim signoff/ref.toml BENCH --schematic --corner tt,ff_rhigh --at temp=-40,125 --out DIR"),
+        (["mc", "ref"], "signoff sim signoff/ref.toml match --schematic --samples 40 --seed 11 --out DIR gives "
+                        "the output ratio sigmas, and simbiasarray predict ref holds 30 samples against the "
+                        "Pelgrom estimate"),
+        (["mc", "ref", "--runs", "100", "--seed", "3"], "--samples 100 --seed 3"),
+        (["trim", "ref"], "signoff sim signoff/ref.toml trim --schematic --out DIR prints the code nearest the "
+                          "target at each corner, and simbiasarray predict ref sets it beside the code that size "
+                          "predicted"),
+    ],
+)
+def test_unbuilt_grid_commands_say_what_they_wait_for(capsys, arguments, today):
+    assert main(arguments) == 2
+    message = capsys.readouterr().err
+    assert message.startswith(f"simbiasarray {arguments[0]}: not built yet ({LAYOUT_FIRST}; ")
+    assert today in message
+    assert "full schematic" not in message
+
+
+def test_views_message(capsys):
+    assert main(["views", "ref"]) == 2
+    assert capsys.readouterr().err.strip() == (
+        "simbiasarray views: not built yet (LEF, Verilog-A and the datasheet follow sign-off)"
     )
 
 
@@ -164,3 +206,67 @@ def test_tile_exit_status_is_passed_on(monkeypatch):
     tiler.main = lambda args: 1
     monkeypatch.setitem(sys.modules, "simbiasarray.tile", tiler)
     assert main(["tile", "ref"]) == 1
+
+
+# MAKE
+
+STUB_PYTHON = """#!/bin/sh
+echo "$*" >> sized.log
+mkdir -p build/ref && echo {} > build/ref/sizing.json
+"""
+
+
+@pytest.fixture
+def make_copy(tmp_path):
+    # the Makefile in a bare folder with a stub venv whose python only logs the sizing it was asked for
+    shutil.copy(REPOSITORY / "Makefile", tmp_path / "Makefile")
+    (tmp_path / "specs").mkdir()
+    (tmp_path / "specs" / "ibias_5u.toml").write_text("iref_ua = 5.0\n")
+    (tmp_path / "specs" / "mine.toml").write_text("iref_ua = 2.0\n")
+    (tmp_path / "pyproject.toml").write_text("")
+    python = tmp_path / "venv" / "bin" / "python"
+    python.parent.mkdir(parents=True)
+    python.write_text(STUB_PYTHON)
+    python.chmod(0o755)
+    earlier = time.time() - 60
+    os.utime(tmp_path / "pyproject.toml", (earlier, earlier))
+    (tmp_path / "venv" / "installed").write_text("")
+
+    def size(*arguments: str) -> list[str]:
+        time.sleep(0.02)  # the stamp must be newer than the last sizing.json when it is rewritten
+        result = subprocess.run(["make", "-s", "size", "VENV=venv", *arguments], cwd=tmp_path,
+                                capture_output=True, text=True, check=False)
+        assert result.returncode == 0, result.stderr
+        log = tmp_path / "sized.log"
+        return log.read_text().splitlines() if log.is_file() else []
+
+    return size, tmp_path
+
+
+def test_make_sizes_again_when_the_spec_differs(make_copy):
+    size, _ = make_copy
+    default = "-m simbiasarray size ref specs/ibias_5u.toml"
+    mine = "-m simbiasarray size ref specs/mine.toml"
+    assert size() == [default]
+    assert size() == [default]
+    assert size("SPEC=specs/mine.toml") == [default, mine]
+    assert size("SPEC=specs/mine.toml") == [default, mine]
+    assert size() == [default, mine, default]
+
+
+def test_make_sizes_again_when_the_spec_text_changes(make_copy):
+    size, folder = make_copy
+    assert len(size()) == 1
+    (folder / "specs" / "ibias_5u.toml").write_text("iref_ua = 5.5\n")
+    assert len(size()) == 2
+    assert (folder / "build" / "ref" / "spec.stamp").read_text() == "specs/ibias_5u.toml\niref_ua = 5.5\n"
+    assert not (folder / "build" / "ref" / "spec.stamp.next").exists()
+
+
+def test_make_without_the_spec_fails(make_copy):
+    _, folder = make_copy
+    result = subprocess.run(["make", "-s", "size", "VENV=venv", "SPEC=specs/absent.toml"], cwd=folder,
+                            capture_output=True, text=True, check=False)
+    assert result.returncode != 0
+    assert "specs/absent.toml" in result.stderr
+    assert not (folder / "build" / "ref" / "sizing.json").exists()

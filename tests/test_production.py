@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 from fake_tables import LinearResistors, SquareLawTable, fake_corner
@@ -13,6 +15,7 @@ from simbiasarray.production import (
     card_ratio,
     check_trim,
     centred_share,
+    matching_refusal,
     pieces_for,
     resistance_for,
     solve_ctat,
@@ -23,9 +26,11 @@ from simbiasarray.production import (
     trim_figures,
     trim_margin,
 )
+from simbiasarray.spec import load_spec
 
 XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
 HIGH = "sky130_fd_pr__res_high_po_1p41"
+REFUSALS = Path(__file__).resolve().parent / "cases" / "refusals"
 
 
 def design(**changes) -> Design:
@@ -127,10 +132,13 @@ def test_a_kind_with_no_share_draws_no_piece():
     assert pieces_for(fake_corner(), HIGH, 0.0, 20.0) == []
 
 
+SOLVED = {"r_p": 50e3, "r_c": 600e3, "alpha_p": 1.0, "alpha_c": 1.0}
+
+
 def strings_at(ratio):
-    spec = {"devices": {"xhigh": XHIGH, "high": HIGH}, "strings": {"high_ratio": ratio, "longest_piece_um": 20.0}}
-    solved = {"r_p": 50e3, "r_c": 600e3, "alpha_p": 1.0, "alpha_c": 1.0}
-    return build_strings(fake_corner(), design(), spec, solved, 0.028, 9.0)
+    spec = {"devices": {"xhigh": XHIGH, "high": HIGH}, "strings": {"high_ratio": ratio, "longest_piece_um": 20.0},
+            "trim": {"units": [0.028]}}
+    return build_strings(fake_corner(), design(), spec, SOLVED, 0.028, 9.0)
 
 
 @pytest.mark.parametrize("ratio", [0.0, 3.0])
@@ -154,6 +162,87 @@ def test_a_high_ratio_puts_both_kinds_in_each_string():
     for name in ("rp", "rc"):
         fixed = {model for model, _, segment in strings[name].pieces() if segment == "fixed"}
         assert fixed == {XHIGH, HIGH}
+
+
+# STRING REFUSALS
+
+def refused_strings(name: str, entry: int = 0, unit: float | None = None) -> str:
+    spec = load_spec(REFUSALS / name)
+    unit = spec["trim"]["units"][entry] if unit is None else unit
+    with pytest.raises(SizingError) as error:
+        build_strings(fake_corner(), design(), spec, SOLVED, unit, spec["trim"]["centres"][0])
+    return str(error.value)
+
+
+def refusal_at(name: str, unit: float) -> str:
+    spec = load_spec(REFUSALS / name)
+    spec["trim"]["units"] = [unit]
+    try:
+        build_strings(fake_corner(), design(), spec, SOLVED, unit, spec["trim"]["centres"][0])
+    except SizingError as error:
+        return str(error)
+    return ""
+
+
+def bound_in(message: str, direction: str) -> float:
+    return float(re.search(rf"to {direction} (\S+)", message).group(1))
+
+
+@pytest.mark.parametrize(("name", "entry", "named"), [
+    ("trim_unit_first.toml", 0, "trim.units entry 1 of 3 (0.01)"),
+    ("trim_unit_last.toml", 2, "trim.units entry 3 of 3 (0.01)"),
+])
+def test_short_trim_unit_names_its_entry_and_the_least_unit(name, entry, named):
+    message = refused_strings(name, entry)
+    assert message.startswith("R_C's trim unit: a sky130_fd_pr__res_xhigh_po_0p35 piece of ")
+    assert "under the 0.505 um minimum that passes DRC" in message
+    assert f"raise {named} to at least " in message
+    assert message.endswith(" or lower strings.high_ratio = 3")
+    least = bound_in(message, "at least")
+    assert refusal_at(name, least) == ""
+    assert refusal_at(name, round(least - 0.0005, 4)).startswith("R_C's trim unit: ")
+
+
+def test_trim_unit_past_the_whole_string_is_refused():
+    message = refused_strings("trim_unit_whole_string.toml")
+    assert message.startswith("R_C's trim segments take ")
+    assert "more than the whole string of 600000 ohm" in message
+    assert "lower trim.units entry 1 of 1 (0.2) to at most " in message
+    most = bound_in(message, "at most")
+    # R_P's segments are next, so the bound only clears R_C
+    assert refusal_at("trim_unit_whole_string.toml", most).startswith("R_P's trim segments take ")
+    past = refusal_at("trim_unit_whole_string.toml", round(most + 0.0005, 4))
+    assert past.startswith("R_C's ") and past.endswith(f"to at most {most:g} or lower strings.high_ratio = 3")
+
+
+def test_rp_segments_past_the_high_share_are_refused():
+    message = refused_strings("rp_high_share.toml")
+    assert message.startswith("R_P's trim segments take ")
+    assert "more than its res_high_po share of 8333 ohm" in message
+    assert "lower trim.units entry 1 of 7 (0.027) to at most " in message
+    assert message.endswith(" or raise strings.high_ratio = 0.2")
+    most = bound_in(message, "at most")
+    assert refusal_at("rp_high_share.toml", most) == ""
+    past = refusal_at("rp_high_share.toml", round(most + 0.0005, 4))
+    assert past.startswith("R_P's ") and past.endswith(f"to at most {most:g} or raise strings.high_ratio = 0.2")
+
+
+def test_split_pieces_under_the_minimum_ask_for_longer_pieces():
+    message = refused_strings("longest_piece.toml")
+    assert "under the 0.505 um minimum" in message
+    assert message.endswith("raise strings.longest_piece_um = 0.6 to at least 1.01 um, so that the equal parts of "
+                            "a split piece stay above the minimum")
+
+
+def test_short_rp_xhigh_part_asks_for_a_lower_ratio_or_current():
+    spec = {"devices": {"xhigh": XHIGH, "high": HIGH}, "strings": {"high_ratio": 20.0, "longest_piece_um": 20.0},
+            "trim": {"units": [0.028]}}
+    solved = {**SOLVED, "r_c": 6e6}
+    with pytest.raises(SizingError) as error:
+        build_strings(fake_corner(), design(), spec, solved, 0.028, 9.0)
+    message = str(error.value)
+    assert message.startswith("R_P's untrimmed res_xhigh_po part: a sky130_fd_pr__res_xhigh_po_0p35 piece of 2381 ohm")
+    assert message.endswith("; lower strings.high_ratio = 20 or lower core.current_ua, which lengthens R_P")
 
 
 # TRIM
@@ -193,7 +282,7 @@ def test_trim_margin_just_past_the_step():
     assert trim_margin(figures, -100.0, 6.0) == pytest.approx(-0.02)
 
 
-LIMITS = {"bracket_pct": 3.0, "step_pct": 6.0}
+LIMITS = {"bracket_pct": 3.0, "step_pct": 6.0, "units": [0.029, 0.027, 0.028], "centres": [9.0, 8.5, 9.5]}
 
 
 def test_trim_meeting_both_rows_passes():
@@ -214,8 +303,99 @@ def test_one_corner_missing_the_bracket_is_refused_in_both_orders(order):
 def test_a_step_just_past_the_row_is_refused():
     values = [4.5 + 0.05 * code for code in range(16)]
     values[15] = values[14] + 0.3005
-    with pytest.raises(SizingError, match=r"largest step 6.01 %"):
+    with pytest.raises(SizingError, match=r"largest step 6.01 %") as error:
         check_trim({"ff": trim_figures(currents(values), 5e-6)}, LIMITS)
+    assert str(error.value).endswith("; add trim.units entries below 0.027, which make the steps smaller")
+
+
+@pytest.mark.parametrize(("low", "high", "fix"), [
+    (4.86, 5.5, "add trim.units entries above 0.029 or trim.centres entries above 9.5, which take code 0 "
+                "further below the target"),
+    (4.5, 5.14, "add trim.units entries above 0.029 or trim.centres entries below 8.5, which take code 15 "
+                "further above the target"),
+    (4.86, 5.14, "add trim.units entries above 0.029, which widen the range"),
+])
+def test_a_bracket_miss_names_the_direction_of_each_list(low, high, fix):
+    values = [low + (high - low) * code / 15 for code in range(16)]
+    with pytest.raises(SizingError) as error:
+        check_trim({"tt": trim_figures(currents(values), 5e-6)}, LIMITS)
+    assert str(error.value).endswith(f"; {fix}")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_bracket_and_a_step_miss_name_the_spread(order):
+    narrow = trim_figures(currents([4.86 + 0.02 * code for code in range(16)]), 5e-6)
+    steep = [4.5 + 0.05 * code for code in range(16)]
+    steep[15] = steep[14] + 0.31
+    figures = dict(list({"ss_rlow": narrow, "ff_rhigh": trim_figures(currents(steep), 5e-6)}.items())[::order])
+    with pytest.raises(SizingError) as error:
+        check_trim(figures, LIMITS)
+    assert str(error.value).endswith("so no unit meets both: the code-0 current's spread over the corners "
+                                     "(printed by size) is wider than 15 equal steps can span")
+
+
+# MATCHING REFUSALS
+
+# diode units, M1 units, IREF sigma % and output ratio sigma % of each count that drew the centred share, as
+# printed by size ref tests/cases/refusals/ratio_sigma.toml --tables build/tables on 7f02381 with these refusals
+MEASURED = [
+    (2, 2, 1.06, 0.295), (2, 3, 0.92, 0.295), (2, 4, 0.84, 0.295), (4, 1, 1.37, 0.303), (4, 2, 1.05, 0.303),
+    (6, 2, 1.05, 0.303), (6, 3, 0.90, 0.303), (8, 1, 1.32, 0.298), (8, 3, 0.93, 0.298), (8, 4, 0.86, 0.298),
+    (10, 1, 1.33, 0.292), (10, 2, 1.05, 0.293), (10, 3, 0.92, 0.292), (10, 4, 0.85, 0.292),
+    (12, 1, 1.32, 0.287), (12, 2, 1.05, 0.286), (12, 3, 0.91, 0.287), (12, 4, 0.84, 0.287),
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_sigma_out_of_reach_names_its_least_and_the_unit_area(order):
+    message = matching_refusal(MEASURED[::order], load_spec(REFUSALS / "ratio_sigma.toml")["matching"])
+    assert message.startswith("no unit count meets matching: the least output ratio sigma over 2 to 12 diode "
+                              "units and M1 of 1 to 4 units is 0.286 % (12 diode units, M1 2), over "
+                              "matching.ratio_sigma_pct = 0.25 %.")
+    assert "between 0.286 % and 0.303 % whatever the count" in message
+    assert "set by the pfet unit's area" in message
+    assert message.endswith("ask for matching.ratio_sigma_pct of at least 0.286 % or a larger pfet_unit (w_um "
+                            "times l_um, whose length stops at 20.2 um)")
+    assert "iref_sigma_pct" not in message
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_iref_sigma_out_of_reach_names_its_least(order):
+    message = matching_refusal(MEASURED[::order], load_spec(REFUSALS / "iref_sigma.toml")["matching"])
+    assert message == ("no unit count meets matching: the least IREF sigma over 2 to 12 diode units and M1 of 1 to "
+                       "4 units is 0.84 % (2 diode units, M1 4), over matching.iref_sigma_pct = 0.5 %, so ask for "
+                       "matching.iref_sigma_pct of at least 0.84 % or a larger nfet_unit or pfet_unit")
+
+
+def test_both_sigmas_out_of_reach_are_both_named():
+    message = matching_refusal(MEASURED, {"iref_sigma_pct": 0.5, "ratio_sigma_pct": 0.25})
+    assert "matching.ratio_sigma_pct of at least 0.286 %" in message
+    assert ". Also, the least IREF sigma" in message
+
+
+@pytest.mark.parametrize(("limits", "start"), [
+    ({"iref_sigma_pct": 0.84, "ratio_sigma_pct": 0.286}, "no unit count meets matching.iref_sigma_pct = 0.84 % and "
+                                                         "matching.ratio_sigma_pct = 0.286 % at once"),
+    ({"iref_sigma_pct": 0.8399, "ratio_sigma_pct": 0.5}, "no unit count meets matching: the least IREF sigma"),
+    ({"iref_sigma_pct": 2.0, "ratio_sigma_pct": 0.2859}, "no unit count meets matching: the least output ratio"),
+])
+def test_a_least_figure_just_past_its_limit_is_named(limits, start):
+    assert matching_refusal(MEASURED, limits).startswith(start)
+
+
+def test_limits_met_by_different_counts_name_the_nearest():
+    entries = [(2, 1, 0.5, 0.40), (4, 1, 1.5, 0.20), (6, 1, 0.9, 0.26)]
+    for order in (1, -1):
+        message = matching_refusal(entries[::order], {"iref_sigma_pct": 1.0, "ratio_sigma_pct": 0.25})
+        assert message.startswith("no unit count meets matching.iref_sigma_pct = 1 % and matching.ratio_sigma_pct "
+                                  "= 0.25 % at once, though each is met by some count; the nearest is 6 diode "
+                                  "units, M1 1 (IREF 0.9 %, ratio 0.26 %)")
+
+
+def test_no_count_near_the_share_asks_for_other_loop_currents():
+    message = matching_refusal([], {"iref_sigma_pct": 2.0, "ratio_sigma_pct": 0.5})
+    assert "draws the centred PTAT share within 0.01" in message
+    assert message.endswith("move core.current_ua or ctat.current_ua, which sets how many units each output needs")
 
 
 # WEIGHTS

@@ -17,7 +17,8 @@ class NotBuiltError(Exception):
 
 def run_size(args: argparse.Namespace) -> int:
     if args.design == "sh":
-        raise NotBuiltError("simbiasarray size sh: not built yet (the track-and-hold sizing comes in a later release)")
+        raise NotBuiltError("simbiasarray size sh: not built yet (the track-and-hold sizing is planned for this "
+                            "first release, after check, mc, trim and views)")
 
     from simbiasarray.netlist import bench_parameters, write_schematics
     from simbiasarray.sizing import size_reference
@@ -89,16 +90,26 @@ def run_predict(args: argparse.Namespace) -> int:
     return run(args.build, jobs=args.jobs, reuse=args.reuse)
 
 
-NOT_BUILT = {
-    "check": "the PVT grid needs the full schematic and its benches",
-    "mc": "Monte Carlo needs the full schematic and its benches",
-    "trim": "the trim strings come with the full schematic",
-    "views": "LEF, Verilog-A and the datasheet follow sign-off",
-}
+AFTER_LAYOUT = "planned once the whole block is laid out and holds every row after RC extraction"
+
+
+def not_built_reason(args: argparse.Namespace) -> str:
+    if args.command == "check":
+        return (f"{AFTER_LAYOUT}; the same grid runs on the schematic today with signoff sim signoff/ref.toml "
+                f"BENCH --schematic --corner {args.corners} --at temp={args.temps} --out DIR")
+    if args.command == "mc":
+        return (f"{AFTER_LAYOUT}; today signoff sim signoff/ref.toml match --schematic --samples {args.runs} "
+                f"--seed {args.seed} --out DIR gives the output ratio sigmas, and simbiasarray predict ref "
+                "holds 30 samples against the Pelgrom estimate")
+    if args.command == "trim":
+        return (f"{AFTER_LAYOUT}; today signoff sim signoff/ref.toml trim --schematic --out DIR prints the code "
+                "nearest the target at each corner, and simbiasarray predict ref sets it beside the code that "
+                "size predicted")
+    return "LEF, Verilog-A and the datasheet follow sign-off"
 
 
 def run_not_built(args: argparse.Namespace) -> int:
-    raise NotBuiltError(f"simbiasarray {args.command}: not built yet ({NOT_BUILT[args.command]})")
+    raise NotBuiltError(f"simbiasarray {args.command}: not built yet ({not_built_reason(args)})")
 
 
 # PARSER

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from simbiasarray.corners import CORNERS, TEMPS, card_factor
-from simbiasarray.spec import SpecError
+from simbiasarray.spec import LENGTH_MAX_UM, SpecError
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -225,6 +225,17 @@ class String:
         return every
 
 
+class ShortPiece(SizingError):
+    def __init__(self, message: str, count: int, minimum_ohm: float):
+        super().__init__(message)
+        self.count, self.minimum_ohm = count, minimum_ohm
+
+
+def minimum_ohm(corner: Corner, model: str) -> float:
+    intercept, slope = corner.resistors.fit(model, 27)
+    return intercept + slope * PIECE_MIN_UM
+
+
 def pieces_for(corner: Corner, model: str, ohm: float, longest: float) -> list:
     if ohm == 0:  # a kind with no share in the string
         return []
@@ -234,10 +245,12 @@ def pieces_for(corner: Corner, model: str, ohm: float, longest: float) -> list:
         count += 1
     length = round(round((ohm / count - intercept) / slope / GRID_UM) * GRID_UM, 3)
     if length < PIECE_MIN_UM:
-        raise SizingError(
-            f"a {model} piece of {ohm / count:.0f} ohm needs l = {length:g} um, under the "
-            f"{PIECE_MIN_UM} um minimum that passes DRC; widen trim.units or lower strings.high_ratio"
-        )
+        message = (f"a {model} piece of {ohm / count:.0f} ohm needs l = {length:g} um, under the "
+                   f"{PIECE_MIN_UM} um minimum that passes DRC")
+        if count > 1:
+            message += (f"; raise strings.longest_piece_um = {longest:g} to at least {2 * PIECE_MIN_UM:g} um, so "
+                        "that the equal parts of a split piece stay above the minimum")
+        raise ShortPiece(message, count, minimum_ohm(corner, model))
     return [(model, length)] * count
 
 
@@ -327,9 +340,29 @@ def check_trim(figures: dict, trim: dict) -> None:
     if misses:
         raise SizingError(
             f"the predicted trim misses trim.bracket_pct = {trim['bracket_pct']} % or trim.step_pct = "
-            f"{trim['step_pct']} % at its best unit and centre ({'; '.join(misses)}); scan other trim.units "
-            "and trim.centres, or narrow the corner spread"
+            f"{trim['step_pct']} % at its best unit and centre ({'; '.join(misses)}); {trim_fix(figures, trim)}"
         )
+
+
+def trim_fix(figures: dict, trim: dict) -> str:
+    """The direction of the scan's lists that the misses ask for: a larger unit widens the range and the steps,
+    and a higher centre moves both ends of the codes down."""
+    low = any(f["below_pct"] < trim["bracket_pct"] for f in figures.values())
+    high = any(f["above_pct"] < trim["bracket_pct"] for f in figures.values())
+    step = any(f["max_step_pct"] > trim["step_pct"] for f in figures.values())
+    units, centres = trim["units"], trim["centres"]
+    if step and (low or high):
+        return ("the range wants larger trim.units entries and the steps smaller ones, so no unit meets both: the "
+                "code-0 current's spread over the corners (printed by size) is wider than 15 equal steps can span")
+    if step:
+        return f"add trim.units entries below {min(units):g}, which make the steps smaller"
+    if low and high:
+        return f"add trim.units entries above {max(units):g}, which widen the range"
+    if low:
+        return (f"add trim.units entries above {max(units):g} or trim.centres entries above {max(centres):g}, "
+                "which take code 0 further below the target")
+    return (f"add trim.units entries above {max(units):g} or trim.centres entries below {min(centres):g}, "
+            "which take code 15 further above the target")
 
 
 # SMALL-SIGNAL NOISE
@@ -509,36 +542,95 @@ def offset_gain(function, key, step=1e-3) -> float:
 
 
 # MAIN SIZING
+def units_entry(units: list, unit: float) -> str:
+    return f"trim.units entry {units.index(unit) + 1} of {len(units)} ({unit:g})"
+
+
+def unit_fix(ohm_at, minimum_ohm: float, entry: str) -> str | None:
+    """How far the trim unit must move for a piece whose resistance is linear in it to reach the minimum."""
+    low, slope = ohm_at(0.0), ohm_at(1.0) - ohm_at(0.0)
+    if slope == 0:
+        return None
+    bound = (minimum_ohm - low) / slope
+    if slope > 0:
+        return f"raise {entry} to at least {math.ceil(bound * 1e4) / 1e4:g}"
+    if bound <= 0:
+        return None
+    return f"lower {entry} to at most {math.floor(bound * 1e4) / 1e4:g}"
+
+
 def build_strings(tt: Corner, design: Design, spec: dict, solved: dict, unit, centre) -> dict:
     r_p, r_c, alpha_p, alpha_c = solved["r_p"], solved["r_c"], solved["alpha_p"], solved["alpha_c"]
     devices, strings = spec["devices"], spec["strings"]
     ratio, longest = strings["high_ratio"], strings["longest_piece_um"]
     xhigh, high = devices["xhigh"], devices["high"]
     rc_switch, rp_switch = design.switch["rc_w_um"], design.switch["rp_w_um"]
-
-    unit_c = unit * r_c
+    entry = units_entry(spec["trim"]["units"], unit)
     ron_c = switch_ron(tt, design, rc_switch, 27, 0.0)
-    piece_c = unit_c + ron_c
-    pair = pieces_for(tt, xhigh, piece_c / (1 + ratio), longest) + pieces_for(tt, high, piece_c * ratio / (1 + ratio), longest)
-    fixed_c = r_c - 15 * piece_c + centre * unit_c
-    rc = String("rc", pieces_for(tt, xhigh, fixed_c / (1 + ratio), longest)
-                + pieces_for(tt, high, fixed_c * ratio / (1 + ratio), longest),
+    ron_p = switch_ron(tt, design, rp_switch, 27, 0.0)
+
+    # each part of a string as a function of the trim unit, so that a refusal can say how far to move it
+    def piece_c(u):
+        return u * r_c + ron_c
+
+    def fixed_c(u):
+        return r_c - 15 * piece_c(u) + centre * (u * r_c)
+
+    def unit_p(u):  # equal relative current steps in both loops
+        return u * r_p * alpha_c / alpha_p
+
+    def piece_p(u):
+        return unit_p(u) + ron_p
+
+    def fixed_high(u):
+        return r_p * ratio / (1 + ratio) - (15 * piece_p(u) - centre * unit_p(u))
+
+    def fixed_xhigh(u):
+        # with no res_high_po share, R_P's trim segments stay res_high_po and its res_xhigh_po part makes room
+        return r_p + fixed_high(u) if ratio == 0 else r_p / (1 + ratio)
+
+    lower_ratio = f"lower strings.high_ratio = {ratio:g}" if ratio > 0 else None
+    raise_ratio = f"raise strings.high_ratio = {ratio:g}"
+
+    def draw(model, ohm_at, part, ratio_fix, other_fix=None):
+        try:
+            return pieces_for(tt, model, ohm_at(unit), longest)
+        except ShortPiece as short:
+            if short.count > 1:
+                raise SizingError(f"{part}: {short}") from None
+            fixes = [fix for fix in (unit_fix(ohm_at, short.minimum_ohm, entry), ratio_fix, other_fix) if fix]
+            raise SizingError(f"{part}: {short}; {' or '.join(fixes)}") from None
+
+    def check_room(string, room_at, share, what, needed, ratio_fix):
+        if room_at(unit) > 0:
+            return
+        fixes = [fix for fix in (unit_fix(room_at, needed, entry), ratio_fix) if fix]
+        raise SizingError(f"{string}'s trim segments take {share - room_at(unit):.0f} ohm, more than {what} of "
+                          f"{share:.0f} ohm; {' or '.join(fixes)}")
+
+    pair = (draw(xhigh, lambda u: piece_c(u) / (1 + ratio), "R_C's trim unit", lower_ratio)
+            + draw(high, lambda u: piece_c(u) * ratio / (1 + ratio), "R_C's trim unit", raise_ratio))
+    rc_needed = minimum_ohm(tt, xhigh) * (1 + ratio)
+    if ratio > 0:
+        rc_needed = max(rc_needed, minimum_ohm(tt, high) * (1 + ratio) / ratio)
+    check_room("R_C", fixed_c, r_c, "the whole string", rc_needed, None)
+    rc = String("rc", draw(xhigh, lambda u: fixed_c(u) / (1 + ratio), "R_C's untrimmed res_xhigh_po part", lower_ratio)
+                + draw(high, lambda u: fixed_c(u) * ratio / (1 + ratio), "R_C's untrimmed res_high_po part",
+                       raise_ratio),
                 [pair * 2**bit for bit in range(BITS)], rc_switch, top="X")
 
-    # equal relative current steps in both loops
-    unit_p = unit * r_p * alpha_c / alpha_p
-    ron_p = switch_ron(tt, design, rp_switch, 27, 0.0)
-    piece_p = pieces_for(tt, high, unit_p + ron_p, longest)
-    fixed_high = r_p * ratio / (1 + ratio) - (15 * (unit_p + ron_p) - centre * unit_p)
-    fixed_xhigh = r_p / (1 + ratio)
-    if ratio == 0:
-        # R_P's trim segments stay res_high_po, so the res_xhigh_po part makes room for them
-        fixed_xhigh, fixed_high = r_p + fixed_high, 0.0
-    elif fixed_high <= 0:
-        raise SizingError("R_P's trim segments exceed its res_high_po share; lower trim.units")
-    rp = String("rp", pieces_for(tt, xhigh, fixed_xhigh, longest) + pieces_for(tt, high, fixed_high, longest),
-                [piece_p * 2**bit for bit in range(BITS)], rp_switch, top="S2")
-    return {"rp": rp, "rc": rc, "unit": unit, "centre": centre, "unit_c_ohm": unit_c, "unit_p_ohm": unit_p}
+    segment_p = draw(high, piece_p, "R_P's trim unit, res_high_po alone", None)
+    if ratio > 0:
+        check_room("R_P", fixed_high, r_p * ratio / (1 + ratio), "its res_high_po share", minimum_ohm(tt, high),
+                   raise_ratio)
+    else:
+        check_room("R_P", fixed_xhigh, r_p, "the whole string", minimum_ohm(tt, xhigh), None)
+    rp = String("rp", draw(xhigh, fixed_xhigh, "R_P's untrimmed res_xhigh_po part", lower_ratio,
+                           "lower core.current_ua, which lengthens R_P")
+                + draw(high, lambda u: fixed_high(u) if ratio > 0 else 0.0, "R_P's untrimmed res_high_po part",
+                       raise_ratio),
+                [segment_p * 2**bit for bit in range(BITS)], rp_switch, top="S2")
+    return {"rp": rp, "rc": rc, "unit": unit, "centre": centre, "unit_c_ohm": unit * r_c, "unit_p_ohm": unit_p(unit)}
 
 
 def trim_currents(corner, design, strings, curves, currents_nominal) -> list:
@@ -690,7 +782,7 @@ def choose_design(corners, base: Design, spec: dict, mismatch: dict, report: lis
     tt = corners["tt"]
     target = spec["design"]["iref_ua"] * 1e-6
     trim, limits = spec["trim"], spec["matching"]
-    tried = []
+    tried, met_share = [], []
     for units in MIRROR_CHOICES:
         for m1 in SQUARE_CHOICES:
             design = Design(**{**base.__dict__, "m1": m1, "diode_units": units})
@@ -713,14 +805,48 @@ def choose_design(corners, base: Design, spec: dict, mismatch: dict, report: lis
             sigmas = block_sigmas(tt, design, mismatch, strings, round(trim["centres"][0]))
             tried.append(f"{units} diode units, M1 {m1}: IREF {sigmas['iref_sigma_pct']:.2f} %, "
                          f"ratio {sigmas['ratio_sigma_pct']:.3f} %")
+            met_share.append((units, m1, sigmas["iref_sigma_pct"], sigmas["ratio_sigma_pct"]))
             if sigmas["iref_sigma_pct"] <= limits["iref_sigma_pct"] and sigmas["ratio_sigma_pct"] <= limits["ratio_sigma_pct"]:
                 report.append(f"units: {units} diode units and M1 of {m1} units, PTAT share {drawn_share:.3f} "
                               f"(centred {share:.3f}), loops scaled by {scale:.4f}, sigma of IREF "
                               f"{sigmas['iref_sigma_pct']:.2f} %, of an output ratio {sigmas['ratio_sigma_pct']:.3f} %")
                 solved.update({"share": share, "drawn_share": drawn_share, "spans_fit": spans, "scale": scale})
                 return design, solved
-    raise SizingError(f"no unit count meets the share and matching.iref_sigma_pct and matching.ratio_sigma_pct "
-                      f"({'; '.join(tried)}); use a larger pfet_unit or nfet_unit")
+    raise SizingError(f"{matching_refusal(met_share, limits)} (counts tried: {'; '.join(tried)})")
+
+
+def matching_refusal(met_share: list, limits: dict) -> str:
+    """What holds the unit counts back, from (diode units, M1 units, IREF sigma %, ratio sigma %) of each count
+    whose drawn share landed near the centred one."""
+    counts = (f"{MIRROR_CHOICES[0]} to {MIRROR_CHOICES[-1]} diode units and M1 of {SQUARE_CHOICES[0]} to "
+              f"{SQUARE_CHOICES[-1]} units")
+    if not met_share:
+        return (f"no unit count from {counts} draws the centred PTAT share within {SHARE_TOLERANCE}, because "
+                "whole output units cannot weight the two loops' currents finely enough; move core.current_ua or "
+                "ctat.current_ua, which sets how many units each output needs")
+    iref_limit, ratio_limit = limits["iref_sigma_pct"], limits["ratio_sigma_pct"]
+    least_iref = min(met_share, key=lambda entry: (entry[2], entry[0], entry[1]))
+    least_ratio = min(met_share, key=lambda entry: (entry[3], entry[0], entry[1]))
+    held = []
+    if least_ratio[3] > ratio_limit:
+        spread = max(entry[3] for entry in met_share)
+        held.append(f"the least output ratio sigma over {counts} is {least_ratio[3]:g} % ({least_ratio[0]} diode "
+                    f"units, M1 {least_ratio[1]}), over matching.ratio_sigma_pct = {ratio_limit:g} %. It stays "
+                    f"between {least_ratio[3]:g} % and {spread:g} % whatever the count, because the output "
+                    "current is fixed and the ratio sigma is then set by the pfet unit's area, so ask for "
+                    f"matching.ratio_sigma_pct of at least {least_ratio[3]:g} % or a larger pfet_unit (w_um times "
+                    f"l_um, whose length stops at {LENGTH_MAX_UM} um)")
+    if least_iref[2] > iref_limit:
+        held.append(f"the least IREF sigma over {counts} is {least_iref[2]:g} % ({least_iref[0]} diode units, "
+                    f"M1 {least_iref[1]}), over matching.iref_sigma_pct = {iref_limit:g} %, so ask for "
+                    f"matching.iref_sigma_pct of at least {least_iref[2]:g} % or a larger nfet_unit or pfet_unit")
+    if held:
+        return "no unit count meets matching: " + ". Also, ".join(held)
+    nearest = min(met_share, key=lambda entry: (max(entry[2] / iref_limit, entry[3] / ratio_limit), entry[0], entry[1]))
+    return (f"no unit count meets matching.iref_sigma_pct = {iref_limit:g} % and matching.ratio_sigma_pct = "
+            f"{ratio_limit:g} % at once, though each is met by some count; the nearest is {nearest[0]} diode units, "
+            f"M1 {nearest[1]} (IREF {nearest[2]:g} %, ratio {nearest[3]:g} %), so loosen either limit to that "
+            "count's figure or use a larger nfet_unit or pfet_unit")
 
 
 def scan_trim(corners, design, spec, solved, curves, report):
@@ -784,7 +910,9 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curve
         total = leg_table[f"ff_rhigh/{reading}/125"]["total_ua"]
         if total > budget["supply_ua"] - budget["margin_ua"]:
             raise SizingError(f"supply at ff_rhigh, 125 C, {reading} reading is {total:.2f} uA, over "
-                              f"budget.supply_ua - budget.margin_ua = {budget['supply_ua'] - budget['margin_ua']} uA")
+                              f"budget.supply_ua - budget.margin_ua = {budget['supply_ua'] - budget['margin_ua']} uA, "
+                              f"of which the three outputs take {3 * design_spec['iref_ua']:g} uA; lower "
+                              "core.current_ua or ctat.current_ua, narrow bias.w_um, or raise budget.supply_ua")
 
     # PREDICTIONS
     corner_table = {}

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from simbiasarray.patterns import check_rows
-from simbiasarray.production import CORNER_NAMES, Corner, size_production
+from simbiasarray.production import CORNER_NAMES, Corner, SizingError, size_production
 from simbiasarray.spec import GMID, HIGH_WIDTHS_UM, RESISTOR_WIDTHS_UM, SpecError, load_spec
 
 GRID_UM = 0.005  # manufacturing grid
@@ -115,10 +115,13 @@ def size_reference(spec_path: Path, folder: Path, design: str = "ref", tables: P
     if spec["design"]["name"] != design:
         raise SpecError(
             f"{spec_path}: design.name is {spec['design']['name']!r}, "
-            f"but this run sizes {design!r}"
+            f"but this run sizes {design!r}; set design.name = {design!r} or size {spec['design']['name']!r}"
         )
     if spec["design"].get("mode") == GMID:
-        sizing = size_gmid(spec, spec_label(spec_path), Path(tables or "build/tables"), workers, Path(folder))
+        try:
+            sizing = size_gmid(spec, spec_label(spec_path), Path(tables or "build/tables"), workers, Path(folder))
+        except SizingError as exc:
+            raise SizingError(f"{spec_path}: {exc}") from None
     else:
         sizing = size_square(spec, spec_label(spec_path))
     check_rows(sizing["counts"])

@@ -7,15 +7,17 @@ simbiasarray sizes a 5 uA bias generator on SKY130 thick-oxide devices at 3.3 V 
 ## Commands
 
 ```
-make          # tables, size, tile and signoff run on specs/ibias_5u.toml
+make          # tables, size, tile and signoff run on specs/ibias_5u.toml (SPEC=file.toml for another spec)
 make test     # pytest, then make compare (netgen between the tiler's array netlists and the schematic)
 make predict  # the sizing's predictions against signoff sim on the schematic
 make tables   # gm/ID, noise and resistor tables of the seven corners in build/tables (GRID=file.json, WORKERS=n)
-make study    # the temperature study of the resistor strings (doc/tempco_study.md), not part of make or make test
+make study    # the temperature study of the resistor strings in build/study (the note Temperature study of the resistor strings), not part of make or make test
 make startup-study  # the start-up bench on ref with its start-up devices removed, not part of make or make test
 ```
 
-The steps can also be run one by one from the project's root:
+`make` sizes again whenever the spec's path or text differs from the one sized last, which build/ref/spec.stamp records, so a plain `make` after `make SPEC=specs/mine.toml` sizes specs/ibias_5u.toml again, and a second `make` with the same spec leaves the sizing alone. A dry run (`make -n`) always lists the sizing, because the stamp is compared only when its recipe runs.
+
+The steps can also be run one by one from the project's root. `make venv` installs `simbiasarray` in build/venv, not on the PATH, so the commands below are run either as `build/venv/bin/simbiasarray ...` and `build/venv/bin/python ...`, or after `. build/venv/bin/activate`, which puts the venv's `simbiasarray` and `python` first on the PATH of that shell.
 
 | Command | Does |
 |---|---|
@@ -30,7 +32,27 @@ The steps can also be run one by one from the project's root:
 | `python -m simbiasarray.netlist build/ref` | rewrites the schematic netlists from build/ref/sizing.json (the build step of the start-up faults) |
 | `signoff run signoff/ref.toml` | the project's sign-off |
 
-`check`, `mc`, `trim`, `views` and `size sh` are not built yet and exit with a message.
+`check`, `mc`, `trim`, `views` and `size sh` are not built yet. Each exits with status 2 and says why. `check`, `mc` and `trim` are planned once the whole block is laid out and holds every row after RC extraction, and each names the `signoff sim` command that gives its figures on the schematic today. `size sh` is planned for this first release after them and `views`.
+
+## Sizing a spec of your own
+
+We size, tile and simulate another design from a copy of the default spec.
+
+1. Copy specs/ibias_5u.toml to, say, specs/mine.toml and change what differs, for example `design.iref_ua`, `core.current_ua` and `ctat.current_ua`. Keep `design.name = "ref"`, because the tool sizes ref into build/ref and signoff/ref.toml reads it from there. A spec that changes a device length or unit width also changes the tables' grid, so `size` sweeps the tables in build/tables again, which takes minutes.
+2. Run `make SPEC=specs/mine.toml`. It sizes, tiles and runs `signoff run signoff/ref.toml` on the new design, and `make size SPEC=...` or `make tile SPEC=...` stops earlier. `size` refuses a spec that it cannot build and names the key to change and the direction, for example which entry of `trim.units` to raise and to what, or the least ratio sigma that the unit counts can reach when `matching.ratio_sigma_pct` asks for less.
+3. Simulate a bench on its schematic with `signoff sim signoff/ref.toml BENCH --schematic --out /tmp/mine/BENCH -j 2`, where BENCH is one of those under Benches below (dc, trim, tempco and so on) and `--corner tt` narrows the run to one corner. The `--out` folder must be a folder of its own, because signoff empties the folder it writes and its default is the sign-off report in build/signoff/ref.
+
+`size` writes build/ref/bench_parameters.spice from the spec: the target current `design.iref_ua` and the default trim code, the code sized for tt. The benches read their target from it, so the trim search, error_pct, bracket_pct, max_step_pct and untrimmed_pct are taken against the spec's own current.
+
+Most rows hold for any spec, because their limits are relative (the tempco, ratio, noise, line and PSRR rows and startup_settle), set by the kit (the card ratio rows measure the kit's res_xhigh_po card at 125 C over 27 C, whatever the design draws) or asked of every design alike (core_supply, saturation, startup_off, startup_release, area). The trim rows and untrimmed are percentages of the target, so they hold for any spec once the benches read it, although their descriptions in the locked limits say 5 uA. The rows below are written for the default 5 uA design and will fail, or pass without meaning, on another one.
+
+| Row | Set in | Why it holds only for 5 uA |
+|---|---|---|
+| supply, supply_card | the locked limits | at most 30 uA for the whole block, of which three 5 uA outputs take 15 uA; at 10 uA per output the outputs alone take 30 uA |
+| core_iref | signoff/ref.toml | IREF of ref_core between 0.6 uA and 1.4 uA, bounds around the default core's current on its whole R_P string, which follows `core.current_ua` |
+| startup_dc | signoff/ref.toml | the trimmed IREF that the start-up bench settles against, between 4 uA and 6 uA |
+
+The sizing's own limits (`budget.supply_ua`, `trim.bracket_pct`, `trim.step_pct` and `matching`) come from the spec and may be set for the new design, while the rows above stay as written, since the locked limits may not be edited.
 
 ## Production sizing
 
@@ -72,7 +94,7 @@ Every bench holds each output at 1.0 V and sets nodesets on the loop nodes.
 |---|---|---|
 | benches/core.sp | iref_ua, idd_ua, and noise_pct, the IREF current noise from 10 Hz to 1 MHz in % of IREF | extracted in `signoff run` (row core_supply), schematic in `predict` |
 | benches/core_op.sp | vstar_m1_v, vstar_m2_v and vstar_mp_v, the overdrive 2 ID/gm of one unit of M1, M2 and the mirror diode MP2 | schematic only |
-| benches/trim.sp | IREF at the 16 codes at 27 C, set by `alter` on the TRIM sources; error_pct, bracket_pct, max_step_pct and the code nearest 5 uA | ref (rows trim_error, trim_range, trim_step), schematic in `predict` |
+| benches/trim.sp | IREF at the 16 codes at 27 C, set by `alter` on the TRIM sources; error_pct, bracket_pct, max_step_pct and the code nearest the target current of build/ref/bench_parameters.spice | ref (rows trim_error, trim_range, trim_step), schematic in `predict` |
 | benches/dc.sp | the code searched at 27 C, then the run's temperature with no reset: idd_ua, ratio_out1, ratio_out2, and untrimmed_pct at the default code (the tt code, from build/ref/bench_parameters.spice) | ref (supply, ratio_out1, ratio_out2, untrimmed) |
 | benches/tempco.sp | the code searched at 27 C, then IREF at 14 temperatures from -40 to 125 C at that code and at codes 0 and 15, each printed with its analysis temperature; span_pct, span_code0_pct, span_code15_pct | ref (tempco) |
 | tempco_card, dc_card | `python -m simbiasarray.card tempco` and `... card dc`, command benches: the tempco or dc deck on two copies of signoff's netlist in which each res_xhigh_po (six model names) is a plain resistor of its measured 27 C value on the combined card (rs of the corner) or the device card. They print the spans, idd_ua, the count replaced under each model name, and the measured 125 C to 27 C ratio of one replaced line, and exit 2 when the count differs from the netlist's or sizing.json's | ref (tempco_card, tempco_device, supply_card, own rows tempco_card_ratio, tempco_device_ratio, supply_card_ratio) |
