@@ -3,6 +3,7 @@ import json
 import pytest
 
 from simbiasarray.patterns import PatternError
+from simbiasarray.production import SizingError
 from simbiasarray.sizing import segment_length, size_reference, size_square, square_law
 from simbiasarray.spec import SpecError, load_spec
 
@@ -122,8 +123,22 @@ def test_spec_label_is_relative_to_working_folder(tmp_path, spec_path, monkeypat
 
 
 def test_other_design_name_fails(tmp_path, variant):
-    with pytest.raises(SpecError, match="design.name is 'sh', but this run sizes 'ref'"):
+    with pytest.raises(SpecError, match="design.name is 'sh', but this run sizes 'ref'; set design.name = 'ref' "
+                                        "or size 'sh'"):
         size_reference(variant(("design", "name", '"sh"')), tmp_path / "ref")
+    assert not (tmp_path / "ref").exists()
+
+
+def test_production_refusal_names_the_spec(tmp_path, cases, monkeypatch):
+    def refuse(*args):
+        raise SizingError("R_C's trim unit: too short; raise trim.units entry 1 of 3 (0.01) to at least 0.0231")
+
+    monkeypatch.setattr("simbiasarray.sizing.size_gmid", refuse)
+    spec = cases / "refusals" / "trim_unit_first.toml"
+    with pytest.raises(SpecError) as error:
+        size_reference(spec, tmp_path / "ref")
+    assert str(error.value) == (f"{spec}: R_C's trim unit: too short; raise trim.units entry 1 of 3 (0.01) to at "
+                                "least 0.0231")
     assert not (tmp_path / "ref").exists()
 
 

@@ -215,7 +215,7 @@ def reasons(log: Path) -> dict[str, str]:
         for line in log.read_text(errors="replace").splitlines():
             head, _, reason = line.partition(", not measured: ")
             if reason and head.startswith("row "):
-                found[head.removeprefix("row ")] = reason.strip()
+                found[head.removeprefix("row ")] = reason.strip().replace(f"{Path.cwd()}/", "")
     return found
 
 

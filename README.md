@@ -13,6 +13,7 @@ make predict  # the sizing's predictions against signoff sim on the schematic
 make tables   # gm/ID, noise and resistor tables of the seven corners in build/tables (GRID=file.json, WORKERS=n)
 make study    # the temperature study of the resistor strings in build/study (the note Temperature study of the resistor strings), not part of make or make test
 make startup-study  # the start-up bench on ref with its start-up devices removed, not part of make or make test
+make crossings  # trim, dc, headroom and start-up at the crossings of process, resistors, temperature and VDD, writes doc/crossings.md; not part of make or make test
 ```
 
 `make` sizes again whenever the spec's path or text differs from the one sized last, which build/ref/spec.stamp records, so a plain `make` after `make SPEC=specs/mine.toml` sizes specs/ibias_5u.toml again, and a second `make` with the same spec leaves the sizing alone. A dry run (`make -n`) always lists the sizing, because the stamp is compared only when its recipe runs.
@@ -90,6 +91,19 @@ In ref_rp the pieces stand in one row in series order, bottoms aligned, with alt
 
 Every bench holds each output at 1.0 V and sets nodesets on the loop nodes.
 
+### DC window
+
+Every operating point of every bench, those of the code searches included, is accepted only inside the DC window: every node of the block between -0.1 V and VDD + 0.1 V and the supply current under 60 uA.
+
+- Each `op` of a deck is followed by a check of the nodeset nets and the supply. A point outside is solved once more with `option noopiter` (gmin and source stepping, no first Newton solve), which is the solve that lands on the true point where `ngbehavior=hsa` settles on a false one, and the log says so with the code.
+- Each accepted point is appended to points.raw in the run's folder. The post `python -m simbiasarray.window --remove` reads every node of the block (`v(xdut.*)` and the pins) in every point and voids the run, naming the point's code, temperature and VDD and the node or the current, when any point is outside. The command benches (card, noise) make the same check on each deck they run.
+- In the signoff run at 3107e15 the headroom bench at sf, 2.7 V (-40 C and 125 C) solved code 9 again, and at the crossing ss_rhigh, 2.7 V every bench solved code 6 again (IREF 4.105 uA against the false 33.74 uA). tests/test_window.py holds the limits, the void path and the ss_rhigh case on a captured schematic.
+- The window voids every start-up run of the fault startup_gate_on, whose own operating point draws 98 to 122 uA. The fault therefore no longer fails startup_off and stands in signoff/pending.
+
+### Crossings
+
+`make crossings` runs `python -m simbiasarray.crossings` on signoff/crossings.toml, which adds the corners ss_rhigh, ff_rlow, sf_rlow and fs_rhigh to the ref configuration. It calls `signoff sim --schematic` for ss at -40 C (2.7 V and 3.6 V), ff at 125 C and 2.7 V, and those four corners with sf_rhigh and fs_rlow at -40 C and 125 C, each at 2.7 V and 3.6 V, three calls a point (trim, dc and headroom, then the start-up bench at 1 us and at 1 ms), each in its own folder under build/crossings. It writes doc/crossings.md and prints a pending line for each point that misses a row. A run without a value is reported and makes the command exit 1; a missing or garbled values file exits 2.
+
 | Bench | Prints | Netlist |
 |---|---|---|
 | benches/core.sp | iref_ua, idd_ua, and noise_pct, the IREF current noise from 10 Hz to 1 MHz in % of IREF | extracted in `signoff run` (row core_supply), schematic in `predict` |
@@ -105,7 +119,7 @@ Every bench holds each output at 1.0 V and sets nodesets on the loop nodes.
 | benches/line.sp | TRIM pins at bit times VDD, the code searched at 27 C, IREF at 2.7, 3.3 and 3.6 V by `alter`; change_pct, then I(SUVSS) at 3.6 V at the trimmed code and at code 0 | ref (line, stretch; own row startup_release) |
 | benches/psrr.sp | as line, the symmetric difference of IREF over 3.25 V to 3.35 V (dc_db), the `.ac` sensitivity at 1 Hz beside it, and the same difference with the TRIM pins held at 3.3 V (switch_share_pct) | ref (psrr, stretch) |
 
-The ref benches are written by benches/make_benches.py, and a test holds them equal to its output. The [[fault]] entries skip_card_swap_tempco_ratio and skip_card_swap_supply_ratio plant tests/faults/skip_card_swap.patch, which leaves the kit's res_xhigh_po in the card copies, and must fail the ratio rows. startup_gate_off and startup_gate_on plant tests/faults/startup_gate_off.patch and startup_gate_on.patch in the netlister, which tie both start-up devices' gates to VSS or VDD, rebuild the schematic with `python -m simbiasarray.netlist` and must fail startup_settle and startup_off. Each reads the run's temperature from a behavioural source on `temper`, searches the code at 27 C and then sets the run's temperature back with `set temp`, because `reset` would restore the deck's `.temp` (ngspice hazard).
+The ref benches are written by benches/make_benches.py, and a test holds them equal to its output. The [[fault]] entries skip_card_swap_tempco_ratio and skip_card_swap_supply_ratio plant tests/faults/skip_card_swap.patch, which leaves the kit's res_xhigh_po in the card copies, and must fail the ratio rows. The card benches take the corner's process and resistor setting from SIGNOFF_PROCESS and SIGNOFF_RES, which signoff sets for a command bench (typ, high or low, read as the kit's parameters_res_nom, _high and _low files), so every corner with a res key works, and they refuse a figure printed twice in a log. startup_gate_off and startup_gate_on plant tests/faults/startup_gate_off.patch and startup_gate_on.patch in the netlister, which tie both start-up devices' gates to VSS or VDD, rebuild the schematic with `python -m simbiasarray.netlist` and must fail startup_settle and startup_off. Each reads the run's temperature from a behavioural source on `temper`, searches the code at 27 C and then sets the run's temperature back with `set temp`, because `reset` would restore the deck's `.temp` (ngspice hazard).
 
 core_op reads the devices' operating points by instance name. signoff renumbers extracted devices, so the bench runs only under `signoff sim ... --schematic`. No row uses it, and `signoff run` leaves it out with a note.
 
