@@ -2,20 +2,22 @@ Design review
 =============
 
 We keep the design review of the plan and the cases found after it in one
-table. A row is closed when the test or run it names exists and passes. Where
-that test is not built yet, the row says so and names the signoff/pending row
-that stands for it.
+table. Each row has a short title, and other notes cite a row by it, as in
+Design review, 'Sense node capacitors'. A row is closed when the test or run
+it names exists and passes. Where that test is not built yet, the row says so
+and names the signoff/pending row that stands for it. A figure names the run
+that gave it, or says that no run of it was recorded.
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 30 6 30 31
+   :widths: 12 27 6 27 28
 
-   * - #
+   * - Title
      - Failing case
      - Severity
      - Fix
      - Test or run that covers it
-   * - 1
+   * - CI time
      - One clean run of ref needs about 180 simulations, the spec faults add
        about 110 and sh adds 84. A start-up case with the 1 us ramp at a 1 ns
        step took 102 s, so simulation alone is about 92 CPU-minutes and CI
@@ -24,11 +26,12 @@ that stands for it.
      - The start-up step and stop time scale with the ramp, and the 1 us ramp
        at a 10 ns step and 30 us stop takes 7 s. ``check``, ``mc`` and the
        crossing runs stay out of CI.
-     - .ci/run prints each stage's time, and doc/ci_budget.md keeps those
+     - .ci/run prints each stage's time, and the CI budget note keeps those
        times, measured on two cores, with every schematic bench of ref and
        the four faults in place: 1601 s at e51ab42, 1189 s of it in
-       ``signoff run`` (row 25).
-   * - 2
+       ``signoff run`` (CI budget, 'Run'; see also 'Raw files of the
+       start-up runs').
+   * - Hold capacitor at the cap corners
      - The hold capacitor sized at 245 fF nominal is 214 fF at cap low, where
        kT/C at 125 C is 160 uV against the 150 uV row. At cap high it is
        278 fF, and a switch sized for 145 MHz on 245 fF gives 128 MHz.
@@ -38,7 +41,7 @@ that stands for it.
        load. ``size sh`` prints both corners and a unit test holds each.
      - Not built yet. ``size sh`` and its tests come in a later step
        (pending simbiasarray:size_sh).
-   * - 3
+   * - Bandwidth at the top of the input range
      - A 2 V step settling to 0.5 LSB in 10 ns needs at least 143.4 MHz. A
        switch of 145 MHz at mid-scale whose on-resistance is 5 % higher at
        2.5 V leaves 0.70 LSB, so track_settle fails while the mid-scale
@@ -48,7 +51,7 @@ that stands for it.
        bandwidth row is held at 0.5 V, 1.5 V and 2.5 V. ``size sh`` predicts
        the settling residual from the on-resistance at 2.5 V.
      - Not built yet (pending simbiasarray:size_sh).
-   * - 4
+   * - Supply at 125 C
      - A 4.8 uA core with the three outputs draws 27.5 uA at tt and 27 C but
        31.8 uA at 125 C before any bias or start-up leg, because the PTAT legs
        rise by about half. A budget closed at 27 C breaks.
@@ -63,7 +66,7 @@ that stands for it.
        tests/test_production_sizing.py holds the total under the simulator
        and the combined card. The supply row itself needs the full block
        (pending ref:spec:supply and ref:spec:supply_card).
-   * - 5
+   * - Planted trim fault
      - Dropping one unit of the 8-unit segment gives weights 1, 2, 4 and 7,
        which escapes both trim rows and fails only LVS. A fault in R_P is
        diluted by the PTAT share. If ``tile`` exits non-zero when its own
@@ -79,7 +82,7 @@ that stands for it.
        schematic as a step of its own, never inside ``tile``. The planted
        fault and the trim benches are not built yet (pending
        simbiasarray:fault_trim_segment and ref:spec:trim_range).
-   * - 6
+   * - Build order
      - ``trim`` sized the segments after ``tile`` had drawn them, so the
        strings signed off were never sized. ``views`` ran before the
        ``signoff run`` whose values it reads. A ``signoff sim`` call without
@@ -94,7 +97,7 @@ that stands for it.
        then ``signoff run``. ``predict`` gives every ``signoff sim`` call its
        own --out folder under build/predict. ``trim`` and ``views`` are not
        built yet (pending simbiasarray:trim and simbiasarray:views).
-   * - 7
+   * - Trim code sense
      - The plan had higher codes give more resistance, but a set TRIM bit
        turns its nfet on and shorts its segment. The code c that ``trim``
        predicts would appear as 15 - c in the netlist, and the Verilog-A code
@@ -107,7 +110,7 @@ that stands for it.
        string resistance, and tests/test_production_sizing.py that the
        predicted IREF rises with the code at every corner. The simulated
        codes come with the trim bench (pending ref:spec:trim_range).
-   * - 8
+   * - Start-up current row
      - A correct start-up nfet that is off carries 2.5e-4 nA at tt and 27 C
        and 3.2e-7 nA at ss and -40 C, which signoff refuses as a likely unit
        slip. Its remedy, as_printed, also drops the check against negative
@@ -122,7 +125,7 @@ that stands for it.
        startup_gate_on (tests/faults/startup_gate_on.patch) fails
        startup_off with 5471 nA to 13679 nA at all 84 points of
        ``signoff run`` at 311f3f3.
-   * - 9
+   * - Temperature after reset
      - ``reset`` re-reads the deck, and the ``.temp`` that signoff writes wins
        over ``set temp`` after it. A 125 C run that searches the trim at
        27 C with ``alterparam`` and ``reset`` searches at 125 C, so a block
@@ -139,7 +142,7 @@ that stands for it.
        test's -1 to -3.5 mV/K window (the device is in weak inversion, where
        the drift is less than the 2 mV/K of a diode). The benches' own
        search order comes with the trim bench (pending ref:spec:trim_error).
-   * - 10
+   * - ngspice errors
      - A sweep of nfet_g5v0d10v5 at L = 1, 2, 25 and 4 um in one process
        failed at 25 um, outside the bins, lost the 4 um point too and exited
        0 with two values of four. A parser that pairs values by position
@@ -153,11 +156,12 @@ that stands for it.
        duplicated point, an error line with exit status 0, a nan and a
        non-zero exit. tests/test_tables.py makes the build fail at a 25 um
        length.
-   * - 11
+   * - Resistor temperature coefficient
      - IREF meets the tempco row only because ngspice drops the temperature
        coefficient of res_xhigh_po's body. In a study of this project that
-       is now retired (studies/card_tc_sum.py, removed with the temperature
-       study of doc/tempco_study.md), the plan's PTAT and CTAT sum spanned
+       is now retired (studies/card_tc_sum.py, removed when the Temperature
+       study of the resistor strings replaced it), the plan's PTAT and CTAT
+       sum spanned
        0.40 % with the kit's resistor as ngspice evaluates it and 55.18 %
        with the card's tc1 = -2.47e-3/K and tc2 = 2.7e-6/K² applied to plain
        resistors. The three outputs at 125 C went from 15.06 uA to 20.82 uA.
@@ -168,11 +172,15 @@ that stands for it.
      - ``size`` makes R_P and R_C strings of res_xhigh_po and res_high_po
        at 3:1. The rows tempco, tempco_card, tempco_device, supply and
        supply_card are judged on the schematic of ref by ``signoff run`` in
-       CI (5.00 %, 5.34 %, 1.92 %, 21.54 uA and 22.07 uA worst,
-       doc/ref_schematic_results.md). doc/tempco_study.md compares the 3:1
-       strings with 1.5:1, 4:1 and res_xhigh_po alone, which spans 21.4 %
-       and 22.6 % at tt under the simulator and the combined card.
-   * - 12
+       CI (4.97 %, 5.36 %, 1.92 %, 21.64 uA and 22.16 uA worst in the run at
+       e51ab42; ref at the schematic level, 'Rows at every corner'). The card
+       copies keep each res_xhigh_po's 27 C value on the sign-off models and
+       give the whole line, heads included, the card's coefficients
+       (Temperature study of the resistor strings, 'Card readings'). That
+       study compares the 3:1 strings with 1.5:1, 4:1 and res_xhigh_po
+       alone, which spans 21.3 % and 22.9 % at tt under the simulator and
+       the combined card (its run on an export of 7f02381; 'Span at tt').
+   * - Bootstrap turn-on
      - The track_settle row steps the input while the switch is already in
        track, but in use the bootstrap capacitor must first be placed across
        gate and source. With a turn-on of 1 ns at ss and 125 C, a switch
@@ -183,7 +191,7 @@ that stands for it.
        turn-on delay.
      - Not built yet. The switch comes in a later step (pending
        simbiasarray:review:sh_turn_on).
-   * - 13
+   * - Card swap that does nothing
      - With 3:1 strings the spans under the three readings are all far under
        20 %, so a card bench that replaces no res_xhigh_po instance, or only
        those of one of the six model names Magic extracts, still passes
@@ -203,7 +211,7 @@ that stands for it.
        in ``signoff run``; the card rows themselves stay met with the kit
        resistors, as this case foresaw. tests/test_card.py covers the
        counts, the six model names, garbled lines and the ratio's sense.
-   * - 14
+   * - Switch body effect
      - A single nfet_g5v0d10v5 switch with its body at VSS spreads its
        on-resistance over 0.5 V to 2.5 V by 10.6 % at tt and 27 C and
        13.2 % at ss and 125 C under an ideal 3.3 V boost, against the 10 %
@@ -214,7 +222,7 @@ that stands for it.
        junction capacitance is part of the bandwidth sizing at ss_chigh.
      - Not built yet (pending simbiasarray:size_sh and
        sh:spec:ron_flatness).
-   * - 15
+   * - Trim units of R_P
      - The shortest res_xhigh_po_0p35 is 3.475 kOhm, so a trim unit holding
        both kinds at 3:1 is at least 13.9 kOhm, and R_P of about 50 kOhm
        holds three such units, not fifteen. Rounding pieces up adds about
@@ -228,7 +236,7 @@ that stands for it.
        tests/test_production_sizing.py checks that R_P's trim segments are
        res_high_po alone, that R_C's unit holds both kinds and that the
        segments are 1, 2, 4 and 8 units.
-   * - 16
+   * - Settling prediction
      - The settling residual is 2 V times exp(-(10 ns - turn-on)/tau), so
        holding it within 15 % of the prediction needs tau within 1.6 %, and
        a 5 % error in tau moves it by a factor of 1.57.
@@ -237,10 +245,10 @@ that stands for it.
        delay separately, each within 15 %, and the residual is the row's
        figure only.
      - Not built yet (pending simbiasarray:size_sh).
-   * - 17
+   * - Cascode bias leg at -40 C
      - With the cascode bias leg's upper diode of 2 units of pfet 5/20 and a
        3/1 replica, all bodies on VDD, M7 sat in triode at 2.7 V and -40 C
-       at every corner (|Vds| - |Vdsat| from -0.04 V to -0.08 V, headroom
+       at every corner (``|Vds| - |Vdsat|`` from -0.04 V to -0.08 V, headroom
        bench of the schematic), because the replica and the cascodes carried
        about 0.2 V of body effect. The plan set headroom at 125 C only.
      - high
@@ -253,23 +261,25 @@ that stands for it.
        judged on the schematic by ``signoff run`` in CI. The least margin is
        0.085 V (the CTAT loop's copy at fs and -40 C); M7's least is at sf,
        where the thick-oxide pfets are slowest.
-   * - 18
+   * - Trim prediction against ngspice
      - The table solver put the PTAT loop 1.3 % and the outputs 0.6 % above
        ngspice at tt, while the trim rows have 0.6 % to 0.8 % to spare.
-       After the bias change of row 17, trim_range read 2.96 % at ff_rhigh
-       on the schematic (limit 3 %).
+       After the bias change of 'Cascode bias leg at -40 C', trim_range read
+       2.96 % at ff_rhigh on the schematic (limit 3 %). Both figures come
+       from the runs of that step, none of which was recorded.
      - high
      - ``size`` scans the trim unit and centre on each loop's share of IREF
        simulated in ngspice at every corner and 27 C, with its string as one
        resistor on a log-spaced sweep and log-log interpolation. The sweep
        sets nodesets, requires every labelled point, a share that falls with
        resistance and a resistance inside the sweep. Prediction and the
-       trim bench now agree within 0.3 %.
+       trim bench now agree within 0.21 % (``simbiasarray predict`` at
+       7f02381; Production sizing of ref, 'The design').
      - The trim rows' schematic items in ``signoff run`` (CI) hold every
        code at every corner. tests/test_trim_curves.py covers the sweep, the
        interpolation, a missing point, a rising share and a resistance
        outside the sweep.
-   * - 19
+   * - Saturation bench on the layout
      - The own row saturation reads devices by instance name, so it cannot
        run on an extracted netlist, where signoff renumbers devices, and a
        hand-written list could leave a device out.
@@ -281,47 +291,53 @@ that stands for it.
        device by its terminal nets and count them against sizing.json.
      - Pending ref:spec:saturation (the extracted item) and
        simbiasarray:block_ref.
-   * - 20
+   * - Trim switches against VDD
      - An on trim switch sits at the TRIM high level, which is VDD, so its
        on-resistance moves by 19 % to 46 % between 2.7 V and 3.6 V. At code
        15 the switches hold about fifteen times bit 0's on-resistance in
-       each string, which the line and psrr rows see.
+       each string, which the line and psrr rows see. The 19 % to 46 % come
+       from the fresh review of the bias and trim changes (b62d6fc); no run
+       of them was recorded.
      - low
      - The line and psrr benches move the TRIM high level with VDD. The
        psrr bench repeats its difference with the TRIM pins held at 3.3 V
        and prints the switches' share of the supply sensitivity.
-     - benches/psrr.sp prints switch_share_pct, 34 % at ff_rhigh
-       (``signoff sim`` psrr at ff_rhigh). The psrr row itself is missed by
-       about 20 dB (row 31).
-   * - 21
+     - benches/psrr.sp prints switch_share_pct, 34.1 % at ff_rhigh in the
+       ``signoff run`` at e51ab42 (ref at the schematic level, 'Line and
+       PSRR'). The psrr row itself is missed by about 20 dB (see 'Line and
+       PSRR stretch rows').
+   * - Sense pull-up bodies
      - The start-up sense of each loop is three pfet 0.42/20 pull-ups in
        series. With their bodies on VDD, the two nodes between them float
        while VDD is under the pfet threshold, and ngspice swung them to
        -3.3 V and +3.7 V on the 1 us ramp (also in a deck of the stack
-       alone), outside the node window of the start-up bench.
+       alone), outside the node window of the start-up bench. These are the
+       start-up runs made while the bench was built, before 1e839f1; no run
+       of them was recorded.
      - high
      - Each pull-up's body is on its own source, so the upper two each need
        an n-well of their own. The stack draws 0.26 uA instead of 0.22 uA
-       per loop at tt.
+       per loop at tt (from the same step, with no run recorded).
      - tests/test_netlist.py checks the stack's connections. The node check
        of every start-up run (src/simbiasarray/nodes.py) voids a run with a
-       node outside -0.5 V to 4 V; the 84 runs of ``signoff run`` at
-       311f3f3 stay inside.
-   * - 22
+       node outside -0.5 V to 4 V. The 84 runs of ``signoff run`` at e51ab42
+       stay inside, from -0.11 V to 3.81 V (ref at the schematic level,
+       'Start-up').
+   * - Junction areas of the schematic
      - The schematic transistors had no drain and source areas, so the
        schematic had no junction diodes. On the 1 us ramp at 125 C the
        cascode gate VC, pushed up through the three cascodes' gate
        capacitance when the output nodes jumped, reached 4.02 V at tt, ff,
        fs and ff_rhigh, with nothing to clamp it.
      - high
-     - Every schematic transistor carries ad = as = 0.29 um x W and
-       pd = ps = 2 (W + 0.29 um), as Magic extracts one finger of the kit's
-       generator (ad = 1.45, pd = 10.58 for W = 5). LVS deletes these
-       properties. Every node of the 84 runs then stayed inside the window,
-       the highest at 3.80 V.
+     - Every schematic transistor but the eight trim switches carries
+       ad = as = 0.29 um x W and pd = ps = 2 (W + 0.29 um), as Magic
+       extracts one finger of the kit's generator (ad = 1.45, pd = 10.58 for
+       W = 5). LVS deletes these properties. Every node of the 84 runs then
+       stayed inside the window, the highest at 3.80 V.
      - tests/test_netlist.py holds the four values for W = 5 against the
        hand figures. The node check of the start-up bench.
-   * - 23
+   * - Trapezoidal ringing
      - Trapezoidal integration left I(SUVSS) alternating by +-130 nA from
        step to step at the end of the 1 us ramp at tt, 27 C, beyond the
        50 nA of startup_off, while the settled current is under 1e-3 nA.
@@ -334,7 +350,7 @@ that stands for it.
      - benches/startup.sp sets ``option method=gear``; the two trapezoidal
        runs are copies of the tt, 27 C, 1 us deck of 1e839f1 run once in
        ngspice, not in CI.
-   * - 24
+   * - Start-up faults judged on their figures
      - The start-up faults could be caught by a failed code search or a
        voided run rather than by their figures. A DC reference at zero
        current would also give a small settling error on a dead block.
@@ -345,7 +361,7 @@ that stands for it.
        bench settles against between 4 uA and 6 uA.
      - The faults check of ``signoff run`` at 311f3f3; own row startup_dc
        (4.746 uA to 5.112 uA over the 84 points).
-   * - 25
+   * - Raw files of the start-up runs
      - The start-up row and the two start-up faults are 252 transients, and
        each run's raw file of all node voltages is about 25 MB, so one
        ``signoff run`` wrote 3.8 GB.
@@ -354,9 +370,10 @@ that stands for it.
        window and keeps it otherwise. The stop time stays at
        2 x ramp + 30 us, because the 1 us ramp needs 8.5 us after the ramp
        to settle within 0.1 % (sf, 125 C).
-     - tests/test_nodes.py (deleted at 3.999 V, kept at 4.001 V);
-       doc/ci_budget.md for the stage times on two cores.
-   * - 26
+     - tests/test_nodes.py (deleted at 3.999 V, kept at 4.001 V); the CI
+       budget note, 'Where the signoff stage goes', for the start-up runs'
+       times on two cores.
+   * - Sense pull-down ratio
      - The sense's pull-down mirrored the loop diode 1:1. At 3.6 V, code 0,
        ff_rhigh and -40 C the PTAT loop's 0.50 uA did not beat the pull-up
        stack, SENSEP sat at 1.27 V and the start-up device leaked 255 nA
@@ -368,7 +385,7 @@ that stands for it.
        code 0, at every corner and -40, 27 and 125 C, under 50 nA.
      - Own row startup_release on the line bench (at most 0.0003 nA after
        the change, ``signoff sim`` line at all corners and temperatures).
-   * - 27
+   * - Cascode gate capacitor
      - The highest node of the start-up runs sits a few hundred millivolts
        under the 4 V window, on junctions forward biased above VDD. On a
        1 us ramp to 3.6 V the cascode gate VC reached 4.01 V to 4.03 V at
@@ -383,7 +400,7 @@ that stands for it.
        3.6 V and 2.7 V at the seven corners, -40 and 125 C, 1 us and 1 ms,
        were ``signoff sim`` runs and are not in CI, because the rows ramp to
        3.3 V. The extracted runs stay open (pending ref:spec:startup_settle).
-   * - 28
+   * - Node check after extraction
      - After RC extraction a net splits into pieces, and a node check that
        looks for schematic names would miss the far pieces; a raw file with
        no node of the block would pass with nothing checked.
@@ -393,16 +410,19 @@ that stands for it.
        the extracted netlist is not built.
      - tests/test_nodes.py (no node of the block fails). The count comes
        with the layout of ref (pending simbiasarray:block_ref).
-   * - 29
+   * - Sense leg in the supply table
      - ``size``'s leg table leaves out the two sense inverters, which draw
        about 0.26 uA to 0.5 uA each, so the predicted total supply is low
-       by up to 1 uA.
+       by up to 1 uA. The sense currents are from the start-up work of
+       f329920; no run of them was recorded.
      - low
-     - The supply rows simulate the whole block, with at least 7.9 uA to
-       spare. The leg table should gain the sense leg.
+     - The supply rows simulate the whole block, with at least 7.8 uA to
+       spare (supply_card 22.16 uA at ff_rhigh and 125 C in the
+       ``signoff run`` at e51ab42, against 21.69 uA predicted by ``size`` at
+       7f02381). The leg table should gain the sense leg.
      - Supply and supply_card on the schematic. The sense leg in the table
        is not built (pending simbiasarray:check).
-   * - 30
+   * - Trim code at power-up
      - The bench sets each TRIM pin to its bit times VDD, so the code is
        present during the ramp. A code from a register arrives after
        power-up, and code 0 is the weakest release of the sense.
@@ -411,17 +431,17 @@ that stands for it.
        rises, or a run must show start-up at code 0 followed by the code
        step.
      - Not built (pending simbiasarray:views, which writes the datasheet).
-   * - 31
+   * - Line and PSRR stretch rows
      - The stretch rows line (at most 1 %) and psrr (at least 60 dB) are
        missed: line 1.07 % at ff_rhigh, psrr 39.2 dB to 42.5 dB at every
-       corner. The on switches give about a third of the supply
-       sensitivity and the core loops the rest.
+       corner (``signoff run`` at e51ab42). The on switches give about a
+       third of the supply sensitivity and the core loops the rest.
      - low
      - Stretch rows gate nothing and stay printed. Reaching 60 dB needs
        cascoded loop mirrors, which is a change of the architecture.
      - The line and psrr benches at every corner; pending
        simbiasarray:stretch_rows.
-   * - 32
+   * - Sense node capacitors
      - With the sense pull-down at 20/2, its gate step at start-up coupled
        the sense node above VDD: SENSEC reached 3.83 V on the 1 us ramp at
        -40 C. In the gate-on fault, where the sense node no longer carries
@@ -435,18 +455,19 @@ that stands for it.
      - The faults check of ``signoff run`` at 311f3f3 (all 84 points of both
        start-up faults judged on their figures); tests/test_netlist.py
        checks the two caps.
-   * - 33
+   * - Supply step through the sense cap
      - The sense node follows about four fifths of a fast VDD step through
        its cap, so a rise of about 0.9 V within 0.1 us turns the start-up
        device on for about 0.1 us and glitches IREF. A fast dip pulls the
-       sense node toward -0.5 V.
+       sense node toward -0.5 V. These figures come from the fresh review
+       of the change at e51ab42; no run of them was recorded.
      - low
      - None for the rows: the sense has no memory and the mirror gates
        follow VDD through their own caps.
      - Not built: a run that settles at 3.3 V, steps VDD to 2.7 V and to
        3.6 V in 10 ns and holds IREF, I(SUVSS) and the node window after
        30 us.
-   * - 34
+   * - Pull-down geometry
      - The pull-down is one 20/2 device against the loop's 5/2 units, so its
        four-to-one release ratio carries the systematic error of a
        different geometry.
@@ -455,11 +476,93 @@ that stands for it.
        same orientation, when the start-up cell is drawn. The release
        needs the ratio to fall to about 1, far beyond mismatch.
      - Pending simbiasarray:cell_startup.
-   * - 35
-     - The cap_mim_m3_1 plates now take about 2200 um2 (four 20 um filters
-       on the mirror gates, one on VC and two 10 um sense caps), beside
-       about 7900 um2 of strings, against the 20000 um2 of the area row.
+   * - Capacitor area
+     - The cap_mim_m3_1 plates take 2200 um2 (four 20 um filters on the
+       mirror gates, one on VC and two 10 um sense caps, as the schematic of
+       ``make tile`` at 7f02381 draws them), beside about 7900 um2 of
+       strings (7868 um2 estimated in Temperature study of the resistor
+       strings, 'Supply, noise, headroom, trim and area'), against the
+       20000 um2 of the area row.
      - low
      - Place the caps over the resistor strings, where only met1 and met2
        run beneath the bottom plate.
      - Pending simbiasarray:stretch_rows (area) and simbiasarray:block_ref.
+   * - Trim range at the crossings
+     - Sized on the seven corners, the trim misses its range where the
+       process and the resistor corner cross: trim_range reads 1.8 % at
+       fs_rlow (code 0 near 4.91 uA) and code 15 stays near 5.10 uA at
+       sf_rhigh. The code-0 ratio between them, about 1.50, is at the edge
+       of what 15 equal steps allow with both trim rows met. The figures
+       are the crossing runs of the plan's review (Design review of the
+       plan, 'Trim range at the crossings'), where trim_range came from
+       ``signoff run --only spec`` on a copy with the crossings added; no
+       commit of those runs was recorded.
+     - high
+     - sf_rhigh and fs_rlow are locked corners, ``size`` sizes the trim on
+       all nine, and a row that cannot be met stays unmet with its best
+       figure. The crossing run simulates the schematic where the
+       specification's ranges cross.
+     - ``make crossings`` (src/simbiasarray/crossings.py, with the
+       configuration signoff/crossings.toml) runs the crossings and writes
+       the table doc/crossings.md. Until trim_range is met there, the
+       pending rows ref:spec:trim_range/schematic and
+       simbiasarray:crossing:* stand for it.
+   * - False operating point in the code search
+     - At ss_rhigh and 2.7 V, code 6 of the trim search solved to IREF
+       33.74 uA with GP at -0.69 V, S2 at -0.77 V and IDD 171 uA under
+       ``ngbehavior=hsa``, while a transient from zero settles at
+       4.105 uA. The trim step then read 594.8 %, with no error from the
+       run. The figures are the crossing runs of the plan's review (Design
+       review of the plan, 'False operating point in the code search'); no
+       commit of those runs was recorded.
+     - medium
+     - Every bench applies the DC window to each operating point it
+       solves, and a point outside the window is solved again or voids the
+       run. The crossing run keeps this case.
+     - The DC window (src/simbiasarray/window.py) and its tests,
+       tests/test_window.py, among whose cases is the ss_rhigh, 2.7 V point
+       on a captured schematic: the second solve, by gmin and source
+       stepping alone (``option noopiter``), gives 4.105 uA, and without it
+       the post voids the run naming code 6. In the crossing run of
+       ``make crossings`` at 3107e15 every bench at ss_rhigh and 2.7 V
+       solved code 6 again, and in ``signoff run`` at 3107e15 the headroom
+       bench at sf, 2.7 V solved code 9 again at -40 C and 125 C, a locked
+       corner where the false point had gone unseen.
+   * - DC window
+     - The start-up bench's node window of -0.5 V to 4 V accepts a false DC
+       point. On the variant netlist of the supply-rejection study, at
+       ss_rlow, 125 C and 2.7 V, the headroom bench accepted a point with GP
+       at -0.451 V, N2C at -0.489 V, IREF 21.7 uA and IDD 102 uA, and the
+       saturation row read -1.43 V, where a transient from zero settles at
+       4.71 uA. The figures are the plan review's (Design review of the
+       plan, 'DC window'); no commit of that run was recorded.
+     - high
+     - A DC point is accepted only with every node between -0.1 V and
+       VDD + 0.1 V and the supply under 60 uA. Every bench applies this
+       window to each operating point, and a point outside it is solved
+       again or voids the run.
+     - The DC window (src/simbiasarray/window.py), held by
+       tests/test_window.py just past each bound of the window.
+   * - The DC window voids the gate-on fault
+     - With both start-up gates tied to VDD the block's own operating point
+       draws 98 to 122 uA of supply with IREF near 24 uA, over the window's
+       60 uA, so every start-up run of the fault startup_gate_on is void and
+       startup_off gives no value instead of failing. signoff counts a void
+       as no catch. Seen in ``signoff run`` at 3107e15 (108 of 108 runs).
+     - high
+     - None yet. The window and the fault both stay as the plan sets them.
+       A start-up bench whose figures rest on no operating point outside
+       the window (the code that ``size`` predicts, no DC reference) is the
+       candidate, to be weighed when the benches move to the predicted
+       code.
+     - Pending ref:faults:startup_gate_on.
+   * - Cascode source above 4 V at a crossing
+     - At fs_rhigh, 3.6 V and -40 C the 1 us ramp lifts CIOUT2, the node
+       between IOUT2's mirror device and its cascode, to 4.003 V, over the
+       start-up bench's node window of 4 V, so the run is void. Seen in the
+       crossing run of ``make crossings`` at 3107e15. No locked corner runs
+       the start-up bench at 3.6 V.
+     - low
+     - None in this step. The same remedy as the cascode gate's (a
+       cap_mim_m3_1 to VDD) is a candidate when the cascode array is drawn.
+     - Pending simbiasarray:crossing:fs_rhigh_3v6_m40c.

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from simbiasarray.predict import PredictInputError, read_printed, run_log
+from simbiasarray.predict import PredictInputError, read_printed, read_values, run_log
 
 CONFIG = "signoff/ref.toml"
 SOURCE = Path("build/ref")
@@ -16,6 +18,7 @@ TEMPS = (-40, 27, 125)
 CORNERS = ("tt", "ss", "ff", "sf", "fs", "ff_rhigh", "ss_rlow")
 ZERO_UA = 0.05  # IREF under 1 % of 5 uA counts as staying at zero
 STARTUP_DEVICES = ("XSUP_", "XSUC_")
+ROWS = {"dc_ua": "startup_dc", "settle_error_pct": "startup_settle"}  # figure: the row whose value signoff keeps
 
 
 class StudyError(RuntimeError):
@@ -43,26 +46,70 @@ def removed_copy(source: Path, folder: Path) -> int:
 
 # RUN AND TABLE
 
-def simulate(folder: Path, jobs: int) -> Path:
+def simulate(folder: Path, jobs: int) -> tuple[Path, Path]:
     out = folder / "sim"
+    log = folder / "sim.log"
+    # A values file left by an earlier run would stand in for the runs of this one
+    shutil.rmtree(out, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, "startup", "--schematic", "-D", f"build={folder}",
+               "--corner", ",".join(CORNERS),
                "--at", f"ramp={','.join(RAMPS)}", "--at", f"temp={','.join(str(temp) for temp in TEMPS)}",
                "-j", str(jobs), "--out", str(out)]
-    with open(folder / "sim.log", "w") as log:
-        subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False)
-    return out
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, check=False)
+    except FileNotFoundError:
+        raise StudyError("signoff is not on PATH; the study runs the machine's signoff sim") from None
+    # Exit 1 is the missed startup_settle row that the study expects; a failed run shows as a missing value
+    if done.returncode not in (0, 1):
+        raise StudyError(f"{' '.join(command)} exited {done.returncode}; see {log}")
+    return out, log
 
 
-def read_points(out: Path) -> dict[tuple, dict[str, float]]:
-    points = {}
-    for corner in CORNERS:
-        for ramp in RAMPS:
-            for temp in TEMPS:
-                log = run_log(out, "startup", f"{corner}_ramp_{ramp}_temp_{float(temp)}")
-                try:
-                    points[(corner, ramp, temp)] = read_printed(log, ("iref_ua", "dc_ua", "settle_error_pct"))
-                except PredictInputError as error:
-                    raise StudyError(str(error)) from None
+def point_where(corner: str, ramp: str, temp: int) -> str:
+    # signoff names a point by its corner and the --at values in the order of their names
+    return f"{corner} ramp={ramp} temp={float(temp)}"
+
+
+def point_folder(where: str) -> str:
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def kept_values(out: Path) -> dict[tuple[str, str], float]:
+    path = out / "spec" / "values.csv"
+    try:
+        records = read_values(path)
+    except PredictInputError as error:
+        raise StudyError(str(error)) from None
+    kept = {}
+    for record in records:
+        key = (record["row"], record["where"])
+        if key in kept:
+            raise StudyError(f"{path}: row {key[0]} at {key[1]} appears twice; run the study again")
+        kept[key] = record["value"]
+    return kept
+
+
+def read_points(out: Path, log: Path) -> dict[tuple, dict[str, float]]:
+    kept = kept_values(out)
+    points, silent = {}, []
+    for corner, ramp, temp in itertools.product(CORNERS, RAMPS, TEMPS):
+        where = point_where(corner, ramp, temp)
+        if any((row, where) not in kept for row in ROWS.values()):
+            silent.append(where)
+            continue
+        figures = {figure: kept[(row, where)] for figure, row in ROWS.items()}
+        try:
+            figures |= read_printed(run_log(out, "startup", point_folder(where)), ("iref_ua",))
+        except PredictInputError as error:
+            raise StudyError(str(error)) from None
+        points[(corner, ramp, temp)] = figures
+    if silent:
+        total = len(CORNERS) * len(RAMPS) * len(TEMPS)
+        raise StudyError(f"{out / 'spec' / 'values.csv'}: {len(silent)} of {total} runs gave no value "
+                         f"({', '.join(silent[:3])}{', ...' * (len(silent) > 3)}), so they failed or a check voided "
+                         f"them; {log} gives each reason, and each run's folder under {out / 'spec' / 'startup'} "
+                         "keeps its run.log and post.log. Mend the cause and run the study again")
     return points
 
 
@@ -88,7 +135,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         removed_copy(SOURCE, OUT)
-        lines, zero = table(read_points(simulate(OUT, args.jobs)))
+        lines, zero = table(read_points(*simulate(OUT, args.jobs)))
     except StudyError as error:
         print(f"startup_removed: {error}", file=sys.stderr)
         return 2

@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from simbiasarray.predict import PredictInputError, read_values
+
 REPOSITORY = Path(__file__).resolve().parents[1]
 OUT = Path("build/study")
 TABLES = Path("build/tables")
@@ -24,7 +26,6 @@ SIZE_WORKERS = 1  # ngspice processes of each sizing, so that two sizings run tw
 HEAD_UM = 2.0  # both heads of a resistor piece
 SPACING_UM = 1.25  # between neighbouring pieces
 READINGS = ("simulator", "combined", "device")
-CODES = ("0", "tt", "15")
 
 
 @dataclass(frozen=True)
@@ -60,18 +61,17 @@ RUNS = (
 )
 CARD_BENCHES = ("tempco_card", "dc_card")
 
-# bench, spans at codes 0, tt and 15, and the tt code of each reading
+# bench, the row of the span at the tt code, the printed spans at codes 0 and 15, and the printed tt code
 SPAN_FIGURES = {
-    "simulator": ("tempco", ("span_code0_pct", "span_pct", "span_code15_pct"), "code"),
-    "combined": ("tempco_card", ("span_code0_pct", "span_pct", "span_code15_pct"), "code"),
-    "device": ("tempco_card", ("span_code0_device_pct", "span_device_pct", "span_code15_device_pct"), "code_device"),
+    "simulator": ("tempco", "tempco", ("span_code0_pct", "span_code15_pct"), "code"),
+    "combined": ("tempco_card", "tempco_card", ("span_code0_pct", "span_code15_pct"), "code"),
+    "device": ("tempco_card", "tempco_device", ("span_code0_device_pct", "span_code15_device_pct"), "code_device"),
 }
+STUDY_ROWS = ("tempco", "tempco_card", "tempco_device", "supply", "supply_card", "saturation", "trim_step",
+              "trim_range")
 
 PRINTED_LINE = re.compile(r"(?P<name>\w+) = (?P<value>\S+)")
 MARGIN_LINE = re.compile(r"margin_(?P<device>\w+)_v = (?P<value>\S+)")
-ROW_LINE = re.compile(r"row (?P<name>[\w.+-]+), (?P<status>[^:]+): (?P<detail>.*)")
-GROUP_LINE = re.compile(r"(?P<bench>\w+) (?P<point>[^:]+): (?P<summary>.*)")
-VALUES_SUMMARY = re.compile(r"\w+=")
 
 
 class StudyError(Exception):
@@ -140,13 +140,12 @@ def least(values: dict) -> tuple:
     return min(values.items(), key=lambda item: item[1])
 
 
-def least_margin(path: Path) -> tuple:
-    """The least saturation margin of one run and the device that has it."""
-    printed = read_printed(path, ("least_margin_v",))["least_margin_v"]
+def least_margin(path: Path, kept: float) -> tuple:
+    """The least saturation margin of one run, which signoff kept as the saturation row, and its device."""
     device, value = least(read_margins(path))
-    if abs(value - printed) > 1e-6:
-        raise StudyError(f"{path}: least_margin_v = {printed:g} V, but the least printed margin is {value:g} V "
-                         f"({device})")
+    if abs(value - kept) > 1e-6:
+        raise StudyError(f"{path}: signoff kept saturation = {kept:g} V for this run, but the least printed margin is "
+                         f"{value:g} V ({device})")
     return value, device
 
 
@@ -176,36 +175,11 @@ def sim_command(run: Run, build: Path, out: Path) -> list:
     return command
 
 
-def verdicts(text: str, benches: tuple) -> tuple:
-    """Failed runs and missed rows in the lines signoff sim prints."""
-    failed, missed = [], []
-    for line in text.splitlines():
-        row = ROW_LINE.fullmatch(line)
-        if row:
-            if row["status"].startswith("missed"):
-                missed.append(line)
-            elif not row["status"].startswith(("met", "measured")):
-                failed.append(line)
-            continue
-        group = GROUP_LINE.fullmatch(line)
-        if group and group["bench"] in benches and not VALUES_SUMMARY.match(group["summary"]):
-            failed.append(line)
-    return failed, missed
-
-
-def judge_sim(command: list, returncode: int, text: str, log: Path, benches: tuple) -> list:
-    """Missed rows of a signoff sim call whose runs all worked; anything else stops the study."""
-    failed, missed = verdicts(text, benches)
-    if failed:
-        raise StudyError(f"{' '.join(command)}: {failed[0]}; see {log}")
-    if returncode != 0 and not (returncode == 1 and missed):
-        raise StudyError(f"{' '.join(command)} exited {returncode} with no missed row to explain it; see {log}")
-    return missed
-
-
-def simulate(run: Run, build: Path, out: Path) -> tuple:
+def simulate(run: Run, build: Path, out: Path, rows: list) -> tuple:
     command = sim_command(run, build, out)
     log = REPOSITORY / out.parent / f"{run.name}.log"
+    # A values file left by an earlier run would stand in for the runs of this one
+    shutil.rmtree(REPOSITORY / out, ignore_errors=True)
     # the card benches import simbiasarray, so they must find this worktree's package
     environment = os.environ | {"PYTHONPATH": str(REPOSITORY / "src"), "OMP_NUM_THREADS": "1"}
     try:
@@ -214,16 +188,119 @@ def simulate(run: Run, build: Path, out: Path) -> tuple:
     except FileNotFoundError:
         raise StudyError("signoff is not on PATH; the study runs the machine's signoff sim") from None
     log.write_text(done.stdout + done.stderr)
-    return command, judge_sim(command, done.returncode, done.stdout + done.stderr, log, run.benches)
+    kept, missed = outcome(run, rows, done.returncode, command, log, REPOSITORY / out / "spec" / "values.csv")
+    return command, kept, missed
 
 
-def config_benches(path: Path) -> set:
+# SIGNOFF'S VALUES
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    low: float | None
+    high: float | None
+    stretch: bool = False
+    samples: bool = False
+    at: tuple = ()  # the row's own (name, values) pairs
+
+    def outside(self, value: float) -> bool:
+        return self.low is not None and value < self.low or self.high is not None and value > self.high
+
+    def limits(self) -> str:
+        bounds = (("at least", self.low), ("at most", self.high))
+        return " and ".join(f"{words} {bound:g}" for words, bound in bounds if bound is not None)
+
+
+def read_config(path: Path, within: tuple = ()) -> dict:
+    """The [[bench]] and [[spec]] tables of a signoff configuration and of the files that it includes."""
     try:
         with open(REPOSITORY / path, "rb") as stream:
             config = tomllib.load(stream)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"{path}: cannot read the signoff configuration ({error})") from None
-    return {entry.get("name") for entry in config.get("bench", [])}
+    tables = {"bench": list(config.get("bench", [])), "spec": list(config.get("spec", []))}
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        if "$" in name or name in within:
+            raise StudyError(f"{path}: include = {name!r}; the study reads a plain path that includes no file twice")
+        more = read_config(Path(name), (*within, str(path)))
+        tables = {key: tables[key] + more[key] for key in tables}
+    return tables
+
+
+def spec_rows(tables: dict, path: Path) -> list:
+    rows = []
+    for entry in tables["spec"]:
+        name, figure = entry.get("name", ""), str(entry.get("figure", ""))
+        bench, dot, _ = figure.partition(".")
+        if not name or not dot:
+            raise StudyError(f"{path}: the [[spec]] row {name!r} has figure {figure!r}, where BENCH.NAME is expected")
+        limits = [entry.get(key) for key in ("min", "max")]
+        if limits == [None, None] or any(limit is not None and not isinstance(limit, (int, float)) for limit in limits):
+            raise StudyError(f"{path}: the [[spec]] row {name} needs a number as min, max or both")
+        at = tuple((key.lower(), tuple(value) if isinstance(value, list) else (value,))
+                   for key, value in entry.get("at", {}).items())
+        rows.append(Row(name, bench, *limits, bool(entry.get("stretch")), bool(entry.get("samples")), at))
+    return rows
+
+
+def point_where(corner: str, at: dict) -> str:
+    # signoff writes a point as its corner and each condition as name=value, in the order of their names
+    return " ".join([corner, *(f"{name}={value}" for name, value in sorted(at.items()))])
+
+
+def row_points(row: Row, run: Run) -> list:
+    """Where signoff keeps the row's values in a run: --at wins over the row's own conditions, as numbers."""
+    at = dict(row.at) | {name: tuple(float(value) for value in values) for name, values in run.at}
+    names = sorted(at)
+    return [point_where(corner, dict(zip(names, values)))
+            for corner in run.corners for values in itertools.product(*(at[name] for name in names))]
+
+
+def kept_values(path: Path) -> dict:
+    try:
+        records = read_values(path)
+    except PredictInputError as error:
+        raise StudyError(str(error)) from None
+    kept = {}
+    for record in records:
+        key = (record["row"], record["where"])
+        if key in kept:
+            raise StudyError(f"{path}: row {key[0]} at {key[1]} appears twice; run the study again")
+        kept[key] = record["value"]
+    return kept
+
+
+def outcome(run: Run, rows: list, returncode: int, command: list, log: Path, values: Path) -> tuple:
+    """The values of one signoff sim call and its rows outside their limits.
+
+    A value missing at a point of the run means a failed or voided run, and an exit status that the values do not
+    explain stops the study too."""
+    shown = " ".join(command)
+    if returncode not in (0, 1):
+        raise StudyError(f"{shown} exited {returncode}; see {log}")
+    expected = [(row, where) for row in rows if row.bench in run.benches and not row.samples
+                for where in row_points(row, run)]
+    if not expected:
+        raise StudyError(f"{CONFIG} has no row on {', '.join(run.benches)}, so signoff keeps no value of run {run.name}")
+    kept = kept_values(values)
+    missing = [f"{row.name} at {where}" for row, where in expected if (row.name, where) not in kept]
+    if missing:
+        raise StudyError(f"{values}: no value of {', '.join(missing[:3])}{', ...' * (len(missing) > 3)} "
+                         f"({len(missing)} of {len(expected)}), so a run failed or a check voided it; "
+                         f"{log} gives the reason")
+    outside = [(row, where, kept[(row.name, where)]) for row, where in expected if row.outside(kept[(row.name, where)])]
+    binding = [(row, where, value) for row, where, value in outside if not row.stretch]
+    if returncode == 1 and not binding:
+        raise StudyError(f"{shown} exited 1, yet every binding row of {values} is within its limits in {CONFIG}; "
+                         f"see {log}")
+    if returncode == 0 and binding:
+        row, where, value = binding[0]
+        raise StudyError(f"{shown} exited 0, yet {row.name} = {value:g} at {where} is not {row.limits()} as "
+                         f"{CONFIG} reads; see {log}")
+    missed = [f"{row.name} at {where}: {value:g}, limit {row.limits()}" + " (stretch)" * row.stretch
+              for row, where, value in outside]
+    return kept, missed
 
 
 # SIZING
@@ -285,22 +362,29 @@ def string_area(string: dict, where: str) -> float:
 
 
 # FIGURES OF ONE DESIGN
-def gather(design: Design, build: Path) -> dict:
+def value_at(kept: dict, row: str, corner: str, at: dict) -> float:
+    return kept[(row, point_where(corner, {name: float(value) for name, value in at.items()}))]
+
+
+def gather(design: Design, build: Path, rows: list) -> dict:
     runs = OUT / design.name / "runs"
     (REPOSITORY / runs).mkdir(parents=True, exist_ok=True)
     sizing = load_sizing(REPOSITORY / build / "sizing.json")
     figures = {"sizing": sizing, "commands": {"size": size_command(design)}, "missed": []}
+    kept = {}
     for run in RUNS:
-        command, missed = simulate(run, build, runs / run.name)
+        command, kept[run.name], missed = simulate(run, build, runs / run.name, rows)
         figures["commands"][run.name] = command
         figures["missed"] += missed
     outs = {run.name: REPOSITORY / runs / run.name for run in RUNS}
 
+    # Rows come from signoff's values, and the figures that no row names from the logs of the same runs
     span, supply = outs["span"], outs["supply"]
     figures["spans"], figures["codes"] = {}, {}
-    for reading, (bench, names, code) in SPAN_FIGURES.items():
-        printed = read_printed(run_log(span, bench, "tt", {}), (*names, code))
-        figures["spans"][reading] = {label: printed[name] for label, name in zip(CODES, names)}
+    for reading, (bench, row, (code0, code15), code) in SPAN_FIGURES.items():
+        printed = read_printed(run_log(span, bench, "tt", {}), (code0, code15, code))
+        figures["spans"][reading] = {"0": printed[code0], "tt": value_at(kept["span"], row, "tt", {}),
+                                     "15": printed[code15]}
         figures["codes"][reading] = int(printed[code])
     nominal = {"vdd": 3.3, "temp": 27}
     noise = run_log(outs["noise"], "headroom", "tt", nominal)
@@ -308,22 +392,20 @@ def gather(design: Design, build: Path) -> dict:
     figures["noise_pct"] = read_printed(noise, ("noise_pct",))["noise_pct"]
 
     hot = {"vdd": 3.3, "temp": 125}
-    for bench, name in (("dc", "idd_ua"), ("dc_card", "idd_card_ua")):
+    for bench, row, name in (("dc", "supply", "idd_ua"), ("dc_card", "supply_card", "idd_card_ua")):
         at_temperature(run_log(supply, bench, "ff_rhigh", hot), 125)
-        figures[name] = read_printed(run_log(supply, bench, "ff_rhigh", hot), ("idd_ua",))["idd_ua"]
+        figures[name] = value_at(kept["supply"], row, "ff_rhigh", hot)
 
     margins = {}
     for corner, at in run_points(next(run for run in RUNS if run.name == "headroom")):
         path = run_log(outs["headroom"], "headroom", corner, at)
         at_temperature(path, at["temp"])
-        margins[(corner, at["temp"])] = least_margin(path)
+        margins[(corner, at["temp"])] = least_margin(path, value_at(kept["headroom"], "saturation", corner, at))
     figures["margin_tt"] = least({where: value for where, value in margins.items() if where[0] == "tt"})
     figures["margin_worst"] = least(margins)
 
-    trims = {corner: read_printed(run_log(outs["trim"], "trim", corner, nominal), ("max_step_pct", "bracket_pct"))
-             for corner in CORNERS}
-    figures["step"] = greatest({corner: trim["max_step_pct"] for corner, trim in trims.items()})
-    figures["bracket"] = least({corner: trim["bracket_pct"] for corner, trim in trims.items()})
+    figures["step"] = greatest({corner: value_at(kept["trim"], "trim_step", corner, nominal) for corner in CORNERS})
+    figures["bracket"] = least({corner: value_at(kept["trim"], "trim_range", corner, nominal) for corner in CORNERS})
 
     strings = sizing.get("strings", {})
     figures["area"] = {name: string_area(strings.get(name), f"{build}/sizing.json: strings.{name}")
@@ -434,7 +516,9 @@ def render(results: dict, commit: str, seconds: float) -> str:
         f"The area estimate takes each piece as (l + {HEAD_UM:g} um of heads) times (w + {SPACING_UM:g} um of "
         "spacing), summed over both strings. It leaves out the trim switches, dummies and routing.",
         "",
-        "## Rows that signoff sim reports missed",
+        "## Rows outside their limits",
+        "",
+        f"Each row's values as signoff sim kept them in spec/values.csv, against the limits of {CONFIG}.",
         "",
     ]
     missed = [f"- {name}: {line}" for name in names for line in results[name]["missed"]]
@@ -461,10 +545,14 @@ def main() -> int:
     report.unlink(missing_ok=True)
     try:
         commit = commit_label()
-        available = config_benches(CONFIG)
+        tables = read_config(CONFIG)
+        available = {entry.get("name") for entry in tables["bench"]}
         needed = {bench for run in RUNS for bench in run.benches}
         if needed - available:
             raise StudyError(f"{CONFIG} lacks the bench {', '.join(sorted(needed - available))}")
+        rows = spec_rows(tables, CONFIG)
+        if absent := sorted(set(STUDY_ROWS) - {row.name for row in rows}):
+            raise StudyError(f"{CONFIG} lacks the row {', '.join(absent)}, whose values the study reads")
         for design in DESIGNS:
             check_tables(design)
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -472,7 +560,7 @@ def main() -> int:
         results = {}
         for design in DESIGNS:
             print(f"tempco_study: simulating {design.name}", flush=True)
-            results[design.name] = gather(design, builds[design.name])
+            results[design.name] = gather(design, builds[design.name], rows)
     except StudyError as error:
         print(f"tempco_study: error: {error}", file=sys.stderr)
         return 1

@@ -78,6 +78,22 @@ def test_remove_only_inside_the_range(tmp_path, monkeypatch, capsys, high, kept)
 
 # BAD INPUT
 
+def test_missing_folder_variable(tmp_path, monkeypatch, capsys):
+    write_raw(tmp_path / "startup.raw", NAMES, [[0.0, 1.0, 1.0, 27.0, 0.0]])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    assert nodes.main(["startup.raw"]) == 2
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_two_plots_are_no_transient(tmp_path, monkeypatch, capsys):
+    path = write_raw(tmp_path / "startup.raw", NAMES, [[0.0, 1.0, 1.0, 27.0, 0.0]])
+    path.write_bytes(path.read_bytes() * 2)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nodes.main(["startup.raw"]) == 2
+    assert "2 plots, one transient expected" in capsys.readouterr().err
+
+
 def test_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert nodes.main(["startup.raw"]) == 2

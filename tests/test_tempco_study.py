@@ -41,7 +41,7 @@ def test_a_nan_figure_fails():
 
 def test_a_garbled_margin_fails():
     with pytest.raises(study.StudyError, match=r"margin_xm5_1_v = '2.234O2' is not a number"):
-        study.least_margin(CASES / "headroom_garbled.txt")
+        study.least_margin(CASES / "headroom_garbled.txt", 0.0804452)
 
 
 def test_a_missing_log_fails(tmp_path):
@@ -85,50 +85,131 @@ def test_worst_margin_over_points_in_both_orders(order):
 
 
 def test_least_margin_names_its_device():
-    assert study.least_margin(CASES / "headroom_fs_cold.txt") == (0.0804452, "xmp3_1")
+    assert study.least_margin(CASES / "headroom_fs_cold.txt", 0.0804452) == (0.0804452, "xmp3_1")
 
 
-def test_least_margin_that_disagrees_with_the_margins_fails():
-    with pytest.raises(study.StudyError, match=r"least_margin_v = 0.204816 V, but the least printed margin"):
-        study.least_margin(CASES / "headroom_least_disagrees.txt")
+def test_least_margin_that_disagrees_with_the_kept_value_fails():
+    with pytest.raises(study.StudyError, match=r"signoff kept saturation = 0.204816 V for this run, but the least "
+                                               r"printed margin is 0.0804452 V \(xmp3_1\)"):
+        study.least_margin(CASES / "headroom_fs_cold.txt", 0.204816)
+
+
+# SIGNOFF'S VALUES
+
+TRIM = next(run for run in study.RUNS if run.name == "trim")
+SUPPLY = next(run for run in study.RUNS if run.name == "supply")
+
+
+def case_rows():
+    path = CASES / "study_config.toml"
+    return study.spec_rows(study.read_config(path), path)
+
+
+def judge(case, returncode, run=TRIM):
+    return study.outcome(run, case_rows(), returncode, ["signoff", "sim"], Path("trim.log"), CASES / case)
+
+
+def test_the_configuration_follows_its_include():
+    assert [row.name for row in case_rows()] == ["saturation", "startup_dc", "trim_error", "trim_range",
+                                                 "trim_step", "untrimmed"]
+
+
+def test_a_missing_include_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('include = "signoff/nothing.limits.toml"\n')
+    with pytest.raises(study.StudyError, match=r"signoff/nothing.limits.toml: cannot read the signoff configuration"):
+        study.read_config(config)
+
+
+@pytest.mark.parametrize("entry, problem", [('figure = "trim_pct"\nmax = 3', "where BENCH.NAME is expected"),
+                                            ('figure = "trim.error_pct"', "needs a number as min, max or both"),
+                                            ('figure = "trim.error_pct"\nmax = "3 %"', "needs a number")])
+def test_a_row_without_figure_or_limit_fails(tmp_path, entry, problem):
+    config = tmp_path / "config.toml"
+    config.write_text(f'[[spec]]\nname = "trim_error"\n{entry}\n')
+    with pytest.raises(study.StudyError, match=problem):
+        study.spec_rows(study.read_config(config), config)
+
+
+def test_rows_met_just_inside_their_limits_exit_zero():
+    kept, missed = judge("values_trim_met.csv", 0)
+    assert missed == []
+    assert kept[("trim_range", "ff_rhigh temp=27.0 vdd=3.3")] == 3.01
+    assert kept[("trim_step", "ss_rlow temp=27.0 vdd=3.3")] == 5.99
+
+
+def test_a_bracket_just_under_its_minimum_explains_exit_one():
+    _, missed = judge("values_trim_range_missed.csv", 1)
+    assert missed == ["trim_range at ff_rhigh temp=27.0 vdd=3.3: 2.99, limit at least 3"]
+
+
+def test_a_step_just_over_its_maximum_explains_exit_one():
+    _, missed = judge("values_trim_step_missed.csv", 1)
+    assert missed == ["trim_step at ss_rlow temp=27.0 vdd=3.3: 6.01, limit at most 6"]
+
+
+def test_a_missed_stretch_row_is_listed_and_exits_zero():
+    _, missed = judge("values_supply_untrimmed.csv", 0, SUPPLY)
+    assert missed == ["untrimmed at ff_rhigh temp=125.0 vdd=3.3: 18.38, limit at most 15 (stretch)"]
+
+
+def test_a_missing_value_fails_as_a_failed_or_voided_run():
+    with pytest.raises(study.StudyError, match=r"no value of trim_error at ss temp=27.0 vdd=3.3, trim_range at ss "
+                                               r"temp=27.0 vdd=3.3, trim_step at ss temp=27.0 vdd=3.3 \(3 of 21\), "
+                                               r"so a run failed or a check voided it; trim.log gives the reason"):
+        judge("values_trim_missing.csv", 1)
+
+
+def test_a_garbled_values_file_fails():
+    with pytest.raises(study.StudyError, match=r"values_trim_garbled.csv:20: 6 fields where 5 are expected"):
+        judge("values_trim_garbled.csv", 0)
+
+
+def test_a_missing_values_file_fails():
+    with pytest.raises(study.StudyError, match=r"values file not found"):
+        judge("values_none.csv", 0)
+
+
+def test_a_row_kept_twice_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values_trim_met.csv").read_text() + "trim_step,tt temp=27.0 vdd=3.3,4.483,%,schematic\n")
+    with pytest.raises(study.StudyError, match=r"row trim_step at tt temp=27.0 vdd=3.3 appears twice"):
+        study.outcome(TRIM, case_rows(), 0, ["signoff", "sim"], Path("trim.log"), values)
+
+
+def test_exit_one_with_every_binding_row_met_fails():
+    with pytest.raises(study.StudyError, match=r"exited 1, yet every binding row .* is within its limits"):
+        judge("values_trim_met.csv", 1)
+
+
+def test_exit_zero_with_a_row_outside_fails():
+    with pytest.raises(study.StudyError, match=r"exited 0, yet trim_range = 2.99 at ff_rhigh temp=27.0 vdd=3.3 is "
+                                               r"not at least 3"):
+        judge("values_trim_range_missed.csv", 0)
+
+
+def test_exit_two_fails_before_the_values_are_read():
+    with pytest.raises(study.StudyError, match=r"exited 2; see trim.log"):
+        judge("values_none.csv", 2)
+
+
+def test_a_run_on_benches_without_rows_fails():
+    run = study.Run("noise", ("noise_code",), ("tt",))
+    with pytest.raises(study.StudyError, match=r"has no row on noise_code"):
+        judge("values_trim_met.csv", 0, run)
+
+
+def test_row_points_take_the_run_conditions_as_numbers():
+    saturation, startup = (row for row in case_rows() if row.name in ("saturation", "startup_dc"))
+    headroom = next(run for run in study.RUNS if run.name == "headroom")
+    points = study.row_points(saturation, headroom)
+    assert len(points) == 2 * len(study.CORNERS)
+    assert points[:2] == ["tt temp=-40.0 vdd=2.7", "tt temp=125.0 vdd=2.7"]
+    hot = study.Run("hot", ("startup",), ("ss",), (("temp", (125,)),))
+    assert study.row_points(startup, hot) == ["ss ramp=1u temp=125.0", "ss ramp=1m temp=125.0"]
 
 
 # SIGNOFF SIM
-
-def judge(case, returncode):
-    text = (CASES / case).read_text()
-    return study.judge_sim(["signoff", "sim"], returncode, text, Path("trim.log"), ("trim",))
-
-
-def test_a_missed_row_explains_exit_one():
-    missed = judge("sim_trim_missed.txt", 1)
-    assert [line.split(",")[0] for line in missed] == ["row trim_range"]
-
-
-def test_all_rows_met_exit_zero():
-    assert judge("sim_trim_met.txt", 0) == []
-
-
-def test_a_failed_run_fails_whatever_the_exit():
-    for returncode in (0, 1):
-        with pytest.raises(study.StudyError, match=r"trim ss: ngspice: Error on line 41"):
-            judge("sim_trim_failed.txt", returncode)
-
-
-def test_a_row_not_measured_fails():
-    with pytest.raises(study.StudyError, match=r"row trim_step, not measured"):
-        judge("sim_trim_not_measured.txt", 1)
-
-
-def test_exit_one_with_no_missed_row_fails():
-    with pytest.raises(study.StudyError, match=r"exited 1 with no missed row"):
-        judge("sim_trim_met.txt", 1)
-
-
-def test_exit_two_fails_even_with_a_missed_row():
-    with pytest.raises(study.StudyError, match=r"exited 2"):
-        judge("sim_trim_missed.txt", 2)
-
 
 def test_point_folders_follow_signoff():
     assert study.point_name("tt", {}) == "tt"
@@ -158,3 +239,8 @@ def test_a_garbled_piece_fails():
 def test_card_benches_read_their_command_log():
     assert study.run_log(Path("span"), "tempco_card", "tt", {}) == Path("span/spec/tempco_card/tt/command.log")
     assert study.run_log(Path("span"), "tempco", "tt", {}) == Path("span/spec/tempco/tt/run.log")
+
+
+def test_values_are_found_at_the_run_conditions_as_numbers():
+    kept = {("supply", "ff_rhigh temp=125.0 vdd=3.3"): 20.77}
+    assert study.value_at(kept, "supply", "ff_rhigh", {"vdd": 3.3, "temp": 125}) == 20.77

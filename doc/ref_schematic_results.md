@@ -1,6 +1,6 @@
 # ref at the schematic level
 
-The block ref is the PTAT core and the CTAT loop on their resistor strings, the cascode bias leg, the three cascoded summing outputs IREF, IOUT1 and IOUT2, the start-up devices with their sense inverters returning through SUVSS, the cap_mim_m3_1 filters from both mirror gates, the cascode gate VC and both sense nodes to VDD, and the trim switches on TRIM0 to TRIM3. `size` writes its schematic, build/ref/netlist/ref.spice, from build/ref/sizing.json (doc/sizing.md). Its layout is not drawn, so `signoff run` judges each row on the schematic (items ROW/schematic) and the extracted items stay in signoff/pending.
+The block ref is the PTAT core and the CTAT loop on their resistor strings, the cascode bias leg, the three cascoded summing outputs IREF, IOUT1 and IOUT2, the start-up devices with their sense inverters returning through SUVSS, the cap_mim_m3_1 filters from both mirror gates, the cascode gate VC and both sense nodes to VDD, and the trim switches on TRIM0 to TRIM3. `size` writes its schematic, build/ref/netlist/ref.spice, from build/ref/sizing.json (Production sizing of ref). Its layout is not drawn, so `signoff run` judges each row on the schematic (items ROW/schematic) and the extracted items stay in signoff/pending.
 
 Every figure below comes from `make tile` and `signoff run signoff/ref.toml` at commit e51ab42 on this machine, read from build/signoff/ref/spec/values.csv with `python -m simbiasarray.results` or from the run logs under build/signoff/ref/spec, unless the line names another run. That run passed every schematic item (27 of 51 items; the other 24 are the extracted items of ref, which has no layout) and caught all four faults.
 
@@ -11,8 +11,8 @@ Every figure below comes from `make tile` and `signoff run signoff/ref.toml` at 
 | trim | the 16 codes by `alter` on the TRIM sources at 27 C | trim_error, trim_range, trim_step |
 | dc | code searched at 27 C, then -40, 27 or 125 C with no reset | supply, ratio_out1, ratio_out2, untrimmed (stretch) |
 | tempco | code searched at 27 C, then 14 temperatures from -40 to 125 C in one run | tempco |
-| tempco_card | the tempco deck on two copies of the netlist, each res_xhigh_po a plain resistor on the combined or the device card | tempco_card, tempco_device, own rows tempco_card_ratio and tempco_device_ratio |
-| dc_card | the dc deck on the same copies, rs of the corner | supply_card, own row supply_card_ratio |
+| tempco_card | the tempco deck on two copies of the netlist, each res_xhigh_po a plain resistor of its 27 C value on the sign-off models, heads included, carrying the combined or the device card's coefficients | tempco_card, tempco_device, own rows tempco_card_ratio and tempco_device_ratio |
+| dc_card | the dc deck on copies made in the same way, the combined card at rs of the corner | supply_card, own row supply_card_ratio |
 | headroom | the dc bench's search, then |Vds| - |Vdsat| of every device that must be saturated | own row saturation, at 2.7 V, -40 and 125 C |
 | startup | all nodes at 0 V, VDD ramped in 1 us, 10 us, 100 us or 1 ms, the TRIM pins at bit times VDD, Gear integration at ramp/1000 (at least 10 ns) to 2 x ramp + 30 us; every node of the block checked against -0.5 V to 4 V | startup_settle, startup_off, own row startup_dc |
 | noise | `.noise` from 10 Hz to 1 MHz at the trimmed code on the kit netlist and on three copies (on switches as resistors, res_xhigh_po as plain resistors, both) | noise, own rows noise_switch_resistor, noise_xhigh_plain, noise_counted |
@@ -73,7 +73,7 @@ Where a row runs at several temperatures, supplies or ramps, the cell gives the 
 | ff_rhigh | 14 | 3.330 | 5.225 | 2.31 | 1.49 | 2.19 |
 | ss_rlow | 2 | 4.811 | 7.512 | 1.90 | 0.77 | 0.58 |
 
-The trim rows bind at the resistor corners: trim_range at ss_rlow, where code 0 sits 3.77 % under 5 uA, and trim_step at ss_rlow, where the step from code 14 to 15 is 5.42 % of 5 uA (7.241 to 7.512 uA). The codes and currents agree with `size`'s prediction (doc/sizing.md) within 0.3 %.
+The trim rows bind at the resistor corners: trim_range at ss_rlow, where code 0 sits 3.77 % under 5 uA, and trim_step at ss_rlow, where the step from code 14 to 15 is 5.42 % of 5 uA (7.241 to 7.512 uA). The codes and currents agree with `size`'s prediction within 0.3 % (Production sizing of ref, 'Predictions at 27 C').
 
 ## Temperature
 
@@ -105,12 +105,12 @@ The code-0 and code-15 spans are printed by the same tempco and tempco_card runs
 The start-up bench begins with every node at 0 V and VDD at 0 V, ramps VDD to 3.3 V and settles for one more ramp and 30 us. It runs at the seven corners, at -40, 27 and 125 C and on the four ramps, 84 runs. In all of them IREF ends within 0.0032 % of its DC value and I(SUVSS) is at most 2.7e-4 nA. The DC value that it settles against lies between 4.746 uA and 5.112 uA (own row startup_dc), so a reference at zero cannot pass.
 
 - The 1 us ramp takes longest to settle: IREF is within 0.1 % of its final value 8.5 us after the ramp at worst (sf, 125 C, measured on the raw files of a `signoff sim` startup run at 1e839f1, before the sense and VC caps), against the 31 us that the bench allows.
-- The node check reads every node voltage of the block from each run's raw file. The highest node of the 84 runs is 3.81 V (CIREF, fs, 27 C, 1 us ramp, held by its mirror's drain junction) and the lowest -0.11 V (Y, sf, 125 C, 100 us ramp), inside the window of -0.5 V to 4 V. Before the sense nodes had their caps, SENSEC reached 3.83 V, and 4.05 V in the gate-on fault; before VC had its cap, VC reached 4.03 V on a ramp to 3.6 V (doc/design_review.rst, rows 21 to 27 and 32).
+- The node check reads every node voltage of the block from each run's raw file. The highest node of the 84 runs is 3.81 V (CIREF, fs, 27 C, 1 us ramp, held by its mirror's drain junction) and the lowest -0.11 V (Y, sf, 125 C, 100 us ramp), inside the window of -0.5 V to 4 V. Before the sense nodes had their caps, SENSEC reached 3.83 V, and 4.05 V in the gate-on fault; before VC had its cap, VC reached 4.03 V on a ramp to 3.6 V (Design review, 'Sense node capacitors' and 'Cascode gate capacitor').
 - The own row startup_release (line bench) holds I(SUVSS) at 3.6 V, at the trimmed code and at code 0, under 50 nA at every corner and -40, 27 and 125 C: at most 2.9e-4 nA, at sf, 125 C. With the sense's pull-down at 5/2 it was 255 nA at ff_rhigh, -40 C, code 0.
 
 ### With the start-up devices removed
 
-`make startup-study` (studies/startup_removed.py) runs the start-up bench at every corner, temperature and ramp on a copy of the schematic without XSUP and XSUC, the two start-up devices. The table is its run at e51ab42, which took 3.3 minutes on four ngspice processes.
+`make startup-study` (studies/startup_removed.py) runs the start-up bench at every corner, temperature and ramp on a copy of the schematic without XSUP and XSUC, the two start-up devices. The table is its run at e51ab42, which took 3.3 minutes on four ngspice processes. The study now takes startup_settle and startup_dc from the values that signoff keeps and stops when a run has none, because it failed or its node check voided it. The run at e51ab42 was made before that check. We ran the changed study once more on an export of 7f02381, whose schematic is that of e51ab42, with `--jobs 2` on 2026-12-25: no run failed or was voided, it took 3.5 minutes, and every cell of the table came out the same.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -163,7 +163,7 @@ Both benches drive each TRIM pin at its bit times VDD, as a pin tied to VDD, and
 | ss_rlow | 2 | 0.704 | 42.54 | 7466 | 7465 | 6894 | 7.7 |
 
 - line is missed at ff_rhigh (1.069 % against 1 %) and psrr at every corner by about 20 dB. Both are stretch rows and gate nothing.
-- The on switches' on-resistance falls as VDD rises, which gives 8 % to 34 % of the sensitivity, most at the high codes. The rest, about 7000 ppm/V, comes from the loops themselves. 60 dB would need cascoded loop mirrors, which is a change of the architecture (doc/design_review.rst, row 31).
+- The on switches' on-resistance falls as VDD rises, which gives 8 % to 34 % of the sensitivity, most at the high codes. The rest, about 7000 ppm/V, comes from the loops themselves. 60 dB would need cascoded loop mirrors, which is a change of the architecture (Design review, 'Line and PSRR stretch rows').
 - The symmetric difference and `.ac` agree within 0.03 %.
 
 ## Faults

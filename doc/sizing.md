@@ -1,8 +1,8 @@
 # Production sizing of ref
 
-We size the reference from the kit's own models. `size ref specs/ibias_5u.toml` sweeps gm/ID, noise and resistor tables at the seven locked corners, solves both loops on their resistor strings, chooses the output weights and unit counts, sizes the trim, and writes build/ref/sizing.json with a prediction for every figure that the benches will simulate. The square-law mode stays as the worked case of the specification (specs/worked_case.toml, R = 14.14 kOhm).
+We size the reference from the kit's own models. `size ref specs/ibias_5u.toml` sweeps gm/ID, noise and resistor tables at the seven corners, solves both loops on their resistor strings, chooses the output weights and unit counts, sizes the trim, and writes build/ref/sizing.json with a prediction for every figure that the benches will simulate. The square-law mode stays as the worked case of the specification (specs/worked_case.toml, R = 14.14 kOhm, held by tests/test_sizing.py).
 
-Every figure below comes from `make size` at commit 49d048d on this machine, unless it names another run. The ref_core comparison with simulation is from `make predict` in the clean-clone CI run at commit 142fce8.
+Every figure below comes from `make tile` at commit 7f02381 on this machine on 2026-12-25, that is from its `simbiasarray size ref specs/ibias_5u.toml`, which wrote build/ref/sizing.json and the schematic build/ref/netlist/ref.spice and printed the summary quoted here, unless the figure names another run. The comparison of ref_core with simulation is from `simbiasarray predict`, the command that `make predict` runs, on an export of the same commit with that build/ref, on the same day.
 
 ## Tables
 
@@ -30,9 +30,9 @@ Every figure below comes from `make size` at commit 49d048d on this machine, unl
 | start-up, each loop | nfet 0.42/20 from the mirror gate to SUVSS, driven by a sense inverter of three 0.42/20 pfets in series, each with its body on its source, over a 20/2 nfet on M1's gate (PTAT) or X (CTAT), with a cap_mim_m3_1 of 10 um by 10 um from the sense node to VDD |
 | filters | two cap_mim_m3_1 of 20 um by 20 um from each mirror gate, GP and GC, to VDD, and one from the cascode gate VC to VDD |
 
-The start-up benches set the sense inverter (doc/ref_schematic_results.md, Start-up). Its pull-down is four times the loop diode, so that at 3.6 V, code 0, ff_rhigh and -40 C the loop's 0.5 uA per diode unit still beats the pull-up stack and the start-up device is off. The pull-ups' bodies sit on their sources, because with their bodies on VDD the nodes between them float below the pfet threshold and swing to -3 V during a fast ramp in ngspice. The sense node's cap holds it near VDD when the loop's gate steps at start-up, and the cap on VC holds the cascode gate under VDD when the outputs' drains jump, so that no node leaves -0.5 V to 4 V on a 1 us ramp to 3.6 V. Every schematic transistor carries the drain and source areas and perimeters that Magic extracts for one finger (ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um)), so that the schematic has the junctions of the layout.
+The start-up benches set the sense inverter (ref at the schematic level, 'Start-up'). Its pull-down is four times the loop diode, so that at 3.6 V, code 0, ff_rhigh and -40 C the loop's current still beats the pull-up stack and the start-up device is off (Design review, 'Sense pull-down ratio'). The pull-ups' bodies sit on their sources, because with their bodies on VDD the nodes between them float below the pfet threshold and swing to -3 V during a fast ramp in ngspice (Design review, 'Sense pull-up bodies'). The sense node's cap holds it near VDD when the loop's gate steps at start-up, and the cap on VC holds the cascode gate under VDD when the outputs' drains jump. With both, no node left -0.5 V to 4 V in the `signoff sim` start-up runs on a 1 us ramp to 3.6 V at e51ab42 (Design review, 'Sense node capacitors' and 'Cascode gate capacitor'). Every schematic transistor except the eight trim switches carries the drain and source areas and perimeters that Magic extracts for one finger (ad = as = 0.29 um x W, pd = ps = 2 (W + 0.29 um)), so that the schematic has the junctions of the layout. The trim switches are written with W and L alone.
 
-The replica and the three cascodes sit on their own n-wells with their bodies on their sources. With every body on VDD the replica and the cascodes carried about 0.2 V of body effect, and M7 went into triode (|Vds| - |Vdsat| of -0.04 V to -0.08 V) at 2.7 V and -40 C at every corner. The output mirrors now sit at about 1.0 V of Vsd against 1.35 V to 1.4 V on their diodes, so each output copies about 0.6 % low, the same for every output.
+The replica and the three cascodes sit on their own n-wells with their bodies on their sources. With every body on VDD the replica and the cascodes carried about 0.2 V of body effect, and M7 went into triode (|Vds| - |Vdsat| of -0.04 V to -0.08 V) at 2.7 V and -40 C at every corner. The output mirrors now sit at about 1.0 V of Vsd against 1.35 V to 1.4 V on their diodes, so each output copies about 0.6 % low, the same for every output. These figures come from the headroom bench runs of the step that made the change, and no run of them was recorded (Design review, 'Cascode bias leg at -40 C').
 
 | Loop | Current at tt, 27 C | Resistor | d ln I / d ln R |
 |---|---:|---:|---:|
@@ -49,30 +49,30 @@ The replica and the three cascodes sit on their own n-wells with their bodies on
 
 The trim unit is 0.028 of R_C and the strings are nominal at code 8.9, chosen from a scan of 7 units and 6 centres for the largest worst margin over both trim rows (0.64 %).
 
-The scan runs on each loop's share of IREF simulated in ngspice at every corner and 27 C, with its string as one plain resistor swept from 0.55 to 1.7 times nominal in 29 points (build/ref/trim_curves). The strings' resistance at each code comes from the resistor tables and the switches' on-resistance from the nfet table. The table solver put the PTAT loop 1.3 % and the outputs 0.6 % above ngspice, which is more than the trim rows have to spare, so it no longer sets the trim. With the simulated curves the 16 currents of the trim bench agree with the prediction within 0.3 % at tt (3.944 against 3.944 uA at code 0, 6.164 against 6.176 uA at code 15).
+The scan runs on each loop's share of IREF simulated in ngspice at every corner and 27 C, with its string as one plain resistor swept from 0.55 to 1.7 times nominal in 29 points (build/ref/trim_curves). The strings' resistance at each code comes from the resistor tables and the switches' on-resistance from the nfet table. The table solver put the PTAT loop 1.3 % and the outputs 0.6 % above ngspice, which is more than the trim rows have to spare, so it no longer sets the trim (Design review, 'Trim prediction against ngspice'; those two figures have no recorded run). With the simulated curves the trim bench's IREF at code 0, code 15 and the trimmed code agrees with the prediction within 0.21 % at every corner in the `simbiasarray predict` run. At tt it gives 3.944 against 3.944 uA at code 0 and 6.176 against 6.164 uA at code 15.
 
 ## Predictions at 27 C
 
 | Corner | Code | IREF (uA) | I(0) (uA) | I(15) (uA) | Bracket (%) | Largest step (%) | Noise (%) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 9 | 5.033 | 3.944 | 6.164 | 21.13 | 4.45 | 0.023 |
-| ss | 8 | 5.024 | 4.061 | 6.335 | 18.79 | 4.55 | 0.023 |
-| ff | 10 | 5.045 | 3.828 | 5.995 | 19.89 | 4.34 | 0.023 |
-| sf | 10 | 4.933 | 3.741 | 5.863 | 17.27 | 4.26 | 0.024 |
-| fs | 7 | 4.981 | 4.145 | 6.463 | 17.10 | 4.63 | 0.024 |
-| ff_rhigh | 14 | 5.027 | 3.330 | 5.216 | 4.32 | 3.79 | 0.022 |
-| ss_rlow | 2 | 5.054 | 4.811 | 7.497 | 3.78 | 5.36 | 0.025 |
+| tt | 9 | 5.033 | 3.944 | 6.164 | 21.13 | 4.45 | 0.0233 |
+| ss | 8 | 5.024 | 4.061 | 6.335 | 18.79 | 4.55 | 0.0232 |
+| ff | 10 | 5.046 | 3.828 | 5.995 | 19.89 | 4.34 | 0.0233 |
+| sf | 10 | 4.933 | 3.741 | 5.863 | 17.27 | 4.26 | 0.0235 |
+| fs | 7 | 4.981 | 4.145 | 6.463 | 17.10 | 4.63 | 0.0236 |
+| ff_rhigh | 14 | 5.028 | 3.330 | 5.217 | 4.34 | 3.78 | 0.0221 |
+| ss_rlow | 2 | 5.054 | 4.811 | 7.497 | 3.78 | 5.36 | 0.0248 |
 
-- The code-0 current at ss_rlow is 1.445 times that at ff_rhigh, under the 1.49 at which 15 equal steps can still hold both rows.
-- The noise is IREF's current noise from 10 Hz to 1 MHz over IREF, from a small-signal model of both loops and the IREF leg with the table's densities. The on trim switches and the filter capacitors are not in it yet.
+- The code-0 current at ss_rlow is 1.445 times that at ff_rhigh. With IREF inversely proportional to the string, 15 equal steps hold both trim rows only up to a ratio of about 1.51 (Design review of the plan, 'Trim limit at nine corners').
+- The noise is IREF's current noise from 10 Hz to 1 MHz over IREF, from a small-signal model of both loops and the IREF leg with the table's densities. The on trim switches and the filter capacitors are not in it yet, and it counts no noise of the res_xhigh_po bodies, as the kit's models give them none.
 
 | Span over -40, 27 and 125 C at tt (%) | Simulator | Combined card | Device card |
 |---|---:|---:|---:|
-| code 0 | 5.47 | 4.02 | 1.35 |
-| code 9 (tt) | 4.97 | 5.34 | 1.72 |
-| code 15 | 4.47 | 6.67 | 2.13 |
+| code 0 | 5.47 | 4.02 | 1.34 |
+| code 9 (tt) | 4.97 | 5.33 | 1.72 |
+| code 15 | 4.46 | 6.67 | 2.13 |
 
-These are three-point spans from the tables, which hold three temperatures. The tempco benches of the schematic run 14 temperatures (doc/ref_schematic_results.md).
+These are three-point spans from the tables, which hold three temperatures. The tempco benches of the schematic run 14 temperatures (ref at the schematic level, 'Temperature').
 
 | Supply legs (uA), code trimmed at 27 C | PTAT | CTAT | Bias | Outputs | Total |
 |---|---:|---:|---:|---:|---:|
@@ -81,7 +81,7 @@ These are three-point spans from the tables, which hold three temperatures. The 
 | tt, combined card, 125 C | 2.95 | 2.40 | 0.60 | 15.56 | 21.50 |
 | ss_rlow, combined card, 125 C | 2.84 | 2.45 | 0.61 | 15.53 | 21.44 |
 
-The worst total, 21.69 uA, leaves 8.3 uA of the 30 uA row for the start-up devices and the margin. The legs come from the table solver, whose outputs run about 1 % above ngspice, so they overstate the supply slightly. The other rows of the table (tt, ff_rhigh and ss_rlow at 27 C and 125 C under both readings) are in sizing.json.
+The worst total, 21.69 uA, leaves 8.3 uA of the 30 uA row. The legs leave out the two sense inverters of the start-up, so the schematic draws more than they add up to (Design review, 'Sense leg in the supply table'). supply_card reads 22.16 uA at ff_rhigh and 125 C in the `signoff run` at e51ab42, 0.47 uA above the total here (ref at the schematic level, 'Rows at every corner'). The other rows of the leg table (tt, ff_rhigh and ss_rlow at 27 C and 125 C under both readings) are in sizing.json.
 
 ## Matching
 
@@ -89,9 +89,9 @@ The worst total, 21.69 uA, leaves 8.3 uA of the 30 uA row for the start-up devic
 |---|---:|---:|
 | IREF of the block | 1.06 % | 2 % |
 | each output over IREF | 0.29 % | 0.5 % |
-| IREF of ref_core | 3.15 % | none |
+| IREF of ref_core | 3.16 % | none |
 
-M1 and M2 give most of the block's figure (0.78 % and 0.39 %), then R_P (0.39 %), R_C (0.27 %) and M5 (0.22 %). ref_core is the PTAT core alone, so its IREF carries the core's sigma undiluted by the CTAT share.
+M1 and M2 give most of the block's figure (0.78 % and 0.39 %), then R_P (0.40 %), R_C (0.28 %) and M5 (0.22 %). ref_core is the PTAT core alone, so its IREF carries the core's sigma undiluted by the CTAT share.
 
 ## Headroom at 2.7 V
 
@@ -100,11 +100,11 @@ M1 and M2 give most of the block's figure (0.78 % and 0.39 %), then R_P (0.39 %)
 | -40 C | 1.255 V | 0.084 V | 0.394 V |
 | 125 C | 1.317 V | 0.143 V | 0.493 V |
 
-The solver gives the core's figures at tt. The full schematic's margins (|Vds| - |Vdsat| of every loop, bias, mirror and cascode device at 2.7 V, -40 C and 125 C, every corner) are held by the own row saturation, at least 0.05 V, and listed in doc/ref_schematic_results.md.
+The solver gives the core's figures at tt. The full schematic's margins (|Vds| - |Vdsat| of every loop, bias, mirror and cascode device at 2.7 V, -40 C and 125 C, every corner) are held by the own row saturation, at least 0.05 V, and listed in ref at the schematic level, 'Headroom at 2.7 V'.
 
 ## ref_core against simulation
 
-ref_core is the PTAT core on the whole R_P string, which is code 0, with MP3 copying the PTAT leg into 1.0 V. `simbiasarray predict ref` runs the core benches in `signoff sim` on the schematic at every corner.
+ref_core is the PTAT core on the whole R_P string, which is code 0, with MP3 copying the PTAT leg into 1.0 V. `simbiasarray predict ref` runs the core benches in `signoff sim` on the schematic at every corner. The run named at the top gave 67 of 67 comparisons within their limits.
 
 | Figure | Worst corner | Error | Limit |
 |---|---|---:|---:|
@@ -113,7 +113,7 @@ ref_core is the PTAT core on the whole R_P string, which is code 0, with MP3 cop
 | V* of M1 | ff_rhigh | 0.34 % | 20 % |
 | V* of M2 | ss_rlow | 0.93 % | 20 % |
 | V* of MP2 | ff_rhigh | 0.85 % | 20 % |
-| noise | tt | 4.54 % | 20 % |
+| noise | tt | 4.27 % | 20 % |
 | sigma of IREF, 30 samples | tt | 3.41 % (3.16 % against 3.27 %) | 35 % |
 
 At tt the schematic gives IREF 0.863 uA against 0.876 uA predicted. We define the overdrive as V* = 2 ID/gm, which equals VGS - Vth in strong inversion and stays positive in weak inversion, where M2 runs.

@@ -1,6 +1,6 @@
 # Temperature study of the resistor strings
 
-We compare four sizings of ref that differ in how R_P and R_C are made, and choose one. Each design is sized by `size` with its PTAT and CTAT weights centred between the three readings of res_xhigh_po, and simulated on its schematic by `signoff sim` at tt from -40 C to 125 C under the simulator, the combined card and the device card. Every figure in this note comes from `make study` (studies/tempco_study.py) at commit fb9bf9583f35, and each table names the run that made it, except the three refusals below, which come from `size ref` at the same commit on a copy of specs/ibias_5u.toml with the keys named.
+We compare four sizings of ref that differ in how R_P and R_C are made, and choose one. Each design is sized by `size` with its PTAT and CTAT weights centred between the three readings of res_xhigh_po, and simulated on its schematic by `signoff sim` at tt from -40 C to 125 C under the simulator, the combined card and the device card. Every figure in this note comes from one run of studies/tempco_study.py, the script that `make study` runs, on 2026-12-25. It ran on an export of commit 7f02381 with the script as changed in this step, against the build/tables of that day's `make tile`, and took 3.6 minutes. Each table names the run of the script that made it. The three refusals below are older and come from `size ref` at commit fb9bf95 on a copy of specs/ibias_5u.toml with the keys named, and the two audit figures under Card readings were not rerun here.
 
 ## Designs
 
@@ -26,6 +26,16 @@ The sized designs (run size):
 | ratio_4 | 1.098 | 1.373 | 53.07 | 634.2 | 0.324 | 3, 5, 2 | 0.029, 9.3 |
 | xhigh_alone | 0.307 | 1.537 | 180.51 | 571.5 | 0.015 | 1, 13, 4 | 0.0295, 9.1 |
 
+## Card readings
+
+The simulator reading is res_xhigh_po as ngspice evaluates the kit's combined models. The two card readings come from the tempco_card and dc_card benches (src/simbiasarray/card.py), which run the bench's deck on copies of the netlist.
+
+- Each res_xhigh_po instance line becomes one plain resistor. Its value is the whole kit subcircuit's resistance, body and heads together, which an ngspice probe of each geometry measures at 27 C and 50 mV on the corner's sign-off models.
+- The device-card copy keeps that 27 C value and gives every replaced line the per-device card's coefficients (tc1 = -1.47e-3, tc2 = 2.7e-6) at ngspice's nominal 27 C. The heads therefore drift with the body's coefficients.
+- The combined-card copy gives every line tc1 = -1.47e-3 - 5e-7 rs and tc2 = 2.7e-6 at tnom = 25 C, with its value divided by the card's factor at 27 C, so that it also keeps its 27 C value.
+
+The audit that opened this step simulated the production design a second time, with the kit's per-device models in place of the device card, and read 1.51 % at the same code against the 1.92 % of tempco_device. With an edited combined card it read 5.24 % against the 5.36 % of tempco_card. Both comparison figures are those of the `signoff run` at e51ab42 (ref at the schematic level, 'Temperature'), and both audit figures are the audit's own. We did not rerun either.
+
 ## Method
 
 studies/tempco_study.py sizes each design into build/study/DESIGN/ref against build/tables, two at a time with `--workers 1`, so that the trim curves of `size` run one ngspice process each. It then makes five `signoff sim` calls for each design on its schematic, one after the other, each with `-j 2`.
@@ -33,11 +43,11 @@ studies/tempco_study.py sizes each design into build/study/DESIGN/ref against bu
 | Run | Benches | Corners | Conditions | Figures taken |
 |---|---|---|---|---|
 | size | | | | string pieces, for the area estimate |
-| span | tempco, tempco_card | tt | 3.3 V, the benches' own sweep from -40 C to 125 C | spans at codes 0, tt and 15 under the three readings |
-| noise | headroom | tt | 3.3 V, 27 C | noise_pct |
-| trim | trim | all seven | 3.3 V, 27 C | max_step_pct, bracket_pct |
-| headroom | headroom | all seven | 2.7 V, -40 C and 125 C | least_margin_v and the device that has it |
-| supply | dc, dc_card | ff_rhigh | 3.3 V, 125 C | idd_ua under the simulator and the combined card |
+| span | tempco, tempco_card | tt | 3.3 V, the benches' own sweep from -40 C to 125 C | values of tempco, tempco_card and tempco_device at the tt code; printed spans at codes 0 and 15 |
+| noise | headroom | tt | 3.3 V, 27 C | printed noise_pct |
+| trim | trim | all seven | 3.3 V, 27 C | values of trim_step and trim_range |
+| headroom | headroom | all seven | 2.7 V, -40 C and 125 C | values of saturation; the device with the least printed margin |
+| supply | dc, dc_card | ff_rhigh | 3.3 V, 125 C | values of supply and supply_card |
 
 Every run but span gives its conditions with `--at`, which wins over the conditions of the rows. For the production design the headroom run is
 
@@ -47,7 +57,11 @@ signoff sim signoff/ref.toml headroom --schematic -D build=build/study/productio
 
 and build/study/tempco_study.md lists every command.
 
-The script takes each figure from the run's run.log, or command.log for a card bench, and stops with an error when a figure is missing, printed twice or not a finite number, when a run's printed temperature differs from the one asked for, or when a run fails. A missed row is not a failed run. `signoff sim` exits 1 for it, and the script lists the row in its report. The area of a string is an estimate, the sum over its pieces of (l + 2 um of heads) times (w + 1.25 um of spacing), without switches, dummies or routing.
+The script reads every figure that a row names from the values that `signoff sim` keeps in spec/values.csv (tempco, tempco_card, tempco_device, supply, supply_card, saturation, trim_range and trim_step). It expects a value of every row of the run's benches at every point of the run, and a point without one is a run that failed or that a check voided, which stops the study.
+
+The script then compares each value with the limits of signoff/ref.toml and the files it includes, and lists the rows outside them. `signoff sim` exits 1 for a missed binding row, so an exit of 1 with every binding row inside its limits, an exit of 0 with one outside, or any other exit also stops the study. Figures that no row names (the spans at codes 0 and 15, the tt codes, noise_pct and the device of the least margin) come from the same runs' run.log, or command.log for a card bench. The script stops when such a figure is missing, printed twice or not a finite number, when a run's printed temperature differs from the one asked for, or when the least printed margin differs from the saturation value that signoff kept.
+
+The area of a string is an estimate, the sum over its pieces of (l + 2 um of heads) times (w + 1.25 um of spacing), without switches, dummies or routing.
 
 ## Results
 
@@ -57,27 +71,27 @@ The span runs from -40 C to 125 C in % of IREF at 27 C (run span). Each bench se
 
 | Design | Reading | Code 0 | Code 9 | Code 15 |
 |---|---|---:|---:|---:|
-| production | simulator | 5.68 | 5.00 | 4.38 |
-| production | combined card | 4.02 | 5.34 | 6.84 |
-| production | device card | 1.51 | 1.92 | 2.62 |
-| ratio_1p5 | simulator | 9.32 | 8.40 | 7.61 |
-| ratio_1p5 | combined card | 6.81 | 8.87 | 10.92 |
-| ratio_1p5 | device card | 1.55 | 2.27 | 3.25 |
-| ratio_4 | simulator | 5.34 | 4.45 | 3.64 |
-| ratio_4 | combined card | 2.81 | 4.08 | 5.62 |
-| ratio_4 | device card | 1.77 | 1.51 | 2.26 |
-| xhigh_alone | simulator | 22.64 | 21.35 | 20.55 |
-| xhigh_alone | combined card | 21.39 | 22.64 | 23.59 |
-| xhigh_alone | device card | 2.78 | 3.69 | 4.38 |
+| production | simulator | 5.65 | 4.97 | 4.36 |
+| production | combined card | 4.02 | 5.36 | 6.86 |
+| production | device card | 1.48 | 1.92 | 2.62 |
+| ratio_1p5 | simulator | 9.30 | 8.39 | 7.60 |
+| ratio_1p5 | combined card | 6.83 | 8.88 | 10.93 |
+| ratio_1p5 | device card | 1.53 | 2.27 | 3.25 |
+| ratio_4 | simulator | 5.32 | 4.43 | 3.63 |
+| ratio_4 | combined card | 2.81 | 4.09 | 5.63 |
+| ratio_4 | device card | 1.75 | 1.51 | 2.27 |
+| xhigh_alone | simulator | 22.22 | 21.27 | 20.54 |
+| xhigh_alone | combined card | 21.93 | 22.86 | 23.61 |
+| xhigh_alone | device card | 3.27 | 3.85 | 4.38 |
 
-Every string design stays under the 20 % of the tempco rows at all three codes under every reading. xhigh_alone misses tempco and tempco_card, close to the 21.4 %, 4.0 % and 23.7 % that shared/studies/resistor_pair.py gives for res_xhigh_po alone with centred weights under the simulator, the device card and the combined card. `size` predicts these spans over -40 C, 27 C and 125 C to within 0.8 points of the 14-temperature simulations (build/study/tempco_study.md gives both).
+Every string design stays under the 20 % of the tempco rows at all three codes under every reading. xhigh_alone misses tempco and tempco_card, close to the 21.4 %, 4.0 % and 23.7 % that shared/studies/resistor_pair.py gives for res_xhigh_po alone with centred weights under the simulator, the device card and the combined card. `size` predicts these spans over -40 C, 27 C and 125 C to within 0.81 points of the 14-temperature simulations (build/study/tempco_study.md gives both).
 
 ### Supply, noise, headroom, trim and area
 
 | Figure | Run | production | ratio_1p5 | ratio_4 | xhigh_alone |
 |---|---|---:|---:|---:|---:|
-| Supply at ff_rhigh, 125 C, simulator (uA) | supply (dc) | 20.67 | 21.03 | 20.53 | 17.56 |
-| Supply at ff_rhigh, 125 C, combined card (uA) | supply (dc_card) | 22.07 | 23.53 | 21.67 | 23.26 |
+| Supply at ff_rhigh, 125 C, simulator (uA) | supply (dc) | 20.77 | 21.12 | 20.62 | 17.65 |
+| Supply at ff_rhigh, 125 C, combined card (uA) | supply (dc_card) | 22.16 | 23.61 | 21.76 | 23.35 |
 | Noise at tt, 27 C, 10 Hz to 1 MHz (% of IREF) | noise (headroom) | 0.0198 | 0.0190 | 0.0228 | 0.0156 |
 | Least margin at tt, 2.7 V (V) | headroom | 0.187 | 0.158 | 0.189 | 0.258 |
 | Least margin over the corners, 2.7 V (V) | headroom | 0.085 | 0.058 | 0.080 | 0.087 |
@@ -109,4 +123,4 @@ The figures do not argue against the production strings on any row that the stud
 make study
 ```
 
-The target runs studies/tempco_study.py, which sizes, simulates and writes build/study/tempco_study.md in one command, and exits non-zero on a failed run or a missing figure. It stops when build/tables does not hold the grid that a design's spec needs, because `size` would rebuild the tables on every core. The card benches call build/venv/bin/python. A full run took 3.7 minutes on this machine.
+The target runs studies/tempco_study.py, which sizes, simulates and writes build/study/tempco_study.md in one command, and exits non-zero on a failed or voided run, a missing value or a missing figure. It stops when build/tables does not hold the grid that a design's spec needs, because `size` would rebuild the tables on every core. The card benches call build/venv/bin/python. The run of this note took 3.6 minutes on this machine.
