@@ -265,3 +265,12 @@ def test_psrr_difference_agrees_with_ac_at_1_hz(supply_runs):
     # The 50 mV step leaves 0.02 % of curvature in the difference, so 1 % catches a lost factor of 2 or a sign
     psrr = supply_runs["psrr"]
     assert psrr["sensitivity_ppm_v"] == pytest.approx(psrr["ac_sensitivity_ppm_v"], rel=0.01)
+
+
+def test_benches_take_the_target_from_the_bench_parameters():
+    for name, deck in load_generator().benches().items():
+        if "SEARCH AT 27 C" not in deck:
+            continue
+        assert "vtarget target_level 0 {target_ua}" in deck, name
+        assert "set target = \"$&target_probe\"" in deck, name
+        assert not re.search(r"\b5(\.0)?\b\s*\*\s*100|/ 5(\.0)? \*|- 5(\.0)?\)", deck), name

@@ -269,3 +269,23 @@ def test_rewrite_garbled_sizing(tmp_path, capsys, text):
     assert netlist.main([str(tmp_path)]) == 2
     assert "not a sizing" in capsys.readouterr().err
     assert not (tmp_path / "netlist" / "ref.spice").exists()
+
+
+# BENCH PARAMETERS
+
+def sized(target=None):
+    trim = {} if target is None else {"target_ua": target}
+    return {"spec": "specs/mine.toml", "corners": {"tt": {"code": 9}}, "trim": trim}
+
+
+@pytest.mark.parametrize("target", [2.0, 10.0])
+def test_bench_parameters_carry_the_spec_target(tmp_path, target):
+    text = netlist.bench_parameters(sized(target), tmp_path / "bench_parameters.spice").read_text()
+    assert f".param target_ua = {target:g}\n" in text
+    assert ".param default_code = 9\n" in text
+
+
+def test_bench_parameters_refuse_a_sizing_without_target(tmp_path):
+    with pytest.raises(KeyError):
+        netlist.bench_parameters(sized(), tmp_path / "bench_parameters.spice")
+    assert not (tmp_path / "bench_parameters.spice").exists()
