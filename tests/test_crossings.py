@@ -197,7 +197,7 @@ def test_the_worst_of_two_values_is_kept_in_either_order(folder, limits):
 
 def test_a_missing_value_is_reported_with_signoff_reason(folder, limits):
     values = read_values(folder / "missing_trim.csv", STEADY)
-    figures = judge(STEADY, values, limits, reasons(folder / "missing_trim.log"))
+    figures = judge(STEADY, values, limits, reasons(folder / "missing_trim_run.txt"))
     by_row = {figure.row: figure for figure in figures}
     for row in ("trim_error", "trim_range", "trim_step"):
         assert by_row[row].status == "no value"
@@ -205,6 +205,11 @@ def test_a_missing_value_is_reported_with_signoff_reason(folder, limits):
     assert "the post of bench trim exited 1" in by_row["trim_error"].reason
     assert by_row["trim_step"].reason == "no line in values.csv, and the log names no reason"
     assert by_row["supply"].status == "met"
+
+
+def test_a_missing_call_log_fails(folder):
+    with pytest.raises(CrossingError, match="the log of the signoff sim call is missing"):
+        reasons(folder / "no_such_run.txt")
 
 
 # REPORT
@@ -345,5 +350,6 @@ def test_collect_reads_every_call(folder, tmp_path, limits):
     for call, case in ((STEADY, "benches.csv"), (STARTUP, "startup_1u.csv")):
         (runs / call.name / "spec").mkdir(parents=True)
         (runs / call.name / "spec" / "values.csv").write_text((folder / case).read_text())
+        (runs / f"{call.name}.log").write_text("Not a sign-off.\n")
     figures = collect([STEADY, STARTUP], {STEADY: 0, STARTUP: 0}, runs, limits)
     assert [figure.status for figure in figures] == ["met"] * 10

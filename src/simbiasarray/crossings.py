@@ -210,12 +210,13 @@ def read_values(path: Path, call: Call) -> dict[str, list[float]]:
 
 def reasons(log: Path) -> dict[str, str]:
     """signoff's words for each row that it could not measure."""
+    if not log.is_file():
+        raise CrossingError(f"{log}: the log of the signoff sim call is missing; run make crossings again")
     found = {}
-    if log.is_file():
-        for line in log.read_text(errors="replace").splitlines():
-            head, _, reason = line.partition(", not measured: ")
-            if reason and head.startswith("row "):
-                found[head.removeprefix("row ")] = reason.strip().replace(f"{Path.cwd()}/", "")
+    for line in log.read_text(errors="replace").splitlines():
+        head, _, reason = line.partition(", not measured: ")
+        if reason and head.startswith("row "):
+            found[head.removeprefix("row ")] = reason.strip().replace(f"{Path.cwd()}/", "")
     return found
 
 
