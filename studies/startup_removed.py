@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from simbiasarray.predict import PredictInputError, read_printed, read_values, run_log
+from simbiasarray.predict import PredictInputError, read_printed, run_log, values_by_point
 
 CONFIG = "signoff/ref.toml"
 SOURCE = Path("build/ref")
@@ -76,18 +76,10 @@ def point_folder(where: str) -> str:
 
 
 def kept_values(out: Path) -> dict[tuple[str, str], float]:
-    path = out / "spec" / "values.csv"
     try:
-        records = read_values(path)
+        return values_by_point(out / "spec" / "values.csv")
     except PredictInputError as error:
         raise StudyError(str(error)) from None
-    kept = {}
-    for record in records:
-        key = (record["row"], record["where"])
-        if key in kept:
-            raise StudyError(f"{path}: row {key[0]} at {key[1]} appears twice; run the study again")
-        kept[key] = record["value"]
-    return kept
 
 
 def read_points(out: Path, log: Path) -> dict[tuple, dict[str, float]]:

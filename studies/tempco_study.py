@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from simbiasarray.predict import PredictInputError, read_values
+from simbiasarray.predict import PredictInputError, values_by_point
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 OUT = Path("build/study")
@@ -259,16 +259,9 @@ def row_points(row: Row, run: Run) -> list:
 
 def kept_values(path: Path) -> dict:
     try:
-        records = read_values(path)
+        return values_by_point(path)
     except PredictInputError as error:
         raise StudyError(str(error)) from None
-    kept = {}
-    for record in records:
-        key = (record["row"], record["where"])
-        if key in kept:
-            raise StudyError(f"{path}: row {key[0]} at {key[1]} appears twice; run the study again")
-        kept[key] = record["value"]
-    return kept
 
 
 def outcome(run: Run, rows: list, returncode: int, command: list, log: Path, values: Path) -> tuple:

@@ -305,6 +305,17 @@ def read_values(path: Path) -> list[dict]:
     return records
 
 
+def values_by_point(path: Path) -> dict[tuple[str, str], float]:
+    """Each value of a values file under its row and point; a row printed twice at one point is refused."""
+    kept = {}
+    for record in read_values(path):
+        key = (record["row"], record["where"])
+        if key in kept:
+            raise PredictInputError(f"{path}: row {key[0]} at {key[1]} appears twice; run signoff sim again")
+        kept[key] = record["value"]
+    return kept
+
+
 def row_value(records: list[dict], row: str, where: str, path: Path) -> float:
     found = [record for record in records if record["row"] == row and record["where"] == where]
     if len(found) != 1:
