@@ -1,6 +1,6 @@
 import pytest
 
-from simbiasarray.results import ResultsError, main, margin, read_limits, read_values, table, worst
+from simbiasarray.results import ResultsError, main, margin, markdown, read_corners, read_limits, read_values, table, worst
 
 LIMITS = {"trim_step": {"max": 6}, "trim_range": {"min": 3}, "supply": {"max": 30}, "ratio_out1": {"min": 0.98, "max": 1.02}}
 
@@ -100,3 +100,34 @@ def test_main_prints_a_table(cases, capsys):
     out = capsys.readouterr().out
     assert out.splitlines()[0].startswith("| Row | Limit | tt |")
     assert "5.42 at ss_rlow, margin 0.58" in out
+
+
+# CORNERS
+
+def test_corners_come_from_the_limits_file(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "fs_rlow"\n\n[[corner]]\nname = "tt"\n')
+    corners = read_corners(limits)
+    assert corners == ["fs_rlow", "tt"]
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nsupply,tt temp=27,20.0,uA,schematic\n"
+                      "supply,fs_rlow temp=27,21.0,uA,schematic\n")
+    lines = table(read_values(values, corners), {"supply": {"max": 30}}, ["supply"], corners)
+    assert markdown(lines, corners).splitlines()[0] == "| Row | Limit | fs_rlow | tt | Worst |"
+
+
+def test_a_corner_added_to_the_lock_is_read():
+    assert {"sf_rhigh", "fs_rlow"} <= set(read_corners())
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nprocess = \"tt\"\n", "[[corner\nname = \"tt\"\n"])
+def test_limits_file_without_named_corners_fails(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(ResultsError):
+        read_corners(limits)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(ResultsError, match="cannot read"):
+        read_corners(tmp_path / "none.toml")

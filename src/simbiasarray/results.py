@@ -3,7 +3,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-from simbiasarray.corners import CORNERS
 from simbiasarray.predict import PredictInputError
 from simbiasarray.predict import read_values as read_run_values
 
@@ -14,8 +13,24 @@ class ResultsError(Exception):
 
 # INPUTS
 
-def read_values(path: Path) -> list[dict]:
+LIMITS_FILE = Path("signoff/ref.limits.toml")
+
+
+def read_corners(path: Path = LIMITS_FILE) -> list[str]:
+    """The locked corners in the order the limits file gives them."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise ResultsError(f"{path}: cannot read its [[corner]] entries ({exc})") from None
+    corners = [entry.get("name") for entry in data.get("corner", [])]
+    if not corners or not all(isinstance(name, str) for name in corners):
+        raise ResultsError(f"{path}: no [[corner]] entries with a name")
+    return corners
+
+
+def read_values(path: Path, corners: list[str] | None = None) -> list[dict]:
     """signoff's spec/values.csv, each line with the corner and the point of its place."""
+    corners = read_corners() if corners is None else corners
     try:
         values = read_run_values(Path(path))
     except PredictInputError as exc:
@@ -23,7 +38,7 @@ def read_values(path: Path) -> list[dict]:
     for number, entry in enumerate(values, start=2):
         corner, _, point = entry["where"].partition(" ")
         corner = corner.removesuffix(",")  # a sample row reads "tt, sigma of 30 samples"
-        if corner not in CORNERS:
+        if corner not in corners:
             raise ResultsError(f"{path}, line {number}: {corner!r} is not a locked corner")
         entry["corner"], entry["point"] = corner, point
     return values
@@ -59,7 +74,8 @@ def worst(entries: list[dict], bounds: dict) -> dict:
     return min(entries, key=lambda entry: margin(entry["value"], bounds))
 
 
-def table(values: list[dict], limits: dict, rows: list[str]) -> list[dict]:
+def table(values: list[dict], limits: dict, rows: list[str], corners: list[str] | None = None) -> list[dict]:
+    corners = read_corners() if corners is None else corners
     lines = []
     for row in rows:
         if row not in limits:
@@ -68,7 +84,7 @@ def table(values: list[dict], limits: dict, rows: list[str]) -> list[dict]:
         if not entries:
             raise ResultsError(f"row {row} has no value in the run")
         cells = {}
-        for corner in CORNERS:
+        for corner in corners:
             at_corner = [entry for entry in entries if entry["corner"] == corner]
             if at_corner:
                 cells[corner] = worst(at_corner, limits[row])
@@ -88,8 +104,9 @@ def bounds_text(bounds: dict, unit: str) -> str:
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
-def markdown(lines: list[dict]) -> str:
-    corners = [corner for corner in CORNERS if any(corner in line["cells"] for line in lines)]
+def markdown(lines: list[dict], corners: list[str] | None = None) -> str:
+    corners = [corner for corner in (read_corners() if corners is None else corners)
+               if any(corner in line["cells"] for line in lines)]
     out = ["| Row | Limit | " + " | ".join(corners) + " | Worst |", "|---|---|" + "---:|" * (len(corners) + 1)]
     for line in lines:
         cells = []
@@ -106,15 +123,17 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m simbiasarray.results",
                                      description="table of each row's figure at every corner from a signoff run")
     parser.add_argument("values", type=Path, help="spec/values.csv of the run")
-    parser.add_argument("--config", type=Path, nargs="+", default=[Path("signoff/ref.limits.toml"), Path("signoff/ref.toml")])
+    parser.add_argument("--config", type=Path, nargs="+", default=[LIMITS_FILE, Path("signoff/ref.toml")],
+                        help="the limits file first, whose [[corner]] entries give the corners, then the configuration")
     parser.add_argument("--rows", nargs="+", required=True)
     args = parser.parse_args(argv)
     try:
-        lines = table(read_values(args.values), read_limits(args.config), args.rows)
+        corners = read_corners(args.config[0])
+        lines = table(read_values(args.values, corners), read_limits(args.config), args.rows, corners)
     except ResultsError as exc:
         print(f"results: {exc}", file=sys.stderr)
         return 2
-    sys.stdout.write(markdown(lines))
+    sys.stdout.write(markdown(lines, corners))
     return 0
 
 

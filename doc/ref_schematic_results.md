@@ -61,6 +61,41 @@ Where a row runs at several temperatures, supplies or ramps, the cell gives the 
 - The supply at the simulator's reading is worst at -40 C, where the start-up inverters draw most. Under the combined card it is worst at 125 C at ff_rhigh, the case the budget is closed at.
 - The line and psrr stretch rows are missed (Line and PSRR).
 
+## The nine corners
+
+The lock added sf_rhigh and fs_rlow, where the trim's range is least, and every bench now holds each operating point to the DC window (README, 'DC window'). The table below is `signoff run signoff/ref.toml` inside `.ci/run` on a clean clone of ecfc671 with an empty HOME, pinned to cores 2 to 7, read with `python -m simbiasarray.results`. It ended SIGNOFF OPEN on pending rows only.
+
+| Row | Limit | tt | ss | ff | sf | fs | ff_rhigh | ss_rlow | sf_rhigh | fs_rlow | Worst |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| trim_error | at most 3 % | 0.7422 | 0.5118 | 1.019 | 1.236 | 0.3054 | 0.6852 | 1.104 | 1.575 | 0.625 | 1.575 at sf_rhigh, margin 1.42 |
+| trim_range | at least 3 % | 21.12 | 18.79 | 20.15 | 17.48 | 17.09 | 4.493 | 3.772 | 2.153 | 1.8 | 1.8 at fs_rlow, margin -1.2 |
+| trim_step | at most 6 % | 4.483 | 4.584 | 4.378 | 4.29 | 4.673 | 3.808 | 5.423 | 3.728 | 5.526 | 5.526 at fs_rlow, margin 0.474 |
+| tempco | at most 20 % | 4.974 |  |  |  |  |  |  |  |  | 4.974 at tt, margin 15 |
+| tempco_card | at most 20 % | 5.359 |  |  |  |  |  |  |  |  | 5.359 at tt, margin 14.6 |
+| tempco_device | at most 20 % | 1.918 |  |  |  |  |  |  |  |  | 1.918 at tt, margin 18.1 |
+| supply | at most 30 uA | 21.43 (temp=-40) | 21.24 (temp=-40) | 21.64 (temp=-40) | 21.07 (temp=-40) | 21.17 (temp=-40) | 21.57 (temp=-40) | 21.34 (temp=-40) | 21 (temp=-40) | 21.34 (temp=-40) | 21.64 at ff temp=-40, margin 8.36 |
+| supply_card | at most 30 uA | 21.85 (temp=125) | 21.68 (temp=125) | 22.03 (temp=125) | 21.48 (temp=125) | 21.56 (temp=125) | 22.16 (temp=125) | 21.68 (temp=125) | 21.6 (temp=125) | 21.63 (temp=125) | 22.16 at ff_rhigh temp=125, margin 7.84 |
+| startup_settle | at most 3 % | 0.0001257 (ramp=10u temp=-40) | 0.003147 (ramp=1m temp=125) | 0.0004145 (ramp=10u temp=125) | 0.0011 (ramp=1u temp=27) | 0.0005263 (ramp=100u temp=125) | 0.0004546 (ramp=100u temp=125) | 0.00303 (ramp=1u temp=125) | 0.001057 (ramp=100u temp=27) | 0.0004623 (ramp=1m temp=125) | 0.003147 at ss ramp=1m temp=125, margin 3 |
+| startup_off | at most 50 nA | 5.05e-05 (ramp=10u temp=125) | 2.807e-05 (ramp=1u temp=125) | 9.665e-05 (ramp=1u temp=125) | 0.0002696 (ramp=1u temp=125) | 9.373e-06 (ramp=1m temp=125) | 9.666e-05 (ramp=1u temp=125) | 2.806e-05 (ramp=1u temp=125) | 0.0002696 (ramp=1u temp=125) | 9.366e-06 (ramp=100u temp=125) | 0.0002696 at sf_rhigh ramp=1u temp=125, margin 50 |
+| ratio_out1 | at least 0.98 and at most 1.02 | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 at tt temp=-40, margin 0.02 |
+| ratio_out2 | at least 0.98 and at most 1.02 | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 (temp=-40) | 1 at tt temp=-40, margin 0.02 |
+| ratio_sigma_out1 | at most 0.01 | 0.003728 (sigma of 30 samples) |  |  |  |  |  |  |  |  | 0.003728 at tt, sigma of 30 samples, margin 0.00627 |
+| ratio_sigma_out2 | at most 0.01 | 0.002932 (sigma of 30 samples) |  |  |  |  |  |  |  |  | 0.002932 at tt, sigma of 30 samples, margin 0.00707 |
+| noise | at most 0.5 % | 0.02245 (temp=125) | 0.02212 (temp=125) | 0.02279 (temp=125) | 0.02312 (temp=125) | 0.02212 (temp=125) | 0.02253 (temp=125) | 0.02235 (temp=125) | 0.02285 (temp=125) | 0.02232 (temp=125) | 0.02312 at sf temp=125, margin 0.477 |
+| untrimmed | at most 15 % | 3.054 (temp=125) | 4.809 (temp=-40) | 5.902 (temp=125) | 8.076 (temp=125) | 6.971 (temp=-40) | 18.38 (temp=125) | 23.85 (temp=-40) | 20.3 (temp=125) | 26.37 (temp=-40) | 26.37 at fs_rlow temp=-40, margin -11.4 |
+| line | at most 1 % | 0.9513 | 0.9516 | 0.958 | 0.9865 | 0.8485 | 1.069 | 0.7051 | 1.099 | 0.6591 | 1.099 at sf_rhigh, margin -0.0987 |
+| psrr | at least 60 dB | 40.15 | 40.21 | 40.05 | 39.81 | 41.12 | 39.17 | 42.54 | 38.93 | 43.08 | 38.93 at sf_rhigh, margin -21.1 |
+| saturation | at least 0.05 V | 0.1868 (temp=-40 vdd=2.7) | 0.1135 (temp=-40 vdd=2.7) | 0.2599 (temp=-40 vdd=2.7) | 0.09834 (temp=-40 vdd=2.7) | 0.08477 (temp=-40 vdd=2.7) | 0.2618 (temp=-40 vdd=2.7) | 0.111 (temp=-40 vdd=2.7) | 0.09871 (temp=-40 vdd=2.7) | 0.08162 (temp=-40 vdd=2.7) | 0.08162 at fs_rlow temp=-40 vdd=2.7, margin 0.0316 |
+| startup_dc | at least 4 and at most 6 uA | 4.847 (ramp=1u temp=125) | 4.839 (ramp=1u temp=125) | 4.858 (ramp=1u temp=125) | 4.746 (ramp=1u temp=125) | 4.8 (ramp=1u temp=125) | 4.842 (ramp=1u temp=125) | 4.876 (ramp=1u temp=125) | 4.73 (ramp=1u temp=125) | 4.852 (ramp=1u temp=125) | 4.73 at sf_rhigh ramp=1u temp=125, margin 0.73 |
+| startup_release | at most 50 nA | 5.459e-05 (temp=125) | 2.987e-05 (temp=125) | 0.0001065 (temp=125) | 0.0002931 (temp=125) | 1.005e-05 (temp=125) | 0.0001099 (temp=125) | 2.924e-05 (temp=125) | 0.0003009 (temp=125) | 9.798e-06 (temp=125) | 0.0003009 at sf_rhigh temp=125, margin 50 |
+| noise_counted | at most 0.5 % | 0.02303 (temp=125) | 0.02266 (temp=125) | 0.02341 (temp=125) | 0.02376 (temp=125) | 0.02264 (temp=125) | 0.02322 (temp=125) | 0.02282 (temp=125) | 0.02357 (temp=125) | 0.02277 (temp=125) | 0.02376 at sf temp=125, margin 0.476 |
+| supply_card_ratio | at least 0.76 and at most 0.81 | 0.7839 (temp=-40) | 0.7839 (temp=-40) | 0.7839 (temp=-40) | 0.7839 (temp=-40) | 0.7839 (temp=-40) | 0.769 (temp=-40) | 0.7987 (temp=-40) | 0.769 (temp=-40) | 0.7987 (temp=-40) | 0.769 at ff_rhigh temp=-40, margin 0.00902 |
+
+- Every schematic item is met at the nine corners but trim_range at the two new ones: 2.153 % at sf_rhigh (code 15 near 5.11 uA) and 1.8 % at fs_rlow (code 0 near 4.91 uA), against at least 3 %. The item stands in signoff/pending until the trim is sized again on nine corners.
+- The window solved one point again in the whole run: code 9 of the headroom bench's search at sf, 2.7 V, at -40 C and at 125 C. No run was voided.
+- The faults startup_gate_off, skip_card_swap_tempco_ratio and skip_card_swap_supply_ratio are caught. startup_gate_on is not: the window voids each of its 108 start-up runs, because the gate-on circuit's own operating point draws 98 to 122 uA (Design review, 'The DC window voids the gate-on fault').
+- The stretch rows read worse at the new corners: untrimmed 26.37 % at fs_rlow, -40 C, line 1.099 % and psrr 38.93 dB at sf_rhigh.
+
 ## Trim
 
 | Corner | Code | IREF at code 0 (uA) | IREF at code 15 (uA) | trim_error margin (%) | trim_range margin (%) | trim_step margin (%) |
