@@ -28,9 +28,9 @@ that gave it, or says that no run of it was recorded.
        crossing runs stay out of CI.
      - .ci/run prints each stage's time, and the CI budget note keeps those
        times, measured on two cores, with every schematic bench of ref and
-       the four faults in place: 1601 s at e51ab42, 1189 s of it in
-       ``signoff run`` (CI budget, 'Run'; see also 'Raw files of the
-       start-up runs').
+       the four faults in place: 1665 s at ecfc671 at the nine locked
+       corners, 1312 s of it in ``signoff run`` (CI budget, 'Run'; see
+       also 'Raw files of the start-up runs').
    * - Hold capacitor at the cap corners
      - The hold capacitor sized at 245 fF nominal is 214 fF at cap low, where
        kT/C at 125 C is 160 uV against the 150 uV row. At cap high it is
