@@ -1,4 +1,5 @@
 """Writes the ref benches trim, dc, tempco, headroom, noise, match, line, psrr and startup from one circuit and one trim search."""
+import re
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent
@@ -426,6 +427,10 @@ op
 """
 
 
+OPERATING = re.compile(r"^\s*\.?op\b", re.IGNORECASE)
+UNCHECKED = re.compile(r"^\s*\.?(dc|tf|sens|pz|disto)\b", re.IGNORECASE)
+
+
 def window_check(nodes) -> str:
     return WINDOW_CHECK.format(above=f"{WINDOW_ABOVE_SUPPLY_V:g}", nodes=" ".join(nodes),
                                lowest=f"{WINDOW_LOWEST_V:g}", supply=f"{WINDOW_SUPPLY_A:g}")
@@ -437,7 +442,13 @@ def checked(deck: str, nodes=tuple(NODESETS), coded: bool = True) -> str:
     start = WINDOW_START.format(code="set window_code = 0\n" if coded else "")
     operating_point = CHECKED_OP.format(check=window_check(nodes), where=" at code $window_code" if coded else "",
                                         code="let window_code = $window_code\n" if coded else "")
+    for line in head.splitlines():
+        if UNCHECKED.match(line) or OPERATING.match(line):
+            raise ValueError(f"'{line.strip()}' solves an operating point outside the control block, past the DC window")
     lines = control.split("\n")
+    for line in lines:
+        if line.strip() != "op" and (OPERATING.match(line) or UNCHECKED.match(line)):
+            raise ValueError(f"'{line.strip()}' solves an operating point that the DC window cannot check; write a bare op")
     body = "".join(operating_point if line.strip() == "op" else line + "\n" for line in lines[:-1])
     return f"{head}.control\n{start}{body}{lines[-1]}"
 

@@ -566,3 +566,21 @@ that gave it, or says that no run of it was recorded.
      - None in this step. The same remedy as the cascode gate's (a
        cap_mim_m3_1 to VDD) is a candidate when the cascode array is drawn.
      - Pending simbiasarray:crossing:fs_rhigh_3v6_m40c.
+   * - Operating points the window does not see
+     - A second reading of the DC window found that only a bare ``op`` line
+       was checked, while ngspice also solves ``op ; x``, ``OP``, an
+       ``.op`` card and ``dc``, ``tf`` or ``sens``; that the ``noise``,
+       ``ac`` and ``tran`` analyses solve their own operating point, which
+       is not written; that the noise command read a run before judging its
+       points; and that the sizing's trim curves solve operating points with
+       no window.
+     - medium
+     - ``make_benches.py`` refuses every other form of operating point, the
+       noise and card commands judge the points before they read a run, and
+       the in-deck check is run in ngspice just past each bound. The
+       analyses' own points and the sizing's trim curves stay outside the
+       window, as the README says under 'DC window'.
+     - tests/test_window.py (the refused forms, the bounds inside ngspice,
+       the post of every deck bench), tests/test_card.py and
+       tests/test_noise.py (each bench deck judged, a deck without
+       points.raw fails).

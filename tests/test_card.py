@@ -373,3 +373,36 @@ def test_skipped_swap_leaves_the_kit_ratio(tmp_path):
     lines, measured = measure_tiny(patched, tmp_path)
     assert "XR1 A B B sky130_fd_pr__res_xhigh_po_0p35 l=10" in lines
     assert not 0.774 <= measured <= 0.794
+
+
+# DC WINDOW
+
+WINDOW_DECK = """window case
+vdd vdd 0 3.3
+xdut vdd 0 blk
+.subckt blk vdd vss
+rload vdd gp 1meg
+vgp gp vss {gp}
+.ends
+.control
+set appendwrite
+op
+write points.raw
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("gp, inside", [(0.2, True), (-0.2, False)])
+def test_bench_decks_pass_the_window(tmp_path, gp, inside):
+    if inside:
+        card.simulate_bench(WINDOW_DECK.format(gp=gp), tmp_path)
+        assert not (tmp_path / "points.raw").exists()
+    else:
+        with pytest.raises(RunError, match="xdut.gp at -0.2 V, below -0.1 V"):
+            card.simulate_bench(WINDOW_DECK.format(gp=gp), tmp_path)
+
+
+def test_a_bench_deck_that_writes_no_points_fails(tmp_path):
+    with pytest.raises(RunError, match="raw file not found"):
+        card.simulate_bench(WINDOW_DECK.format(gp=0.2).replace("write points.raw\n", ""), tmp_path)

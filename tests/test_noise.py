@@ -178,3 +178,10 @@ def test_failed_simulation_exits_non_zero(tmp_path):
     done = run_command(tmp_path, CASES / "string.spice", CASES / "header_no_models.spice")
     assert done.returncode == 1
     assert f"noise: {tmp_path / 'kit' / 'run.log'}: ngspice reported" in done.stderr
+
+
+def test_each_noise_deck_passes_the_window(string_run):
+    folder, _, _ = string_run
+    for name in ("kit", "switch_resistor", "xhigh_plain", "counted"):
+        assert "write points.raw" in (folder / name / "deck.sp").read_text(), name
+        assert not (folder / name / "points.raw").exists(), f"{name}: points.raw was not judged"

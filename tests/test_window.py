@@ -123,6 +123,27 @@ def test_require_inside_fails_a_point_outside(tmp_path):
     assert path.exists()
 
 
+@pytest.mark.parametrize("order", [(3.45, 3.42), (3.42, 3.45)])
+def test_highest_of_two_nodes_in_both_orders(tmp_path, monkeypatch, capsys, order):
+    gp, s2 = order
+    assert run(tmp_path, monkeypatch, [point(gp=gp, s2=s2)]) == 1
+    highest = "xdut.gp" if gp > s2 else "xdut.s2"
+    assert f"{highest} at 3.45 V, above VDD + 0.1 V" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [((3.35, 21.0), (3.32, 25.0)), ((3.32, 25.0), (3.35, 21.0))])
+def test_summary_takes_the_greatest_over_points_in_both_orders(tmp_path, monkeypatch, capsys, order):
+    rows = [point(gp=gp, supply_ua=supply) for gp, supply in order]
+    assert run(tmp_path, monkeypatch, rows) == 0
+    assert "highest +0.05 V from VDD, supply at most 25 uA" in capsys.readouterr().out
+
+
+def test_supply_under_its_branch_name(tmp_path, monkeypatch, capsys):
+    names = [name if name != "i(vdd)" else "vdd#branch" for name in NAMES]
+    assert run(tmp_path, monkeypatch, [point(supply_ua=60.01)], names=names) == 1
+    assert "supply current 60.01 uA" in capsys.readouterr().err
+
+
 # BAD INPUT
 
 def test_missing_file(tmp_path, monkeypatch, capsys):
@@ -175,31 +196,99 @@ def test_a_transient_is_no_operating_point(tmp_path, monkeypatch, capsys):
     assert "holds 3 points" in capsys.readouterr().err
 
 
+def test_require_inside_fails_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(RunError, match="raw file not found"):
+        window.require_inside(tmp_path / window.POINTS)
+    (tmp_path / window.POINTS).write_bytes(b"Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: one\nBinary:\n")
+    with pytest.raises(RunError, match="is not a count"):
+        window.require_inside(tmp_path / window.POINTS)
+
+
 # BENCHES
+
+OPERATING = re.compile(r"^\s*\.?(op|dc|tf|sens|pz|disto)\b", re.IGNORECASE)
+
+
+def assert_every_op_checked(name, deck):
+    head, control = deck.split(".control\n", 1)
+    assert not any(OPERATING.match(line) for line in head.splitlines()), f"{name}: an analysis outside .control"
+    lines = control.splitlines()
+    ops = [index for index, line in enumerate(lines) if OPERATING.match(line)]
+    assert ops, name
+    for index in ops:
+        assert lines[index].strip() == "op", f"{name}: '{lines[index]}' is no bare op"
+        assert lines[index - 1].strip() in ("option noopiter=0", "option noopiter"), f"{name}: an op without the window"
+    assert control.count("write points.raw") == control.count("option noopiter=0"), name
+
 
 def test_every_op_of_every_bench_is_checked():
     for name, deck in make_benches.benches().items():
-        control = deck.split(".control\n", 1)[1]
-        lines = control.splitlines()
-        ops = [index for index, line in enumerate(lines) if line.strip() == "op"]
-        assert ops, name
-        for index in ops:
-            before = lines[index - 1].strip()
-            assert before in ("option noopiter=0", "option noopiter"), f"{name}: an op without the window"
-        assert control.count("write points.raw") == control.count("option noopiter=0"), name
+        assert_every_op_checked(name, deck)
 
 
 def test_hand_written_core_benches_carry_the_window():
     for name in ("core.sp", "core_op.sp"):
         text = (ROOT / "benches" / name).read_text()
-        assert "write points.raw" in text and "option noopiter" in text, name
+        assert_every_op_checked(name, text)
+        assert text.split(".control\n", 1)[1].startswith(make_benches.WINDOW_START.format(code="")), name
+
+
+@pytest.mark.parametrize("line", ["op ; again", "OP", "op  * note", "dc vdd 0 3.3 0.1", "tf v(out) vdd", "sens v(out)"])
+def test_the_transform_refuses_an_operating_point_it_cannot_check(line):
+    with pytest.raises(ValueError, match="DC window"):
+        make_benches.checked(f"title\nv1 a 0 1\n.control\n{line}\n.endc\n.end\n")
+
+
+def test_the_transform_refuses_an_op_card_in_the_netlist():
+    with pytest.raises(ValueError, match="outside the control block"):
+        make_benches.checked("title\nv1 a 0 1\n.op\n.control\nop\n.endc\n.end\n")
 
 
 def test_every_deck_bench_runs_the_window_post():
-    config = (ROOT / "signoff" / "ref.toml").read_text()
-    for block in config.split("[[bench]]")[1:]:
-        if "deck =" in block:
-            assert "simbiasarray.window" in block, block.split("\n")[1]
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "ref.toml").read_text())
+    window_post = "build/venv/bin/python -m simbiasarray.window --remove"
+    for bench in config["bench"]:
+        if "deck" in bench:
+            steps = [step.strip() for step in bench.get("post", "").split("&&")]
+            assert window_post in steps, bench["name"]
+            assert "||" not in bench["post"] and ";" not in bench["post"], bench["name"]
+
+
+# THE WINDOW INSIDE NGSPICE
+
+def window_deck(gp: float, load_ohm: float = 1e6, vdd: float = 3.3) -> str:
+    block = (f"title\nvdd vdd 0 {vdd}\nxdut vdd 0 blk\n.subckt blk vdd vss\nrload vdd gp {load_ohm:g}\n"
+             f"vgp gp vss {gp:g}\n" + "".join(f"v{node} {node} vss 0.5\n" for node in make_benches.NODESETS
+                                               if node != "gp") + ".ends\n.control\nop\n.endc\n.end\n")
+    return make_benches.checked(block)
+
+
+def run_window_deck(tmp_path, deck):
+    (tmp_path / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stdout[-1500:]
+    return done.stdout
+
+
+@pytest.mark.parametrize("gp, load_ohm, solved_again", [
+    (-0.0999, 1e6, False), (-0.1001, 1e6, True),
+    (3.3999, 1e6, False), (3.4001, 1e6, True),
+])
+def test_the_deck_solves_again_just_past_each_bound(tmp_path, gp, load_ohm, solved_again):
+    log = run_window_deck(tmp_path, window_deck(gp, load_ohm))
+    assert ("left the window, solved again" in log) == solved_again
+
+
+@pytest.mark.parametrize("supply_ua, solved_again", [(59.9, False), (60.1, True)])
+def test_the_deck_solves_again_over_the_supply_bound(tmp_path, supply_ua, solved_again):
+    load_ohm = (3.3 - 0.5) / (supply_ua * 1e-6)
+    log = run_window_deck(tmp_path, window_deck(0.5, load_ohm))
+    assert ("left the window, solved again" in log) == solved_again
+    found, faults = window.judge(tmp_path / window.POINTS)
+    assert len(found) == 1 and bool(faults) == solved_again
 
 
 # THE SS_RHIGH CROSSING

@@ -325,6 +325,13 @@ def simulate(deck: str, folder: Path) -> str:
     return log
 
 
+def simulate_bench(deck: str, folder: Path) -> str:
+    """A bench deck's run whose operating points, written to points.raw, all lie inside the DC window."""
+    log = simulate(deck, folder)
+    require_inside(Path(folder) / POINTS)
+    return log
+
+
 def figures(text: str, names: list[str], log: Path) -> dict[str, float]:
     found = collections.defaultdict(list)
     for name, value in FIGURE.findall(text):
@@ -406,8 +413,7 @@ def run_card(bench: str, netlist_path: Path, header: Path, folder: Path, corner:
         lines, placed = substitute(netlist, nominal, name, card)
         copy = folder / f"{netlist_path.stem}_{name}.spice"
         copy.write_text("\n".join(lines) + "\n")
-        text = simulate(bench_deck(BENCHES[bench], header, copy, name, bench), folder / f"{bench}_{name}")
-        require_inside(folder / f"{bench}_{name}" / POINTS)
+        text = simulate_bench(bench_deck(BENCHES[bench], header, copy, name, bench), folder / f"{bench}_{name}")
         found = figures(text, list(FIGURES[bench]), folder / f"{bench}_{name}" / "run.log")
         if bench == "dc" and not math.isclose(found["temp_c"], run_temp, abs_tol=0.01):
             raise RunError(f"{folder / f'{bench}_{name}' / 'run.log'}: the deck ran at {found['temp_c']:g} C, not at {run_temp:g} C")

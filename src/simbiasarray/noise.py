@@ -6,10 +6,9 @@ from pathlib import Path
 
 from simbiasarray.card import (
     NUMBER, CardError, Netlist, cell_statements, check_counts, check_point, circuit_counts, command, figures,
-    nominal_resistances, read_netlist, replaced, simulate, sized_count, titled_deck,
+    nominal_resistances, read_netlist, replaced, simulate_bench, sized_count, titled_deck,
 )
 from simbiasarray.runner import RunError
-from simbiasarray.window import POINTS, require_inside
 
 DECKS = {"kit": Path("benches/noise.sp"), "code": Path("benches/noise_code.sp")}
 SWITCH_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -159,8 +158,8 @@ def run_noise(netlist_path: Path, header: Path, folder: Path, corner: str, sizin
 
     # KIT NETLIST AS IS
     deck = noise_deck(DECKS["kit"], header, netlist_path.resolve(), "kit netlist")
-    kit = read_run(simulate(deck, folder / "kit"), folder / "kit" / "run.log", [each.name.lower() for each in switches])
-    require_inside(folder / "kit" / POINTS)
+    log = simulate_bench(deck, folder / "kit")
+    kit = read_run(log, folder / "kit" / "run.log", [each.name.lower() for each in switches])
     if not math.isclose(kit.temp_c, run_temp, abs_tol=0.01):
         raise RunError(f"{kit.log}: the deck ran at {kit.temp_c:g} C, not at {run_temp:g} C")
     on = [each for each in switches if each.on(kit.code)]
@@ -181,8 +180,8 @@ def run_noise(netlist_path: Path, header: Path, folder: Path, corner: str, sizin
         copy = folder / f"{netlist_path.stem}_{name}.spice"
         copy.write_text("\n".join(replaced(netlist.lines, swaps)[0]) + "\n")
         deck = noise_deck(DECKS["code"], header, copy, f"{name.replace('_', ' ')} copy", kit.code)
-        run = read_run(simulate(deck, folder / name), folder / name / "run.log")
-        require_inside(folder / name / POINTS)
+        log = simulate_bench(deck, folder / name)
+        run = read_run(log, folder / name / "run.log")
         check_copy(run, kit, name)
         results[f"irms_{name}_pct"] = run.irms_pct
         if name == "switch_resistor":

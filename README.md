@@ -97,6 +97,9 @@ Every operating point of every bench, those of the code searches included, is ac
 
 - Each `op` of a deck is followed by a check of the nodeset nets and the supply. A point outside is solved once more with `option noopiter` (gmin and source stepping, no first Newton solve), which is the solve that lands on the true point where `ngbehavior=hsa` settles on a false one, and the log says so with the code.
 - Each accepted point is appended to points.raw in the run's folder. The post `python -m simbiasarray.window --remove` reads every node of the block (`v(xdut.*)` and the pins) in every point and voids the run, naming the point's code, temperature and VDD and the node or the current, when any point is outside. The command benches (card, noise) make the same check on each deck they run.
+- The `noise`, `ac` and `tran` analyses solve their own operating point right after a checked op, at the same state and with the same `noopiter` setting, which ngspice solves the same way. That point is neither checked nor written to points.raw, so the window rests on that repetition there. The start-up transient is judged by the node check alone (-0.5 V to 4 V), since its first point has VDD at 0 V.
+- `make_benches.py` refuses a deck with an operating point it cannot check (`.op` in the netlist, `dc`, `tf` or `sens`, or `op` with anything after it), and tests/test_window.py runs the in-deck check in ngspice just past each bound.
+- The sizing's trim curves (`size`) solve operating points outside any bench and have no window. They are held by the plausibility bounds of their currents, by a curve that must fall as the resistance rises, and by `make predict`, which holds the predicted trim currents within 1 % of the trim bench.
 - In the signoff run at 3107e15 the headroom bench at sf, 2.7 V (-40 C and 125 C) solved code 9 again, and at the crossing ss_rhigh, 2.7 V every bench solved code 6 again (IREF 4.105 uA against the false 33.74 uA). tests/test_window.py holds the limits, the void path and the ss_rhigh case on a captured schematic.
 - The window voids every start-up run of the fault startup_gate_on, whose own operating point draws 98 to 122 uA. The fault therefore no longer fails startup_off and stands in signoff/pending.
 
