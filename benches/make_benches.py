@@ -2,6 +2,8 @@
 import re
 from pathlib import Path
 
+from simbiasarray.window import ABOVE_SUPPLY_V, LOWEST_V, SUPPLY_UA
+
 FOLDER = Path(__file__).resolve().parent
 TEMPS = [-40, -30, -20, -10, 0, 10, 27, 40, 55, 70, 85, 100, 115, 125]
 LINE_VOLTS = {"low": 2.7, "mid": 3.3, "high": 3.6}
@@ -9,9 +11,6 @@ PSRR_VOLTS = 3.3
 PSRR_STEP_VOLTS = 0.05  # each side of 3.3 V
 NODESETS = {"gp": 2.0, "gn": 0.9, "s2": 0.05, "gc": 2.0, "y": 1.9, "x": 0.85, "vc": 0.9, "vb": 2.0,
             "ciref": 2.0, "ciout1": 2.0, "ciout2": 2.0, "sensep": 0.05, "sensec": 0.05}
-WINDOW_LOWEST_V = -0.1
-WINDOW_ABOVE_SUPPLY_V = 0.1
-WINDOW_SUPPLY_A = 60e-6
 MARGINS = {  # device: kind, for |vds| - |vdsat|
     "xm2_1": "nfet", "xm1_1": "nfet", "xm5_1": "nfet", "xm6_1": "nfet", "xm7_1": "nfet",
     "xmp1_1": "pfet", "xmp3_1": "pfet", "xmb2_1": "pfet",
@@ -427,13 +426,12 @@ op
 """
 
 
-OPERATING = re.compile(r"^\s*\.?op\b", re.IGNORECASE)
-UNCHECKED = re.compile(r"^\s*\.?(dc|tf|sens|pz|disto)\b", re.IGNORECASE)
+SOLVING = re.compile(r"^\s*\.?(op|dc|tf|sens|pz|disto)\b", re.IGNORECASE)  # each solves an operating point
 
 
 def window_check(nodes) -> str:
-    return WINDOW_CHECK.format(above=f"{WINDOW_ABOVE_SUPPLY_V:g}", nodes=" ".join(nodes),
-                               lowest=f"{WINDOW_LOWEST_V:g}", supply=f"{WINDOW_SUPPLY_A:g}")
+    return WINDOW_CHECK.format(above=f"{ABOVE_SUPPLY_V:g}", nodes=" ".join(nodes),
+                               lowest=f"{LOWEST_V:g}", supply=f"{SUPPLY_UA * 1e-6:g}")
 
 
 def checked(deck: str, nodes=tuple(NODESETS), coded: bool = True) -> str:
@@ -443,11 +441,11 @@ def checked(deck: str, nodes=tuple(NODESETS), coded: bool = True) -> str:
     operating_point = CHECKED_OP.format(check=window_check(nodes), where=" at code $window_code" if coded else "",
                                         code="let window_code = $window_code\n" if coded else "")
     for line in head.splitlines():
-        if UNCHECKED.match(line) or OPERATING.match(line):
+        if SOLVING.match(line):
             raise ValueError(f"'{line.strip()}' solves an operating point outside the control block, past the DC window")
     lines = control.split("\n")
     for line in lines:
-        if line.strip() != "op" and (OPERATING.match(line) or UNCHECKED.match(line)):
+        if line.strip() != "op" and SOLVING.match(line):
             raise ValueError(f"'{line.strip()}' solves an operating point that the DC window cannot check; write a bare op")
     body = "".join(operating_point if line.strip() == "op" else line + "\n" for line in lines[:-1])
     return f"{head}.control\n{start}{body}{lines[-1]}"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simbiasarray.nodes import RawError, circuit_nodes, read_plots, signoff_dir
+from simbiasarray.nodes import DEVICE, RawError, circuit_nodes, extremes, read_plots, signoff_dir
 from simbiasarray.runner import RunError
 
 LOWEST_V = -0.1
@@ -69,11 +69,9 @@ def point(index: int, names: list[str], values: np.ndarray, path: Path) -> Point
     if values.shape[0] != 1:
         raise RawError(f"{path}: plot {index + 1} holds {values.shape[0]} points, an operating point holds one")
     row = values[0]
-    nodes = circuit_nodes(names)
-    if not any(names[at].startswith("v(xdut.") for at in nodes):
-        raise RawError(f"{path}: plot {index + 1} has no node of the block under test (v(xdut....))")
-    lowest = min(nodes, key=lambda at: row[at])
-    highest = max(nodes, key=lambda at: row[at])
+    if not any(names[at].startswith(f"v({DEVICE}") for at in circuit_nodes(names)):
+        raise RawError(f"{path}: plot {index + 1} has no node of the block under test (v({DEVICE}...))")
+    highest, lowest = extremes(names, values, path)
     code = column(names, (CODE,), path, index, required=False)
     celsius = column(names, (TEMPERATURE,), path, index, required=False)
     return Point(
@@ -82,8 +80,8 @@ def point(index: int, names: list[str], values: np.ndarray, path: Path) -> Point
         celsius=None if celsius is None else float(row[celsius]),
         vdd=float(row[column(names, (RAIL,), path, index)]),
         supply_ua=-float(row[column(names, SUPPLY, path, index)]) * 1e6,
-        lowest=(float(row[lowest]), names[lowest]),
-        highest=(float(row[highest]), names[highest]),
+        lowest=lowest,
+        highest=highest,
     )
 
 
