@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import os
 import shlex
 import subprocess
 import sys
@@ -279,7 +280,8 @@ def simulate(call: Call, folder: Path) -> int:
     (out / "spec" / "values.csv").unlink(missing_ok=True)  # signoff keeps the folder when it cannot read its configuration
     log = folder / f"{call.name}.log"
     try:
-        result = subprocess.run(call.argv(folder), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        result = subprocess.run(call.argv(folder), capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                                env=os.environ | {"OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
         raise CrossingError("signoff is not on PATH; the crossings run through signoff sim") from None
     log.write_text(f"$ {shlex.join(call.argv(folder))}\n{result.stdout}{result.stderr}")
