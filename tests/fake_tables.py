@@ -2,7 +2,7 @@ import math
 
 from scipy.optimize import brentq
 
-from simbiasarray.production import Corner
+from simbiasarray.sizing.devices import Corner
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 
 from simbiasarray.corners import model_lines
-from simbiasarray.production import Design, solve_ctat, solve_ptat
 from simbiasarray.sizing import load_corners
+from simbiasarray.sizing.devices import Design
+from simbiasarray.sizing.loops import solve_ctat, solve_ptat
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 TABLES = REPOSITORY / "build" / "tables"

@@ -5,27 +5,12 @@ from pathlib import Path
 import pytest
 from fake_tables import LinearResistors, SquareLawTable, fake_corner
 
-from simbiasarray.production import (
-    BITS,
-    Design,
-    Network,
-    SizingError,
-    String,
-    build_strings,
-    card_ratio,
-    check_trim,
-    centred_share,
-    matching_refusal,
-    pieces_for,
-    resistance_for,
-    solve_ctat,
-    solve_ptat,
-    span,
-    string_ohm,
-    switch_ron,
-    trim_figures,
-    trim_margin,
-)
+from simbiasarray.sizing.devices import Design, SizingError
+from simbiasarray.sizing.loops import resistance_for, solve_ctat, solve_ptat
+from simbiasarray.sizing.noise import Network
+from simbiasarray.sizing.resistors import BITS, String, build_strings, card_ratio, pieces_for, string_ohm, switch_ron
+from simbiasarray.sizing.trim import check_trim, trim_figures, trim_margin
+from simbiasarray.sizing.weights import centred_share, matching_refusal, span
 from simbiasarray.spec import load_spec
 
 XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"

@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from simbiasarray.production import CORNER_NAMES, LEG_CORNERS, PIECE_MIN_UM
+from simbiasarray.sizing.command import CORNER_NAMES
+from simbiasarray.sizing.production import LEG_CORNERS
+from simbiasarray.sizing.resistors import PIECE_MIN_UM
 from simbiasarray.spec import load_spec
 
 REPOSITORY = Path(__file__).resolve().parents[1]

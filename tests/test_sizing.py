@@ -3,8 +3,7 @@ import json
 import pytest
 
 from simbiasarray.patterns import PatternError
-from simbiasarray.production import SizingError
-from simbiasarray.sizing import segment_length, size_reference, size_square, square_law
+from simbiasarray.sizing import SizingError, segment_length, size_reference, size_square, square_law
 from simbiasarray.spec import SpecError, load_spec
 
 
@@ -133,7 +132,7 @@ def test_production_refusal_names_the_spec(tmp_path, cases, monkeypatch):
     def refuse(*args):
         raise SizingError("R_C's trim unit: too short; raise trim.units entry 1 of 3 (0.01) to at least 0.0231")
 
-    monkeypatch.setattr("simbiasarray.sizing.size_gmid", refuse)
+    monkeypatch.setattr("simbiasarray.sizing.command.size_gmid", refuse)
     spec = cases / "refusals" / "trim_unit_first.toml"
     with pytest.raises(SpecError) as error:
         size_reference(spec, tmp_path / "ref")
