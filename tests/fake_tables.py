@@ -71,12 +71,26 @@ class LinearResistors:
         return self.ohm(model, 0.0, temp), self.ohm(model, 1.0, temp) - self.ohm(model, 0.0, temp)
 
 
-def fake_corner(name="tt", nfet=None, pfet=None, resistors=None) -> Corner:
+class DiodePnp:
+    """Ideal pnp whose Vbe falls by about 2 mV/K at a microampere."""
+
+    def __init__(self, saturation=7e-18, gap=1.12):
+        self.saturation, self.gap = saturation, gap
+
+    def vbe(self, temp, emitter_current, reading="combined"):
+        kelvin = temp + 273.15
+        thermal = BOLTZMANN * kelvin / CHARGE
+        scale = (kelvin / 300.15) ** 3 * math.exp(self.gap * CHARGE / BOLTZMANN * (1 / 300.15 - 1 / kelvin))
+        return thermal * math.log(emitter_current / (self.saturation * scale))
+
+
+def fake_corner(name="tt", nfet=None, pfet=None, resistors=None, pnp=None) -> Corner:
     return Corner(
         name=name,
         nfet=nfet or SquareLawTable(),
         pfet=pfet or SquareLawTable(ucox=60e-6, vth=0.9),
         resistors=resistors or LinearResistors(),
+        pnp=pnp or DiodePnp(),
         table_w={"nfet": TABLE_W, "pfet": TABLE_W},
         cards={"combined": (-2.47e-3, 2.7e-6, 25.0), "device": (-1.47e-3, 2.7e-6, 27.0)},
     )

@@ -35,6 +35,7 @@ def test_size_writes_sizing_and_netlists(run_cli, spec_path, tmp_path):
         "ref_core.spice",
         "ref_mirror.spice",
         "ref_pair.spice",
+        "ref_pnp.spice",
         "ref_rp.spice",
     ]
 

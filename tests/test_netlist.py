@@ -1,12 +1,15 @@
 import json
+import re
+from pathlib import Path
 
 import pytest
 
 from simbiasarray import netlist
-from simbiasarray.netlist import format_device, format_number, string_links, write_schematics
+from simbiasarray.netlist import format_device, format_number, string_links, string_nodesets, write_schematics
 from simbiasarray.sizing import size_square
-from simbiasarray.spec import load_spec
+from simbiasarray.spec import PNP, load_spec
 
+CASES = Path(__file__).resolve().parent / "cases"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
@@ -36,6 +39,7 @@ def cells(tmp_path, sizing):
         "ref_core.spice",
         "ref_mirror.spice",
         "ref_pair.spice",
+        "ref_pnp.spice",
         "ref_rp.spice",
     ]
     return {path.stem: parse(path) for path in paths}
@@ -116,7 +120,7 @@ def test_rp_of_two_kinds_in_series_order(tmp_path, cases):
     lines = (tmp_path / "ref_rp.spice").read_text().splitlines()
     instances = [line.split() for line in lines if line.startswith("X")]
     nets = ["S2", *(f"RP{index}" for index in range(1, len(pieces))), "VSS"]
-    assert len(instances) == len(pieces) == 22
+    assert len(instances) == len(pieces) == 21
     for index, (fields, piece) in enumerate(zip(instances, pieces)):
         assert fields == [f"XRP_{index + 1}", nets[index], nets[index + 1], "VSS", piece["model"],
                           f"l={format_number(piece['l'])}"]
@@ -195,9 +199,67 @@ def test_block_outputs_sum_both_gates_under_one_cascode(block):
         assert cascode[1:5] == [output, "VC", f"C{output}", f"C{output}"]
 
 
+def test_block_pnp_has_collector_and_base_on_vss(block):
+    _, (_, _, instances) = block
+    assert [fields for fields in instances if fields[0].startswith("XQ")] == [["XQ1", "VSS", "VSS", "E", PNP]]
+
+
+def test_block_ctat_loop_stacks_m5_on_the_emitter(block):
+    sizing, (_, _, instances) = block
+    counts = sizing["counts"]
+    loop = {"XM5": ("Y", "Y", "E", "VSS"), "XM6": ("GC", "Y", "X", "VSS"), "XMP3": ("Y", "GC", "VDD", "VDD"),
+            "XMP4": ("GC", "GC", "VDD", "VDD")}
+    for prefix, nodes in loop.items():
+        devices = instances_of(instances, prefix)
+        assert len(devices) == counts[prefix[1:].lower()] > 0, prefix
+        assert {tuple(fields[1:5]) for fields in devices} == {nodes}, prefix
+    on_emitter = sorted(fields[0].split("_")[0] for fields in instances if "E" in fields[1:5])
+    assert on_emitter == ["XM5"] * counts["m5"] + ["XQ1"]
+    # M5 and M6 at the same current density, so X sits at Vbe over R_C
+    assert counts["m5"] == counts["m6"] == 2
+    assert string_links(sizing, "rc")[0][0] == "X"
+
+
+def test_block_cascode_bias_sits_on_the_ptat_gate(block):
+    sizing, (_, _, instances) = block
+    [m7] = instances_of(instances, "XM7")
+    assert m7[1:5] == ["VC", "GN", "VSS", "VSS"]
+    bias = sizing["units"]["bias"]
+    assert m7[6:8] == [f"w={format_number(bias['w'])}", f"l={format_number(bias['l'])}"]
+
+
+def test_block_ctat_sense_has_its_own_pulldown(block):
+    sizing, (_, _, instances) = block
+    units = sizing["units"]
+    assert units["pulldown"]["w"] != units["ctat_pulldown"]["w"]
+    for loop, unit in (("P", "pulldown"), ("C", "ctat_pulldown")):
+        [pulldown] = instances_of(instances, f"XPD{loop}")
+        assert pulldown[5:8] == [units[unit]["model"], f"w={format_number(units[unit]['w'])}",
+                                 f"l={format_number(units[unit]['l'])}"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_pulldown_follows_its_own_unit(tmp_path, cases, order):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    widths = [3.0, 7.0][::order]
+    sizing["units"]["pulldown"]["w"], sizing["units"]["ctat_pulldown"]["w"] = widths
+    write_schematics(sizing, tmp_path)
+    _, _, instances = parse(tmp_path / "ref.spice")
+    found = [instances_of(instances, f"XPD{loop}")[0][6] for loop in ("P", "C")]
+    assert found == [f"w={format_number(width)}" for width in widths]
+
+
+@pytest.mark.parametrize("key", ["pnp", "ctat_pulldown"])
+def test_block_without_a_new_unit_fails(tmp_path, cases, key):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    del sizing["units"][key]
+    with pytest.raises(KeyError, match=key):
+        write_schematics(sizing, tmp_path)
+
+
 def test_block_startup_returns_through_suvss(block):
     _, (_, _, instances) = block
-    for loop, gate, sense in (("P", "GP", "GN"), ("C", "GC", "X")):
+    for loop, gate, sense in (("P", "GP", "GN"), ("C", "GC", "Y")):
         [device] = instances_of(instances, f"XSU{loop}")
         assert device[1:5] == [gate, f"SENSE{loop}", "SUVSS", "VSS"]
         [pulldown] = instances_of(instances, f"XPD{loop}")
@@ -208,7 +270,7 @@ def test_block_startup_returns_through_suvss(block):
 
 def test_block_pullups_stack_with_bodies_on_sources(block):
     sizing, (_, _, instances) = block
-    for loop, sense in (("P", "GN"), ("C", "X")):
+    for loop, sense in (("P", "GN"), ("C", "Y")):
         pullups = [instances_of(instances, f"XPU{loop}{index}")[0] for index in range(1, sizing["counts"]["pullups"] + 1)]
         upper = "VDD"
         for fields in pullups:
@@ -239,7 +301,7 @@ def test_block_has_no_ideal_element(block):
     assert all(fields[0].startswith("X") for fields in instances)
     models = {[field for field in fields if "=" not in field][-1] for fields in instances}
     assert models <= {
-        NFET, PFET, "sky130_fd_pr__cap_mim_m3_1", *{f"sky130_fd_pr__res_{kind}_po_{width}" for kind in ("high", "xhigh")
+        NFET, PFET, PNP, "sky130_fd_pr__cap_mim_m3_1", *{f"sky130_fd_pr__res_{kind}_po_{width}" for kind in ("high", "xhigh")
                                                   for width in ("0p35", "0p69", "1p41", "2p85", "5p73")}}
 
 
@@ -274,8 +336,10 @@ def test_rewrite_garbled_sizing(tmp_path, capsys, text):
 # BENCH PARAMETERS
 
 def sized(target=None):
-    trim = {} if target is None else {"target_ua": target}
-    return {"spec": "specs/mine.toml", "corners": {"tt": {"code": 9}}, "trim": trim}
+    sizing = json.loads((CASES / "sizing_gmid.json").read_text())
+    sizing["corners"]["tt"]["code"] = 9
+    sizing["trim"] = {} if target is None else {"target_ua": target}
+    return {**sizing, "spec": "specs/mine.toml"}
 
 
 @pytest.mark.parametrize("target", [2.0, 10.0])
@@ -286,6 +350,87 @@ def test_bench_parameters_carry_the_spec_target(tmp_path, target):
 
 
 def test_bench_parameters_refuse_a_sizing_without_target(tmp_path):
-    with pytest.raises(KeyError):
+    with pytest.raises(KeyError, match="target_ua"):
         netlist.bench_parameters(sized(), tmp_path / "bench_parameters.spice")
     assert not (tmp_path / "bench_parameters.spice").exists()
+
+
+def test_bench_parameters_carry_the_string_nodesets(tmp_path):
+    sizing = sized(5.0)
+    text = netlist.bench_parameters(sizing, tmp_path / "bench_parameters.spice").read_text()
+    lines = text.splitlines()
+    assert lines[:3] == ["* generated by simbiasarray size from specs/mine.toml", ".param default_code = 9",
+                         ".param target_ua = 5"]
+    assert lines[3:] == string_nodesets(sizing)
+
+
+# STRING NODESETS
+
+def nodeset_values(lines):
+    assert all(line.startswith(".nodeset ") and len(line.split()) <= 9 for line in lines)
+    pairs = [re.fullmatch(r"v\(xdut\.(\w+)\)=(\S+)", field) for line in lines for field in line.split()[1:]]
+    assert all(pairs)
+    return [(pair.group(1), float(pair.group(2))) for pair in pairs]
+
+
+def test_one_nodeset_per_inner_string_node(cases):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    values = nodeset_values(string_nodesets(sizing))
+    tt = sizing["corners"]["tt"]
+    tops = {"rp": tt["core_ua"] * 1e-6 * sizing["core"]["r_p_ohm"], "rc": tt["vx_v"]}
+    assert 0 < tops["rp"] < tops["rc"] < sizing["vdd"]
+    for name, top in tops.items():
+        inner = [lower.lower() for _, lower, _ in string_links(sizing, name)][:-1]
+        found = [(node, value) for node, value in values if node.startswith(name)]
+        assert [node for node, _ in found] == inner
+        levels = [value for _, value in found]
+        assert all(0 < value < top for value in levels)
+        assert all(lower < upper for upper, lower in zip(levels, levels[1:]))
+    assert len(values) == len(sizing["strings"]["rp"]["pieces"]) + len(sizing["strings"]["rc"]["pieces"]) - 2
+    nodes = [node for node, _ in values]
+    assert "vss" not in nodes and "x" not in nodes and "s2" not in nodes
+
+
+def test_nodesets_share_the_top_voltage_by_sheet(cases):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    xhigh = {"model": "sky130_fd_pr__res_xhigh_po_0p35", "w": 0.35, "l": 3.5, "segment": "fixed"}
+    high = {"model": "sky130_fd_pr__res_high_po_1p41", "w": 1.41, "l": 8.8125, "segment": "fixed"}
+    # 20 kohm of res_xhigh_po over two 2 kohm pieces of res_high_po at the rough sheets
+    sizing["strings"]["rc"]["pieces"] = [xhigh, high, high]
+    sizing["corners"]["tt"]["vx_v"] = 0.72
+    values = dict(nodeset_values(string_nodesets(sizing)))
+    assert {node: value for node, value in values.items() if node.startswith("rc")} == {
+        "rc1": pytest.approx(0.12, abs=1e-4), "rc2": pytest.approx(0.06, abs=1e-4)}
+
+
+def test_a_one_piece_string_has_no_nodeset(cases):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    del sizing["strings"]["rc"]["pieces"][1:]
+    nodes = [node for node, _ in nodeset_values(string_nodesets(sizing))]
+    assert nodes and not [node for node in nodes if node.startswith("rc")]
+
+
+@pytest.mark.parametrize(("section", "key"), [("tt", "vx_v"), ("tt", "core_ua"), ("core", "r_p_ohm")])
+def test_nodesets_without_a_top_voltage_fail(tmp_path, section, key):
+    sizing = sized(5.0)
+    entry = sizing["corners"]["tt"] if section == "tt" else sizing["core"]
+    del entry[key]
+    with pytest.raises(KeyError, match=key):
+        string_nodesets(sizing)
+    with pytest.raises(KeyError, match=key):
+        netlist.bench_parameters(sizing, tmp_path / "bench_parameters.spice")
+    assert not (tmp_path / "bench_parameters.spice").exists()
+
+
+def test_nodesets_refuse_a_piece_of_another_model(cases):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    sizing["strings"]["rc"]["pieces"][1]["model"] = "sky130_fd_pr__res_generic_po"
+    with pytest.raises((KeyError, ValueError), match="sky130_fd_pr__res_generic_po"):
+        string_nodesets(sizing)
+
+
+def test_block_refuses_a_pnp_count_other_than_one(tmp_path, cases):
+    sizing = json.loads((cases / "sizing_gmid.json").read_text())
+    sizing["counts"]["pnp"] = 2
+    with pytest.raises((KeyError, ValueError), match="counts.pnp"):
+        write_schematics(sizing, tmp_path)

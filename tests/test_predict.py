@@ -1,6 +1,8 @@
 import copy
 import json
 import math
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +11,7 @@ import pytest
 
 from simbiasarray.predict import (
     CORNERS,
+    CTAT_LIMITS_PCT,
     LIMITS_PCT,
     NOISE_FIGURE,
     PRINTED,
@@ -18,11 +21,18 @@ from simbiasarray.predict import (
     TRIM_LIMIT_PCT,
     PredictInputError,
     compare,
+    compare_ctat,
     compare_ratios,
     compare_noise,
     compare_trim,
     corner_calls,
+    ctat_calls,
+    ctat_codes,
+    ctat_point,
+    follower_units,
     noise_call,
+    predicted_ctat,
+    read_ctat,
     read_noise,
     read_printed,
     read_ratio_samples,
@@ -36,10 +46,12 @@ from simbiasarray.predict import (
     worst_corners,
 )
 
+REPOSITORY = Path(__file__).resolve().parents[1]
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 CASES = Path(__file__).resolve().parent / "cases"
 CORE = ("iref_ua", "noise_pct")
 BASE = json.loads((CASES / "predict_core.json").read_text())
+CTAT = json.loads((CASES / "predict_ctat.json").read_text())  # sizing of the pnp loop and its ctat_op runs
 
 
 @pytest.fixture
@@ -62,6 +74,16 @@ def matching():
     return copy.deepcopy(BASE["matching"])
 
 
+@pytest.fixture
+def ctat_corners():
+    return copy.deepcopy(CTAT["corners"])
+
+
+@pytest.fixture
+def ctat_simulated():
+    return copy.deepcopy(CTAT["simulated"])
+
+
 def judge(predicted, simulated):
     return compare(predicted, simulated, "sizing.json", "runs")
 
@@ -76,6 +98,10 @@ def judge_ratios(matching, simulated):
 
 def judge_noise(corners, simulated):
     return compare_noise(corners, simulated, "sizing.json", "runs")
+
+
+def judge_ctat(corners, simulated):
+    return compare_ctat(predicted_ctat(corners, "sizing.json"), simulated, "runs")
 
 
 def only(comparisons, corner, figure):
@@ -360,6 +386,220 @@ def test_noise_call_runs_tt_at_27_c_in_its_own_folder(tmp_path):
     assert command[command.index("--corner") + 1] == "tt" and command[command.index("--at") + 1] == "temp=27"
     assert command[command.index("--out") + 1] == str(tmp_path / "noise_tt") and log == tmp_path / "noise_tt.log"
     assert "--schematic" in command and command[command.index("-j") + 1] == "1"
+
+
+# CTAT LOOP COMPARISON
+
+def test_ctat_base_case_passes(ctat_corners, ctat_simulated):
+    comparisons = judge_ctat(ctat_corners, ctat_simulated)
+    assert len(comparisons) == len(CORNERS) * len(CTAT_LIMITS_PCT)
+    assert all(one.passed for one in comparisons)
+    assert {figure: only(comparisons, "tt", figure).limit_pct for figure in CTAT_LIMITS_PCT} == {
+        "ctat_ua": 10, "vx_v": 10, "vstar_m5_v": 20, "vstar_m6_v": 20}
+    assert only(comparisons, "sf", "vstar_m5_v").error_pct == pytest.approx((0.1203 - 0.109367) / 0.109367 * 100)
+
+
+@pytest.mark.parametrize("figure", list(CTAT_LIMITS_PCT))
+@pytest.mark.parametrize(("offset", "passed"), [(0.01, False), (-0.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ctat_figure_just_past_its_limit(ctat_corners, ctat_simulated, figure, offset, passed, sign):
+    limit = CTAT_LIMITS_PCT[figure]
+    ctat_simulated["ctat"]["fs"][figure] = 100.0
+    ctat_corners["fs"][figure] = 100.0 + sign * (limit + offset)
+    comparison = only(judge_ctat(ctat_corners, ctat_simulated), "fs", figure)
+    assert comparison.error_pct == pytest.approx(limit + offset)
+    assert comparison.passed is passed
+
+
+@pytest.mark.parametrize("figure", list(CTAT_LIMITS_PCT))
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_ctat_prediction_off_by_two_fails(ctat_corners, ctat_simulated, figure, factor):
+    ctat_corners["ss_rlow"][figure] = ctat_simulated["ctat"]["ss_rlow"][figure] * factor
+    comparisons = judge_ctat(ctat_corners, ctat_simulated)
+    assert not only(comparisons, "ss_rlow", figure).passed
+    assert sum(not one.passed for one in comparisons) == 1
+
+
+def test_ctat_x_and_y_swapped_fails(ctat_corners, ctat_simulated):
+    run = ctat_simulated["ctat"]["sf"]
+    run["vx_v"], run["vy_v"] = run["vy_v"], run["vx_v"]
+    assert not only(judge_ctat(ctat_corners, ctat_simulated), "sf", "vx_v").passed
+
+
+@pytest.mark.xfail(strict=True, reason="X and E sit within a millivolt of each other by design (X = Vbe), so no relative "
+                                       "limit on vx_v tells them apart; a swap of the two is not caught")
+def test_ctat_x_and_e_swapped_fails(ctat_corners, ctat_simulated):
+    run = ctat_simulated["ctat"]["sf"]
+    run["vx_v"], run["ve_v"] = run["ve_v"], run["vx_v"]
+    assert not only(judge_ctat(ctat_corners, ctat_simulated), "sf", "vx_v").passed
+
+
+@pytest.mark.parametrize(("first", "second", "worst"), [("ff", "sf", "ff"), ("sf", "ff", "sf")])
+def test_worst_ctat_corner_in_both_orders(ctat_corners, ctat_simulated, first, second, worst):
+    ctat_corners[first]["ctat_ua"] = ctat_simulated["ctat"][first]["ctat_ua"] * 1.08
+    ctat_corners[second]["ctat_ua"] = ctat_simulated["ctat"][second]["ctat_ua"] * 1.06
+    comparisons = judge_ctat(ctat_corners, ctat_simulated)
+    assert worst_corners(comparisons)["ctat_ua"].corner == worst
+    assert f"| ctat_ua | {worst} | 8.00 | 10 | pass |" in render(comparisons, ("sizing.json", "runs"))
+
+
+def test_ctat_failure_is_reported(ctat_corners, ctat_simulated):
+    ctat_corners["tt"]["ctat_ua"] = 1.2638 * 2
+    comparisons = judge_ctat(ctat_corners, ctat_simulated)
+    text = render(comparisons, ("sizing.json", "runs"))
+    assert "| tt | ctat_ua | 2.5276 | 1.2638 | 100.00 | 10 | FAIL |" in text
+    assert "| tt | vx_v | 0.6859 | 0.68593 | 0.00 | 10 | pass |" in text
+    assert "| ctat_ua | tt | 100.00 | 10 | FAIL |" in text
+    assert "ctat_ua, vx_v, vstar_m5_v, vstar_m6_v are the ctat_op bench's operating point" in text
+    assert f"{len(comparisons) - 1} of {len(comparisons)} comparisons are within their limits." in text
+
+
+@pytest.mark.parametrize("figure", list(CTAT_LIMITS_PCT))
+def test_missing_ctat_prediction_fails(ctat_corners, ctat_simulated, figure):
+    del ctat_corners["ff_rhigh"][figure]
+    with pytest.raises(PredictInputError, match=rf"^sizing.json: corners\.ff_rhigh\.{figure} is missing; .* run size again"):
+        judge_ctat(ctat_corners, ctat_simulated)
+
+
+@pytest.mark.parametrize("corners", ["no corner", None])
+def test_sizing_without_a_corner_fails(ctat_corners, ctat_simulated, corners):
+    if corners:
+        del ctat_corners["fs"]
+    else:
+        ctat_corners = None
+    corner = "fs" if corners else "tt"
+    with pytest.raises(PredictInputError, match=rf"^sizing.json: corners\.{corner} is missing; .* run size again"):
+        judge_ctat(ctat_corners, ctat_simulated)
+
+
+@pytest.mark.parametrize("value", ["0.6859", None, True, math.nan, -math.inf, [0.6859]])
+def test_garbled_ctat_prediction_fails(ctat_corners, ctat_simulated, value):
+    ctat_corners["ss"]["vx_v"] = value
+    with pytest.raises(PredictInputError, match=r"^sizing.json: corners\.ss\.vx_v = .* is not a finite number"):
+        judge_ctat(ctat_corners, ctat_simulated)
+
+
+@pytest.mark.parametrize("remove", ["figure", "corner"])
+def test_missing_ctat_run_fails(ctat_corners, ctat_simulated, remove):
+    if remove == "figure":
+        del ctat_simulated["ctat"]["ff"]["vstar_m6_v"]
+    else:
+        del ctat_simulated["ctat"]["ff"]
+    path = r"ctat\.ff\.vstar_m6_v" if remove == "figure" else r"ctat\.ff"
+    with pytest.raises(PredictInputError, match=rf"^runs: {path} is missing; every corner .* needs the ctat_op bench's"):
+        judge_ctat(ctat_corners, ctat_simulated)
+
+
+def test_zero_simulated_ctat_current_fails(ctat_corners, ctat_simulated):
+    ctat_simulated["ctat"]["tt"]["ctat_ua"] = 0.0
+    with pytest.raises(PredictInputError, match=r"runs: ctat\.tt\.ctat_ua is 0"):
+        judge_ctat(ctat_corners, ctat_simulated)
+
+
+def test_codes_of_the_sizing(ctat_corners):
+    assert ctat_codes(ctat_corners, "sizing.json") == {
+        "tt": 9, "ss": 9, "ff": 9, "sf": 9, "fs": 9, "ff_rhigh": 14, "ss_rlow": 3}
+
+
+@pytest.mark.parametrize("value", [16, -1, 8.5, True, None, "9"])
+def test_garbled_code_fails(ctat_corners, value):
+    ctat_corners["ss_rlow"]["code"] = value
+    with pytest.raises(PredictInputError, match=r"^sizing.json: corners\.ss_rlow\.code = .* is not a trim code"):
+        ctat_codes(ctat_corners, "sizing.json")
+
+
+@pytest.mark.parametrize("counts", [{}, {"m6": 0}, {"m6": 2.0}, {"m6": True}, {"m6": "2"}, None])
+def test_garbled_follower_count_fails(counts):
+    with pytest.raises(PredictInputError, match=r"^sizing.json: counts\.m6 = .* is not a count of M6 units"):
+        follower_units(counts, "sizing.json")
+
+
+def place_ctat_log(runs: Path, corner: str, code: int, name: str) -> None:
+    log = runs / f"ctat_op_{corner}" / "spec" / "ctat_op" / ctat_point(corner, code) / "run.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text((CASES / name).read_text())
+
+
+def test_ctat_figures_of_a_real_run(tmp_path):
+    place_ctat_log(tmp_path, "tt", 9, "run_ctat_op.txt")
+    assert read_ctat(tmp_path, "tt", 9, 2) == {"ctat_ua": 1.2638, "vx_v": 0.685932, "vstar_m5_v": 0.10949,
+                                               "vstar_m6_v": 0.109444, "ve_v": 0.685757, "vy_v": 1.75201}
+
+
+@pytest.mark.parametrize(
+    ("name", "message"),
+    [
+        ("run_ctat_op_nan.txt", "run.log: vstar_m6_v = nan is not a finite number"),
+        ("run_ctat_op_no_vx.txt", "run.log: the bench printed vx_v 0 times"),
+        ("run_ctat_op_twice.txt", "run.log: the bench printed ctat_ua 2 times"),
+        ("run_ctat_op_code4.txt", "run.log: the ctat_op bench ran at code 4, not at the predicted code 9; "
+                                  "run it with --at default_code=9"),
+        ("run_ctat_op_hot.txt", "run.log: the ctat_op bench ran at 125 C, not at 27 C"),
+        ("run_ctat_op_three_units.txt", "run.log: the ctat_op bench adds up 3 units of M6 where the sizing has 2; "
+                                        "set M6_UNITS = 2 in benches/make_benches.py"),
+    ],
+)
+def test_garbled_ctat_log_fails(tmp_path, name, message):
+    place_ctat_log(tmp_path, "tt", 9, name)
+    with pytest.raises(PredictInputError, match=message):
+        read_ctat(tmp_path, "tt", 9, 2)
+
+
+def test_ctat_log_of_another_code_is_not_read(tmp_path):
+    place_ctat_log(tmp_path, "tt", 8, "run_ctat_op.txt")
+    with pytest.raises(PredictInputError, match=r"tt_default_code_9\.0/run\.log: run log not found"):
+        read_ctat(tmp_path, "tt", 9, 2)
+
+
+def test_ctat_calls_pass_each_corner_its_code(tmp_path, ctat_corners):
+    codes = ctat_codes(ctat_corners, "sizing.json")
+    calls = ctat_calls(tmp_path, "signoff/ref.toml", codes)
+    assert len(calls) == len(CORNERS)
+    for (command, log), corner in zip(calls, CORNERS):
+        assert command[:4] == ["signoff", "sim", "signoff/ref.toml", "ctat_op"]
+        assert command[command.index("--corner") + 1] == corner
+        assert command[command.index("--at") + 1] == f"default_code={codes[corner]}"
+        assert command[command.index("--out") + 1] == str(tmp_path / f"ctat_op_{corner}")
+        assert log == tmp_path / f"ctat_op_{corner}.log"
+        assert "--schematic" in command and command[command.index("-j") + 1] == "1"
+
+
+# CTAT LOOP RUN
+
+def ctat_run(runs: Path, config: str, code: int) -> dict[str, float]:
+    out = runs / "ctat_op_tt"
+    done = subprocess.run(["signoff", "sim", config, "ctat_op", "--corner", "tt", "--schematic", "-j", "1",
+                           "--at", f"default_code={code}", "--out", str(out)], cwd=REPOSITORY, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"}, check=False)
+    assert done.returncode == 0, done.stdout + done.stderr
+    log = out / "spec" / "ctat_op" / ctat_point("tt", code) / "run.log"
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text())}
+
+
+def test_ctat_current_is_the_current_of_the_string_top(tmp_path):
+    # The probe reads the top head of res_xhigh_po in the combined models, which only X and the M6 sources reach.
+    sizing = REPOSITORY / "build" / "ref" / "sizing.json"
+    if not sizing.is_file():
+        pytest.fail("build/ref/sizing.json is missing; run `make size` first")
+    top = json.loads(sizing.read_text())["strings"]["rc"]["pieces"][0]["model"]
+    assert "res_xhigh_po" in top, f"the top piece of R_C is {top}; probe its own head resistor in this test"
+    deck = (REPOSITORY / "benches" / "ctat_op.sp").read_text().replace(
+        ".endc", 'let string_ua = @r.xdut.xrc_1.x0.rend1[i] * 1e6\necho "string_ua = $&string_ua"\n.endc')
+    (tmp_path / "ctat_probe.sp").write_text(deck)
+    config = (REPOSITORY / "signoff" / "ref.toml").read_text().replace(
+        'deck = "benches/ctat_op.sp"', f'deck = "{tmp_path / "ctat_probe.sp"}"')
+    (tmp_path / "probe.toml").write_text(config)
+    printed = ctat_run(tmp_path, str(tmp_path / "probe.toml"), 4)
+    assert printed["code"] == 4
+    assert printed["ctat_ua"] == pytest.approx(printed["string_ua"], rel=1e-4)
+
+
+def test_ctat_run_takes_its_code_from_the_command_line(tmp_path):
+    printed = {code: ctat_run(tmp_path / str(code), "signoff/ref.toml", code) for code in (0, 15)}
+    assert (printed[0]["code"], printed[15]["code"]) == (0, 15)
+    # The trim moves IREF by about 50 % from code 0 to 15, mostly through R_C, so a code left unset reads near 1
+    assert printed[15]["ctat_ua"] > printed[0]["ctat_ua"] * 1.2
+    assert read_ctat(tmp_path / "15", "tt", 15, 2)["ctat_ua"] == printed[15]["ctat_ua"]
 
 
 # VALUES FILE
@@ -649,6 +889,15 @@ def test_every_call_has_its_own_folder(tmp_path):
 
 # COMMAND
 
+def write_ctat_runs(runs: Path, corners: dict, simulated: dict) -> None:
+    for corner, figures in simulated["ctat"].items():
+        code = corners[corner]["code"]
+        log = runs / f"ctat_op_{corner}" / "spec" / "ctat_op" / ctat_point(corner, code) / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"code = {code}\ntemp_c = 27\nm6_units = 2\n" + "".join(
+            f"{name} = {value}\n" for name, value in figures.items()))
+
+
 def write_runs(runs: Path, simulated: dict) -> None:
     for corner, figures in simulated["core"].items():
         core = runs / f"core_{corner}" / "spec"
@@ -671,13 +920,16 @@ def write_runs(runs: Path, simulated: dict) -> None:
 
 
 @pytest.fixture
-def build(tmp_path, predicted, simulated, corners):
+def build(tmp_path, predicted, simulated, corners, ctat_corners, ctat_simulated):
     (tmp_path / "ref").mkdir()
     predicted["core_sigma_pct"] = sigma_pct(spread(SAMPLES)) * 1.1
     matching = {"ratio_sigma_pct": 0.29}
-    (tmp_path / "ref" / "sizing.json").write_text(
-        json.dumps({"design": "ref", "corners": corners, "predictions": predicted, "matching": matching}))
+    for corner, entry in corners.items():
+        entry |= {figure: ctat_corners[corner][figure] for figure in CTAT_LIMITS_PCT}
+    (tmp_path / "ref" / "sizing.json").write_text(json.dumps({
+        "design": "ref", "counts": CTAT["counts"], "corners": corners, "predictions": predicted, "matching": matching}))
     write_runs(tmp_path / "predict", simulated)
+    write_ctat_runs(tmp_path / "predict", corners, ctat_simulated)
     return tmp_path
 
 
@@ -701,6 +953,8 @@ def test_reused_runs_pass(build):
     assert simulated["ratio_out1_sigma_pct"] == pytest.approx(0.3 * math.sqrt(SAMPLES / (SAMPLES - 1)))
     assert simulated["block_noise_pct"] == 0.0198180986
     assert "| tt | block_noise_pct | 0.02328 | 0.019818 | 17.47 | 20 | pass |" in report
+    assert "| ff_rhigh | vstar_m6_v | 0.1203 | 0.10938 | 9.98 | 20 | pass |" in report
+    assert simulated["ctat"]["ss"] == CTAT["simulated"]["ctat"]["ss"]
 
 
 def test_prediction_off_exits_1(build):
@@ -734,6 +988,48 @@ def test_ratio_prediction_off_exits_1(build):
     assert "| tt | ratio_out1_sigma_pct | 0.61 | 0.30513 | 99.92 | 35 | FAIL |" in result.stdout
 
 
+def test_ctat_prediction_off_exits_1(build):
+    sizing = build / "ref" / "sizing.json"
+    data = json.loads(sizing.read_text())
+    data["corners"]["sf"]["vx_v"] = 0.683903 / 2
+    sizing.write_text(json.dumps(data))
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 1
+    assert "| sf | vx_v | 0.34195 | 0.6839 | 50.00 | 10 | FAIL |" in result.stdout
+    assert "| vx_v | sf | 50.00 | 10 | FAIL |" in result.stdout
+
+
+def test_ctat_run_at_another_code_exits_2(build):
+    log = build / "predict" / "ctat_op_tt" / "spec" / "ctat_op" / ctat_point("tt", 9) / "run.log"
+    log.write_text((CASES / "run_ctat_op_code4.txt").read_text())
+    result = predict("--build", build, "--reuse")
+    assert result.returncode == 2
+    assert "the ctat_op bench ran at code 4, not at the predicted code 9" in result.stderr
+    assert not (build / "predict" / "report.md").exists()
+
+
+@pytest.mark.parametrize(("remove", "message"), [
+    ("figure", "sizing.json: corners.tt.vstar_m6_v is missing; the production mode of size writes"),
+    ("counts", "sizing.json: counts.m6 = None is not a count of M6 units; run size again"),
+])
+def test_stale_sizing_exits_2_before_any_simulation(build, remove, message):
+    sizing = build / "ref" / "sizing.json"
+    data = json.loads(sizing.read_text())
+    if remove == "figure":
+        del data["corners"]["tt"]["vstar_m6_v"]
+    else:
+        del data["counts"]
+    sizing.write_text(json.dumps(data))
+    empty = build / "bin"
+    empty.mkdir()
+    result = subprocess.run([sys.executable, "-m", "simbiasarray.predict", "--build", str(build)],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False,
+                            env={"PATH": str(empty)})
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "signoff is not on PATH" not in result.stderr
+
+
 def test_missing_match_run_exits_2(build):
     (build / "predict" / "match" / "spec" / "match" / "tt_sample_30" / "run.log").unlink()
     result = predict("--build", build, "--reuse")
@@ -756,7 +1052,7 @@ def test_command_line_of_the_tool(build):
     result = subprocess.run([sys.executable, "-m", "simbiasarray", "predict", "ref", "--build", build, "--reuse"],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False)
     assert result.returncode == 0, result.stderr
-    assert "67 of 67 comparisons are within their limits." in result.stdout
+    assert "95 of 95 comparisons are within their limits." in result.stdout
 
 
 def test_missing_values_file_exits_2(build):

@@ -3,11 +3,11 @@ import re
 from pathlib import Path
 
 import pytest
-from fake_tables import LinearResistors, SquareLawTable, fake_corner
+from fake_tables import DiodePnp, LinearResistors, SquareLawTable, fake_corner
 
 from simbiasarray.sizing.devices import Design, SizingError
-from simbiasarray.sizing.loops import resistance_for, solve_ctat, solve_ptat
-from simbiasarray.sizing.noise import Network
+from simbiasarray.sizing.loops import bias_current, resistance_for, solve_ctat, solve_ptat
+from simbiasarray.sizing.noise import Network, pnp_entry
 from simbiasarray.sizing.resistors import BITS, String, build_strings, card_ratio, pieces_for, string_ohm, switch_ron
 from simbiasarray.sizing.trim import check_trim, trim_figures, trim_margin
 from simbiasarray.sizing.weights import centred_share, matching_refusal, span
@@ -61,13 +61,81 @@ def test_core_without_a_point_fails():
 
 # CTAT LOOP
 
-def test_ctat_loop_puts_vgs_of_m5_across_the_resistor():
-    nfet = SquareLawTable(ucox=200e-6, vth=0.7)
-    corner = fake_corner(nfet=nfet)
+def test_ctat_loop_puts_vbe_of_q1_across_the_resistor():
+    corner = fake_corner(nfet=SquareLawTable(ucox=200e-6, vth=0.7))
     state = solve_ctat(corner, design(), 27, 600e3)
-    vgs5 = 0.7 + math.sqrt(2 * state["i5"] / (200e-6 * 5.0 / 2.0))
-    assert state["vx"] == pytest.approx(vgs5, abs=1e-6)
+    # M5 and M6 are two 5/2 units each, at the same current, so their Vgs cancel between Y and X
+    vgs5 = 0.7 + math.sqrt(2 * state["i5"] / (200e-6 * 2 * 5.0 / 2.0))
     assert state["i5"] == pytest.approx(state["ic"], rel=1e-6)
+    assert state["ve"] == pytest.approx(DiodePnp().vbe(27, state["i5"]), abs=1e-9)
+    assert state["vgs5"] == pytest.approx(vgs5, abs=1e-6)
+    assert state["vy"] == pytest.approx(state["ve"] + vgs5, abs=1e-6)
+    assert state["vx"] == pytest.approx(state["ve"], abs=1e-6)
+    assert state["ic"] == pytest.approx(state["vx"] / 600e3, rel=1e-9)
+    assert 0.5 < state["vx"] < 0.8
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ctat_loop_follows_the_pnp_it_is_given(order):
+    pnps = [DiodePnp(saturation=7e-18), DiodePnp(saturation=7e-17)][::order]
+    states = [solve_ctat(fake_corner(pnp=pnp), design(), 27, 600e3) for pnp in pnps]
+    for pnp, state in zip(pnps, states):
+        assert state["vx"] == pytest.approx(pnp.vbe(27, state["ic"]), abs=1e-6)
+    # ten times the saturation current lowers Vbe by Vt ln 10, less the log of the smaller current R_C draws
+    low, high = sorted(state["vx"] for state in states)
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    assert high - low == pytest.approx(thermal * math.log(10 * high / low), abs=1e-6)
+    assert high - low > 0.055
+
+
+class ReadingPnp(DiodePnp):
+    def vbe(self, temp, emitter_current, reading="combined"):
+        return super().vbe(temp, emitter_current) + {"combined": 0.0, "device": 0.05}[reading]
+
+
+def test_ctat_loop_reads_the_pnp_reading_it_is_asked_for():
+    corner = fake_corner(pnp=ReadingPnp())
+    combined = solve_ctat(corner, design(), 27, 600e3)
+    device = solve_ctat(corner, design(), 27, 600e3, reading="device")
+    assert device["vx"] - combined["vx"] == pytest.approx(0.05, abs=2e-3)
+    with pytest.raises(KeyError):
+        solve_ctat(corner, design(), 27, 600e3, reading="simulator")
+
+
+def test_ctat_current_falls_with_temperature():
+    corner = fake_corner(nfet=SquareLawTable(ucox=200e-6, vth=0.7))
+    currents = [solve_ctat(corner, design(), temp, 600e3)["ic"] for temp in (-40, 27, 125)]
+    assert currents[0] > currents[1] > currents[2]
+
+
+def test_q1_offset_moves_x_by_its_value():
+    corner = fake_corner(nfet=SquareLawTable(ucox=200e-6, vth=0.7))
+    plain = solve_ctat(corner, design(), 27, 600e3)
+    shifted = solve_ctat(corner, design(), 27, 600e3, offsets={"q1": 0.01})
+    expected = DiodePnp().vbe(27, shifted["i5"]) + 0.01
+    assert shifted["vx"] == pytest.approx(expected, abs=1e-6)
+    assert shifted["ic"] > plain["ic"]
+
+
+class OutsidePnp:
+    def vbe(self, temp, emitter_current, reading="combined"):
+        raise RuntimeError(f"emitter current {emitter_current!r} A is outside the table's 1e-07 to 2e-05 A")
+
+
+def test_ctat_loop_outside_the_pnp_table_fails():
+    with pytest.raises(SizingError, match=r"CTAT loop at tt, 27 C, R_C 600000 ohm: no operating point .*outside the "
+                                          r"table's 1e-07 to 2e-05 A"):
+        solve_ctat(fake_corner(pnp=OutsidePnp()), design(), 27, 600e3)
+
+
+@pytest.mark.parametrize("vgs1", [0.9, 1.1])
+def test_cascode_bias_leg_follows_the_ptat_gate(vgs1):
+    corner = fake_corner(nfet=SquareLawTable(ucox=200e-6, vth=0.7))
+    # M7 is one 2.5/2 device on GN
+    expected = 0.5 * 200e-6 * 2.5 / 2.0 * (vgs1 - 0.7) ** 2
+    assert bias_current(corner, design(), 27, {"vgs1": vgs1}) == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(KeyError):
+        bias_current(corner, design(), 27, {"vx": vgs1})
 
 
 # RESISTOR READINGS
@@ -418,3 +486,12 @@ def test_flicker_integrates_as_a_logarithm():
     network = Network(nodes=[], outputs=["COPY"])
     network.fets = [("COPY", "OUT", "G", "0", "0", ss, 0.0, 1e-20)]
     assert network.integrated(27) == pytest.approx(math.sqrt(1e-20 * math.log(1e5)), rel=2e-3)
+
+
+def test_pnp_emitter_noise_by_hand():
+    # Vt / I_E from E to ground with shot noise 2 q I_E
+    name, node, ground, ohm, white = pnp_entry(27, 1.2e-6)
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    assert (name, node, ground) == ("Q1", "E", "0")
+    assert ohm == pytest.approx(thermal / 1.2e-6, rel=1e-9)
+    assert white == pytest.approx(2 * 1.602176634e-19 * 1.2e-6, rel=1e-9)

@@ -46,6 +46,7 @@ def test_sizing_of_the_spec(spec_path):
         "units": {
             "nfet": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "w": 5.0, "l": 2.0},
             "pfet": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w": 5.0, "l": 4.0},
+            "pnp": {"model": "sky130_fd_pr__pnp_05v5_W3p40L3p40"},
         },
         "counts": {"m1": 1, "m2": 4, "mp1": 2, "mp2": 2, "mp3": 2},
         "strings": {

@@ -1,6 +1,6 @@
 import pytest
 
-from simbiasarray.spec import SpecError, load_spec
+from simbiasarray.spec import PNP, SpecError, load_spec
 
 
 # GOOD SPEC
@@ -294,3 +294,47 @@ def test_negative_high_ratio_fails_and_zero_loads(production):
     with pytest.raises(SpecError, match="strings.high_ratio = -0.1 must not be negative"):
         load_spec(production(("strings", "high_ratio", "-0.1")))
     assert load_spec(production(("strings", "high_ratio", "0.0")))["strings"]["high_ratio"] == 0.0
+
+
+# BASE-EMITTER LOOP
+
+def test_production_spec_takes_the_drawn_pnp(production):
+    spec = load_spec(production())
+    assert spec["devices"]["pnp"] == PNP == "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+    assert (spec["startup"]["ctat_pulldown_w_um"], spec["startup"]["ctat_pulldown_l_um"]) == (0.42, 20.0)
+
+
+@pytest.mark.parametrize("value", ["sky130_fd_pr__pnp_05v5_W0p68L0p68", "nokit_pnp_05v5_W3p40L3p40"])
+def test_pnp_the_tool_does_not_draw_fails(production, value):
+    with pytest.raises(SpecError, match=rf"devices.pnp = '{value}' is not '{PNP}'"):
+        load_spec(production(("devices", "pnp", f'"{value}"')))
+
+
+@pytest.mark.parametrize(("section", "key"), [("devices", "pnp"), ("startup", "ctat_pulldown_w_um"),
+                                              ("startup", "ctat_pulldown_l_um")])
+def test_base_emitter_loop_missing_key_fails(production, section, key):
+    with pytest.raises(SpecError, match=rf"missing key {section}\.{key}"):
+        load_spec(production((section, key, None)))
+
+
+@pytest.mark.parametrize("value", ["0.49", "20.21"])
+def test_ctat_pulldown_length_just_outside_the_bins_fails(production, value):
+    with pytest.raises(SpecError, match=rf"startup.ctat_pulldown_l_um = {value} is outside the thick-oxide model"):
+        load_spec(production(("startup", "ctat_pulldown_l_um", value)))
+
+
+@pytest.mark.parametrize("value", [0.5, 20.2])
+def test_ctat_pulldown_length_at_the_bin_edge_passes(production, value):
+    spec = load_spec(production(("startup", "ctat_pulldown_l_um", str(value))))
+    assert spec["startup"]["ctat_pulldown_l_um"] == value
+
+
+@pytest.mark.parametrize("value", ["0", "-0.42"])
+def test_ctat_pulldown_width_not_positive_fails(production, value):
+    with pytest.raises(SpecError, match=r"startup.ctat_pulldown_w_um must be greater than 0"):
+        load_spec(production(("startup", "ctat_pulldown_w_um", value)))
+
+
+def test_ctat_pulldown_width_as_text_fails(production):
+    with pytest.raises(SpecError, match=r"startup.ctat_pulldown_w_um"):
+        load_spec(production(("startup", "ctat_pulldown_w_um", '"wide"')))

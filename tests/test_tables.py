@@ -90,8 +90,8 @@ def test_main_prints_time_and_points(tmp_path, monkeypatch, capsys):
     grid_path.write_text(json.dumps(small_grid()))
     calls = {}
 
-    def fake_build(grid, folder, workers, corners, command):
-        calls.update(grid=grid, workers=workers, corners=corners, command=command)
+    def fake_build(grid, folder, workers, corners, command, pnp_corners):
+        calls.update(grid=grid, workers=workers, corners=corners, command=command, pnp_corners=pnp_corners)
         index = Path(folder) / "index.json"
         index.parent.mkdir(parents=True)
         index.write_text(json.dumps({"points": {"tt": 6009, "ss": 6009}}))
@@ -103,6 +103,7 @@ def test_main_prints_time_and_points(tmp_path, monkeypatch, capsys):
     assert re.search(r"and the tables of 2 corners in \d+\.\d s", printed)
     assert "  tt: 6009 points" in printed and "  ss: 6009 points" in printed
     assert calls["grid"] == small_grid() and calls["workers"] == 2 and calls["corners"] == ("tt", "ss")
+    assert calls["pnp_corners"] == ("tt", "ss", "ff", "sf", "fs", "ff_rhigh", "ss_rlow", "sf_rhigh", "fs_rlow")
     assert calls["command"].startswith("python -m simbiasarray.tables --grid ")
 
 
@@ -363,7 +364,7 @@ def test_resistor_unknown_model_and_temp(synthetic):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tables")
-    build_tables(small_grid(), folder, workers=2, corners=("tt",))
+    build_tables(small_grid(), folder, workers=2, corners=("tt",), pnp_corners=())
     return folder
 
 

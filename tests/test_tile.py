@@ -237,7 +237,7 @@ def test_string_lists_every_piece_in_series_order(built_gmid):
         + [("XD", {"VSS"}, last) for _ in range(DUMMIES)]
     )
     lines = [line.split() for line in device_lines(built_gmid / "array" / "ref_rp.spice")]
-    assert len(lines) == len(expected) == 26
+    assert len(lines) == len(expected) == 25
     for index, (fields, (label, nets, piece)) in enumerate(zip(lines, expected)):
         assert fields[0] == f"{label}_{index}"
         assert set(fields[1:3]) == nets
@@ -250,7 +250,7 @@ def test_string_lists_every_piece_in_series_order(built_gmid):
 
 def test_one_leaf_per_model_and_length(built_gmid):
     drawn = sorted(path.stem for path in (built_gmid.parent / "leaves").glob("res_*.gds"))
-    assert drawn == ["res_high_po_1p41_l18p46", "res_high_po_1p41_l4p785", "res_xhigh_po_0p35_l1p705"]
+    assert drawn == ["res_high_po_1p41_l19p625", "res_high_po_1p41_l4p37", "res_xhigh_po_0p35_l1p51"]
 
 
 def test_pieces_share_the_bottom_and_keep_their_space(built_gmid):
@@ -286,7 +286,7 @@ def test_gmid_compare_matches(built_gmid):
         cwd=REPOSITORY, capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False,
     )
     assert result.returncode == 0, result.stdout + result.stderr
-    for cell in ARRAYS + ["ref_core"]:
+    for cell in ARRAYS + ["ref_pnp", "ref_core"]:
         assert f"compare {cell}: match" in result.stdout
 
 
@@ -294,15 +294,15 @@ def test_gmid_units(built_gmid):
     pair = [line.split() for line in device_lines(built_gmid / "array" / "ref_pair.spice")]
     mirror = [line.split() for line in device_lines(built_gmid / "array" / "ref_mirror.spice")]
     assert Counter(fields[0].rsplit("_", 1)[0] for fields in pair) == Counter({"XM1": 2, "XM2": 8, "XD": 4})
-    assert all(fields[6:] == ["w=8", "l=8"] for fields in mirror)
-    assert len(mirror) == 12 + 2 * DUMMIES
+    assert all(fields[6:] == ["w=5", "l=20"] for fields in mirror)
+    assert len(mirror) == 6 + 2 * DUMMIES
 
 
 def test_resistor_gap_in_both_orders(built_gmid):
     layout = db.Layout()
     leaves = {name: load_leaf(layout, built_gmid.parent / "leaves" / f"{name}.gds", "resistor")
-              for name in ["res_xhigh_po_0p35_l1p705", "res_high_po_1p41_l4p785"]}
-    xhigh, high = leaves["res_xhigh_po_0p35_l1p705"], leaves["res_high_po_1p41_l4p785"]
+              for name in ["res_xhigh_po_0p35_l1p51", "res_high_po_1p41_l4p37"]}
+    xhigh, high = leaves["res_xhigh_po_0p35_l1p51"], leaves["res_high_po_1p41_l4p37"]
     assert resistor_gap(xhigh, xhigh) == 0
     assert resistor_gap(xhigh, high) == resistor_gap(high, xhigh) == 0
     assert resistor_gap(high, high) == pytest.approx(0.08)
@@ -474,7 +474,7 @@ def set_piece(index, key, value):
     [
         (set_piece(0, "l", 0.5), "strings.rp.pieces[0].l = 0.5 is not a length of at least 0.505 um"),
         (set_piece(9, "l", 0.495), "strings.rp.pieces[9].l = 0.495 is not a length of at least 0.505 um"),
-        (set_piece(21, "l", "long"), "strings.rp.pieces[21].l = 'long' is not a length"),
+        (set_piece(20, "l", "long"), "strings.rp.pieces[20].l = 'long' is not a length"),
         (set_piece(1, "w", 1.40), "strings.rp.pieces[1].w = 1.4 is not the 1.41 um width of sky130_fd_pr__res_high_po_1p41"),
         (set_piece(0, "w", 1.41), "strings.rp.pieces[0].w = 1.41 is not the 0.35 um width"),
         (set_piece(2, "model", "sky130_fd_pr__res_generic_po"), "strings.rp.pieces[2].model = 'sky130_fd_pr__res_generic_po'"),

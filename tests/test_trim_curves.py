@@ -3,7 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from simbiasarray.trim_curves import POINTS, SimulatedCurve, SizingCurveError, block_lines, curve_deck, sweep_ohms
+from simbiasarray.trim_curves import (NODESETS, POINTS, SimulatedCurve, SizingCurveError, block_lines, curve_deck,
+                                      sweep_ohms)
 
 
 @pytest.fixture
@@ -25,6 +26,15 @@ def test_block_lines_replace_each_string_by_one_resistor(sizing):
     assert not [name for name in names if name.startswith(("XRP_", "XRC_", "XSP_", "XSC_"))]
     assert lines[-2:] == ["RRP S2 VSS 50000", "RRC X VSS 600000"]
     assert sum(name.startswith("XCAS") for name in names) == 3
+
+
+def test_block_lines_keep_the_base_emitter_loop(sizing):
+    lines = [line.split() for line in block_lines(sizing, 50e3, 600e3)]
+    pnp = sizing["units"]["pnp"]["model"]
+    assert [fields for fields in lines if fields[0] == "XQ1"] == [["XQ1", "VSS", "VSS", "E", pnp]]
+    assert {tuple(fields[1:5]) for fields in lines if fields[0].startswith("XM5_")} == {("Y", "Y", "E", "VSS")}
+    nets = {net.lower() for fields in lines for net in fields[1:5]}
+    assert set(NODESETS) <= nets
 
 
 def test_curve_deck_sweeps_both_loops_at_27_c(sizing):

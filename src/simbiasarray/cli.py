@@ -52,6 +52,12 @@ def production_summary(sizing: dict) -> str:
     )
     lines.append(f"trim unit {trim['unit']} of R_C, centre {trim['centre']}, margin {trim['margin_pct']} %, "
                  f"code-0 current ss_rlow over ff_rhigh {trim['spread_ss_rlow_over_ff_rhigh']}")
+    pnp = sizing["pnp"]
+    for reading, title in (("combined", "combined models"), ("device", "per-device corner files")):
+        entry = pnp[reading]
+        lines.append(f"pnp Vbe at {pnp['current_ua']} uA and 27 C, {title}: spread {entry['spread_mv']} mV over "
+                     f"{len(entry['vbe_mv'])} corners; code-0 IREF {entry['code_0_highest']} over "
+                     f"{entry['code_0_lowest']} {entry['code_0_ratio']}")
     lines.append("corner     code  IREF uA  I(0) uA  I(15) uA  bracket %  step %  noise %")
     for name, entry in sizing["corners"].items():
         figures = entry["trim"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .kit import kit_file, require_tool
 
-CELLS = ["ref_pair", "ref_mirror", "ref_rp", "ref_core"]
+CELLS = ["ref_pair", "ref_mirror", "ref_rp", "ref_pnp", "ref_core"]
 
 
 class CompareError(RuntimeError):

@@ -12,6 +12,7 @@ CORNERS = {
     "ff_rhigh": ("ff", "high"),
     "ss_rlow": ("ss", "low"),
 }
+LOCKED_CORNERS = {**CORNERS, "sf_rhigh": ("sf", "high"), "fs_rlow": ("fs", "low")}
 TEMPS = (-40, 27, 125)
 PASSIVES = ("nom", "high", "low")  # the kit's parameters_res_<passives>.spice files
 
@@ -21,6 +22,9 @@ RESISTORS = f"{COMBINED}/continuous/models_resistors.spice"
 GLOBALS = f"{COMBINED}/continuous/models_global.spice"
 TRANSISTORS = f"{COMBINED}/continuous/models_fet.spice"
 DEVICE_CARD = "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+PNP_MODEL = f"libs.ref/sky130_fd_pr/spice/{PNP}.model.spice"
+PNP_PARAMETERS = ("dkispp5x", "dkbfpp5x", "dknfpp5x", "dkisepp5x")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SHEETS = {"xhigh": "sw_sky130_fd_pr__res_xhigh_po_rs", "high": "sw_sky130_fd_pr__res_high_po_rs"}
 # key: (kit parameter, subcircuits that must apply it, the area under its square root there)
@@ -56,9 +60,9 @@ def number(text: str, path: Path, expected: str) -> float:
 
 
 def known(corner: str) -> tuple[str, str]:
-    if corner not in CORNERS:
-        raise KitError(f"unknown corner {corner!r}, use one of {', '.join(CORNERS)}")
-    return CORNERS[corner]
+    if corner not in LOCKED_CORNERS:
+        raise KitError(f"unknown corner {corner!r}, use one of {', '.join(LOCKED_CORNERS)}")
+    return LOCKED_CORNERS[corner]
 
 
 def section(corner: str) -> tuple[Path, list[str]]:
@@ -84,7 +88,7 @@ def subcircuit(text: str, name: str, path: Path) -> str:
 
 def model_lines(corner: str) -> str:
     library, cards = section(corner)
-    process, passives = CORNERS[corner]
+    process, passives = known(corner)
     if passives == "nom":
         return f".lib {library} {process}"
     swaps = {
@@ -185,6 +189,29 @@ def device_card() -> tuple[float, float, float]:
         raise KitError(f"{path}: the rbody element has no tc1 and tc2, expected {expected}")
     # The card sets no tnom, so ngspice refers the instance's tc1 and tc2 to its default nominal 27 C.
     return number(values["tc1"], path, expected), number(values["tc2"], path, expected), 27.0
+
+
+# PNP READINGS
+
+def device_corner_file(process: str) -> str:
+    return f"libs.tech/ngspice/corners/{process}/nonfet.spice"
+
+
+def pnp_parameters(corner: str) -> dict[str, float]:
+    """The pnp parameters of the kit's per-device corner file of the corner's process."""
+    path, text = read_kit(device_corner_file(known(corner)[0]))
+    # Inline comments follow a semicolon or a dollar sign, and whole-line comments start with a star
+    statements = [line.split(";")[0].split("$")[0] for line in text.splitlines() if not line.lstrip().startswith("*")]
+    found = {}
+    for name in PNP_PARAMETERS:
+        expected = f"+ {name}=<number>"
+        values = [value for line in statements for value in re.findall(rf"(?<![\w.]){name}\s*=\s*(\S+)", line)]
+        if not values:
+            raise KitError(f"{path}: no parameter {name}, expected a line {expected}")
+        if len(values) > 1:
+            raise KitError(f"{path}: {name} is set {len(values)} times, expected one line {expected}")
+        found[name] = number(values[0], path, expected)
+    return found
 
 
 # MISMATCH

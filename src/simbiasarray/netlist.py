@@ -8,13 +8,12 @@ PORTS = {
     "mirror": ["GP", "GN", "IREF", "VDD"],
     "rp": ["S2", "VSS"],
     "core": ["VDD", "VSS", "IREF"],
+    "pnp": ["C", "B", "E"],
     "block": ["VDD", "VSS", "SUVSS", "IREF", "IOUT1", "IOUT2", "TRIM0", "TRIM1", "TRIM2", "TRIM3"],
 }
 OUTPUTS = ("IREF", "IOUT1", "IOUT2")
-LOOPS = {"P": ("GP", "GN"), "C": ("GC", "X")}  # mirror gate, sensed nfet gate
+LOOPS = {"P": ("GP", "GN", "pulldown"), "C": ("GC", "Y", "ctat_pulldown")}  # mirror gate, sensed node, pull-down
 DIFFUSION_UM = 0.29  # source and drain length of one finger
-
-
 # DEVICE LINES
 
 def format_number(value: float) -> str:
@@ -87,6 +86,10 @@ def core_devices(sizing: dict) -> list[str]:
     ]
 
 
+def pnp_devices(sizing: dict) -> list[str]:
+    return [format_device("XQ1", PORTS["pnp"], sizing["units"]["pnp"]["model"], {})]
+
+
 def string_devices(sizing: dict, name: str) -> list[str]:
     """The string's pieces, and across each trim segment its switch."""
     lines = string_pieces(sizing, name)
@@ -104,6 +107,8 @@ def string_devices(sizing: dict, name: str) -> list[str]:
 
 def block_devices(sizing: dict) -> list[str]:
     units, counts = sizing["units"], sizing["counts"]
+    if counts["pnp"] != 1:
+        raise ValueError(f"counts.pnp = {counts['pnp']!r}: the CTAT loop holds exactly one pnp")
     nfet, pfet = units["nfet"], units["pfet"]
     lines = [
         "* PTAT CORE",
@@ -112,13 +117,14 @@ def block_devices(sizing: dict) -> list[str]:
         *transistors("XMP2", counts["mp2"], ["GP", "GP", "VDD", "VDD"], pfet),
         *string_devices(sizing, "rp"),
         "* CTAT LOOP",
-        *transistors("XM5", counts["m5"], ["Y", "X", "VSS", "VSS"], nfet),
+        format_device("XQ1", ["VSS", "VSS", "E"], units["pnp"]["model"], {}),
+        *transistors("XM5", counts["m5"], ["Y", "Y", "E", "VSS"], nfet),
         *transistors("XM6", counts["m6"], ["GC", "Y", "X", "VSS"], nfet),
         *transistors("XMP3", counts["mp3"], ["Y", "GC", "VDD", "VDD"], pfet),
         *transistors("XMP4", counts["mp4"], ["GC", "GC", "VDD", "VDD"], pfet),
         *string_devices(sizing, "rc"),
         "* CASCODE BIAS",
-        *transistors("XM7", 1, ["VC", "X", "VSS", "VSS"], units["bias"]),
+        *transistors("XM7", 1, ["VC", "GN", "VSS", "VSS"], units["bias"]),
         *transistors("XMB1", counts["bias_diode"], ["VB", "VB", "VDD", "VDD"], pfet),
         *transistors("XMB2", 1, ["VC", "VC", "VB", "VB"], units["replica"]),
         "* OUTPUTS",
@@ -130,7 +136,7 @@ def block_devices(sizing: dict) -> list[str]:
             *transistors(f"XCAS{output}", 1, [output, "VC", f"C{output}", f"C{output}"], units["cascode"]),
         ]
     lines.append("* START-UP")
-    for loop, (gate, sense) in LOOPS.items():
+    for loop, (gate, sense, pulldown) in LOOPS.items():
         upper = "VDD"
         for index in range(1, counts["pullups"] + 1):
             lower = f"SENSE{loop}" if index == counts["pullups"] else f"PULL{loop}{index}"
@@ -138,11 +144,11 @@ def block_devices(sizing: dict) -> list[str]:
             # the pull-ups swing to -3 V during a ramp in ngspice
             lines += transistors(f"XPU{loop}{index}", 1, [lower, sense, upper, upper], units["pullup"])
             upper = lower
-        lines += transistors(f"XPD{loop}", 1, [f"SENSE{loop}", sense, "VSS", "VSS"], units["pulldown"])
+        lines += transistors(f"XPD{loop}", 1, [f"SENSE{loop}", sense, "VSS", "VSS"], units[pulldown])
         lines += transistors(f"XSU{loop}", 1, [gate, f"SENSE{loop}", "SUVSS", "VSS"], units["startup"])
     lines.append("* FILTERS")
     cap = units["filter"]
-    for loop, (gate, _) in LOOPS.items():
+    for loop, (gate, _, _) in LOOPS.items():
         lines += [format_device(f"XCF{loop}_{index}", [gate, "VDD"], cap["model"], {"w": cap["w"], "l": cap["l"]})
                   for index in range(1, counts["filter"] + 1)]
     # the cascode gate's cap keeps VC under VDD when the outputs' drains jump at start-up
@@ -160,6 +166,7 @@ BUILDERS = {
     "mirror": mirror_devices,
     "rp": rp_devices,
     "core": core_devices,
+    "pnp": pnp_devices,
 }
 
 
@@ -194,12 +201,42 @@ def write_schematics(sizing: dict, folder: Path) -> list[Path]:
     return paths
 
 
+SHEET_OHM = {"res_xhigh_po": 2000.0, "res_high_po": 320.0}  # rough sheets, enough to place a string's nodesets
+
+
+def sheet_ohm(model: str) -> float:
+    for kind, ohm in SHEET_OHM.items():
+        if f"__{kind}_" in model:
+            return ohm
+    raise ValueError(f"string piece model {model} is neither res_xhigh_po nor res_high_po, so no nodeset is placed")
+
+
+def string_nodesets(sizing: dict) -> list[str]:
+    """A nodeset on every inner node of both strings, at its share of the string's top voltage at tt."""
+    tt = sizing["corners"]["tt"]
+    tops = {"rp": tt["core_ua"] * 1e-6 * sizing["core"]["r_p_ohm"], "rc": tt["vx_v"]}
+    values = []
+    for name, top in tops.items():
+        links = string_links(sizing, name)
+        ohms = [piece["l"] / piece["w"] * sheet_ohm(piece["model"])
+                for _, _, piece in links]
+        below = sum(ohms)
+        for (_, lower, _), ohm in zip(links, ohms):
+            below -= ohm
+            if lower != sizing["strings"][name]["bottom"]:
+                values.append(f"v(xdut.{lower.lower()})={format_number(round(top * below / sum(ohms), 4))}")
+    return [".nodeset " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8)]
+
+
 def bench_parameters(sizing: dict, path: Path) -> Path:
-    """Parameters that the ref benches read: the default trim code is the one sized for tt, the target the spec's."""
+    """Parameters that the ref benches read: the default trim code is the one sized for tt, the target the spec's,
+    and a nodeset on every string node, because the solver can otherwise drive a string piece far outside its range."""
     path = Path(path)
-    path.write_text(f"* generated by simbiasarray size from {sizing['spec']}\n"
-                    f".param default_code = {sizing['corners']['tt']['code']}\n"
-                    f".param target_ua = {sizing['trim']['target_ua']:g}\n")
+    lines = [f"* generated by simbiasarray size from {sizing['spec']}",
+             f".param default_code = {sizing['corners']['tt']['code']}",
+             f".param target_ua = {sizing['trim']['target_ua']:g}",
+             *string_nodesets(sizing)]
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 

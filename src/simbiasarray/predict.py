@@ -41,6 +41,12 @@ CONFIG = "signoff/ref.toml"
 JOBS = 2  # signoff sim processes at once
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SUPPLY_ROW = "core_supply"  # the row of the config that holds core.idd_ua
+CTAT_BENCH = "ctat_op"
+CTAT_LIMITS_PCT = {"ctat_ua": 10.0, "vx_v": 10.0, "vstar_m5_v": 20.0, "vstar_m6_v": 20.0}  # against corners.<corner>
+CTAT_TEMP = 27
+CODE_PARAMETER = "default_code"  # the ctat_op bench's trim code, set by --at
+UNITS_PRINTED = "m6_units"  # the M6 units whose currents the ctat_op bench adds up
+CTAT_KEPT = ("ve_v", "vy_v")  # printed by the ctat_op bench and kept in simulated.json, not compared
 PRINTED = {
     "core": ("iref_ua", "noise_pct"),
     "core_op": ("vstar_m1_v", "vstar_m2_v", "vstar_mp_v"),
@@ -185,6 +191,53 @@ def compare_noise(corners, simulated: dict, predicted_source: str, simulated_sou
     return [Comparison(NOISE_CORNER, NOISE_FIGURE, guess, result, error, LIMITS_PCT["noise_pct"])]
 
 
+# CTAT LOOP COMPARISON
+
+def corner_entry(corners, corner: str, source: str) -> dict:
+    entry = corners.get(corner) if isinstance(corners, dict) else None
+    if not isinstance(entry, dict):
+        raise PredictInputError(f"{source}: corners.{corner} is missing; the production mode of size writes every "
+                                "corner, so run size again")
+    return entry
+
+
+def ctat_codes(corners, source: str) -> dict[str, int]:
+    return {corner: trim_code(corner_entry(corners, corner, source).get("code"), f"{source}: corners.{corner}.code")
+            for corner in CORNERS}
+
+
+def follower_units(counts, source: str) -> int:
+    units = counts.get("m6") if isinstance(counts, dict) else None
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise PredictInputError(f"{source}: counts.m6 = {units!r} is not a count of M6 units; run size again")
+    return units
+
+
+def predicted_ctat(corners, source: str) -> dict[str, dict[str, float]]:
+    predicted = {}
+    for corner in CORNERS:
+        entry = corner_entry(corners, corner, source)
+        predicted[corner] = {}
+        for figure in CTAT_LIMITS_PCT:
+            if figure not in entry:
+                raise PredictInputError(f"{source}: corners.{corner}.{figure} is missing; the production mode of size "
+                                        f"writes {', '.join(CTAT_LIMITS_PCT)} at every corner, so run size again")
+            predicted[corner][figure] = finite(entry[figure], f"{source}: corners.{corner}.{figure}")
+    return predicted
+
+
+def compare_ctat(predicted: dict, simulated: dict, simulated_source: str) -> list[Comparison]:
+    fix = f"every corner {', '.join(CORNERS)} needs the {CTAT_BENCH} bench's {', '.join(CTAT_LIMITS_PCT)}"
+    comparisons = []
+    for corner in CORNERS:
+        for figure, limit in CTAT_LIMITS_PCT.items():
+            keys = ("ctat", corner, figure)
+            result = figure_at(simulated, keys, simulated_source, fix)
+            error = relative_error_pct(predicted[corner][figure], result, f"{simulated_source}: {'.'.join(keys)}")
+            comparisons.append(Comparison(corner, figure, predicted[corner][figure], result, error, limit))
+    return comparisons
+
+
 def worst_corners(comparisons: list[Comparison]) -> dict[str, Comparison]:
     worst = {}
     for comparison in comparisons:
@@ -200,7 +253,7 @@ def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
     failed = [comparison for comparison in comparisons if not comparison.passed]
     trim = [comparison for comparison in comparisons if comparison.codes is not None]
     lines = [
-        "# Prediction check of ref_core, and of the trim, noise and output ratios of ref",
+        "# Prediction check of ref_core, and of the CTAT loop, trim, noise and output ratios of ref",
         "",
         f"We compare the predictions in {sources[0]} with `signoff sim` on the schematic in {sources[1]}. "
         "The error is relative to the simulated value.",
@@ -215,6 +268,10 @@ def render(comparisons: list[Comparison], sources: tuple[str, str]) -> str:
             f"| {comparison.corner} | {comparison.figure} | {comparison.predicted:.5g} | {comparison.simulated:.5g} "
             f"| {comparison.error_pct:.2f} | {comparison.limit_pct:g} | {verdict(comparison)} |"
         )
+    if any(comparison.figure in CTAT_LIMITS_PCT for comparison in comparisons):
+        lines += ["", f"{', '.join(CTAT_LIMITS_PCT)} are the {CTAT_BENCH} bench's operating point of the CTAT loop of "
+                      f"ref at each corner's predicted code and {CTAT_TEMP} C, compared with corners.<corner>. ctat_ua "
+                      "adds up the drain currents of the M6 units."]
     if any(comparison.figure == NOISE_FIGURE for comparison in comparisons):
         lines += ["", f"{NOISE_FIGURE} is the noise bench's {NOISE_PRINTED} on the kit netlist at {NOISE_CORNER} and "
                       f"{NOISE_TEMP} C, compared with corners.{NOISE_CORNER}.noise_pct."]
@@ -372,6 +429,24 @@ def read_trim(runs: Path, corner: str) -> dict:
     }
 
 
+def ctat_point(corner: str, code: int) -> str:
+    return f"{corner}_{CODE_PARAMETER}_{float(code)}"
+
+
+def read_ctat(runs: Path, corner: str, code: int, units: int) -> dict[str, float]:
+    log = run_log(runs / f"{CTAT_BENCH}_{corner}", CTAT_BENCH, ctat_point(corner, code))
+    printed = read_printed(log, ("code", "temp_c", UNITS_PRINTED, *CTAT_LIMITS_PCT, *CTAT_KEPT))
+    if printed["code"] != code:
+        raise PredictInputError(f"{log}: the {CTAT_BENCH} bench ran at code {printed['code']:g}, not at the predicted "
+                                f"code {code}; run it with --at {CODE_PARAMETER}={code}")
+    if abs(printed["temp_c"] - CTAT_TEMP) > 0.01:
+        raise PredictInputError(f"{log}: the {CTAT_BENCH} bench ran at {printed['temp_c']:g} C, not at {CTAT_TEMP} C")
+    if printed[UNITS_PRINTED] != units:
+        raise PredictInputError(f"{log}: the {CTAT_BENCH} bench adds up {printed[UNITS_PRINTED]:g} units of M6 where "
+                                f"the sizing has {units}; set M6_UNITS = {units} in benches/make_benches.py and run it")
+    return {figure: printed[figure] for figure in (*CTAT_LIMITS_PCT, *CTAT_KEPT)}
+
+
 def noise_point() -> str:
     return f"{NOISE_CORNER}_temp_{float(NOISE_TEMP)}"
 
@@ -420,10 +495,11 @@ def ratio_sigma_pct(samples: list[float]) -> float:
     return statistics.stdev(samples) * 100
 
 
-def read_simulated(runs: Path) -> dict:
+def read_simulated(runs: Path, codes: dict[str, int], units: int) -> dict:
     ratios = read_ratio_samples(runs / "match")
     return {
         "core": {corner: read_corner(runs, corner) for corner in CORNERS},
+        "ctat": {corner: read_ctat(runs, corner, codes[corner], units) for corner in CORNERS},
         "trim": {corner: read_trim(runs, corner) for corner in CORNERS},
         SIGMA_FIGURE: sigma_pct(read_samples(runs / "mc")),
         **{ratio_figure(name): ratio_sigma_pct(samples) for name, samples in ratios.items()},
@@ -434,12 +510,14 @@ def read_simulated(runs: Path) -> dict:
 # SIMULATION
 
 def sim_command(config: str, bench: str, corner: str, out: Path, cores: int, samples: int = 0,
-                temp: float | None = None) -> list[str]:
+                temp: float | None = None, code: int | None = None) -> list[str]:
     command = ["signoff", "sim", config, bench, "--corner", corner, "--schematic", "-j", str(cores), "--out", str(out)]
     if samples:
         command += ["--samples", str(samples)]
     if temp is not None:
         command += ["--at", f"temp={temp}"]
+    if code is not None:
+        command += ["--at", f"{CODE_PARAMETER}={code}"]
     return command
 
 
@@ -463,14 +541,22 @@ def corner_calls(runs: Path, config: str) -> list[tuple[list[str], Path]]:
     ]
 
 
+def ctat_calls(runs: Path, config: str, codes: dict[str, int]) -> list[tuple[list[str], Path]]:
+    return [
+        (sim_command(config, CTAT_BENCH, corner, runs / f"{CTAT_BENCH}_{corner}", 1, code=codes[corner]),
+         runs / f"{CTAT_BENCH}_{corner}.log")
+        for corner in CORNERS
+    ]
+
+
 def noise_call(runs: Path, config: str) -> tuple[list[str], Path]:
     out = runs / f"noise_{NOISE_CORNER}"
     return sim_command(config, "noise", NOISE_CORNER, out, 1, temp=NOISE_TEMP), runs / f"noise_{NOISE_CORNER}.log"
 
 
-def simulate(runs: Path, config: str, jobs: int) -> None:
+def simulate(runs: Path, config: str, jobs: int, codes: dict[str, int]) -> None:
     runs.mkdir(parents=True, exist_ok=True)
-    calls = [*corner_calls(runs, config), noise_call(runs, config)]
+    calls = [*corner_calls(runs, config), *ctat_calls(runs, config, codes), noise_call(runs, config)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         outcomes = [pool.submit(run_sim, command, log) for command, log in calls]
     errors = [outcome.exception() for outcome in outcomes if outcome.exception()]
@@ -497,10 +583,15 @@ def run(build: Path, config: str = CONFIG, jobs: int = JOBS, reuse: bool = False
     try:
         report.unlink(missing_ok=True)
         sized = load_sizing(sizing)
+        # The CTAT figures, codes and units are read before any simulation, so that a stale sizing costs no runs.
+        codes = ctat_codes(sized.get("corners"), str(sizing))
+        units = follower_units(sized.get("counts"), str(sizing))
+        ctat = predicted_ctat(sized.get("corners"), str(sizing))
         if not reuse:
-            simulate(runs, config, jobs)
-        simulated = read_simulated(runs)
+            simulate(runs, config, jobs, codes)
+        simulated = read_simulated(runs, codes, units)
         comparisons = compare(sized["predictions"], simulated, str(sizing), str(runs))
+        comparisons += compare_ctat(ctat, simulated, str(runs))
         comparisons += compare_trim(sized.get("corners"), simulated, str(sizing), str(runs))
         comparisons += compare_ratios(sized, simulated, str(sizing), str(runs))
         comparisons += compare_noise(sized.get("corners"), simulated, str(sizing), str(runs))
@@ -516,8 +607,8 @@ def run(build: Path, config: str = CONFIG, jobs: int = JOBS, reuse: bool = False
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m simbiasarray.predict",
-                                     description="compare the sizing's predictions of ref_core, of the trim and of "
-                                                 "the output ratios with signoff sim")
+                                     description="compare the sizing's predictions of ref_core, of the CTAT loop, of "
+                                                 "the trim and of the output ratios with signoff sim")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
     parser.add_argument("--config", default=CONFIG, help=f"signoff configuration (default {CONFIG})")
     parser.add_argument("--jobs", type=job_count, default=JOBS, help=f"signoff sim processes at once (default {JOBS})")

@@ -25,6 +25,7 @@ HIGH_WIDTHS_UM = {  # fixed body width of each res_high_po subcircuit
 }
 WIDTH_MIN_UM = 0.42  # thick-oxide model bins
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 TEXT = "text"
 NUMBER = "number"
@@ -48,14 +49,14 @@ SCHEMAS = {
         "design": {"name": TEXT, "kit": TEXT, "vdd": NUMBER, "vdd_min": NUMBER, "iref_ua": NUMBER},
         "core": {"current_ua": NUMBER, "k": NUMBER},
         "ctat": {"current_ua": NUMBER},
-        "devices": {"nfet": TEXT, "pfet": TEXT, "xhigh": TEXT, "high": TEXT},
+        "devices": {"nfet": TEXT, "pfet": TEXT, "xhigh": TEXT, "high": TEXT, "pnp": TEXT},
         "nfet_unit": {"w_um": NUMBER, "l_um": NUMBER},
         "pfet_unit": {"w_um": NUMBER, "l_um": NUMBER},
         "bias": {"w_um": NUMBER, "l_um": NUMBER, "diode_units": COUNT, "replica_w_um": NUMBER, "replica_l_um": NUMBER},
         "cascode": {"w_um": NUMBER, "l_um": NUMBER},
         "startup": {"w_um": NUMBER, "l_um": NUMBER, "pullup_w_um": NUMBER, "pullup_l_um": NUMBER, "pullups": COUNT,
-                    "pulldown_w_um": NUMBER, "pulldown_l_um": NUMBER, "sense_cap_w_um": NUMBER,
-                    "sense_cap_l_um": NUMBER},
+                    "pulldown_w_um": NUMBER, "pulldown_l_um": NUMBER, "ctat_pulldown_w_um": NUMBER,
+                    "ctat_pulldown_l_um": NUMBER, "sense_cap_w_um": NUMBER, "sense_cap_l_um": NUMBER},
         "filter": {"model": TEXT, "w_um": NUMBER, "l_um": NUMBER, "units": COUNT, "cascode_units": COUNT},
         "switch": {"rc_w_um": NUMBER, "rp_w_um": NUMBER, "l_um": NUMBER},
         "strings": {"high_ratio": NUMBER, "longest_piece_um": NUMBER},
@@ -93,6 +94,7 @@ POSITIVE = {
         ("startup", "pullup_w_um"),
         ("startup", "pullups"),
         ("startup", "pulldown_w_um"),
+        ("startup", "ctat_pulldown_w_um"),
         ("startup", "sense_cap_w_um"),
         ("startup", "sense_cap_l_um"),
         ("filter", "w_um"),
@@ -274,7 +276,10 @@ def check_production(path: Path, data: dict) -> None:
         raise SpecError(f"{path}: design.vdd_min must not exceed design.vdd")
     check_lengths(path, data, ("bias", "switch", "cascode", "startup"))
     check_length(path, "bias.replica_l_um", data["bias"]["replica_l_um"])
-    for key in ("pullup_l_um", "pulldown_l_um"):
+    if devices["pnp"] != PNP:
+        raise SpecError(f"{path}: devices.pnp = {devices['pnp']!r} is not {PNP!r}, the kit's vertical pnp whose "
+                        "layout the tool draws")
+    for key in ("pullup_l_um", "pulldown_l_um", "ctat_pulldown_l_um"):
         check_length(path, f"startup.{key}", data["startup"][key])
     if data["filter"]["model"] != MIM:
         raise SpecError(f"{path}: filter.model = {data['filter']['model']!r} is not the kit's {MIM!r}")

@@ -10,7 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .corners import CORNERS, LIBRARY, TEMPS, KitError, combined_card, device_card, mismatch, model_lines
+from .corners import (
+    CORNERS, LIBRARY, LOCKED_CORNERS, PNP, PNP_MODEL, TEMPS,
+    KitError, combined_card, device_card, mismatch, model_lines, pnp_parameters,
+)
 from .kit import kit_file
 from .runner import RunError, canonical, plausible, run_many
 
@@ -22,6 +25,16 @@ CHECK_OHM = 10e3  # plain resistor of the noise density check
 CHECK_TOLERANCE = 0.01
 CURRENT_LIMIT_A = 0.01  # a single table device carries a few milliamps at most
 LENGTH_TOLERANCE = 1e-9
+CURRENT_TOLERANCE = 1e-9  # relative
+PNP_READINGS = ("combined", "device")
+PNP_VBE = (0.3, 1.0)  # V, the plausible base-emitter voltages of the table
+OPTIONAL = ("pnp_currents",)  # a grid without them takes those of default_grid()
+CAPACITANCE_ONLY = (  # kit parameters that the per-device pnp model uses in its junction capacitances alone
+    "sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult",
+    "sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult",
+    "sky130_fd_pr__pfet_01v8__ajunction_mult",
+    "sky130_fd_pr__pfet_01v8__pjunction_mult",
+)
 
 
 class GridError(ValueError):
@@ -47,6 +60,7 @@ def default_grid() -> dict:
         "resistors": {"sky130_fd_pr__res_xhigh_po_0p35": 0.35, "sky130_fd_pr__res_high_po_1p41": 1.41},
         "resistor_lengths": [0.5, 1.0, 2.0, 5.0, 10.0, 20.0],
         "resistor_volts": 0.1,
+        "pnp_currents": [1e-7, 2e-7, 5e-7, 1e-6, 2e-6, 5e-6, 1e-5, 2e-5],  # A into the emitter
     }
 
 
@@ -85,7 +99,7 @@ def sweep(grid: dict, key: str) -> np.ndarray:
 def check_grid(grid: dict) -> dict:
     if not isinstance(grid, dict):
         raise GridError("the grid must be a JSON object with the keys of default_grid()")
-    missing = sorted(set(default_grid()) - set(grid))
+    missing = sorted(set(default_grid()) - set(grid) - set(OPTIONAL))
     if missing:
         raise GridError(f"grid has no {', '.join(missing)}, add them as in default_grid()")
     for device in DEVICES:
@@ -109,7 +123,17 @@ def check_grid(grid: dict) -> dict:
         raise GridError("grid resistors must map each kit resistor name to its width in um")
     for model, width in resistors.items():
         positive(f"resistors.{model}", width)
+    pnp_currents(grid)
     return grid
+
+
+def pnp_currents(grid: dict) -> list[float]:
+    currents = values(grid.get("pnp_currents", default_grid()["pnp_currents"]), "pnp_currents")
+    if len(currents) < 2 or any(high <= low for low, high in zip(currents, currents[1:])):
+        raise GridError(f"grid pnp_currents is {currents!r}, give at least two rising emitter currents in A")
+    if currents[-1] > CURRENT_LIMIT_A:
+        raise GridError(f"grid pnp_currents reaches {currents[-1]:g} A, give currents up to {CURRENT_LIMIT_A:g} A")
+    return currents
 
 
 # DECK
@@ -208,6 +232,43 @@ def table_deck(grid: dict, corner: str) -> tuple[str, list[dict]]:
     return "\n".join(lines) + "\n", expected
 
 
+def pnp_deck(grid: dict, corner: str, reading: str) -> tuple[str, list[dict]]:
+    currents = pnp_currents(grid)
+    lines = [f"* pnp base-emitter voltage table at {corner}, {reading} models"]
+    if reading == "combined":
+        lines.append(model_lines(corner))
+    elif reading == "device":
+        parameters = pnp_parameters(corner)
+        lines += [
+            ".param " + " ".join(f"{name}={value!r}" for name, value in parameters.items()),
+            "* set to 1 because they scale only junction capacitances, which an operating point does not use",
+            ".param " + " ".join(f"{name}=1" for name in CAPACITANCE_ONLY),
+            f".include {kit_file(PNP_MODEL, KitError, f'the device reading of the pnp at {corner}')}",
+        ]
+    else:
+        raise GridError(f"unknown pnp reading {reading!r}, use one of {', '.join(PNP_READINGS)}")
+    lines += [
+        "iemitter 0 emitter dc 1u",
+        f"xpnp 0 0 emitter {PNP}",
+        ".control",
+        "set num_threads=1",
+        f"foreach celsius {' '.join(f'{temp:g}' for temp in TEMPS)}",
+        "set temp = $celsius",
+        f"foreach current {' '.join(f'{current:g}' for current in currents)}",
+        "alter iemitter dc = $current",
+        "op",
+        "let vbe = v(emitter)",
+        f'echo "row kind=pnp reading={reading} temp=$celsius current=$current vbe=$&vbe"',
+        "destroy all",
+        "end",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    expected = [{"kind": "pnp", "reading": reading, "temp": temp, "current": current} for temp in TEMPS for current in currents]
+    return "\n".join(lines) + "\n", expected
+
+
 # CHECKS
 
 def check_noise_density(rows: list[dict], where: str) -> None:
@@ -217,6 +278,22 @@ def check_noise_density(rows: list[dict], where: str) -> None:
         if abs(row["sid"] / expected - 1) > CHECK_TOLERANCE:
             raise RunError(f"{where}: the squared noise output of a {CHECK_OHM:g} ohm resistor at {row['temp']:g} C is "
                            f"{row['sid']:.4g} A^2/Hz, 4kT/R is {expected:.4g}")
+
+
+def pnp_curve(currents: list[float], rows: list[dict], where: str) -> np.ndarray:
+    """Vbe against temperature and emitter current from one run's rows, refused unless every point is plausible."""
+    plausible(rows, "vbe", *PNP_VBE, where=where)
+    temps, at = positions(TEMPS), positions(currents)
+    curve = np.full((len(TEMPS), len(currents)), np.nan)
+    for row in rows:
+        curve[temps[row["temp"]], at[row["current"]]] = row["vbe"]
+    if np.isnan(curve).any():
+        raise RunError(f"{where}: the pnp table has points that no row filled")
+    for index, current in enumerate(currents):
+        if not np.all(np.diff(curve[:, index]) < 0):
+            readings = ", ".join(f"{vbe:.6g} V at {temp:g} C" for temp, vbe in zip(TEMPS, curve[:, index]))
+            raise RunError(f"{where}: Vbe does not fall with temperature at {current:g} A ({readings})")
+    return curve
 
 
 # ARRAYS
@@ -285,24 +362,40 @@ def resistor_arrays(grid: dict, rows: list[dict]) -> dict:
 # BUILD
 
 def build_tables(grid: dict, folder: Path, workers: int, corners: tuple[str, ...] = tuple(CORNERS),
-                 command: str | None = None) -> Path:
+                 command: str | None = None, pnp_corners: tuple[str, ...] = tuple(LOCKED_CORNERS)) -> Path:
     check_grid(grid)
     unknown = [corner for corner in corners if corner not in CORNERS]
-    if unknown or not corners:
+    if unknown or not (corners or pnp_corners):
         raise GridError(f"corners {list(corners)!r}: give some of {', '.join(CORNERS)}")
+    unknown = [corner for corner in pnp_corners if corner not in LOCKED_CORNERS]
+    if unknown:
+        raise GridError(f"pnp corners {list(pnp_corners)!r}: give some of {', '.join(LOCKED_CORNERS)}")
+    currents = pnp_currents(grid)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in [*folder.glob("mos_*.npz"), *folder.glob("res_*.npz"), folder / "index.json"]:
+    for stale in [*folder.glob("mos_*.npz"), *folder.glob("res_*.npz"), *folder.glob("pnp_*.npz"), folder / "index.json"]:
         stale.unlink(missing_ok=True)
-    jobs = {}
+    jobs, pnp_jobs = {}, {}
     for corner in corners:
         run_folder = folder / "runs" / corner
         if run_folder.exists():
             shutil.rmtree(run_folder)
         deck, expected = table_deck(grid, corner)
         jobs[corner] = (deck, run_folder, expected)
+    for corner in pnp_corners:
+        for reading in PNP_READINGS:
+            run_folder = folder / "runs" / "pnp" / corner / reading
+            if run_folder.exists():
+                shutil.rmtree(run_folder)
+            deck, expected = pnp_deck(grid, corner, reading)
+            pnp_jobs[f"pnp {corner} {reading}"] = (corner, reading)
+            jobs[f"pnp {corner} {reading}"] = (deck, run_folder, expected)
 
-    def finish(corner: str, rows: list[dict]) -> int:
+    def finish(name: str, rows: list[dict]):
+        if name in pnp_jobs:
+            log = str(folder / "runs" / "pnp" / "/".join(pnp_jobs[name]) / "run.log")
+            return pnp_curve(currents, rows, log), len(rows)
+        corner = name
         log = str(folder / "runs" / corner / "run.log")
         kinds = {kind: [row for row in rows if row["kind"] == kind] for kind in ("mos", "noise", "res", "check")}
         plausible(kinds["mos"], "id", 0.0, CURRENT_LIMIT_A, where=log)
@@ -313,7 +406,11 @@ def build_tables(grid: dict, folder: Path, workers: int, corners: tuple[str, ...
         np.savez(folder / f"res_{corner}.npz", **resistor_arrays(grid, rows))
         return len(rows)
 
-    points = run_many(jobs, workers, finish)
+    results = run_many(jobs, workers, finish)
+    points = {corner: results[corner] for corner in corners}
+    for corner in pnp_corners:
+        curves = {reading: results[f"pnp {corner} {reading}"][0] for reading in PNP_READINGS}
+        np.savez(folder / f"pnp_{corner}.npz", temps=np.array(TEMPS, dtype=float), currents=np.array(currents), **curves)
     files = {corner: {"mos": f"mos_{corner}.npz", "res": f"res_{corner}.npz", "run": f"runs/{corner}"} for corner in corners}
     index = {
         "grid": grid,
@@ -324,6 +421,17 @@ def build_tables(grid: dict, folder: Path, workers: int, corners: tuple[str, ...
         "kit": str(kit_file(LIBRARY, KitError, "the table build")),
         "cards": {"combined": {corner: list(combined_card(corner)) for corner in corners}, "device": list(device_card())},
         "mismatch": mismatch(),
+        "pnp": {
+            "model": PNP,
+            "corners": list(pnp_corners),
+            "readings": list(PNP_READINGS),
+            "temps": list(TEMPS),
+            "currents": currents,
+            "files": {corner: f"pnp_{corner}.npz" for corner in pnp_corners},
+            "runs": {corner: {reading: f"runs/pnp/{corner}/{reading}" for reading in PNP_READINGS} for corner in pnp_corners},
+            "points": {corner: sum(results[f"pnp {corner} {reading}"][1] for reading in PNP_READINGS) for corner in pnp_corners},
+            "device_parameters": {corner: pnp_parameters(corner) for corner in pnp_corners},
+        },
         "command": command or shlex.join([sys.executable, *sys.argv]),
     }
     path = folder / "index.json"
@@ -506,14 +614,47 @@ class ResistorTable:
         return float(np.interp(ohm, ohms, self.lengths))
 
 
+class PnpTable:
+    def __init__(self, folder: Path, corner: str):
+        path = Path(folder) / f"pnp_{corner}.npz"
+        if not path.is_file():
+            raise TableError(f"{path} not found, build the tables with make tables")
+        with np.load(path) as data:
+            arrays = {name: data[name] for name in data.files}
+        self.where = str(path)
+        missing = [name for name in ("temps", "currents", *PNP_READINGS) if name not in arrays]
+        if missing:
+            raise TableError(f"{path} has no {', '.join(missing)}, build the tables again with make tables")
+        self.temps, self.currents = arrays["temps"], arrays["currents"]
+        self.curves = {reading: arrays[reading] for reading in PNP_READINGS}
+        shape = (len(self.temps), len(self.currents))
+        if any(curve.shape != shape for curve in self.curves.values()):
+            raise TableError(f"{path}: the Vbe arrays are not {shape[0]} temps by {shape[1]} currents, build the tables again")
+
+    def vbe(self, temp: float, emitter_current: float, reading: str = "combined") -> float:
+        """Vbe in V, linear in temperature and in the logarithm of the emitter current."""
+        if reading not in self.curves:
+            raise TableError(f"unknown pnp reading {reading!r}, use one of {', '.join(PNP_READINGS)}")
+        inside(self.temps, temp, "temp", self.where)
+        low, high = self.currents[0], self.currents[-1]
+        if not low * (1 - CURRENT_TOLERANCE) <= emitter_current <= high * (1 + CURRENT_TOLERANCE):
+            raise TableError(f"{self.where}: emitter current {emitter_current!r} A is outside the table's {low:g} to {high:g} A")
+        i, fi = bracket(self.temps, temp)
+        j, fj = bracket(np.log(self.currents), math.log(emitter_current))
+        curve = self.curves[reading]
+        return float((1 - fi) * (1 - fj) * curve[i, j] + fi * (1 - fj) * curve[i + 1, j]
+                     + (1 - fi) * fj * curve[i, j + 1] + fi * fj * curve[i + 1, j + 1])
+
+
 # COMMAND
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m simbiasarray.tables", description="Build the gm/ID and resistor tables from the kit")
+    parser = argparse.ArgumentParser(prog="python -m simbiasarray.tables", description="Build the gm/ID, resistor and pnp tables from the kit")
     parser.add_argument("--grid", type=Path, help="grid as JSON (default: default_grid())")
     parser.add_argument("--out", type=Path, default=Path("build/tables"), help="folder of the tables")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
-    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners of the MOS and resistor tables, empty for none")
+    parser.add_argument("--pnp-corners", default=",".join(LOCKED_CORNERS), help="comma-separated corners of the pnp tables, empty for none")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -527,15 +668,23 @@ def main(argv: list[str] | None = None) -> int:
             except json.JSONDecodeError as problem:
                 raise GridError(f"{args.grid}: not JSON ({problem})") from None
         command = shlex.join(["python", "-m", "simbiasarray.tables", *(sys.argv[1:] if argv is None else argv)])
-        index = build_tables(grid, args.out, args.workers, corners=tuple(args.corners.split(",")), command=command)
+        index = build_tables(grid, args.out, args.workers, corners=listed(args.corners), command=command,
+                             pnp_corners=listed(args.pnp_corners))
     except (GridError, KitError, RunError) as problem:
         print(f"tables: {problem}", file=sys.stderr)
         return 1
-    points = json.loads(index.read_text())["points"]
+    written = json.loads(index.read_text())
+    points, pnp_points = written["points"], written.get("pnp", {}).get("points", {})
     print(f"wrote {index} and the tables of {len(points)} corners in {time.monotonic() - started:.1f} s")
     for corner, count in points.items():
         print(f"  {corner}: {count} points")
+    for corner, count in pnp_points.items():
+        print(f"  pnp {corner}: {count} points")
     return 0
+
+
+def listed(text: str) -> tuple[str, ...]:
+    return tuple(text.split(",")) if text else ()
 
 
 if __name__ == "__main__":

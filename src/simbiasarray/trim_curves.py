@@ -11,7 +11,7 @@ POINTS = 29
 RANGE = (0.55, 1.7)  # of the nominal resistance
 OUT_VOLTS = 1.0
 PFET_HANDLE = "m.{device}.msky130_fd_pr__pfet_g5v0d10v5"
-NODESETS = {"gp": 2.0, "gn": 0.9, "s2": 0.05, "gc": 2.0, "y": 1.9, "x": 0.85, "vc": 1.2, "vb": 2.2,
+NODESETS = {"gp": 2.0, "gn": 0.9, "s2": 0.05, "gc": 2.0, "y": 1.6, "e": 0.65, "x": 0.65, "vc": 1.2, "vb": 2.2,
             "ciref": 2.3, "ciout1": 2.3, "ciout2": 2.3, "sensep": 0.05, "sensec": 0.05}
 LOOPS = {"p": ("rrp", "s2", "xopiref_1", "out_ptat"), "c": ("rrc", "x", "xociref_1", "out_ctat")}
 

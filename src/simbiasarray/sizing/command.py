@@ -3,7 +3,7 @@ import os
 import time
 from pathlib import Path
 
-from simbiasarray.corners import CORNERS
+from simbiasarray.corners import CORNERS, LOCKED_CORNERS
 from simbiasarray.patterns import check_rows
 from simbiasarray.sizing.devices import Corner, SizingError
 from simbiasarray.sizing.production import size_production
@@ -65,6 +65,7 @@ def tables_grid(spec: dict) -> dict:
         "resistors": {devices["xhigh"]: RESISTOR_WIDTHS_UM[devices["xhigh"]], devices["high"]: HIGH_WIDTHS_UM[devices["high"]]},
         "resistor_lengths": [0.5, 1.0, 2.0, 5.0, 10.0, 20.0],
         "resistor_volts": 0.1,
+        "pnp_currents": [1e-7, 2e-7, 5e-7, 1e-6, 2e-6, 5e-6, 1e-5, 2e-5],
     }
 
 
@@ -77,7 +78,8 @@ def ensure_tables(grid: dict, folder: Path, workers: int | None) -> dict:
             index = json.loads(index_path.read_text())
         except json.JSONDecodeError:
             index = None
-        if index and index.get("grid") == grid and sorted(index.get("corners", [])) == sorted(CORNER_NAMES):
+        if (index and index.get("grid") == grid and sorted(index.get("corners", [])) == sorted(CORNER_NAMES)
+                and sorted(index.get("pnp", {}).get("corners", [])) == sorted(LOCKED_CORNERS)):
             return index
     workers = workers or len(os.sched_getaffinity(0))
     print(f"size: building the gm/ID and resistor tables in {folder} with {workers} ngspice processes")
@@ -89,13 +91,13 @@ def ensure_tables(grid: dict, folder: Path, workers: int | None) -> dict:
 
 
 def load_corners(folder: Path, index: dict) -> dict:
-    from simbiasarray.tables import MosTable, ResistorTable
+    from simbiasarray.tables import MosTable, PnpTable, ResistorTable
 
     corners = {}
     for name in CORNER_NAMES:
         nfet, pfet = MosTable(folder, name, "nfet"), MosTable(folder, name, "pfet")
         corners[name] = Corner(
-            name=name, nfet=nfet, pfet=pfet, resistors=ResistorTable(folder, name),
+            name=name, nfet=nfet, pfet=pfet, resistors=ResistorTable(folder, name), pnp=PnpTable(folder, name),
             table_w={"nfet": nfet.width, "pfet": pfet.width},
             cards={"combined": tuple(index["cards"]["combined"][name]), "device": tuple(index["cards"]["device"])},
         )
@@ -111,7 +113,10 @@ def size_gmid(spec: dict, label: str, tables: Path, workers: int | None, folder:
     def curves(partial, vdd, r_p, r_c):
         return simulated_curves(CORNER_NAMES, partial, vdd, r_p, r_c, folder / "trim_curves", processes)
 
-    sizing, report = size_production(spec, load_corners(tables, index), index["mismatch"], label, curves)
+    from simbiasarray.tables import PnpTable
+
+    pnps = {name: PnpTable(tables, name) for name in LOCKED_CORNERS}
+    sizing, report = size_production(spec, load_corners(tables, index), index["mismatch"], label, curves, pnps)
     sizing["tables"] = {"folder": tables.as_posix(), "points": index["points"]}
     sizing["report"] = report
     return sizing

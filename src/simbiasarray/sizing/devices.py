@@ -52,6 +52,7 @@ class Corner:
     nfet: object
     pfet: object
     resistors: object
+    pnp: object
     table_w: dict
     cards: dict  # reading -> (tc1, tc2, tnom), simulator absent
 
@@ -67,7 +68,7 @@ class Design:
     bias: dict
     switch: dict
     m1: int = 2
-    m5: int = 1
+    m5: int = 2
     m6: int = 2
     diode_units: int = 4  # PTAT diode MP2, CTAT diode MP4 and their mirrors
     out_ptat: int = 4

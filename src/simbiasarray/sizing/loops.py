@@ -33,8 +33,8 @@ def solve_ptat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=No
 
 
 # CTAT LOOP
-def solve_ctat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=None) -> dict:
-    """Threshold-referenced loop: M5's Vgs across R_C through follower M6, over a 1:1 pfet mirror."""
+def solve_ctat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=None, reading="combined") -> dict:
+    """Base-emitter-referenced loop: Vbe of Q1 plus M5's Vgs on Y, follower M6 drops it to X over R_C."""
     vdd = design.vdd if vdd is None else vdd
     offsets = offsets or {}
     m5 = design.fet(corner, "nfet", design.m5)
@@ -44,19 +44,21 @@ def solve_ctat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=No
     def state(ic):
         vx = ic * r_ohm
         vsg = diode_vgs(mirror, temp, ic, offset=offsets.get("mp4", 0.0))
-        vgs6 = 1.0
+        i5, vy = ic, vx + 1.0
         for _ in range(3):
-            vgs6 = m6.vgs(temp, ic, max(vdd - vsg - vx, 0.05), vx) + offsets.get("m6", 0.0)
-        vy = vx + vgs6
-        i5 = mirror.id(temp, vsg - offsets.get("mp3", 0.0), vdd - vy, 0.0)
-        drawn = m5.id(temp, vx - offsets.get("m5", 0.0), vy, 0.0)
-        return drawn - i5, {"ic": ic, "i5": i5, "vx": vx, "vy": vy, "vsg": vsg}
+            ve = corner.pnp.vbe(temp, i5, reading) + offsets.get("q1", 0.0)
+            vgs5 = 1.0
+            for _ in range(3):
+                vgs5 = m5.vgs(temp, i5, vgs5, ve) + offsets.get("m5", 0.0)
+            vy = ve + vgs5
+            i5 = mirror.id(temp, vsg - offsets.get("mp3", 0.0), vdd - vy, 0.0)
+        drawn = m6.id(temp, vy - vx - offsets.get("m6", 0.0), max(vdd - vsg - vx, 0.05), vx)
+        return drawn - ic, {"ic": ic, "i5": i5, "vx": vx, "ve": ve, "vy": vy, "vgs5": vgs5, "vsg": vsg}
 
     high = min(50e-6, VSB_MAX / r_ohm)
     return root(state, 1e-9, high, f"CTAT loop at {corner.name}, {temp} C, R_C {r_ohm:.0f} ohm")
 
 
-# OPERATING POINT
 def root(state, low, high, what) -> dict:
     """The loop's operating point: the highest current at which the residual changes sign."""
     def residual(log_current):
@@ -123,6 +125,6 @@ def leg_current(design: Design, i2: float, ic: float) -> float:
     return (design.out_ptat * i2 + design.out_ctat * ic) / design.diode_units
 
 
-def bias_current(corner: Corner, design: Design, temp, ctat: dict) -> float:
+def bias_current(corner: Corner, design: Design, temp, ptat: dict) -> float:
     fet = Fet(corner.nfet, corner.table_w["nfet"], design.bias["w_um"], design.bias["l_um"])
-    return fet.id(temp, ctat["vx"], 1.0, 0.0)
+    return fet.id(temp, ptat["vgs1"], 1.0, 0.0)

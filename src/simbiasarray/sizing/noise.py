@@ -7,6 +7,7 @@ from simbiasarray.sizing.devices import Corner, Design, Fet
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
+CHARGE = 1.602176634e-19
 NOISE_BAND = (10.0, 1.0e6)
 
 
@@ -126,11 +127,11 @@ def block_network(corner: Corner, design: Design, temp, ptat: dict, ctat: dict, 
     diode = design.fet(corner, "pfet", design.diode_units)
     out_ptat = design.fet(corner, "pfet", design.out_ptat)
     out_ctat = design.fet(corner, "pfet", design.out_ctat)
-    vx, vy = ctat["vx"], ctat["vy"]
-    network = Network(nodes=["GN", "GP", "S2", "X", "Y", "G3"], outputs=["OUTP", "OUTC"])
+    vx, ve, vy = ctat["vx"], ctat["ve"], ctat["vy"]
+    network = Network(nodes=["GN", "GP", "S2", "X", "E", "Y", "G3"], outputs=["OUTP", "OUTC"])
     network.fets = [
         *ptat_fets(corner, design, temp, ptat, vdd),
-        fet_entry("M5", m5, temp, "Y", "X", "0", "0", vx, vy, 0.0),
+        fet_entry("M5", m5, temp, "Y", "Y", "E", "0", vy - ve, vy - ve, ve),
         fet_entry("M6", m6, temp, "G3", "Y", "X", "0", vy - vx, max(vdd - ctat["vsg"] - vx, 0.05), vx),
         fet_entry("MP3", diode, temp, "Y", "G3", "0", "0", ctat["vsg"], vdd - vy, 0.0),
         fet_entry("MP4", diode, temp, "G3", "G3", "0", "0", ctat["vsg"], ctat["vsg"], 0.0),
@@ -139,8 +140,15 @@ def block_network(corner: Corner, design: Design, temp, ptat: dict, ctat: dict, 
     ]
     rp_ohm, rp_white = string_noise(corner, rp_pieces, temp)
     rc_ohm, rc_white = string_noise(corner, rc_pieces, temp)
-    network.resistors = [("RP", "S2", "0", rp_ohm, rp_white), ("RC", "X", "0", rc_ohm, rc_white)]
+    network.resistors = [("RP", "S2", "0", rp_ohm, rp_white), ("RC", "X", "0", rc_ohm, rc_white),
+                         pnp_entry(temp, ctat["i5"])]
     return network
+
+
+def pnp_entry(temp, emitter_current):
+    # base and collector on VSS leave the emitter junction, Vt / I_E to ground, with shot noise 2 q I_E
+    thermal = BOLTZMANN * (temp + KELVIN) / CHARGE
+    return ("Q1", "E", "0", thermal / emitter_current, 2 * CHARGE * emitter_current)
 
 
 # VSTAR

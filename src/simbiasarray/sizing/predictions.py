@@ -40,7 +40,7 @@ def block_point(corners, design, strings, corner_name, code, temp, reading="simu
     ptat = solve_ptat(corner, design, temp, r_p, vdd=vdd)
     ctat = solve_ctat(corner, design, temp, r_c, vdd=vdd)
     return {"ptat": ptat, "ctat": ctat, "iref": leg_current(design, ptat["i2"], ctat["ic"]),
-            "bias": bias_current(corner, design, temp, ctat), "r_p": r_p, "r_c": r_c}
+            "bias": bias_current(corner, design, temp, ptat), "r_p": r_p, "r_c": r_c}
 
 
 def legs(point: dict) -> dict:

@@ -2,18 +2,20 @@ from simbiasarray.sizing.devices import Design, SizingError
 from simbiasarray.sizing.matching import block_sigmas, piece_width
 from simbiasarray.sizing.noise import block_network, core_vstars, vstar
 from simbiasarray.sizing.predictions import OUT_VOLTS, block_point, core_prediction, legs, reading_outputs
-from simbiasarray.sizing.resistors import BITS, String
+from simbiasarray.sizing.resistors import BITS, String, string_ohm
 from simbiasarray.sizing.trim import check_trim, scan_trim
 from simbiasarray.sizing.weights import choose_design, span
 
 LEG_CORNERS = ("tt", "ff_rhigh", "ss_rlow")
+PNP_READINGS = ("combined", "device")  # the kit's combined models, its per-device corner files
 EMPTY_STRINGS = {"rp": {"top": "S2", "bottom": "VSS", "pieces": []}, "rc": {"top": "X", "bottom": "VSS", "pieces": []}}
 PREDICTED = ("iref_ua", "idd_ua", "vstar_m1_v", "vstar_m2_v", "vstar_mp_v", "noise_pct")
 
 
 # MAIN SIZING
-def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curves) -> tuple[dict, list]:
-    """curves(sizing, vdd, r_p, r_c) gives each corner's simulated share of IREF of each loop at 27 C."""
+def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curves, pnps=None) -> tuple[dict, list]:
+    """curves(sizing, vdd, r_p, r_c) gives each corner's simulated share of IREF of each loop at 27 C; pnps holds
+    the pnp table of every corner whose Vbe is reported, the sized corners' by default."""
     design_spec = spec["design"]
     target = design_spec["iref_ua"] * 1e-6
     base = Design(
@@ -31,6 +33,9 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curve
     margin, strings, figures = scan_trim(corners, design, spec, solved, shares, report)
     check_trim(figures, spec["trim"])
     spread = figures["ss_rlow"]["iref_ua"][0] / figures["ff_rhigh"]["iref_ua"][0]
+
+    readings = pnp_readings(corners, design, strings, solved, shares,
+                            pnps or {name: corner.pnp for name, corner in corners.items()})
 
     # SPANS AT tt
     tt_code = figures["tt"]["code"]
@@ -65,14 +70,19 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curve
         network = block_network(corner, design, 27, ptat, ctat,
                                 [(m, l) for m, l, _ in strings["rp"].pieces()],
                                 [(m, l) for m, l, _ in strings["rc"].pieces()])
-        m5 = design.fet(corner, "nfet", design.m5)
+        m5, m6 = design.fet(corner, "nfet", design.m5), design.fet(corner, "nfet", design.m6)
         corner_table[name] = {
             "code": code,
             "iref_ua": figures[name]["iref_ua"][code],
             "core_ua": round(ptat["i2"] * 1e6, 4),
             "ctat_ua": round(ctat["ic"] * 1e6, 4),
             **core_vstars(corner, design, 27, ptat),
-            "vstar_m5_v": round(vstar(m5, 27, ctat["vx"], ctat["vy"], 0.0), 4),
+            "vstar_m5_v": round(vstar(m5, 27, ctat["vgs5"], ctat["vgs5"], ctat["ve"]), 4),
+            "vstar_m6_v": round(vstar(m6, 27, ctat["vy"] - ctat["vx"], max(design.vdd - ctat["vsg"] - ctat["vx"], 0.05),
+                                      ctat["vx"]), 4),
+            "vx_v": round(ctat["vx"], 4),
+            "ve_v": round(ctat["ve"], 4),
+            "vy_v": round(ctat["vy"], 4),
             "noise_pct": round(network.integrated(27) / point["iref"] * 100, 5),
             "span_pct": corner_spans(corners, design, strings, name, code),
             "trim": figures[name],
@@ -134,6 +144,7 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curve
             "sense": "a set bit shorts its segment, so a higher code gives more current",
         },
         "corners": corner_table,
+        "pnp": readings,
         "spans": spans,
         "legs": leg_table,
         "matching": sigmas,
@@ -153,6 +164,34 @@ def corner_spans(corners, design, strings, corner_name, code) -> dict:
 
 
 # SIZING TABLES
+# PNP READINGS
+def pnp_readings(corners, design, strings, solved, shares, pnps) -> dict:
+    """Vbe at the loop's tt current under the combined models and the per-device corner files, and the code-0
+    spread of IREF with the CTAT share scaled by each corner's Vbe ratio, since I_C follows Vbe over R_C."""
+    current = solved["current_c"]
+    vbe = {reading: {name: round(pnp.vbe(27, current, reading) * 1e3, 3) for name, pnp in pnps.items()}
+           for reading in PNP_READINGS}
+    nominal = {"p": solved["current_p"], "c": solved["current_c"]}
+    code_0 = {reading: {} for reading in PNP_READINGS}
+    for name, corner in corners.items():
+        ptat = shares[name]["p"](string_ohm(corner, design, strings["rp"], 0, 27, current=nominal["p"]))
+        ctat = shares[name]["c"](string_ohm(corner, design, strings["rc"], 0, 27, current=nominal["c"]))
+        for reading in PNP_READINGS:
+            code_0[reading][name] = ptat + ctat * vbe[reading][name] / vbe["combined"][name]
+    table = {"current_ua": round(current * 1e6, 4)}
+    for reading in PNP_READINGS:
+        highest = max(code_0[reading], key=code_0[reading].get)
+        lowest = min(code_0[reading], key=code_0[reading].get)
+        table[reading] = {
+            "vbe_mv": vbe[reading],
+            "spread_mv": round(max(vbe[reading].values()) - min(vbe[reading].values()), 3),
+            "code_0_ratio": round(code_0[reading][highest] / code_0[reading][lowest], 4),
+            "code_0_highest": highest,
+            "code_0_lowest": lowest,
+        }
+    return table
+
+
 def unit_table(spec: dict, design: Design) -> dict:
     return {
         "nfet": {"model": spec["devices"]["nfet"], "w": float(design.nfet["w"]), "l": float(design.nfet["l"])},
@@ -165,6 +204,8 @@ def unit_table(spec: dict, design: Design) -> dict:
         "startup": device(spec, "nfet", spec["startup"]["w_um"], spec["startup"]["l_um"]),
         "pullup": device(spec, "pfet", spec["startup"]["pullup_w_um"], spec["startup"]["pullup_l_um"]),
         "pulldown": device(spec, "nfet", spec["startup"]["pulldown_w_um"], spec["startup"]["pulldown_l_um"]),
+        "ctat_pulldown": device(spec, "nfet", spec["startup"]["ctat_pulldown_w_um"], spec["startup"]["ctat_pulldown_l_um"]),
+        "pnp": {"model": spec["devices"]["pnp"]},
         "filter": {"model": spec["filter"]["model"], "w": float(spec["filter"]["w_um"]),
                    "l": float(spec["filter"]["l_um"])},
         "sense_cap": {"model": spec["filter"]["model"], "w": float(spec["startup"]["sense_cap_w_um"]),
@@ -174,7 +215,7 @@ def unit_table(spec: dict, design: Design) -> dict:
 
 def count_table(spec: dict, design: Design) -> dict:
     return {
-        "m1": design.m1, "m2": design.m1 * design.k, "m5": design.m5, "m6": design.m6,
+        "m1": design.m1, "m2": design.m1 * design.k, "pnp": 1, "m5": design.m5, "m6": design.m6,
         "mp1": design.diode_units, "mp2": design.diode_units, "mp3": design.diode_units,
         "mp4": design.diode_units, "out_ptat": design.out_ptat, "out_ctat": design.out_ctat,
         "bias_diode": spec["bias"]["diode_units"], "pullups": spec["startup"]["pullups"],

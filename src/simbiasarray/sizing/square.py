@@ -1,6 +1,6 @@
 import math
 
-from simbiasarray.spec import SpecError
+from simbiasarray.spec import PNP, SpecError
 
 GRID_UM = 0.005  # manufacturing grid
 SEGMENT_MIN_UM = 0.505
@@ -64,6 +64,7 @@ def size_square(spec: dict, spec_label: str) -> dict:
         "units": {
             "nfet": {"model": devices["nfet"], "w": float(nfet["w_um"]), "l": float(nfet["l_um"])},
             "pfet": {"model": devices["pfet"], "w": float(pfet["w_um"]), "l": float(pfet["l_um"])},
+            "pnp": {"model": PNP},  # the leaf library's pnp, which the worked case does not place
         },
         "counts": {
             "m1": 1,

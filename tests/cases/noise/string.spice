@@ -24,6 +24,7 @@ VNETGN GN VSS 0
 VNETS2 S2 VSS 0
 VNETGC GC VSS 0
 VNETY Y VSS 0
+VNETE E VSS 0
 VNETX X VSS 0
 VNETVC VC VSS 0
 VNETVB VB VSS 0

@@ -18,6 +18,7 @@ nfet = "sky130_fd_pr__nfet_g5v0d10v5"
 pfet = "sky130_fd_pr__pfet_g5v0d10v5"
 xhigh = "sky130_fd_pr__res_xhigh_po_0p35"
 high = "sky130_fd_pr__res_high_po_1p41"
+pnp = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 [nfet_unit]                   # M1, M2, M5 and M6
 w_um = 5.0
@@ -46,6 +47,8 @@ pullup_l_um = 20.0
 pullups = 3
 pulldown_w_um = 20.0          # four times the loop diode, so the sense releases at 3.6 V and code 0
 pulldown_l_um = 2.0
+ctat_pulldown_w_um = 0.42     # the CTAT sense on Y, which sits near 0.8 V while the loop is off
+ctat_pulldown_l_um = 20.0
 sense_cap_w_um = 10.0         # cap_mim_m3_1 from each sense node to VDD
 sense_cap_l_um = 10.0
 

@@ -4,9 +4,9 @@ We run the schematic of ref at the crossings of process, resistor corner, temper
 
 | Run | |
 |---|---|
-| Command | `python -m simbiasarray.crossings --workers 6` |
-| Commit | 502789e |
-| Date | 2026-12-25 21:20 UTC |
+| Command | `python -m simbiasarray.crossings --workers 4` |
+| Commit | 320ec27, with uncommitted changes |
+| Date | 2026-12-25 23:58 UTC |
 | Points | 27 |
 
 ## Rows
@@ -28,8 +28,8 @@ Each limit is that of the row in the locked limits file or the ref configuration
 
 ## Summary
 
-- 8 figures missed at 8 points.
-- 3 figures gave no value. The runs are listed under Runs without a value.
+- No figure missed its limit.
+- Every run gave its figures.
 
 | Corner | Process | Resistors and capacitors |
 |---|---|---|
@@ -46,148 +46,142 @@ Each limit is that of the row in the locked limits file or the ref configuration
 
 | Row | -40 C, 2.7 V | -40 C, 3.6 V |
 |---|---:|---:|
-| trim_error | 0.1656 | 0.7928 |
-| trim_range | 19.16 | 18.62 |
-| trim_step | 4.499 | 4.615 |
-| supply | 20.7 | 21.55 |
+| trim_error | 0.6502 | 0.7716 |
+| trim_range | 19.17 | 19.57 |
+| trim_step | 3.85 | 3.998 |
+| supply | 20.3 | 20.95 |
 | ratio_out1 | 1 | 1 |
 | ratio_out2 | 1 | 1 |
-| saturation | 0.1135 | 0.8407 |
-| startup_settle, 1 us ramp | 2.182e-05 | 1.009e-05 |
-| startup_off, 1 us ramp | 1.108e-12 | 2.41e-12 |
-| startup_dc, 1 us ramp | 5.055 | 5.099 |
-| startup_settle, 1 ms ramp | 2.181e-05 | 1.008e-05 |
-| startup_off, 1 ms ramp | 1.958e-12 | 3.165e-12 |
-| startup_dc, 1 ms ramp | 5.055 | 5.099 |
+| saturation | 0.2787 | 0.7314 |
+| startup_settle, 1 us ramp | 0.001757 | 0.004904 |
+| startup_off, 1 us ramp | 2.227e-08 | 1.348e-11 |
+| startup_dc, 1 us ramp | 4.993 | 5.058 |
+| startup_settle, 1 ms ramp | 0.001819 | 0.004904 |
+| startup_off, 1 ms ramp | 1.104e-11 | 1.298e-12 |
+| startup_dc, 1 ms ramp | 4.993 | 5.058 |
 
 ## ff
 
 | Row | 125 C, 2.7 V |
 |---|---:|
-| trim_error | 0.3402 |
-| trim_range | 19.16 |
-| trim_step | 4.312 |
-| supply | 20.32 |
+| trim_error | 1.289 |
+| trim_range | 18.36 |
+| trim_step | 3.868 |
+| supply | 20.21 |
 | ratio_out1 | 1 |
 | ratio_out2 | 1 |
-| saturation | 0.3087 |
-| startup_settle, 1 us ramp | 0.005653 |
-| startup_off, 1 us ramp | 8.964e-05 |
-| startup_dc, 1 us ramp | 4.819 |
-| startup_settle, 1 ms ramp | 0.005653 |
-| startup_off, 1 ms ramp | 8.964e-05 |
-| startup_dc, 1 ms ramp | 4.819 |
+| saturation | 0.2332 |
+| startup_settle, 1 us ramp | 0.0005185 |
+| startup_off, 1 us ramp | 0.0001599 |
+| startup_dc, 1 us ramp | 4.887 |
+| startup_settle, 1 ms ramp | 0.0005189 |
+| startup_off, 1 ms ramp | 0.0001599 |
+| startup_dc, 1 ms ramp | 4.887 |
 
 ## ss_rhigh
 
 | Row | -40 C, 2.7 V | -40 C, 3.6 V | 125 C, 2.7 V | 125 C, 3.6 V |
 |---|---:|---:|---:|---:|
-| trim_error | 1.527 | 0.4586 | 1.527 | 0.4586 |
-| trim_range | 9.45 | 10.77 | 9.45 | 10.77 |
-| trim_step | 3.922 | 4.013 | 3.922 | 4.013 |
-| supply | 20.43 | 21.3 | 19.78 | 20.49 |
+| trim_error | 1.031 | 0.5656 | 1.031 | 0.5656 |
+| trim_range | 4.413 | 6.209 | 4.413 | 6.209 |
+| trim_step | 3.382 | 3.501 | 3.382 | 3.501 |
+| supply | 20.67 | 20.68 | 20.02 | 20.14 |
 | ratio_out1 | 1 | 1 | 1 | 1 |
 | ratio_out2 | 1 | 1 | 1 | 1 |
-| saturation | 0.1178 | 0.8422 | 0.3854 | 0.3935 |
-| startup_settle, 1 us ramp | 1.603e-05 | 3.108e-05 | 0.000174 | 0.003075 |
-| startup_off, 1 us ramp | 2.004e-13 | 2.639e-13 | 2.651e-05 | 2.913e-05 |
-| startup_dc, 1 us ramp | 4.989 | 5.037 | 4.73 | 4.792 |
-| startup_settle, 1 ms ramp | 1.602e-05 | 3.107e-05 | 0.0001739 | 0.003075 |
-| startup_off, 1 ms ramp | 1.096e-12 | 1.009e-12 | 2.651e-05 | 2.913e-05 |
-| startup_dc, 1 ms ramp | 4.989 | 5.037 | 4.73 | 4.792 |
+| saturation | 0.2711 | 0.7328 | 0.2939 | 0.3068 |
+| startup_settle, 1 us ramp | 1.258e-05 | 0.004956 | 0.000855 | 0.001438 |
+| startup_off, 1 us ramp | 2.207e-08 | 1.167e-11 | 3.798e-05 | 0.002848 |
+| startup_dc, 1 us ramp | 5.084 | 4.993 | 4.865 | 4.805 |
+| startup_settle, 1 ms ramp | 7.249e-05 | 0.004956 | 0.0008493 | 0.001439 |
+| startup_off, 1 ms ramp | 1.172e-11 | 4.266e-12 | 3.798e-05 | 0.002848 |
+| startup_dc, 1 ms ramp | 5.084 | 4.993 | 4.865 | 4.805 |
 
 ## ff_rlow
 
 | Row | -40 C, 2.7 V | -40 C, 3.6 V | 125 C, 2.7 V | 125 C, 3.6 V |
 |---|---:|---:|---:|---:|
-| trim_error | 0.0778 | 0.702 | 0.0778 | 0.702 |
-| trim_range | 9.705 | 9.092 | 9.705 | 9.092 |
-| trim_step | 5.095 | 5.221 | 5.095 | 5.221 |
-| supply | 20.9 | 21.89 | 20.25 | 20.99 |
+| trim_error | 0.8444 | 0.2418 | 0.8444 | 0.2418 |
+| trim_range | 7.482 | 6.552 | 7.482 | 6.552 |
+| trim_step | 4.528 | 4.692 | 4.528 | 4.692 |
+| supply | 20.31 | 21.03 | 19.84 | 20.55 |
 | ratio_out1 | 1 | 1 | 1 | 1 |
 | ratio_out2 | 1 | 1 | 1 | 1 |
-| saturation | 0.2603 | 0.7792 | 0.311 | 0.3189 |
-| startup_settle, 1 us ramp | 2.621e-05 | 1.287e-05 | 3.562e-05 | 0.0005201 |
-| startup_off, 1 us ramp | 2.385e-11 | 1.94e-11 | 8.966e-05 | 0.0001014 |
-| startup_dc, 1 us ramp | 5.057 | 5.094 | 4.805 | 4.847 |
-| startup_settle, 1 ms ramp | 2.619e-05 | 1.284e-05 | 3.564e-05 | 0.0005201 |
-| startup_off, 1 ms ramp | 1.246e-11 | 1.561e-11 | 8.966e-05 | 0.0001014 |
-| startup_dc, 1 ms ramp | 5.057 | 5.094 | 4.805 | 4.847 |
+| saturation | 0.3723 | 0.6712 | 0.2359 | 0.2444 |
+| startup_settle, 1 us ramp | 0.0001652 | 0.0044 | 0.0008795 | 7.094e-05 |
+| startup_off, 1 us ramp | 2.473e-08 | 2.919e-11 | 0.0001663 | 0.03126 |
+| startup_dc, 1 us ramp | 4.976 | 5.028 | 4.796 | 4.854 |
+| startup_settle, 1 ms ramp | 0.000102 | 0.0044 | 0.0008797 | 7.093e-05 |
+| startup_off, 1 ms ramp | 3.829e-12 | 2.403e-11 | 0.0001663 | 0.03126 |
+| startup_dc, 1 ms ramp | 4.976 | 5.028 | 4.796 | 4.854 |
 
 ## sf_rlow
 
 | Row | -40 C, 2.7 V | -40 C, 3.6 V | 125 C, 2.7 V | 125 C, 3.6 V |
 |---|---:|---:|---:|---:|
-| trim_error | 0.3776 | 1.212 | 0.3776 | 1.212 |
-| trim_range | 11.73 | 11.11 | 11.73 | 11.11 |
-| trim_step | 4.991 | 5.118 | 4.991 | 5.118 |
-| supply | 20.92 | 21.84 | 20.3 | 20.99 |
+| trim_error | 0.3988 | 0.7082 | 0.3988 | 0.7082 |
+| trim_range | 7.063 | 6.115 | 7.063 | 6.115 |
+| trim_step | 4.541 | 4.688 | 4.541 | 4.688 |
+| supply | 20.36 | 21.01 | 19.9 | 20.56 |
 | ratio_out1 | 1 | 1 | 1 | 1 |
 | ratio_out2 | 1 | 1 | 1 | 1 |
-| saturation | 0.09918 | 0.7795 | 0.4106 | 0.4192 |
-| startup_settle, 1 us ramp | 9.679e-05 | 0.0003234 | 0.006314 | 0.001859 |
-| startup_off, 1 us ramp | 7.179e-11 | 7.548e-11 | 0.000252 | 0.0002801 |
-| startup_dc, 1 us ramp | 5.079 | 5.119 | 4.826 | 4.871 |
-| startup_settle, 1 ms ramp | 9.679e-05 | 0.0003234 | 0.006314 | 0.001859 |
-| startup_off, 1 ms ramp | 7.432e-11 | 9.405e-11 | 0.000252 | 0.0002801 |
-| startup_dc, 1 ms ramp | 5.079 | 5.119 | 4.826 | 4.871 |
+| saturation | 0.2294 | 0.7822 | 0.3438 | 0.3532 |
+| startup_settle, 1 us ramp | 7.939e-05 | 0.004978 | 0.0007372 | 7.242e-06 |
+| startup_off, 1 us ramp | 3.066e-08 | 1.305e-10 | 0.0004003 | 0.02986 |
+| startup_dc, 1 us ramp | 4.995 | 5.048 | 4.823 | 4.882 |
+| startup_settle, 1 ms ramp | 1.612e-05 | 0.004978 | 0.0007367 | 7.149e-06 |
+| startup_off, 1 ms ramp | 6.209e-11 | 1.193e-10 | 0.0004003 | 0.02986 |
+| startup_dc, 1 ms ramp | 4.995 | 5.048 | 4.823 | 4.882 |
 
 ## fs_rhigh
 
 | Row | -40 C, 2.7 V | -40 C, 3.6 V | 125 C, 2.7 V | 125 C, 3.6 V |
 |---|---:|---:|---:|---:|
-| trim_error | 0.5478 | 1.619 | 0.5478 | 1.619 |
-| trim_range | 11.74 | 13.07 | 11.74 | 13.07 |
-| trim_step | 3.997 | 4.091 | 3.997 | 4.091 |
-| supply | 20.89 | 21.85 | 20.24 | 21 |
+| trim_error | 0.5668 | 1.034 | 0.5668 | 1.034 |
+| trim_range | 3.935 | 5.716 | 3.935 | 5.716 |
+| trim_step | 3.368 | 3.488 | 3.368 | 3.488 |
+| supply | 20.61 | 20.68 | 19.95 | 20.13 |
 | ratio_out1 | 1 | 1 | 1 | 1 |
 | ratio_out2 | 1 | 1 | 1 | 1 |
-| saturation | 0.08148 | 0.7281 | 0.2807 | 0.287 |
-| startup_settle, 1 us ramp | 0.0001743 | no value | 2.055e-05 | 0.0005026 |
-| startup_off, 1 us ramp | 9.262e-13 | no value | 8.755e-06 | 9.75e-06 |
-| startup_dc, 1 us ramp | 5.093 | no value | 4.831 | 4.894 |
-| startup_settle, 1 ms ramp | 0.0001743 | 0.001628 | 2.059e-05 | 0.0005026 |
-| startup_off, 1 ms ramp | 7.106e-15 | 1.752e-13 | 8.755e-06 | 9.751e-06 |
-| startup_dc, 1 ms ramp | 5.093 | 5.141 | 4.831 | 4.894 |
+| saturation | 0.3271 | 0.6216 | 0.1859 | 0.1979 |
+| startup_settle, 1 us ramp | 0.0001756 | 0.0167 | 0.0001029 | 0.001494 |
+| startup_off, 1 us ramp | 1.874e-08 | 3.522e-12 | 1.43e-05 | 0.002623 |
+| startup_dc, 1 us ramp | 5.062 | 4.97 | 4.838 | 4.779 |
+| startup_settle, 1 ms ramp | 0.0001158 | 0.0167 | 0.0001047 | 0.001494 |
+| startup_off, 1 ms ramp | 1.115e-11 | 4.981e-12 | 1.43e-05 | 0.002623 |
+| startup_dc, 1 ms ramp | 5.062 | 4.97 | 4.838 | 4.779 |
 
 ## sf_rhigh
 
 | Row | -40 C, 2.7 V | -40 C, 3.6 V | 125 C, 2.7 V | 125 C, 3.6 V |
 |---|---:|---:|---:|---:|
-| trim_error | 1.333 | 1.257 | 1.333 | 1.257 |
-| trim_range | **1.333 missed** | **2.492 missed** | **1.333 missed** | **2.492 missed** |
-| trim_step | 3.67 | 3.749 | 3.67 | 3.749 |
-| supply | 21.13 | 21.34 | 20.47 | 20.49 |
+| trim_error | 0.664 | 1.063 | 0.664 | 1.063 |
+| trim_range | 4.067 | 5.704 | 4.067 | 5.704 |
+| trim_step | 3.403 | 3.504 | 3.403 | 3.504 |
+| supply | 20.61 | 20.67 | 20.03 | 20.16 |
 | ratio_out1 | 1 | 1 | 1 | 1 |
 | ratio_out2 | 1 | 1 | 1 | 1 |
-| saturation | 0.09871 | 0.7793 | 0.4053 | 0.4184 |
-| startup_settle, 1 us ramp | 8.659e-05 | 0.0002147 | 0.004285 | 5.698e-05 |
-| startup_off, 1 us ramp | 8.955e-11 | 9.451e-11 | 0.0002519 | 0.0002809 |
-| startup_dc, 1 us ramp | 5.131 | 4.995 | 4.864 | 4.748 |
-| startup_settle, 1 ms ramp | 8.658e-05 | 0.0002147 | 0.004285 | 5.696e-05 |
-| startup_off, 1 ms ramp | 7.494e-11 | 9.556e-11 | 0.0002519 | 0.0002809 |
-| startup_dc, 1 ms ramp | 5.131 | 4.995 | 4.864 | 4.748 |
+| saturation | 0.2285 | 0.7817 | 0.3434 | 0.3573 |
+| startup_settle, 1 us ramp | 8.165e-06 | 0.005132 | 0.0004942 | 0.002152 |
+| startup_off, 1 us ramp | 3.004e-08 | 1.256e-10 | 0.0003823 | 0.02218 |
+| startup_dc, 1 us ramp | 5.059 | 4.964 | 4.855 | 4.785 |
+| startup_settle, 1 ms ramp | 6.98e-05 | 0.005132 | 0.0004913 | 0.002152 |
+| startup_off, 1 ms ramp | 6.185e-11 | 1.222e-10 | 0.0003823 | 0.02218 |
+| startup_dc, 1 ms ramp | 5.059 | 4.964 | 4.855 | 4.785 |
 
 ## fs_rlow
 
 | Row | -40 C, 2.7 V | -40 C, 3.6 V | 125 C, 2.7 V | 125 C, 3.6 V |
 |---|---:|---:|---:|---:|
-| trim_error | 0.17 | 0.8332 | 0.17 | 0.8332 |
-| trim_range | **2.226 missed** | **1.603 missed** | **2.226 missed** | **1.603 missed** |
-| trim_step | 5.403 | 5.565 | 5.403 | 5.565 |
-| supply | 20.77 | 21.67 | 20.22 | 20.87 |
+| trim_error | 0.2136 | 0.898 | 0.2136 | 0.898 |
+| trim_range | 6.835 | 5.906 | 6.835 | 5.906 |
+| trim_step | 4.48 | 4.672 | 4.48 | 4.672 |
+| supply | 20.39 | 21.05 | 19.91 | 20.58 |
 | ratio_out1 | 1 | 1 | 1 | 1 |
 | ratio_out2 | 1 | 1 | 1 | 1 |
-| saturation | 0.08162 | 0.7277 | 0.2838 | 0.2917 |
-| startup_settle, 1 us ramp | 0.002016 | 3.015e-05 | 5.448e-05 | 0.000502 |
-| startup_off, 1 us ramp | 1.819e-12 | 5.914e-13 | 8.757e-06 | 9.765e-06 |
-| startup_dc, 1 us ramp | 5.065 | 5.099 | 4.829 | 4.863 |
-| startup_settle, 1 ms ramp | 0.002016 | 3.015e-05 | 5.451e-05 | 0.000502 |
-| startup_off, 1 ms ramp | 2.638e-13 | 1.115e-12 | 8.757e-06 | 9.765e-06 |
-| startup_dc, 1 ms ramp | 5.065 | 5.099 | 4.829 | 4.863 |
-
-## Runs without a value
-
-- startup_settle, 1 us ramp at fs_rhigh, 3.6 V, -40 C: 1 of 1 runs gave no value: at fs_rhigh ramp=1u temp=-40.0 vdd=3.6, the post of bench startup exited with 1: node check: a node left -0.5 V to 4.0 V, so the run is not physical; build/crossings/fs_rhigh_3v6_m40c_startup_1u/spec/startup/fs_rhigh_ramp_1u_temp_-40.0_vdd_3.6/startup.raw is kept; see build/crossings/fs_rhigh_3v6_m40c_startup_1u/spec/startup/fs_rhigh_ramp_1u_temp_-40.0_vdd_3.6/post.log
-- startup_off, 1 us ramp at fs_rhigh, 3.6 V, -40 C: 1 of 1 runs gave no value: at fs_rhigh ramp=1u temp=-40.0 vdd=3.6, the post of bench startup exited with 1: node check: a node left -0.5 V to 4.0 V, so the run is not physical; build/crossings/fs_rhigh_3v6_m40c_startup_1u/spec/startup/fs_rhigh_ramp_1u_temp_-40.0_vdd_3.6/startup.raw is kept; see build/crossings/fs_rhigh_3v6_m40c_startup_1u/spec/startup/fs_rhigh_ramp_1u_temp_-40.0_vdd_3.6/post.log
-- startup_dc, 1 us ramp at fs_rhigh, 3.6 V, -40 C: 1 of 1 runs gave no value: at fs_rhigh ramp=1u temp=-40.0 vdd=3.6, the post of bench startup exited with 1: node check: a node left -0.5 V to 4.0 V, so the run is not physical; build/crossings/fs_rhigh_3v6_m40c_startup_1u/spec/startup/fs_rhigh_ramp_1u_temp_-40.0_vdd_3.6/startup.raw is kept; see build/crossings/fs_rhigh_3v6_m40c_startup_1u/spec/startup/fs_rhigh_ramp_1u_temp_-40.0_vdd_3.6/post.log
+| saturation | 0.3384 | 0.6199 | 0.1855 | 0.1935 |
+| startup_settle, 1 us ramp | 0.001289 | 0.008331 | 8.728e-05 | 5.032e-05 |
+| startup_off, 1 us ramp | 1.912e-08 | 4.053e-13 | 1.51e-05 | 0.004222 |
+| startup_dc, 1 us ramp | 5.007 | 5.06 | 4.826 | 4.887 |
+| startup_settle, 1 ms ramp | 0.001349 | 0.008331 | 8.755e-05 | 5.037e-05 |
+| startup_off, 1 ms ramp | 1.093e-11 | 5.974e-12 | 1.51e-05 | 0.004222 |
+| startup_dc, 1 ms ramp | 5.007 | 5.06 | 4.826 | 4.887 |
