@@ -584,3 +584,84 @@ that gave it, or says that no run of it was recorded.
        the post of every deck bench), tests/test_card.py and
        tests/test_noise.py (each bench deck judged, a deck without
        points.raw fails).
+   * - Centred weights and the trim
+     - With the PTAT and CTAT weights centred between the three readings of
+       res_xhigh_po and the trim of the base-emitter loop's feasibility study
+       kept, code 0 at ss_rlow gives 5.19 uA, so trim_error reads 3.80 % and
+       trim_range -3.80 % at ss_rlow and -3.24 % at fs_rlow. The untrimmed part
+       of each string had not moved with the weights.
+     - high
+     - ``size`` centres the PTAT share, scales both loops so that the drawn
+       weights give 5 uA at the centre code, and draws the untrimmed part of
+       each string from the scaled loop resistances, so the centre code still
+       gives 5 uA. The code-0 ratio of the sized corners is 1.3597
+       (ss_rlow over ff_rhigh), and the trim is sized on nine corners after
+       this step.
+     - signoff run at 165c1a0: trim_error 1.503 % (sf_rhigh), trim_range
+       4.826 % (ff_rhigh) and trim_step 4.643 % (ss_rlow) at the nine
+       corners; the crossing run in doc/crossings.md.
+   * - Negative kit resistance at a false point
+     - The solver can settle where a res_xhigh_po body is far outside its
+       range, because the kit's body expression turns negative above about
+       190 V for a 16 um piece. The feasibility study met it at ss_rlow,
+       -40 C, 3.6 V, code 2 (74.4 uA of IREF, 361.6 uA of supply, the piece on
+       X at -1.13 V and 1073 V); its netlist is not in the project. Our own
+       sizing meets the same mechanism at sf_rhigh, 2.7 V, 27 C, code 7:
+       52.8 uA of IREF and 230.2 uA of supply with the first piece of R_P at
+       -1.15 V and 140 V.
+     - high
+     - Every inner node of both strings gets a nodeset (bench_parameters.spice,
+       written by ``size``), and a point outside the DC window is solved again
+       by gmin and source stepping, which lands the sf_rhigh case on 4.10 uA.
+       The nodesets alone do not avoid that point. A point still outside the
+       window voids its run.
+     - tests/test_false_points.py (the sf_rhigh case solved again, and voided
+       without the second solve); signoff run at 165c1a0 with no void run.
+   * - Where the pnp's spread comes from
+     - In the combined models the pnp's saturation current is fixed and only
+       the resistor corner's p+ sheet resistance moves it, while the kit's
+       per-device corner files scale it by 0.787 at ss and 1.210 at ff. The
+       plan estimated +6.3 mV and -4.9 mV of Vbe at 27 C from that scale alone.
+     - low
+     - The tables sweep the pnp under both readings at nine corners, and
+       ``size`` reports Vbe and the code-0 ratio under each. At 1.2675 uA and
+       27 C the spread is 7.53 mV (combined) and 8.41 mV (device), and the
+       code-0 ratio 1.3597 and 1.3757. The device reading moves Vbe by
+       +4.2 mV at ss, not +6.3 mV, because its beta also falls from 18.7 to
+       7.7.
+     - ``simbiasarray size ref specs/ibias_5u.toml`` at 165c1a0;
+       tests/test_pnp_table.py, whose estimate from the saturation current
+       alone stays a strict expected failure at ss.
+   * - The pnp cell
+     - Magic's generator for pnp_05v5_W3p40L3p40 places the kit's own
+       fixed-layout cell, which would write 28 kB of the kit's GDS into ours.
+     - high
+     - The pnp is drawn by our own Magic Tcl at the kit's geometry (3.40 um
+       emitter, 5.17 um n-well base, n-tap ring inside, p-tap ring outside)
+       as the leaf cell ref_pnp. Magic's extraction recognises it by the
+       emitter's area, 11.55 to 11.57 um2; an emitter 5 nm wider or narrower
+       per side extracts as the generic pnp_05v5.
+     - tests/test_pnp_leaf.py (no cell shared with the kit's by name or
+       geometry, planted copies caught, drawn sizes, extraction);
+       signoff run at 165c1a0: drc, lvs and pex of ref_pnp pass.
+   * - Base well beside the VDD wells
+     - The pnp's base is a low-voltage n-well on VSS and needs 2.0 um to the
+       thick-oxide VDD wells (nwell.8). Magic's full rules leave a pnp base out
+       of nwell.8, so a thick-oxide well 1.5 um from it gives no error, and the
+       KLayout deck holds only nwell.2a (1.27 um).
+     - medium
+     - The tiler keeps ``BASE_WELL_SPACE`` (2.0 um) itself when the block is
+       placed.
+     - Not built: the pnp's place in the block stands in the pending row
+       simbiasarray:cell_ctat.
+   * - Line and supply rejection after the change
+     - The line and psrr figures and the room across MP3 were derived for Y at
+       two gate-source voltages above VSS. With Y at Vbe plus one Vgs they are
+       measured again.
+     - low
+     - None in this step. The supply-rejection work starts from these
+       figures: line 1.49 % at ff_rhigh (1.11 % at best), psrr 36.3 dB to
+       38.6 dB over the nine corners, and at 2.7 V and -40 C MP3 keeps
+       0.335 V (fs) to 0.452 V (sf) of |Vds| over its saturation voltage.
+     - signoff run at 165c1a0 (line, psrr and headroom benches); pending row
+       simbiasarray:stretch_rows.
