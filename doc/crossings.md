@@ -4,9 +4,9 @@ We run the schematic of ref at the crossings of process, resistor corner, temper
 
 | Run | |
 |---|---|
-| Command | `python -m simbiasarray.crossings --workers 4` |
-| Commit | 320ec27, with uncommitted changes |
-| Date | 2026-12-25 23:58 UTC |
+| Command | `python -m simbiasarray.crossings --workers 6` |
+| Commit | dbad44f |
+| Date | 2026-12-26 00:35 UTC |
 | Points | 27 |
 
 ## Rows
