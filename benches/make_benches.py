@@ -363,18 +363,20 @@ NOISE = """Output current noise of ref at the trimmed code: code searched at 27 
 .end
 """
 
-NOISE_AT_CODE = """Output current noise of ref at a given code and the run's temperature
-{circuit}hsense sense 0 vmeter 1
-vcode code_level 0 {{noise_code}}
-.control
-* GIVEN CODE AT THE RUN'S TEMPERATURE
+GIVEN_CODE = """* GIVEN CODE AT THE RUN'S TEMPERATURE
 op
 let level = v(vdd)
 set high = "$&level"
 let given = v(code_level)
 set best_code = "$&given"
 {set_code}op
-let temp_c = v(temp_probe)
+"""
+
+NOISE_AT_CODE = """Output current noise of ref at a given code and the run's temperature
+{circuit}hsense sense 0 vmeter 1
+vcode code_level 0 {{noise_code}}
+.control
+{given}let temp_c = v(temp_probe)
 let iref_ua = i(vmeter) * 1e6
 echo "code = $best_code"
 echo "temp_c = $&temp_c"
@@ -386,14 +388,7 @@ echo "iref_ua = $&iref_ua"
 CTAT_OP = """Operating point of the CTAT loop of ref at a given code and the run's temperature: R_C current, X, E, Y and the overdrives of M5 and M6
 {circuit}vcode code_level 0 {{default_code}}
 .control
-* GIVEN CODE AT THE RUN'S TEMPERATURE
-op
-let level = v(vdd)
-set high = "$&level"
-let given = v(code_level)
-set best_code = "$&given"
-{set_code}op
-{readout}.endc
+{given}{readout}.endc
 .end
 """
 
@@ -556,9 +551,11 @@ def benches() -> dict[str, str]:
         ])),
         "headroom.sp": HEADROOM.format(**shared, at_run_temp=at_run_temp, margins=margins()),
         "noise.sp": NOISE.format(**shared, at_run_temp=at_run_temp, conductances=conductances(), analysis=ANALYSIS),
-        "noise_code.sp": NOISE_AT_CODE.format(circuit=circuit(), set_code=set_code("$best_code"), analysis=ANALYSIS),
+        "noise_code.sp": NOISE_AT_CODE.format(circuit=circuit(), given=GIVEN_CODE.format(set_code=set_code("$best_code")),
+                                              analysis=ANALYSIS),
         "match.sp": MATCH.format(**shared, set_code=set_code("$best_code")),
-        "ctat_op.sp": CTAT_OP.format(circuit=circuit(), set_code=set_code("$best_code"), readout=ctat_readout()),
+        "ctat_op.sp": CTAT_OP.format(circuit=circuit(), given=GIVEN_CODE.format(set_code=set_code("$best_code")),
+                                      readout=ctat_readout()),
         "line.sp": LINE.format(**supply, steps=steps(LINE_VOLTS), code_zero=set_code("0", "vbit")),
         "startup.sp": startup(),
         "psrr.sp": PSRR.format(**supply, steps=steps(differences), step=f"{PSRR_STEP_VOLTS:g}", volts=f"{PSRR_VOLTS:g}",

@@ -1,12 +1,8 @@
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
+from bench_case import run_case
 from simbiasarray import window
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,19 +12,8 @@ import make_benches  # noqa: E402
 
 
 def run_trim(tmp_path: Path, deck: str) -> tuple[str, Path]:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = (CASES / "sf_rhigh_2v7_header.spice").read_text().replace("$PDK_ROOT", pdk)
-    shutil.copy(CASES / "ref_schematic.spice", tmp_path / "cells.spice")
-    shutil.copy(CASES / "bench_parameters.spice", tmp_path / "bench_parameters.spice")
-    title, body = deck.split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n{header}\n.include bench_parameters.spice\n.include cells.spice\n{body}")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=environment)
-    assert done.returncode == 0, done.stdout[-2000:]
-    return done.stdout, tmp_path / window.POINTS
+    return run_case(tmp_path, deck, CASES / "sf_rhigh_2v7_header.spice", CASES / "ref_schematic.spice",
+                    CASES / "bench_parameters.spice")
 
 
 def code_current(log: str, code: int) -> float:

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench_case import run_case
 from simbiasarray import window
 from simbiasarray.runner import RunError
 
@@ -294,18 +294,7 @@ def test_the_deck_solves_again_over_the_supply_bound(tmp_path, supply_ua, solved
 # THE SS_RHIGH CROSSING
 
 def crossing_run(tmp_path, deck: str) -> tuple[str, Path]:
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    header = (CASES / "ss_rhigh_2v7_header.spice").read_text().replace("$PDK_ROOT", pdk)
-    shutil.copy(CASES / "ref_schematic.spice", tmp_path / "cells.spice")
-    title, body = deck.split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n{header}\n.include cells.spice\n{body}")
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=environment)
-    assert done.returncode == 0, done.stdout[-2000:]
-    return done.stdout, tmp_path / window.POINTS
+    return run_case(tmp_path, deck, CASES / "ss_rhigh_2v7_header.spice", CASES / "ref_schematic.spice")
 
 
 def code_current(log: str, code: int) -> float:

@@ -474,15 +474,19 @@ def bracket(axis: np.ndarray, value: float) -> tuple[int, float]:
     return index, (value - axis[index]) / (axis[index + 1] - axis[index])
 
 
+def load_table(path: Path) -> dict:
+    if not path.is_file():
+        raise TableError(f"{path} not found, build the tables with make tables")
+    with np.load(path) as data:
+        return {name: data[name] for name in data.files}
+
+
 class MosTable:
     def __init__(self, folder: Path, corner: str, device: str):
         path = Path(folder) / f"mos_{corner}.npz"
         if device not in DEVICES:
             raise TableError(f"unknown device {device!r}, use one of {', '.join(DEVICES)}")
-        if not path.is_file():
-            raise TableError(f"{path} not found, build the tables with make tables")
-        with np.load(path) as data:
-            self.arrays = {name: data[name] for name in data.files}
+        self.arrays = load_table(path)
         self.where = f"{path} {device}"
         self.device = device
         self.lengths = self.arrays[f"{device}_lengths"]
@@ -581,10 +585,7 @@ class MosTable:
 class ResistorTable:
     def __init__(self, folder: Path, corner: str):
         path = Path(folder) / f"res_{corner}.npz"
-        if not path.is_file():
-            raise TableError(f"{path} not found, build the tables with make tables")
-        with np.load(path) as data:
-            self.arrays = {name: data[name] for name in data.files}
+        self.arrays = load_table(path)
         self.where = str(path)
         self.models = [str(model) for model in self.arrays["models"]]
         self.lengths = self.arrays["resistor_lengths"]
@@ -617,10 +618,7 @@ class ResistorTable:
 class PnpTable:
     def __init__(self, folder: Path, corner: str):
         path = Path(folder) / f"pnp_{corner}.npz"
-        if not path.is_file():
-            raise TableError(f"{path} not found, build the tables with make tables")
-        with np.load(path) as data:
-            arrays = {name: data[name] for name in data.files}
+        arrays = load_table(path)
         self.where = str(path)
         missing = [name for name in ("temps", "currents", *PNP_READINGS) if name not in arrays]
         if missing:
