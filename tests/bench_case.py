@@ -24,4 +24,6 @@ def run_case(tmp_path: Path, deck: str, header: Path, schematic: Path, parameter
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=environment)
     assert done.returncode == 0, done.stdout[-2000:]
+    errors = [line for line in done.stderr.splitlines() if line.startswith("Error")]
+    assert not errors, errors[:3]
     return done.stdout, tmp_path / window.POINTS

@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+import pytest
+
 from bench_case import run_case
 from simbiasarray import window
 
@@ -41,3 +43,9 @@ def test_code_7_without_the_second_solve_voids_the_run(tmp_path):
     assert any(re.search(r"xdut\.xrp_1\.\S+ at -\d+\.\d+ V, below -0\.1 V", fault) for fault in faults), faults
     assert any(re.search(r"xdut\.xrp_1\.\S+ at \d{3}\.\d V, above VDD", fault) for fault in faults), faults
     assert any(re.search(r"supply current 2\d\d\.\d uA, over 60 uA", fault) for fault in faults), faults
+
+
+def test_a_case_whose_deck_names_a_missing_node_fails(tmp_path):
+    deck = make_benches.benches()["trim.sp"].replace("foreach window_node gp", "foreach window_node nowhere gp")
+    with pytest.raises(AssertionError, match="nowhere"):
+        run_trim(tmp_path, deck)

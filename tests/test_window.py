@@ -294,6 +294,8 @@ def test_the_deck_solves_again_over_the_supply_bound(tmp_path, supply_ua, solved
 # THE SS_RHIGH CROSSING
 
 def crossing_run(tmp_path, deck: str) -> tuple[str, Path]:
+    # the captured schematic holds the threshold-referenced loop, which has no node E
+    deck = deck.replace(" v(xdut.e)=0.65", "").replace("foreach window_node gp gn s2 gc y e x", "foreach window_node gp gn s2 gc y x")
     return run_case(tmp_path, deck, CASES / "ss_rhigh_2v7_header.spice", CASES / "ref_schematic.spice")
 
 
