@@ -495,3 +495,50 @@ def test_pnp_emitter_noise_by_hand():
     assert (name, node, ground) == ("Q1", "E", "0")
     assert ohm == pytest.approx(thermal / 1.2e-6, rel=1e-9)
     assert white == pytest.approx(2 * 1.602176634e-19 * 1.2e-6, rel=1e-9)
+
+
+# PNP READINGS
+
+class FixedPnp:
+    def __init__(self, combined, device):
+        self.values = {"combined": combined, "device": device}
+
+    def vbe(self, temp, emitter_current, reading="combined"):
+        return self.values[reading]
+
+
+def readings_of(monkeypatch, ctat_parts, pnps):
+    from simbiasarray.sizing import production
+
+    monkeypatch.setattr(production, "string_ohm", lambda *args, **kwargs: 1.0)
+    shares = {name: {"p": lambda ohm: 2e-6, "c": (lambda part: lambda ohm: part)(part)}
+              for name, part in ctat_parts.items()}
+    solved = {"current_p": 1.2e-6, "current_c": 1.2e-6}
+    strings = {"rp": None, "rc": None}
+    return production.pnp_readings({name: None for name in ctat_parts}, None, strings, solved, shares, pnps)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_pnp_readings_take_the_spread_and_the_ratio_in_both_orders(monkeypatch, order):
+    parts = {"low": 2e-6, "high": 4e-6}
+    pnps = {"low": FixedPnp(0.680, 0.690), "high": FixedPnp(0.686, 0.682)}
+    table = readings_of(monkeypatch, {name: parts[name] for name in order}, {name: pnps[name] for name in order})
+    assert table["combined"]["spread_mv"] == pytest.approx(6.0)
+    assert table["device"]["spread_mv"] == pytest.approx(8.0)
+    assert table["combined"]["code_0_highest"] == "high" and table["combined"]["code_0_lowest"] == "low"
+    assert table["combined"]["code_0_ratio"] == pytest.approx(6 / 4, abs=1e-4)
+    # the device reading scales each corner's CTAT part by its Vbe ratio
+    expected = (2 + 4 * 0.682 / 0.686) / (2 + 2 * 0.690 / 0.680)
+    assert table["device"]["code_0_ratio"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_pnp_readings_report_corners_without_a_sized_trim(monkeypatch):
+    pnps = {"tt": FixedPnp(0.686, 0.686), "sf_rhigh": FixedPnp(0.684, 0.684)}
+    table = readings_of(monkeypatch, {"tt": 3e-6}, pnps)
+    assert set(table["combined"]["vbe_mv"]) == {"tt", "sf_rhigh"}
+    assert table["combined"]["code_0_ratio"] == 1.0
+
+
+def test_pnp_readings_fail_on_a_corner_without_a_table(monkeypatch):
+    with pytest.raises(KeyError):
+        readings_of(monkeypatch, {"tt": 3e-6, "ss": 3e-6}, {"tt": FixedPnp(0.686, 0.686)})
