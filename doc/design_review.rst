@@ -173,7 +173,9 @@ that gave it, or says that no run of it was recorded.
        at 3:1. The rows tempco, tempco_card, tempco_device, supply and
        supply_card are judged on the schematic of ref by ``signoff run`` in
        CI (4.97 %, 5.36 %, 1.92 %, 21.64 uA and 22.16 uA worst in the run at
-       e51ab42; ref at the schematic level, 'Rows at every corner'). The card
+       e51ab42, with the threshold-referenced loop; 3.79 %, 6.35 %, 2.87 %,
+       21.06 uA and 21.91 uA with the base-emitter loop in the CI run of
+       165c1a0, ref at the schematic level, 'Rows at every corner'). The card
        copies keep each res_xhigh_po's 27 C value on the sign-off models and
        give the whole line, heads included, the card's coefficients
        (Temperature study of the resistor strings, 'Card readings'). That
@@ -303,8 +305,7 @@ that gave it, or says that no run of it was recorded.
        psrr bench repeats its difference with the TRIM pins held at 3.3 V
        and prints the switches' share of the supply sensitivity.
      - benches/psrr.sp prints switch_share_pct, 34.1 % at ff_rhigh in the
-       ``signoff run`` at e51ab42 (ref at the schematic level, 'Line and
-       PSRR'). The psrr row itself is missed by about 20 dB (see 'Line and
+       ``signoff run`` at e51ab42, with the threshold-referenced loop. The psrr row itself is missed by about 20 dB (see 'Line and
        PSRR stretch rows').
    * - Sense pull-up bodies
      - The start-up sense of each loop is three pfet 0.42/20 pull-ups in
@@ -548,7 +549,9 @@ that gave it, or says that no run of it was recorded.
        draws 98 to 122 uA of supply with IREF near 24 uA, over the window's
        60 uA, so every start-up run of the fault startup_gate_on is void and
        startup_off gives no value instead of failing. signoff counts a void
-       as no catch. Seen in ``signoff run`` at 3107e15 (108 of 108 runs).
+       as no catch. Seen in ``signoff run`` at 3107e15 (108 of 108 runs),
+       and with the base-emitter loop in the CI run of 165c1a0 (108 of 108
+       runs, 69.8 to 138.2 uA over the nine corners).
      - high
      - None yet. The window and the fault both stay as the plan sets them.
        A start-up bench whose figures rest on no operating point outside
