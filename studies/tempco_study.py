@@ -38,7 +38,7 @@ class Design:
 DESIGNS = (
     Design("production", "specs/ibias_5u.toml", "3:1 strings (production spec)"),
     Design("ratio_1p5", "studies/specs/ratio_1p5.toml", "1.5:1 strings"),
-    Design("ratio_4", "studies/specs/ratio_4.toml", "4:1 strings, trim units from 0.029"),
+    Design("ratio_4", "studies/specs/ratio_4.toml", "4:1 strings, trim units from 0.0315"),
     Design("xhigh_alone", "studies/specs/xhigh_alone.toml", "res_xhigh_po alone, 0.3 uA core"),
 )
 
