@@ -181,7 +181,9 @@ that gave it, or says that no run of it was recorded.
        (Temperature study of the resistor strings, 'Card readings'). That
        study compares the 3:1 strings with 1.5:1, 4:1 and res_xhigh_po
        alone, which spans 21.3 % and 22.9 % at tt under the simulator and
-       the combined card (its run on an export of 7f02381; 'Span at tt').
+       the combined card with the threshold-referenced loop (its run on an
+       export of 7f02381), and 19.70 % and 18.90 % with the base-emitter
+       loop (``make study`` at ccab134; 'Span at tt').
    * - Bootstrap turn-on
      - The track_settle row steps the input while the switch is already in
        track, but in use the bootstrap capacitor must first be placed across
@@ -481,8 +483,10 @@ that gave it, or says that no run of it was recorded.
      - The cap_mim_m3_1 plates take 2200 um2 (four 20 um filters on the
        mirror gates, one on VC and two 10 um sense caps, as the schematic of
        ``make tile`` at 7f02381 draws them), beside about 7900 um2 of
-       strings (7868 um2 estimated in Temperature study of the resistor
-       strings, 'Supply, noise, headroom, trim and area'), against the
+       strings (7868 um2 estimated with the threshold-referenced loop at
+       7f02381, and 6717 um2 with the base-emitter loop at ccab134, in
+       Temperature study of the resistor strings, 'Supply, noise, headroom,
+       trim and area'), against the
        20000 um2 of the area row.
      - low
      - Place the caps over the resistor strings, where only met1 and met2
