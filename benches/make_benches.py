@@ -1,4 +1,4 @@
-"""Writes the ref benches trim, dc, tempco, headroom, noise, match, line, psrr and startup from one circuit and one trim search."""
+"""Writes the ref benches trim, dc, tempco, headroom, noise, noise_code, match, ctat_op, line, psrr and startup from one circuit and one trim search."""
 import re
 from pathlib import Path
 

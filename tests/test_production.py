@@ -508,9 +508,9 @@ class FixedPnp:
 
 
 def readings_of(monkeypatch, ctat_parts, pnps):
-    from simbiasarray.sizing import production
+    from simbiasarray.sizing import production, trim
 
-    monkeypatch.setattr(production, "string_ohm", lambda *args, **kwargs: 1.0)
+    monkeypatch.setattr(trim, "string_ohm", lambda *args, **kwargs: 1.0)
     shares = {name: {"p": lambda ohm: 2e-6, "c": (lambda part: lambda ohm: part)(part)}
               for name, part in ctat_parts.items()}
     solved = {"current_p": 1.2e-6, "current_c": 1.2e-6}

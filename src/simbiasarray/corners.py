@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 from .kit import kit_file
+from .spec import PNP
 
 CORNERS = {
     "tt": ("tt", "nom"),
@@ -22,7 +23,6 @@ RESISTORS = f"{COMBINED}/continuous/models_resistors.spice"
 GLOBALS = f"{COMBINED}/continuous/models_global.spice"
 TRANSISTORS = f"{COMBINED}/continuous/models_fet.spice"
 DEVICE_CARD = "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice"
-PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_MODEL = f"libs.ref/sky130_fd_pr/spice/{PNP}.model.spice"
 PNP_PARAMETERS = ("dkispp5x", "dkbfpp5x", "dknfpp5x", "dkisepp5x")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -14,6 +14,8 @@ PORTS = {
 OUTPUTS = ("IREF", "IOUT1", "IOUT2")
 LOOPS = {"P": ("GP", "GN", "pulldown"), "C": ("GC", "Y", "ctat_pulldown")}  # mirror gate, sensed node, pull-down
 DIFFUSION_UM = 0.29  # source and drain length of one finger
+
+
 # DEVICE LINES
 
 def format_number(value: float) -> str:

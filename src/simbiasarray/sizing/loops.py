@@ -44,7 +44,7 @@ def solve_ctat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=No
     def state(ic):
         vx = ic * r_ohm
         vsg = diode_vgs(mirror, temp, ic, offset=offsets.get("mp4", 0.0))
-        i5, vy = ic, vx + 1.0
+        i5 = ic
         for _ in range(3):
             ve = corner.pnp.vbe(temp, i5, reading) + offsets.get("q1", 0.0)
             vgs5 = 1.0
@@ -52,8 +52,9 @@ def solve_ctat(corner: Corner, design: Design, temp, r_ohm, vdd=None, offsets=No
                 vgs5 = m5.vgs(temp, i5, vgs5, ve) + offsets.get("m5", 0.0)
             vy = ve + vgs5
             i5 = mirror.id(temp, vsg - offsets.get("mp3", 0.0), vdd - vy, 0.0)
-        drawn = m6.id(temp, vy - vx - offsets.get("m6", 0.0), max(vdd - vsg - vx, 0.05), vx)
-        return drawn - ic, {"ic": ic, "i5": i5, "vx": vx, "ve": ve, "vy": vy, "vgs5": vgs5, "vsg": vsg}
+        vds6 = max(vdd - vsg - vx, 0.05)
+        drawn = m6.id(temp, vy - vx - offsets.get("m6", 0.0), vds6, vx)
+        return drawn - ic, {"ic": ic, "i5": i5, "vx": vx, "ve": ve, "vy": vy, "vgs5": vgs5, "vsg": vsg, "vds6": vds6}
 
     high = min(50e-6, VSB_MAX / r_ohm)
     return root(state, 1e-9, high, f"CTAT loop at {corner.name}, {temp} C, R_C {r_ohm:.0f} ohm")

@@ -132,7 +132,7 @@ def block_network(corner: Corner, design: Design, temp, ptat: dict, ctat: dict, 
     network.fets = [
         *ptat_fets(corner, design, temp, ptat, vdd),
         fet_entry("M5", m5, temp, "Y", "Y", "E", "0", vy - ve, vy - ve, ve),
-        fet_entry("M6", m6, temp, "G3", "Y", "X", "0", vy - vx, max(vdd - ctat["vsg"] - vx, 0.05), vx),
+        fet_entry("M6", m6, temp, "G3", "Y", "X", "0", vy - vx, ctat["vds6"], vx),
         fet_entry("MP3", diode, temp, "Y", "G3", "0", "0", ctat["vsg"], vdd - vy, 0.0),
         fet_entry("MP4", diode, temp, "G3", "G3", "0", "0", ctat["vsg"], ctat["vsg"], 0.0),
         fet_entry("OUTP", out_ptat, temp, "OUT", "GP", "0", "0", ptat["vsg"], ptat["vsg"], 0.0),

@@ -2,8 +2,8 @@ from simbiasarray.sizing.devices import Design, SizingError
 from simbiasarray.sizing.matching import block_sigmas, piece_width
 from simbiasarray.sizing.noise import block_network, core_vstars, vstar
 from simbiasarray.sizing.predictions import OUT_VOLTS, block_point, core_prediction, legs, reading_outputs
-from simbiasarray.sizing.resistors import BITS, String, string_ohm
-from simbiasarray.sizing.trim import check_trim, scan_trim
+from simbiasarray.sizing.resistors import BITS, String
+from simbiasarray.sizing.trim import check_trim, loop_shares, scan_trim
 from simbiasarray.sizing.weights import choose_design, span
 
 LEG_CORNERS = ("tt", "ff_rhigh", "ss_rlow")
@@ -78,8 +78,7 @@ def size_production(spec: dict, corners: dict, mismatch: dict, label: str, curve
             "ctat_ua": round(ctat["ic"] * 1e6, 4),
             **core_vstars(corner, design, 27, ptat),
             "vstar_m5_v": round(vstar(m5, 27, ctat["vgs5"], ctat["vgs5"], ctat["ve"]), 4),
-            "vstar_m6_v": round(vstar(m6, 27, ctat["vy"] - ctat["vx"], max(design.vdd - ctat["vsg"] - ctat["vx"], 0.05),
-                                      ctat["vx"]), 4),
+            "vstar_m6_v": round(vstar(m6, 27, ctat["vy"] - ctat["vx"], ctat["vds6"], ctat["vx"]), 4),
             "vx_v": round(ctat["vx"], 4),
             "ve_v": round(ctat["ve"], 4),
             "vy_v": round(ctat["vy"], 4),
@@ -163,7 +162,6 @@ def corner_spans(corners, design, strings, corner_name, code) -> dict:
     return {reading: round(span(values), 3) for reading, values in outputs.items()}
 
 
-# SIZING TABLES
 # PNP READINGS
 def pnp_readings(corners, design, strings, solved, shares, pnps) -> dict:
     """Vbe at the loop's tt current under the combined models and the per-device corner files, and the code-0
@@ -174,8 +172,7 @@ def pnp_readings(corners, design, strings, solved, shares, pnps) -> dict:
     nominal = {"p": solved["current_p"], "c": solved["current_c"]}
     code_0 = {reading: {} for reading in PNP_READINGS}
     for name, corner in corners.items():
-        ptat = shares[name]["p"](string_ohm(corner, design, strings["rp"], 0, 27, current=nominal["p"]))
-        ctat = shares[name]["c"](string_ohm(corner, design, strings["rc"], 0, 27, current=nominal["c"]))
+        ptat, ctat = loop_shares(corner, design, strings, shares[name], nominal, 0)
         for reading in PNP_READINGS:
             code_0[reading][name] = ptat + ctat * vbe[reading][name] / vbe["combined"][name]
     table = {"current_ua": round(current * 1e6, 4)}
@@ -192,6 +189,7 @@ def pnp_readings(corners, design, strings, solved, shares, pnps) -> dict:
     return table
 
 
+# SIZING TABLES
 def unit_table(spec: dict, design: Design) -> dict:
     return {
         "nfet": {"model": spec["devices"]["nfet"], "w": float(design.nfet["w"]), "l": float(design.nfet["l"])},

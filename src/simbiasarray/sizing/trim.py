@@ -61,13 +61,15 @@ def trim_fix(figures: dict, trim: dict) -> str:
 
 
 # CODE SCAN
+def loop_shares(corner, design, strings, curves, currents_nominal, code) -> tuple[float, float]:
+    """Each loop's share of IREF at 27 C and one code, from its simulated curve."""
+    r_p = string_ohm(corner, design, strings["rp"], code, 27, current=currents_nominal["p"])
+    r_c = string_ohm(corner, design, strings["rc"], code, 27, current=currents_nominal["c"])
+    return curves["p"](r_p), curves["c"](r_c)
+
+
 def trim_currents(corner, design, strings, curves, currents_nominal) -> list:
-    currents = []
-    for code in CODES:
-        r_p = string_ohm(corner, design, strings["rp"], code, 27, current=currents_nominal["p"])
-        r_c = string_ohm(corner, design, strings["rc"], code, 27, current=currents_nominal["c"])
-        currents.append(curves["p"](r_p) + curves["c"](r_c))
-    return currents
+    return [sum(loop_shares(corner, design, strings, curves, currents_nominal, code)) for code in CODES]
 
 
 def scan_trim(corners, design, spec, solved, curves, report):
